@@ -1,0 +1,37 @@
+"""designsizer command line: one sub-command a step of the flow (each a Make target)."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import ROOT
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="designsizer", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    n = sub.add_parser("netlists", help="write the cells' SPICE schematics (step 5)")
+    n.add_argument("--out", default=str(ROOT / "build" / "cells"))
+    sub.add_parser("layout", help="draw every cell's layout into build/gds (step 6)")
+    c = sub.add_parser("characterise", help="R_leg(vctrl) of the extracted leg at every corner")
+    c.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "ds_rmos_leg.spice"))
+    c.add_argument("--docs", default=str(ROOT / "docs"))
+    args = ap.parse_args(argv)
+    if args.cmd == "netlists":
+        from . import schematic
+        for p in schematic.write_all(Path(args.out)):
+            print(f"wrote {p}")
+    elif args.cmd == "layout":
+        from .layout import cells
+        for p in cells.build_all():
+            print(f"wrote {p}")
+    elif args.cmd == "characterise":
+        from . import legchar
+        return legchar.main(Path(args.netlist), Path(args.docs))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

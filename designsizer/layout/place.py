@@ -1,0 +1,224 @@
+"""KLayout Python (klayout.db): places the devices that Magic wrote, wires them and labels the ports.
+
+Coordinates are in um. Each device cell keeps the origin that Magic gave it; terminals are found from
+the device's own metal, so a re-sized device moves its wires with it.
+"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+MET1, MET3, MET4 = (68, 20), (70, 20), (71, 20)
+LABEL = {MET1: (68, 5), MET3: (70, 5), MET4: (71, 5)}
+
+
+GRID_UM = 0.01  # placement grid: a multiple of the kit's 5 nm grid, so every device shape stays on it
+
+
+def snap(v: float) -> float:
+    return round(round(v / GRID_UM) * GRID_UM, 3)
+
+
+class PlaceError(RuntimeError):
+    """A device whose terminals cannot be found, or a placement that cannot be made."""
+
+
+class Canvas:
+    """One top cell in a new layout, into which device GDS files are read."""
+
+    def __init__(self, top: str):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(top)
+
+    def layer(self, ld: tuple[int, int]) -> int:
+        return self.ly.layer(*ld)
+
+    def read(self, gds: Path) -> db.Cell:
+        """Reads one device GDS; returns its top cell (renamed on a name clash)."""
+        before = {c.cell_index() for c in self.ly.each_cell()}
+        opts = db.LoadLayoutOptions()
+        opts.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
+        self.ly.read(str(gds), opts)
+        new = [self.ly.cell(i) for i in {c.cell_index() for c in self.ly.each_cell()} - before]
+        tops = [c for c in new if c.is_top() and c.cell_index() != self.top.cell_index()]
+        if len(tops) != 1:
+            raise PlaceError(f"{gds} does not hold exactly one top cell")
+        return tops[0]
+
+    def place(self, cell: db.Cell, x: float, y: float, rot: float = 0.0, mirror: bool = False) -> db.DCplxTrans:
+        """Places a cell at (x, y), snapped to the grid (GRID_UM); returns the transformation."""
+        t = db.DCplxTrans(1.0, rot, mirror, snap(x), snap(y))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), t))
+        return t
+
+    def box(self, ld: tuple[int, int], x0: float, y0: float, x1: float, y1: float) -> None:
+        self.top.shapes(self.layer(ld)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def label(self, ld: tuple[int, int], name: str, box: db.DBox) -> None:
+        c = box.center()
+        self.top.shapes(self.layer(LABEL[ld])).insert(db.DText(name, db.DTrans(c.x, c.y)))
+
+    def shapes(self, cell: db.Cell, ld: tuple[int, int], t: db.DCplxTrans | None = None) -> list[db.DBox]:
+        """Boxes of a layer in a cell and its children, in the top cell's um (after t)."""
+        out = []
+        li = self.ly.find_layer(*ld)
+        if li is None:
+            return out
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            b = it.shape().bbox().transformed(it.trans()).to_dtype(self.ly.dbu)
+            out.append(b.transformed(t) if t is not None else b)
+            it.next()
+        return out
+
+    def dbbox(self, cell: db.Cell) -> db.DBox:
+        return cell.dbbox()
+
+    def write(self, path: Path) -> Path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.ly.write(str(path))
+        return path
+
+
+def mos_terminals(canvas: Canvas, cell: db.Cell, t: db.DCplxTrans) -> dict[str, db.DBox]:
+    """A gencell MOS drawn with W vertical and gate contacts top and bottom: its four met1 pieces."""
+    m1 = canvas.shapes(cell, MET1, t)
+    if len(m1) != 4:
+        raise PlaceError(f"{cell.name}: expected 4 met1 pieces (source, drain, two gate strips), found {len(m1)}")
+    m1.sort(key=lambda b: b.width())
+    pads, strips = sorted(m1[:2], key=lambda b: b.left), sorted(m1[2:], key=lambda b: b.bottom)
+    if pads[0].width() >= strips[0].width():
+        raise PlaceError(f"{cell.name}: source and drain pads are not narrower than the gate strips")
+    return {"left": pads[0], "right": pads[1], "gate_bot": strips[0], "gate_top": strips[1]}
+
+
+def res_terminals(canvas: Canvas, cell: db.Cell, t: db.DCplxTrans) -> dict[str, db.DBox]:
+    """A straight gencell poly resistor drawn vertically: its two met1 heads."""
+    m1 = sorted(canvas.shapes(cell, MET1, t), key=lambda b: b.bottom)
+    if len(m1) != 2:
+        raise PlaceError(f"{cell.name}: expected 2 met1 heads, found {len(m1)}")
+    return {"bot": m1[0], "top": m1[1]}
+
+
+def rmos_leg(devices: dict[str, Path], leg: dict, ring_writer, out: Path) -> Path:
+    """ds_rmos_leg: the resistor on the left, the k MOS devices in a row at the level of its top head,
+    chained in met1, gates joined along the top strips, all inside a p+ guard ring at vss.
+
+    ring_writer(w_um, h_um) returns the GDS of a guard ring with that centre-line box."""
+    g = float(leg["guard_gap_um"])
+    k = int(leg["k"])
+    cv = Canvas("ds_rmos_leg")
+    xr, xm = cv.read(devices["ds_rmos_leg__xr"]), cv.read(devices["ds_rmos_leg__xm"])
+    rb, mb = xr.dbbox(), xm.dbbox()
+    # resistor: lower-left of its bbox at (g, g)
+    tr = cv.place(xr, g - rb.left, g - rb.bottom)
+    rt = res_terminals(cv, xr, tr)
+    # MOS row: left pad centred on the resistor's top head
+    probe = mos_terminals(cv, xm, db.DCplxTrans())
+    y_m = rt["top"].center().y - probe["left"].center().y
+    x_m = g + rb.width() + 2.0 - mb.left
+    pitch = mb.width() + 1.0
+    mos = []
+    for i in range(k):
+        t = cv.place(xm, x_m + i * pitch, y_m)
+        mos.append(mos_terminals(cv, xm, t))
+    # n1: resistor top head to the first MOS's left pad
+    p = mos[0]["left"]
+    cv.box(MET1, rt["top"].left, p.bottom, p.right, p.top)
+    # n2..: right pad of device i to left pad of device i+1; gates along the top strips
+    for i in range(k - 1):
+        a, b = mos[i]["right"], mos[i + 1]["left"]
+        cv.box(MET1, a.left, a.bottom, b.right, b.top)
+        s, u = mos[i]["gate_top"], mos[i + 1]["gate_top"]
+        cv.box(MET1, s.left, s.bottom, u.right, s.top)
+    # guard ring around everything, gap g from the content
+    content = cv.top.dbbox()
+    w, h = content.right + g, content.top + g
+    ring = cv.read(ring_writer(w, h))
+    cv.place(ring, 0.0, 0.0)
+    ring_m1 = cv.shapes(ring, MET1)
+    cv.label(MET1, "a", rt["bot"])
+    cv.label(MET1, "b", mos[-1]["right"])
+    cv.label(MET1, "vctrl", mos[0]["gate_top"])
+    cv.label(MET1, "vss", min(ring_m1, key=lambda b: (b.bottom, b.left)))
+    return cv.write(out)
+
+
+def mim_terminals(canvas: Canvas, cell: db.Cell, t: db.DCplxTrans) -> dict[str, db.DBox]:
+    """A gencell cap_mim_m3_1: its met3 bottom plate, its met4 top plate and the met4 strip that
+    reaches the bottom plate through via3."""
+    m3 = canvas.shapes(cell, MET3, t)
+    m4 = sorted(canvas.shapes(cell, MET4, t), key=lambda b: b.area())
+    if len(m3) != 1 or len(m4) != 2:
+        raise PlaceError(f"{cell.name}: expected one met3 plate and two met4 pieces, found {len(m3)}, {len(m4)}")
+    return {"bot": m3[0], "strip": m4[0], "top": m4[1]}
+
+
+def mim_unit(devices: dict[str, Path], out: Path) -> Path:
+    cv = Canvas("ds_mim_unit")
+    xc = cv.read(devices["ds_mim_unit__xc"])
+    t = cv.place(xc, 0.0, 0.0)
+    term = mim_terminals(cv, xc, t)
+    cv.label(MET4, "top", term["top"])
+    cv.label(MET4, "bot", term["strip"])
+    return cv.write(out)
+
+
+def mim_array(devices: dict[str, Path], mim: dict, arr: dict, out: Path) -> Path:
+    """ds_mim_array: cols x rows active units inside dummy rings. Unit columns alternate in mirror so
+    that the top plates of each pair of active columns face each other (met4 bridges); bottom plates
+    are joined in met3; each dummy has its top shorted to its bottom, and the dummies are joined in
+    met3 to vss."""
+    cols, rows, ring = arr["cols"], arr["rows"], arr["dummy_rings"]
+    if cols > 2:
+        raise PlaceError("more than 2 active columns need top-plate routing in met5, not drawn yet")
+    gap = float(mim["gap_um"])
+    cv = Canvas("ds_mim_array")
+    xc = cv.read(devices["ds_mim_unit__xc"])
+    bb = xc.dbbox()
+    nx, ny = cols + 2 * ring, rows + 2 * ring
+    px, py = bb.width() + gap, bb.height() + gap
+    units = {}
+    for j in range(nx):
+        mirror = (j - ring) % 2 == 0
+        for i in range(ny):
+            x0, y0 = j * px, i * py
+            if mirror:  # a mirror about the y axis, then moved back into the unit's slot
+                t = cv.place(xc, x0 + bb.right, y0 - bb.bottom, rot=180.0, mirror=True)
+            else:
+                t = cv.place(xc, x0 - bb.left, y0 - bb.bottom)
+            units[(j, i)] = mim_terminals(cv, xc, t)
+    active = {(j, i) for j in range(ring, ring + cols) for i in range(ring, ring + rows)}
+
+    def bridge(layer, a: db.DBox, b: db.DBox, inset: float = 1.0) -> None:
+        if abs(a.center().y - b.center().y) < 1e-6:  # side by side
+            lo, hi = (a, b) if a.left < b.left else (b, a)
+            y0, y1 = max(a.bottom, b.bottom) + inset, min(a.top, b.top) - inset
+            cv.box(layer, lo.right - 0.5, y0, hi.left + 0.5, y1)
+        else:
+            lo, hi = (a, b) if a.bottom < b.bottom else (b, a)
+            x0, x1 = max(a.left, b.left) + inset, min(a.right, b.right) - inset
+            cv.box(layer, x0, lo.top - 0.5, x1, hi.bottom + 0.5)
+
+    for (j, i), u in units.items():
+        for (dj, di) in ((1, 0), (0, 1)):
+            v = units.get((j + dj, i + di))
+            if v is None:
+                continue
+            both_active = (j, i) in active and (j + dj, i + di) in active
+            both_dummy = (j, i) not in active and (j + dj, i + di) not in active
+            if both_active or both_dummy:
+                bridge(MET3, u["bot"], v["bot"])
+            if both_active and (di == 1 or (j - ring) % 2 == 0):
+                bridge(MET4, u["top"], v["top"])
+        if (j, i) not in active:
+            bridge(MET4, u["top"], u["strip"], inset=2.0)
+    first = units[(ring, ring)]
+    cv.label(MET4, "top", first["top"])
+    cv.label(MET4, "bot", first["strip"])
+    cv.label(MET3, "vss", units[(0, 0)]["bot"])
+    return cv.write(out)
