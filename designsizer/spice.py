@@ -1,0 +1,79 @@
+"""Runs ngspice in batch: one run folder a worker, one thread a run, fixed counts and seeds.
+
+A run that ngspice reports as failed, or whose output holds an error line, raises SpiceError; its
+deck and output stay in the run folder for reading.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+SEED = 1  # the fixed seed of every run
+ERROR = re.compile(r"^\s*(Error|ERROR|.*fatal error|.*could not find a valid modelname|.*singular matrix)",
+                   re.M)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or printed an error."""
+
+
+def run(deck: str, run_dir: Path, name: str = "deck", timeout_s: int = 1800) -> str:
+    """Writes deck to run_dir/name.sp, runs ngspice -b there and returns its output.
+    The time-out is a guard against a hung process, never a simulation limit: it fails the run."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    path = run_dir / f"{name}.sp"
+    path.write_text(deck)
+    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset rndseed={SEED}\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(run_dir))
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=env, capture_output=True,
+                              text=True, timeout=timeout_s, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice run {path} timed out after {timeout_s} s") from None
+    out = proc.stdout + proc.stderr
+    (run_dir / f"{name}.out").write_text(out)
+    if proc.returncode != 0:
+        raise SpiceError(f"ngspice exited {proc.returncode} on {path} (see {name}.out)")
+    m = ERROR.search(out)
+    if m:
+        raise SpiceError(f"ngspice printed an error on {path}: {m.group(0).strip()}")
+    return out
+
+
+def run_many(jobs: list[tuple[str, Path, str]], workers: int | None = None) -> list[str]:
+    """Runs (deck, run_dir, name) jobs, one folder each, on up to `workers` processes at once."""
+    dirs = [Path(d).resolve() for _, d, _ in jobs]
+    if len(set(dirs)) != len(dirs):
+        raise SpiceError("two runs share a run folder")
+    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda j: run(*j), jobs))
+
+
+def read_table(path: Path, columns: int) -> list[list[float]]:
+    """Reads an ngspice wrdata file of `columns` numbers a line; any other line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"result file {path} is missing")
+    rows = []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        try:
+            values = [float(p) for p in parts]
+        except ValueError:
+            raise SpiceError(f"{path}:{n}: unparsed line {line!r}") from None
+        if len(values) != columns:
+            raise SpiceError(f"{path}:{n}: {len(values)} numbers, expected {columns}")
+        rows.append(values)
+    if not rows:
+        raise SpiceError(f"result file {path} is empty")
+    return rows
