@@ -1,0 +1,39 @@
+# designsizer: every arrow of the flow is a target. `make` runs the main job: every layout and
+# netlist from source, then `signoff run signoff/filter.toml`. `make test` runs the tests.
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/filter.toml
+
+.PHONY: all lock netlists layout extract characterise study signoff test clean
+
+all: signoff
+
+# Copy the locked specification (the pending list is the project's own, narrowed from the lock).
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# Step 5: the cells' SPICE schematics, written apart from the layout, into build/cells
+# (signoff's rebuilt check holds the committed cells/*.spice to them).
+netlists:
+	$(PYTHON) -m designsizer.cli netlists --out build/cells
+
+# Step 6: Magic writes each device with the kit's generators, KLayout places and wires them.
+layout:
+	$(PYTHON) -m designsizer.cli layout
+
+# Flat extracted netlists of the cells, for the project's own characterisation.
+extract: layout netlists
+	$(SIGNOFF) extract $(CONFIG) ds_rmos_leg ds_mim_unit ds_mim_array
+
+# R_leg(vctrl) of the extracted leg at every corner: docs/rmos_leg.md and its plot.
+characterise: extract
+	$(PYTHON) -m designsizer.cli characterise
+
+signoff: layout netlists
+	$(SIGNOFF) run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build
