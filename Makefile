@@ -32,7 +32,7 @@ characterise: extract
 signoff: layout netlists
 	$(SIGNOFF) run $(CONFIG)
 
-test:
+test: extract
 	$(PYTHON) -m pytest -q
 
 clean:

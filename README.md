@@ -1,0 +1,43 @@
+# designsizer
+
+designsizer is a Python sizing tool and the SKY130 analog blocks that it sizes, at 1.8 V: first a
+fully differential fourth-order Chebyshev R-MOSFET-C low-pass (1 dB ripple, 0 dB gain, cutoff
+tunable around 10 kHz), the anti-alias filter after a neural amplifier; next an AC-coupled neural LNA.
+It sizes from equations and gm/ID tables, draws schematics, benches and layout, and checks itself in
+ngspice and with `signoff`.
+
+## Two commands
+
+On a fresh machine, from a clone of this repository (as root, with PDK_ROOT naming the kit folder):
+
+    bash .ci/setup && make         # the main job: every layout and netlist from source, then signoff run signoff/filter.toml
+    bash .ci/setup && make test    # the tests
+
+`.ci/setup` installs the Debian packages and the Python packages of pyproject.toml, and checks that
+the tools the project needs are on PATH: Magic, Netgen, KLayout, ngspice, the sky130A kit under
+PDK_ROOT, and `signoff`, the project's sign-off tool. `signoff run signoff/filter.toml` prints a
+verdict as its last line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list, signoff/pending, which CI prints: it is not a sign-off.
+
+## The flow (Make targets)
+
+| target | what it does |
+|---|---|
+| `make lock` | copies the locked specification into signoff/ (the pending list is the project's own) |
+| `make netlists` | step 5: the cells' SPICE schematics from designs/filter/design.toml into build/cells |
+| `make layout` | step 6: Magic writes each device with the kit's generators (layout/devices.tcl); KLayout Python (designsizer/layout/place.py) places, wires and labels them: build/gds/CELL.gds |
+| `make extract` | `signoff extract`: flat extracted netlists in build/extracted |
+| `make characterise` | R_leg(vctrl) of the extracted leg at every corner: docs/rmos_leg.md |
+| `make signoff` | `signoff run signoff/filter.toml` (DRC, LVS, PEX, specification, rebuilt views) |
+| `make test` | pytest |
+
+## What is built
+
+| cell | what | state |
+|---|---|---|
+| ds_rmos_leg | unit tuning leg: res_xhigh_po in series with k triode NMOS, in a p+ guard ring | DRC, LVS, PEX in signoff |
+| ds_mim_unit | one cap_mim_m3_1 unit | DRC, LVS, PEX in signoff |
+| ds_mim_array | 2 x 2 units inside a ring of dummy units | DRC, LVS, PEX in signoff |
+
+No row of the specification is met yet: signoff/pending lists every row, cell and fault not yet
+built or met. The plan is in docs/ (first cut: docs/first_cut.md; review table: docs/review.md).
