@@ -1,0 +1,52 @@
+"""Tests of designsizer/mimchar.py: the extracted MiM unit and array against the hand value."""
+
+import pytest
+
+from designsizer import design, mimchar, pdk
+
+MIM = design.load()["mim"]
+ARR = design.load()["mim_array"]
+TT = pdk.corners()[0]
+
+
+def test_hand_value_of_one_unit():
+    # 2.0 fF/um2 x 30.15 um x 30.15 um = 1.818 pF
+    assert mimchar.hand_unit_pf(30, 30) == pytest.approx(1.81804, rel=1e-4)
+    assert mimchar.hand_unit_pf(30, 30, "high") > mimchar.hand_unit_pf(30, 30) > mimchar.hand_unit_pf(30, 30, "low")
+
+
+def test_check_limits():
+    assert mimchar.check(1.09, 1.0) == pytest.approx(0.09)
+    with pytest.raises(mimchar.MimError):
+        mimchar.check(1.11, 1.0)
+    with pytest.raises(mimchar.MimError):
+        mimchar.check(0.89, 1.0)
+    with pytest.raises(mimchar.MimError):
+        mimchar.check(2.0, 1.0)
+    with pytest.raises(mimchar.MimError):
+        mimchar.check(float("nan"), 1.0)
+
+
+def test_parse_refuses_garbled_output():
+    assert mimchar.parse_c_pf("noise\nc_pf = 1.90e+00\n") == pytest.approx(1.9)
+    for bad in ("", "c_pf = nan", "c_pf = -1.0", "c_pf = 0"):
+        with pytest.raises(mimchar.MimError):
+            mimchar.parse_c_pf(bad)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(mimchar.MimError, match="missing"):
+        mimchar.measure_pf("ds_mim_unit", ["top", "bot"], tmp_path / "none.spice", TT, tmp_path)
+
+
+def test_extracted_unit_and_array_against_hand(tmp_path):
+    unit_hand = mimchar.hand_unit_pf(MIM["unit_w_um"], MIM["unit_l_um"])
+    unit = mimchar.measure_pf("ds_mim_unit", ["top", "bot"], mimchar.extracted("ds_mim_unit"), TT,
+                              tmp_path / "unit")
+    mimchar.check(unit, unit_hand)
+    n = ARR["cols"] * ARR["rows"]
+    arr = mimchar.measure_pf("ds_mim_array", ["top", "bot", "vss"], mimchar.extracted("ds_mim_array"), TT,
+                             tmp_path / "array")
+    mimchar.check(arr, n * unit_hand)
+    # the array is n units: a lost or doubled unit is 25 % or more off
+    assert arr / unit == pytest.approx(n, rel=0.05)
