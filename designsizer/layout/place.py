@@ -85,15 +85,23 @@ class Canvas:
 
 
 def mos_terminals(canvas: Canvas, cell: db.Cell, t: db.DCplxTrans) -> dict[str, db.DBox]:
-    """A gencell MOS drawn with W vertical and gate contacts top and bottom: its four met1 pieces."""
+    """A gencell MOS with gate contacts on both sides of the channel: its four met1 pieces.
+    pad0/pad1 are source and drain (lower coordinate along the channel first); gate0/gate1 are the
+    gate strips (lower coordinate across the channel first)."""
     m1 = canvas.shapes(cell, MET1, t)
     if len(m1) != 4:
         raise PlaceError(f"{cell.name}: expected 4 met1 pieces (source, drain, two gate strips), found {len(m1)}")
-    m1.sort(key=lambda b: b.width())
-    pads, strips = sorted(m1[:2], key=lambda b: b.left), sorted(m1[2:], key=lambda b: b.bottom)
-    if pads[0].width() >= strips[0].width():
-        raise PlaceError(f"{cell.name}: source and drain pads are not narrower than the gate strips")
-    return {"left": pads[0], "right": pads[1], "gate_bot": strips[0], "gate_top": strips[1]}
+    m1.sort(key=lambda b: b.area())
+    pads, strips = m1[:2], m1[2:]
+    if pads[1].area() >= strips[0].area():
+        raise PlaceError(f"{cell.name}: source and drain pads are not smaller than the gate strips")
+    if strips[0].width() > strips[0].height():  # channel along x
+        pads.sort(key=lambda b: b.left)
+        strips.sort(key=lambda b: b.bottom)
+    else:  # channel along y
+        pads.sort(key=lambda b: b.bottom)
+        strips.sort(key=lambda b: b.left)
+    return {"pad0": pads[0], "pad1": pads[1], "gate0": strips[0], "gate1": strips[1]}
 
 
 def res_terminals(canvas: Canvas, cell: db.Cell, t: db.DCplxTrans) -> dict[str, db.DBox]:
@@ -105,45 +113,47 @@ def res_terminals(canvas: Canvas, cell: db.Cell, t: db.DCplxTrans) -> dict[str, 
 
 
 def rmos_leg(devices: dict[str, Path], leg: dict, ring_writer, out: Path) -> Path:
-    """ds_rmos_leg: the resistor on the left, the k MOS devices in a row at the level of its top head,
-    chained in met1, gates joined along the top strips, all inside a p+ guard ring at vss.
+    """ds_rmos_leg: the resistor upright on the left; the k MOS devices turned upright in a column on
+    its right, from the level of its top head down, chained drain to source in met1, the gate strips
+    that face the resistor joined into vctrl; all inside a p+ guard ring at vss.
 
     ring_writer(w_um, h_um) returns the GDS of a guard ring with that centre-line box."""
     g = float(leg["guard_gap_um"])
     k = int(leg["k"])
+    space = 0.5  # met1 clearance used for the jumpers, above the kit's 0.14 um
     cv = Canvas("ds_rmos_leg")
     xr, xm = cv.read(devices["ds_rmos_leg__xr"]), cv.read(devices["ds_rmos_leg__xm"])
-    rb, mb = xr.dbbox(), xm.dbbox()
-    # resistor: lower-left of its bbox at (g, g)
+    rb = xr.dbbox()
     tr = cv.place(xr, g - rb.left, g - rb.bottom)
     rt = res_terminals(cv, xr, tr)
-    # MOS row: left pad centred on the resistor's top head
-    probe = mos_terminals(cv, xm, db.DCplxTrans())
-    y_m = rt["top"].center().y - probe["left"].center().y
+    up = db.DCplxTrans(1.0, 90.0, False, 0.0, 0.0)
+    mb = xm.dbbox().transformed(up)
     x_m = g + rb.width() + 2.0 - mb.left
-    pitch = mb.width() + 1.0
+    pitch = mb.height() + 1.0
+    top_y = rt["top"].top - 2 * space - mb.top  # room above the first device for the n1 jumper
     mos = []
     for i in range(k):
-        t = cv.place(xm, x_m + i * pitch, y_m)
+        t = cv.place(xm, x_m, top_y - i * pitch, rot=90.0)
         mos.append(mos_terminals(cv, xm, t))
-    # n1: resistor top head to the first MOS's left pad
-    p = mos[0]["left"]
-    cv.box(MET1, rt["top"].left, p.bottom, p.right, p.top)
-    # n2..: right pad of device i to left pad of device i+1; gates along the top strips
+    # n1: up from the first device's upper pad, then left, above its gate strips, to the top head
+    p = mos[0]["pad1"]
+    cv.box(MET1, p.left, p.bottom, p.right, p.top + 2 * space)
+    cv.box(MET1, rt["top"].left, p.top + space, p.right, p.top + 2 * space)
+    # n2..: lower pad of device i down to the upper pad of device i+1, between the gate strips
     for i in range(k - 1):
-        a, b = mos[i]["right"], mos[i + 1]["left"]
-        cv.box(MET1, a.left, a.bottom, b.right, b.top)
-        s, u = mos[i]["gate_top"], mos[i + 1]["gate_top"]
-        cv.box(MET1, s.left, s.bottom, u.right, s.top)
-    # guard ring around everything, gap g from the content
+        a, b = mos[i]["pad0"], mos[i + 1]["pad1"]
+        cv.box(MET1, a.left, b.bottom, a.right, a.top)
+    # vctrl: the gate strips on the resistor's side, joined down the column
+    left = [m["gate0"] for m in mos]
+    cv.box(MET1, left[0].left, left[-1].bottom, left[0].right, left[0].top)
     content = cv.top.dbbox()
     w, h = content.right + g, content.top + g
     ring = cv.read(ring_writer(w, h))
     cv.place(ring, 0.0, 0.0)
     ring_m1 = cv.shapes(ring, MET1)
     cv.label(MET1, "a", rt["bot"])
-    cv.label(MET1, "b", mos[-1]["right"])
-    cv.label(MET1, "vctrl", mos[0]["gate_top"])
+    cv.label(MET1, "b", mos[-1]["pad0"])
+    cv.label(MET1, "vctrl", left[0])
     cv.label(MET1, "vss", min(ring_m1, key=lambda b: (b.bottom, b.left)))
     return cv.write(out)
 
