@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/filter.toml
 
-.PHONY: all lock netlists layout extract characterise study signoff test clean
+.PHONY: all lock netlists layout layout-views extract characterise study signoff test clean
 
 all: signoff
 
@@ -20,6 +20,10 @@ netlists:
 # Step 6: Magic writes each device with the kit's generators, KLayout places and wires them.
 layout:
 	$(PYTHON) -m designsizer.cli layout
+
+# PNG views of the layouts for docs/layout (committed, small).
+layout-views: layout
+	$(PYTHON) -m designsizer.cli views --out docs/layout
 
 # Flat extracted netlists of the cells, for the project's own characterisation.
 extract: layout netlists

@@ -15,6 +15,8 @@ def main(argv: list[str] | None = None) -> int:
     n = sub.add_parser("netlists", help="write the cells' SPICE schematics (step 5)")
     n.add_argument("--out", default=str(ROOT / "build" / "cells"))
     sub.add_parser("layout", help="draw every cell's layout into build/gds (step 6)")
+    v = sub.add_parser("views", help="PNG views of the built layouts")
+    v.add_argument("--out", default=str(ROOT / "docs" / "layout"))
     c = sub.add_parser("characterise", help="R_leg(vctrl) of the extracted leg at every corner")
     c.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "ds_rmos_leg.spice"))
     c.add_argument("--docs", default=str(ROOT / "docs"))
@@ -27,6 +29,10 @@ def main(argv: list[str] | None = None) -> int:
         from .layout import cells
         for p in cells.build_all():
             print(f"wrote {p}")
+    elif args.cmd == "views":
+        from .layout import cells, view
+        for cell in cells.CELLS:
+            print(f"wrote {view.png(ROOT / 'build' / 'gds' / f'{cell}.gds', Path(args.out) / f'{cell}.png')}")
     elif args.cmd == "characterise":
         from . import legchar
         return legchar.main(Path(args.netlist), Path(args.docs))

@@ -121,3 +121,9 @@ def test_garbled_device_fails(tmp_path):
 def test_magic_failure_is_reported(tmp_path):
     with pytest.raises(magic.LayoutError):
         magic.write_devices([("ds_bad__x", "sky130_fd_pr__nokit_device", {"w": 1})], tmp_path, "bad")
+
+
+def test_view_of_a_missing_layout_fails(tmp_path):
+    from designsizer.layout import view
+    with pytest.raises(FileNotFoundError, match="missing"):
+        view.png(tmp_path / "none.gds", tmp_path / "none.png")
