@@ -5,7 +5,10 @@ Corners: tt, ss_cold_rchigh, ff_hot_rclow, sf_hot, fs_cold (locked, signoff/filt
 
 ## First cut
 
-(written by the cell designer)
+The sizes (res_xhigh_po_0p35, L 27 um; k = 2 nfet_01v8, W 0.5 um, L 10 um; vcm 0.5 V) come from the
+hand calculation in docs/first_cut.md: a leg of about 1 MOhm at the 10 kHz setting with a poly share
+of 0.2. That calculation put the tt 10 kHz setting at vctrl 1.36 V and R_leg(1.8 V) at 479 kOhm;
+the extracted leg below gives 1.386 V and 492.9 kOhm at tt. Step 4 re-chooses these sizes.
 
 ## R_leg per corner
 
