@@ -40,4 +40,14 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | ds_mim_array | 2 x 2 units inside a ring of dummy units | DRC, LVS, PEX in signoff |
 
 No row of the specification is met yet: signoff/pending lists every row, cell and fault not yet
-built or met. The plan is in docs/ (first cut: docs/first_cut.md; review table: docs/review.md).
+built or met.
+
+## Documents
+
+| document | what |
+|---|---|
+| docs/first_cut.md | hand calculation of the first leg and MiM sizes, and the MiM capacitance against the extracted cells |
+| docs/rmos_leg.md | R_leg(vctrl) of the extracted leg at the five locked corners and two of the project's own (`make characterise`), with its hand checks and plot |
+| docs/review.md | the design-review table: each finding, the test or run that answers it, and its state |
+| docs/study_second_review.md | the simulations behind the second review's cases (`make study`) |
+| docs/layout/CELL.png | views of the built layouts, written by `make layout-views` |
