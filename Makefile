@@ -33,6 +33,10 @@ extract: layout netlists
 characterise: extract
 	$(PYTHON) -m designsizer.cli characterise
 
+# The second review's shortest simulations: docs/study_second_review.md (schematic-level legs).
+study:
+	$(PYTHON) -m designsizer.study
+
 signoff: layout netlists
 	$(SIGNOFF) run $(CONFIG)
 
