@@ -19,15 +19,20 @@ class DesignError(ValueError):
     """A design file that is missing, garbled or out of the devices' range."""
 
 
-def load(path: Path = DESIGN) -> dict:
+def read_toml(path: Path, what: str, error: type[Exception]) -> dict:
+    """A TOML input of the project; a missing or garbled file raises `error`."""
     path = Path(path)
     if not path.is_file():
-        raise DesignError(f"design file {path} is missing")
+        raise error(f"{what} {path} is missing")
     try:
         with open(path, "rb") as fh:
-            data = tomllib.load(fh)
+            return tomllib.load(fh)
     except tomllib.TOMLDecodeError as err:
-        raise DesignError(f"design file {path} is garbled: {err}") from None
+        raise error(f"{what} {path} is garbled: {err}") from None
+
+
+def load(path: Path = DESIGN) -> dict:
+    data = read_toml(path, "design file", DesignError)
     check_leg(_section(data, "leg"))
     check_mim(_section(data, "mim"), _section(data, "mim_array"))
     return data
