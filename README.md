@@ -39,8 +39,12 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | ds_mim_unit | one cap_mim_m3_1 unit | DRC, LVS, PEX in signoff |
 | ds_mim_array | 2 x 2 units inside a ring of dummy units | DRC, LVS, PEX in signoff |
 
-One fault is planted: mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the MiM array's
-pitch under the capm spacing, and signoff's faults check must see drc fail on that copy.
+Two faults are planted, each a patch that signoff's faults check applies to a copy of the project:
+
+| fault | patch | what it breaks | must fail |
+|---|---|---|---|
+| mim_spacing_cut | tests/faults/mim_spacing_cut.patch | the MiM array's pitch cut under the capm spacing | drc |
+| resistor_via_open | tests/faults/resistor_via_open.patch | the contacts under the top head of the leg's resistor deleted, which opens the chain between the poly part and the first triode device | lvs |
 
 No row of the specification is met yet: signoff/pending lists every row, cell and fault not yet
 built or met.
