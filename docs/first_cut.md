@@ -23,7 +23,7 @@ For 0.2 of 1 MOhm, l = 200 kOhm x 0.2712 um / 2000 ohm + 0.0592 = 27.2 um; taken
 
     R_poly = 2000 x 26.94 / 0.2712 + 2 x 188.2 / (0.294 - 0.0228 + 1.41) = 198.7 kOhm + 0.22 kOhm = 198.9 kOhm
 
-(drawn squares: 27 / 0.35 = 77.1; counting drawn squares would read 154 kOhm, 29 % low).
+(drawn squares: 27 / 0.35 = 77.1; counting drawn squares would read 154 kOhm, 22 % below 198.9 kOhm).
 
 MOS part. At the 10 kHz setting the two devices carry 800 kOhm, 400 kOhm each. In triode at small
 V_DS, R = 1 / (k'_n (W/L) V_ov). With the source at vcm = 0.5 V the threshold rises by body effect:
