@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/filter.toml
 
-.PHONY: all lock netlists layout layout-views extract characterise study signoff test clean
+.PHONY: all lock netlists layout layout-views extract characterise mim study signoff test clean
 
 all: signoff
 
@@ -32,6 +32,10 @@ extract: layout netlists
 # R_leg(vctrl) of the extracted leg at every corner: docs/rmos_leg.md and its plot.
 characterise: extract
 	$(PYTHON) -m designsizer.cli characterise
+
+# Extracted MiM unit and array against the hand value at tt and the two RC extremes (docs/first_cut.md).
+mim: extract
+	$(PYTHON) -m designsizer.cli mim
 
 # The second review's shortest simulations: docs/study_second_review.md (schematic-level legs).
 study:

@@ -1,5 +1,3 @@
-"""designsizer command line: one sub-command a step of the flow (each a Make target)."""
-
 from __future__ import annotations
 
 import argparse
@@ -10,8 +8,9 @@ from . import ROOT
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="designsizer", description=__doc__)
-    sub = ap.add_subparsers(dest="cmd", required=True)
+    parser = argparse.ArgumentParser(prog="designsizer",
+                                     description="one sub-command a step of the flow, each a Make target")
+    sub = parser.add_subparsers(dest="cmd", required=True)
     n = sub.add_parser("netlists", help="write the cells' SPICE schematics (step 5)")
     n.add_argument("--out", default=str(ROOT / "build" / "cells"))
     sub.add_parser("layout", help="draw every cell's layout into build/gds (step 6)")
@@ -20,7 +19,8 @@ def main(argv: list[str] | None = None) -> int:
     c = sub.add_parser("characterise", help="R_leg(vctrl) of the extracted leg at every corner")
     c.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "ds_rmos_leg.spice"))
     c.add_argument("--docs", default=str(ROOT / "docs"))
-    args = ap.parse_args(argv)
+    sub.add_parser("mim", help="extracted MiM unit and array against the hand value, as a markdown table")
+    args = parser.parse_args(argv)
     if args.cmd == "netlists":
         from . import schematic
         for p in schematic.write_all(Path(args.out)):
@@ -36,6 +36,9 @@ def main(argv: list[str] | None = None) -> int:
     elif args.cmd == "characterise":
         from . import legchar
         return legchar.main(Path(args.netlist), Path(args.docs))
+    elif args.cmd == "mim":
+        from . import mimchar
+        return mimchar.main()
     return 0
 
 

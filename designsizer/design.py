@@ -1,5 +1,3 @@
-"""Reads designs/filter/design.toml, the hand-written choices, and checks the fields each step uses."""
-
 from __future__ import annotations
 
 import tomllib
@@ -13,11 +11,14 @@ MOS_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 POLY_WIDTH_UM = {"sky130_fd_pr__res_xhigh_po_0p35": 0.35, "sky130_fd_pr__res_xhigh_po_0p69": 0.69,
                  "sky130_fd_pr__res_xhigh_po_1p41": 1.41}
 MIM_DEVICES = ("sky130_fd_pr__cap_mim_m3_1",)
+MAX_COUNT = 16  # units a side of the MiM array, and dummy rings
 
 
 class DesignError(ValueError):
     """A design file that is missing, garbled or out of the devices' range."""
 
+
+# ---- READING ----
 
 def read_toml(path: Path, what: str, error: type[Exception]) -> dict:
     """A TOML input of the project; a missing or garbled file raises `error`."""
@@ -33,27 +34,47 @@ def read_toml(path: Path, what: str, error: type[Exception]) -> dict:
 
 def load(path: Path = DESIGN) -> dict:
     data = read_toml(path, "design file", DesignError)
+    check_filter(_section(data, "filter"))
     check_leg(_section(data, "leg"))
     check_mim(_section(data, "mim"), _section(data, "mim_array"))
+    check_leg_char(_section(data, "leg_char"))
     return data
 
 
 def _section(data: dict, name: str) -> dict:
     if name not in data:
         raise DesignError(f"design file lacks [{name}]")
+    if not isinstance(data[name], dict):
+        raise DesignError(f"design file's {name} is not a [{name}] table")
     return data[name]
 
 
-def _num(sec: dict, key: str, lo: float, hi: float) -> float:
-    if key not in sec:
+def _num(section: dict, key: str, lo: float, hi: float) -> float:
+    if key not in section:
         raise DesignError(f"design file lacks {key}")
-    value = sec[key]
+    value = section[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not lo <= value <= hi:
         raise DesignError(f"{key} = {value!r} is outside {lo} to {hi}")
     return float(value)
 
 
+def _count(section: dict, key: str, lo: int, hi: int) -> int:
+    value = section.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or not lo <= value <= hi:
+        raise DesignError(f"mim_array {key} = {value!r} is not a count in {lo} to {hi}")
+    return value
+
+
+# ---- SECTIONS OF THE DESIGN FILE ----
+
+def check_filter(filter_section: dict) -> None:
+    _num(filter_section, "fc_khz", 8, 12)  # the specification's tuning range
+    _num(filter_section, "vcm_v", 0.1, 1.0)  # an NMOS leg needs vctrl (at most 1.8 V) a threshold above vcm
+
+
 def check_leg(leg: dict) -> None:
+    if not isinstance(leg, dict):
+        raise DesignError(f"leg {leg!r} is not a table")
     if leg.get("mos_device") not in MOS_DEVICES:
         raise DesignError(f"mos_device {leg.get('mos_device')!r} is not one of {MOS_DEVICES}")
     if leg.get("poly_device") not in POLY_WIDTH_UM:
@@ -69,13 +90,29 @@ def check_leg(leg: dict) -> None:
     _num(leg, "guard_gap_um", 0.5, 10)
 
 
-def check_mim(mim: dict, arr: dict) -> None:
+def check_mim(mim: dict, array: dict) -> None:
     if mim.get("device") not in MIM_DEVICES:
         raise DesignError(f"MiM device {mim.get('device')!r} is not one of {MIM_DEVICES}")
     _num(mim, "unit_w_um", 2, 30)
     _num(mim, "unit_l_um", 2, 30)
     _num(mim, "gap_um", 1.2, 20)
-    for key in ("cols", "rows", "dummy_rings"):
-        v = arr.get(key)
-        if not isinstance(v, int) or isinstance(v, bool) or not 0 <= v <= 16 or (v == 0 and key != "dummy_rings"):
-            raise DesignError(f"mim_array {key} = {v!r} is not a count in range")
+    _count(array, "cols", 1, MAX_COUNT)
+    _count(array, "rows", 1, MAX_COUNT)
+    # At least one ring: the array's vss is labelled on a dummy, and with none it would land on
+    # an active unit's bottom plate and short vss to bot.
+    _count(array, "dummy_rings", 1, MAX_COUNT)
+
+
+def check_leg_char(leg_char: dict) -> None:
+    for key in ("vctrl_start_v", "vctrl_stop_v", "ratio_lo_v", "ratio_hi_v", "hand_check_vctrl_v"):
+        _num(leg_char, key, 0, 1.8)
+    _num(leg_char, "vctrl_step_v", 0.001, 1.8)
+    _num(leg_char, "dv_mv", 0.1, 50)
+
+    # The locked names are pdk.all_corners' check: it needs the limits file, which a design
+    # file does not.
+    from . import pdk
+    try:
+        pdk.extra_corners(leg_char.get("extra_corners", []))
+    except pdk.PdkError as err:
+        raise DesignError(f"[leg_char] extra_corners: {err}") from None

@@ -1,25 +1,20 @@
-"""PDK_ROOT, the sky130 model library and the corners (read from the locked limits file).
-
-The corners are never retyped: they come from signoff/filter.limits.toml, the project's copy of the
-locked specification. A corner's model header is the kit's own section of sky130.lib.spice for its
-process, with the resistor and capacitor parameter files swapped for the corner's res and cap.
-"""
-
 from __future__ import annotations
 
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, design
 
 KIT = "sky130"
 LIMITS = ROOT / "signoff" / "filter.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RC_LEVELS = {"high": "high", "low": "low", None: "nom"}
 RESCAP_NAME = {"high": "high", "low": "low", "nom": "typical"}
+CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
+VDD_RANGE_V = (0.5, 5.5)  # a corner outside these is a typing error
+TEMP_RANGE_C = (-55.0, 150.0)
 
 
 class PdkError(RuntimeError):
@@ -34,6 +29,19 @@ class Corner:
     temp: float
     res: str = "nom"
     cap: str = "nom"
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name.strip():
+            raise PdkError(f"corner name {self.name!r} is not a non-empty string")
+        if self.process not in PROCESSES:
+            raise PdkError(f"corner {self.name}: unknown process {self.process!r}")
+        for what, value, (lo, hi) in (("vdd", self.vdd, VDD_RANGE_V), ("temp", self.temp, TEMP_RANGE_C)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not lo <= value <= hi:
+                raise PdkError(f"corner {self.name}: {what} = {value!r} is not a number in {lo:g} to {hi:g}")
+            object.__setattr__(self, what, float(value))
+        for what, value in (("res", self.res), ("cap", self.cap)):
+            if not isinstance(value, str) or value not in RESCAP_NAME:
+                raise PdkError(f"corner {self.name}: {what} level {value!r} is not nom, high or low")
 
 
 def pdk_root() -> Path:
@@ -60,48 +68,77 @@ def model_library(kit: str = KIT) -> Path:
 
 
 def magicrc(kit: str = KIT) -> Path:
-    rc = kit_dir(kit) / "libs.tech" / "magic" / "sky130A.magicrc"
+    kit_path = kit_dir(kit)
+    rc = kit_path / "libs.tech" / "magic" / f"{kit_path.name}.magicrc"
     if not rc.is_file():
         raise PdkError(f"Magic start-up file {rc} is missing")
     return rc
 
 
 def _corner_from(entry: dict) -> Corner:
-    try:
-        name, process = entry["name"], entry["process"]
-        vdd, temp = float(entry["vdd"]), float(entry["temp"])
-    except KeyError as err:
-        raise PdkError(f"corner {entry!r} lacks {err}") from None
-    if process not in PROCESSES:
-        raise PdkError(f"corner {name}: unknown process {process!r}")
-    res, cap = entry.get("res"), entry.get("cap")
-    for what, value in (("res", res), ("cap", cap)):
-        if value not in RC_LEVELS:
-            raise PdkError(f"corner {name}: {what} = {value!r} is not high or low")
-    return Corner(name, process, vdd, temp, RC_LEVELS[res], RC_LEVELS[cap])
+    if not isinstance(entry, dict):
+        raise PdkError(f"corner {entry!r} is not a table")
+    unknown = sorted(set(entry) - set(CORNER_KEYS))
+    if unknown:
+        raise PdkError(f"corner {entry.get('name')!r} has unknown keys {unknown}")
+    missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+    if missing:
+        raise PdkError(f"corner {entry!r} lacks {missing}")
+    levels = []
+    for what in ("res", "cap"):
+        value = entry.get(what)
+        if not (value is None or isinstance(value, str)) or value not in RC_LEVELS:
+            raise PdkError(f"corner {entry['name']!r}: {what} = {value!r} is not high or low")
+        levels.append(RC_LEVELS[value])
+    return Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"], *levels)
 
 
 def corners(limits: Path = LIMITS) -> list[Corner]:
     """The locked corners, in the locked file's order."""
     if not Path(limits).is_file():
         raise PdkError(f"limits file {limits} is missing (run make lock)")
-    with open(limits, "rb") as fh:
-        data = tomllib.load(fh)
+    data = design.read_toml(limits, "limits file", PdkError)
     if data.get("kit") != KIT:
         raise PdkError(f"limits file {limits} names kit {data.get('kit')!r}, not {KIT}")
-    found = [_corner_from(c) for c in data.get("corner", [])]
+    entries = data.get("corner", [])
+    if not isinstance(entries, list):
+        raise PdkError(f"limits file {limits}: corner is not a list of [[corner]] tables")
+    found = [_corner_from(c) for c in entries]
     if not found:
         raise PdkError(f"limits file {limits} has no [[corner]]")
+    names = [c.name for c in found]
+    repeated = sorted({n for n in names if names.count(n) > 1})
+    if repeated:
+        raise PdkError(f"limits file {limits} names corners {repeated} more than once")
     return found
 
 
-def extra_corners(entries: list[dict]) -> list[Corner]:
-    """The project's own corners from a design file (never the locked ones)."""
-    return [_corner_from(e) for e in entries]
+def extra_corners(entries: list[dict], locked_names: tuple[str, ...] = ()) -> list[Corner]:
+    """The project's own corners from a design file. A name may appear once, and never as a locked
+    corner's, so that a project corner can never stand in for a locked one."""
+    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+        raise PdkError(f"extra corners {entries!r} are not a list of tables")
+    found = [_corner_from(e) for e in entries]
+    names = [c.name for c in found]
+    repeated = sorted({n for n in names if names.count(n) > 1})
+    if repeated:
+        raise PdkError(f"project corners {repeated} are named more than once")
+    taken = sorted(set(names) & set(locked_names))
+    if taken:
+        raise PdkError(f"project corners {taken} take the names of locked corners")
+    return found
+
+
+def all_corners(extra_entries: list[dict], limits: Path = LIMITS) -> list[tuple[Corner, bool]]:
+    """(corner, locked): the locked corners in their order, then the project's own."""
+    locked = corners(limits)
+    own = extra_corners(extra_entries, tuple(c.name for c in locked))
+    return [(c, True) for c in locked] + [(c, False) for c in own]
 
 
 def corner_header(corner: Corner, kit: str = KIT) -> str:
-    """ngspice lines that load the models of one corner, with absolute include paths."""
+    """ngspice lines that load the models of one corner, with absolute include paths: the kit's own
+    section for the process, with the resistor and capacitor parameter files swapped for the corner's."""
     lib = model_library(kit)
     text = lib.read_text()
     match = re.search(rf"^\.lib {corner.process}\n(.*?)^\.endl {corner.process}\b", text, re.M | re.S)

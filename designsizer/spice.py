@@ -1,9 +1,3 @@
-"""Runs ngspice in batch: one run folder a worker, one thread a run, fixed counts and seeds.
-
-A run that ngspice reports as failed, or whose output holds an error line, raises SpiceError; its
-deck and output stay in the run folder for reading.
-"""
-
 from __future__ import annotations
 
 import os
@@ -13,8 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 SEED = 1  # the fixed seed of every run
-ERROR = re.compile(r"^\s*(Error|ERROR|.*fatal error|.*could not find a valid modelname|.*singular matrix)",
-                   re.M)
+# ngspice exits 0 after most control-section errors, so its output is read for them. A print of a
+# missing vector leaves only a checkvalid warning, and a failed meas leaves a "failed!" line.
+ERROR = re.compile(r"^\s*(Error|ERROR|.*fatal error|.*could not find a valid modelname|.*singular matrix"
+                   r"|Warning from checkvalid: vector .* is not available|\.?meas\w*\s.*\bfailed!).*", re.M)
 
 
 class SpiceError(RuntimeError):
@@ -22,8 +18,9 @@ class SpiceError(RuntimeError):
 
 
 def run(deck: str, run_dir: Path, name: str = "deck", timeout_s: int = 1800) -> str:
-    """Writes deck to run_dir/name.sp, runs ngspice -b there and returns its output.
-    The time-out is a guard against a hung process, never a simulation limit: it fails the run."""
+    """Writes deck to run_dir/name.sp, runs ngspice -b there and returns its output. A failed run
+    keeps its deck and output (name.out) in run_dir. The time-out is a guard against a hung process,
+    never a simulation limit: it fails the run."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     path = run_dir / f"{name}.sp"

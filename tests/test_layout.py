@@ -1,6 +1,3 @@
-"""Tests of step 6 (designsizer/layout): the cells build from design.toml, ports are labelled on
-their metal, the leg sits in a guard ring, and a device whose terminals cannot be found fails."""
-
 import copy
 
 import klayout.db as db
@@ -98,6 +95,13 @@ def test_wide_array_is_refused(tmp_path):
     with pytest.raises(place.PlaceError, match="met5"):
         place.mim_array({"ds_mim_unit__xc": tmp_path / "x.gds"}, DATA["mim"],
                         {"cols": 3, "rows": 2, "dummy_rings": 1}, tmp_path / "a.gds")
+
+
+def test_array_without_a_dummy_ring_is_refused(tmp_path):
+    for array in ({"cols": 2, "rows": 2, "dummy_rings": 0}, {"cols": 0, "rows": 2, "dummy_rings": 1},
+                  {"cols": 2, "rows": 2, "dummy_rings": True}):
+        with pytest.raises(place.PlaceError, match="count of 1 or more"):
+            place.mim_array({"ds_mim_unit__xc": tmp_path / "x.gds"}, DATA["mim"], array, tmp_path / "a.gds")
 
 
 def test_garbled_device_fails(tmp_path):

@@ -1,5 +1,3 @@
-"""Tests of designsizer/mimchar.py: the extracted MiM unit and array against the hand value."""
-
 import pytest
 
 from designsizer import design, mimchar, pdk
@@ -15,8 +13,21 @@ def test_hand_value_of_one_unit():
     assert mimchar.hand_unit_pf(30, 30, "high") > mimchar.hand_unit_pf(30, 30) > mimchar.hand_unit_pf(30, 30, "low")
 
 
+def test_unknown_cap_level_or_size_fails():
+    for cap in ("mid", None, ["nom"]):
+        with pytest.raises(mimchar.MimError, match="cap level"):
+            mimchar.hand_unit_pf(30, 30, cap)
+    for w_um in (0, -1.0, float("nan"), "30", True):
+        with pytest.raises(mimchar.MimError, match="unit w"):
+            mimchar.hand_unit_pf(w_um, 30)
+
+
 def test_check_limits():
     assert mimchar.check(1.09, 1.0) == pytest.approx(0.09)
+    assert mimchar.check(0.91, 1.0) == pytest.approx(-0.09)
+    for hand_pf in (0.0, -1.0, float("nan")):
+        with pytest.raises(mimchar.MimError, match="hand value"):
+            mimchar.check(1.0, hand_pf)
     with pytest.raises(mimchar.MimError):
         mimchar.check(1.11, 1.0)
     with pytest.raises(mimchar.MimError):
@@ -29,7 +40,7 @@ def test_check_limits():
 
 def test_parse_refuses_garbled_output():
     assert mimchar.parse_c_pf("noise\nc_pf = 1.90e+00\n") == pytest.approx(1.9)
-    for bad in ("", "c_pf = nan", "c_pf = -1.0", "c_pf = 0"):
+    for bad in ("", "c_pf = nan", "c_pf = -1.0", "c_pf = 0", "c_pf = abc", "c_pf = 1.9p"):
         with pytest.raises(mimchar.MimError):
             mimchar.parse_c_pf(bad)
 
@@ -37,6 +48,32 @@ def test_parse_refuses_garbled_output():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(mimchar.MimError, match="missing"):
         mimchar.measure_pf("ds_mim_unit", ["top", "bot"], tmp_path / "none.spice", TT, tmp_path)
+
+
+def test_wrong_ports_fail(tmp_path):
+    with pytest.raises(mimchar.MimError, match="has ports"):
+        mimchar.measure_pf("ds_mim_array", ["bot", "top", "vss"], mimchar.extracted("ds_mim_array"), TT, tmp_path)
+    with pytest.raises(mimchar.MimError, match="no .subckt ds_mim_unit"):
+        mimchar.measure_pf("ds_mim_unit", ["top", "bot"], mimchar.extracted("ds_mim_array"), TT, tmp_path)
+
+
+def test_table_at_three_corners(tmp_path, capsys):
+    assert mimchar.main(tmp_path) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].endswith("| unit vs hand | array vs 4 x hand |")
+    assert [line.split(" | ")[0] for line in lines[2:]] == ["| tt", "| ss_cold_rchigh", "| ff_hot_rclow"]
+
+
+def test_table_fails_on_a_check_or_a_run(tmp_path, capsys, monkeypatch):
+    hand = mimchar.hand_unit_pf
+    monkeypatch.setattr(mimchar, "hand_unit_pf", lambda w_um, l_um, cap: 2 * hand(w_um, l_um, cap))
+    assert mimchar.main(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert "FAIL |" in captured.out and "off the hand value" in captured.err
+    monkeypatch.setattr(mimchar, "extracted", lambda cell: tmp_path / f"{cell}.spice")
+    assert mimchar.main(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "mim: FAIL: extracted netlist" in captured.err
 
 
 def test_extracted_unit_and_array_against_hand(tmp_path):

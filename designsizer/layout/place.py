@@ -1,14 +1,11 @@
-"""KLayout Python (klayout.db): places the devices that Magic wrote, wires them and labels the ports.
-
-Coordinates are in um. Each device cell keeps the origin that Magic gave it; terminals are found from
-the device's own metal, so a re-sized device moves its wires with it.
-"""
-
 from __future__ import annotations
 
 from pathlib import Path
 
 import klayout.db as db
+
+# Coordinates are in um. Each device cell keeps the origin that Magic gave it, and its terminals are
+# found from its own metal, so a re-sized device moves its wires with it.
 
 MET1, MET3, MET4 = (68, 20), (70, 20), (71, 20)
 LABEL = {MET1: (68, 5), MET3: (70, 5), MET4: (71, 5)}
@@ -182,8 +179,11 @@ def mim_array(devices: dict[str, Path], mim: dict, arr: dict, out: Path) -> Path
     """ds_mim_array: cols x rows active units inside dummy rings. Unit columns alternate in mirror so
     that the top plates of each pair of active columns face each other (met4 bridges); bottom plates
     are joined in met3; each dummy has its top shorted to its bottom, and the dummies are joined in
-    met3 to vss."""
+    met3 to vss. The vss label goes on the corner dummy, so at least one ring is needed."""
     cols, rows, ring = arr["cols"], arr["rows"], arr["dummy_rings"]
+    for key, value in (("cols", cols), ("rows", rows), ("dummy_rings", ring)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise PlaceError(f"mim_array {key} = {value!r} is not a count of 1 or more")
     if cols > 2:
         raise PlaceError("more than 2 active columns need top-plate routing in met5, not drawn yet")
     gap = float(mim["gap_um"])
