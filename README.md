@@ -28,6 +28,9 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | `make layout` | step 6: Magic writes each device with the kit's generators (layout/devices.tcl); KLayout Python (designsizer/layout/place.py) places, wires and labels them: build/gds/CELL.gds |
 | `make extract` | `signoff extract`: flat extracted netlists in build/extracted |
 | `make characterise` | R_leg(vctrl) of the extracted leg at every corner: docs/rmos_leg.md |
+| `make mim` | the extracted MiM unit and array against the hand value at tt and the two RC extremes, printed as the table of docs/first_cut.md |
+| `make study` | the second review's shortest simulations of schematic-level legs: docs/study_second_review.md |
+| `make layout-views` | PNG views of the layouts: docs/layout/CELL.png |
 | `make signoff` | `signoff run signoff/filter.toml` (DRC, LVS, PEX, specification, rebuilt views) |
 | `make test` | pytest |
 

@@ -55,9 +55,9 @@ DR9's 200, so the filter will need cap_mim_m3_2 stacked over m3_1 (the plan, sec
 that is step 3's and step 4's choice. The first array is 2 x 2 active units inside one ring of dummy
 units (both plates of each dummy at vss), 4 x 1.818 = 7.27 pF of device capacitance.
 
-Extracted against hand (python3 -c calling designsizer.mimchar.measure_pf on
-build/extracted/ds_mim_unit.spice and ds_mim_array.spice, 2026-12-23; the test
-tests/test_mimchar.py repeats the tt row with a 10 % tolerance):
+The table below compares the extracted cells with the hand value. It was printed by `make mim`
+(python3 -m designsizer.cli mim, on build/extracted/ds_mim_unit.spice and ds_mim_array.spice) on
+2026-12-23, and tests/test_mimchar.py repeats the tt row with a 10 % tolerance.
 
 | corner | hand unit (pF) | extracted unit (pF) | extracted array (pF) | unit vs hand | array vs 4 x hand |
 |---|---|---|---|---|---|
