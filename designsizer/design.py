@@ -18,7 +18,7 @@ class DesignError(ValueError):
     """A design file that is missing, garbled or out of the devices' range."""
 
 
-# ---- READING ----
+# READING
 
 def read_toml(path: Path, what: str, error: type[Exception]) -> dict:
     """A TOML input of the project; a missing or garbled file raises `error`."""
@@ -65,7 +65,7 @@ def _count(section: dict, key: str, lo: int, hi: int) -> int:
     return value
 
 
-# ---- SECTIONS OF THE DESIGN FILE ----
+# SECTIONS OF THE DESIGN FILE
 
 def check_filter(filter_section: dict) -> None:
     _num(filter_section, "fc_khz", 8, 12)  # the specification's tuning range

@@ -1,12 +1,3 @@
-"""Characterises the tuning leg ds_rmos_leg: R_leg(vctrl) of the extracted netlist at every corner.
-
-`make characterise` (python3 -m designsizer.cli characterise) fills benches/rmos_leg_char.spice once a
-corner (the locked ones, then the project's own from [leg_char].extra_corners), runs the decks in
-build/char/rmos_leg/CORNER/, reads their wrdata tables back and writes docs/rmos_leg.md with
-docs/rmos_leg_r_vctrl.png. Three checks fail the step: the poly part at tt against the kit's
-equations, the extracted leg against the schematic leg, and the DC figure against an AC measure.
-"""
-
 from __future__ import annotations
 
 import math
@@ -30,6 +21,8 @@ SCHEMATIC_TOL = 0.02           # the wiring of the extracted leg is below 1 % of
 AC_TOL = 0.01                  # chord (dv = 10 mV) against slope of a near-linear leg
 LEAK_SHARE = 0.01              # i_b off i_a by more than this: the point is set by leakage to vss
 GRID_TOL_V = 1e-6              # wrdata prints 9 digits; a grid point is "exactly" within this
+GRID_STEPS_TOL = 1e-6          # a sweep span is a whole number of steps within this
+DV_MAX_V = 0.1                 # dv from here up is no longer a small-signal test
 DC_COLUMNS = 10                # five wrdata pairs: r_leg r_poly r_mos i_a i_b
 AC_COLUMNS = 2
 FIRST_CUT = "## First cut"
@@ -66,38 +59,63 @@ class Settings:
 
 def sweep_count(start_v: float, stop_v: float, step_v: float) -> int:
     """Number of fixed points from start to stop in step; the span must be whole steps."""
+    if not all(math.isfinite(x) for x in (start_v, stop_v, step_v)):
+        raise LegCharError(f"sweep {start_v} to {stop_v} V in {step_v} V is not a finite range")
     if not step_v > 0 or not stop_v > start_v:
         raise LegCharError(f"sweep {start_v} to {stop_v} V in {step_v} V is not increasing")
     steps = (stop_v - start_v) / step_v
-    if abs(steps - round(steps)) > 1e-6:
+    if abs(steps - round(steps)) > GRID_STEPS_TOL:
         raise LegCharError(f"sweep {start_v} to {stop_v} V is not a whole number of {step_v} V steps")
     return int(round(steps)) + 1
 
 
+def _table(data: dict, name: str) -> dict:
+    if not isinstance(data.get(name), dict):
+        raise LegCharError(f"design file lacks the table [{name}]")
+    return data[name]
+
+
+def _number(table: dict, section: str, key: str) -> float:
+    """A finite TOML number; a string, a bool or nan is an error, never converted."""
+    if key not in table:
+        raise LegCharError(f"design file lacks [{section}].{key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LegCharError(f"design file: [{section}].{key} = {value!r} is not a number")
+    return float(value)
+
+
 def settings(data: dict) -> Settings:
-    try:
-        ch, vcm_v = data["leg_char"], float(data["filter"]["vcm_v"])
-        s = Settings(vcm_v, float(ch["dv_mv"]) / 1e3, float(ch["vctrl_start_v"]), float(ch["vctrl_stop_v"]),
-                     float(ch["vctrl_step_v"]), 0, float(ch["ratio_lo_v"]), float(ch["ratio_hi_v"]),
-                     float(ch["hand_check_vctrl_v"]))
-    except KeyError as err:
-        raise LegCharError(f"design file lacks {err}") from None
-    if not 0 < s.dv_v < 0.1:
-        raise LegCharError(f"dv = {s.dv_v * 1e3:g} mV is not a small-signal test voltage")
-    return Settings(**{**s.__dict__, "count": sweep_count(s.start_v, s.stop_v, s.step_v)})
+    leg_char = _table(data, "leg_char")
+    vcm_v = _number(_table(data, "filter"), "filter", "vcm_v")
+    if not vcm_v > 0:
+        raise LegCharError(f"vcm = {vcm_v:g} V is not a positive voltage")
+    dv_v = _number(leg_char, "leg_char", "dv_mv") / 1e3
+    if not 0 < dv_v < DV_MAX_V:
+        raise LegCharError(f"dv = {dv_v * 1e3:g} mV is not a small-signal test voltage (above 0, below "
+                           f"{DV_MAX_V * 1e3:g} mV)")
+    start_v, stop_v, step_v = (_number(leg_char, "leg_char", key)
+                               for key in ("vctrl_start_v", "vctrl_stop_v", "vctrl_step_v"))
+    return Settings(vcm_v, dv_v, start_v, stop_v, step_v, sweep_count(start_v, stop_v, step_v),
+                    _number(leg_char, "leg_char", "ratio_lo_v"), _number(leg_char, "leg_char", "ratio_hi_v"),
+                    _number(leg_char, "leg_char", "hand_check_vctrl_v"))
 
 
 def all_corners(data: dict) -> list[tuple[pdk.Corner, bool]]:
     """(corner, locked): the locked corners in their order, then the project's own."""
-    found = [(c, True) for c in pdk.corners()]
-    found += [(c, False) for c in pdk.extra_corners(data.get("leg_char", {}).get("extra_corners", []))]
-    names = [c.name for c, _ in found]
-    if len(set(names)) != len(names) or "tt" not in names:
-        raise LegCharError(f"corner names {names} repeat or lack tt")
+    leg_char = data.get("leg_char", {})
+    if not isinstance(leg_char, dict):
+        raise LegCharError("design file: [leg_char] is not a table")
+    try:
+        found = pdk.all_corners(leg_char.get("extra_corners", []))
+    except pdk.PdkError as err:
+        raise LegCharError(f"corners: {err}") from None
+    if "tt" not in [corner.name for corner, _ in found]:
+        raise LegCharError("the corners lack tt, which the hand checks need")
     return found
 
 
-# ---- decks and tables ----
+# DECKS AND TABLES
 
 def fill(template: str, fields: dict[str, object]) -> str:
     """Replaces each @name@; a mark left over or a field unused is an error."""
@@ -143,42 +161,48 @@ class Sweep:
     run_dir: Path = field(default=Path("."))
 
 
-def read_dc(path: Path, s: Settings) -> dict[str, list[float]]:
+DC_NAMES = ("r_leg", "r_poly", "r_mos", "i_a", "i_b")
+
+
+def read_dc(path: Path, config: Settings) -> dict[str, list[float]]:
     rows = spice.read_table(path, DC_COLUMNS)
-    if len(rows) != s.count:
-        raise LegCharError(f"{path}: {len(rows)} points, the sweep has {s.count}")
-    cols = {name: [r[2 * k + 1] for r in rows] for k, name in enumerate(("r_leg", "r_poly", "r_mos", "i_a", "i_b"))}
-    vctrl = [r[0] for r in rows]
-    for n, r in enumerate(rows):
-        if any(abs(r[2 * k] - r[0]) > GRID_TOL_V for k in range(5)):
-            raise LegCharError(f"{path}: row {n + 1} mixes sweep values {r[0::2]}")
-        if abs(r[0] - (s.start_v + n * s.step_v)) > GRID_TOL_V:
-            raise LegCharError(f"{path}: row {n + 1} is at vctrl {r[0]} V, not on the grid")
-    for n, (i_a, r) in enumerate(zip(cols["i_a"], cols["r_leg"])):
-        if not (math.isfinite(i_a) and i_a > 0 and math.isfinite(r) and r > 0):
-            raise LegCharError(f"{path}: row {n + 1} has I(a) = {i_a} A, R_leg = {r} ohm")
-    cols["vctrl"] = vctrl
-    return cols
+    if len(rows) != config.count:
+        raise LegCharError(f"{path}: {len(rows)} points, the sweep has {config.count}")
+    for number, row in enumerate(rows, 1):
+        if not all(math.isfinite(x) for x in row):
+            raise LegCharError(f"{path}: row {number} holds nan or inf ({row})")
+    columns = {name: [row[2 * k + 1] for row in rows] for k, name in enumerate(DC_NAMES)}
+    vctrl = [row[0] for row in rows]
+    for n, row in enumerate(rows):
+        if any(abs(row[2 * k] - row[0]) > GRID_TOL_V for k in range(len(DC_NAMES))):
+            raise LegCharError(f"{path}: row {n + 1} mixes sweep values {row[0::2]}")
+        if abs(row[0] - (config.start_v + n * config.step_v)) > GRID_TOL_V:
+            raise LegCharError(f"{path}: row {n + 1} is at vctrl {row[0]} V, not on the grid")
+    for n, (i_a, r_leg) in enumerate(zip(columns["i_a"], columns["r_leg"])):
+        if not (i_a > 0 and r_leg > 0):
+            raise LegCharError(f"{path}: row {n + 1} has I(a) = {i_a} A, R_leg = {r_leg} ohm")
+    columns["vctrl"] = vctrl
+    return columns
 
 
 def read_ac(path: Path) -> float:
     rows = spice.read_table(path, AC_COLUMNS)
-    if len(rows) != 1 or abs(rows[0][0] - 1.0) > 1e-9:
+    if len(rows) != 1 or not abs(rows[0][0] - 1.0) <= 1e-9:
         raise LegCharError(f"{path}: expected one point at 1 Hz, got {rows}")
-    r = rows[0][1]
-    if not (math.isfinite(r) and r > 0):
-        raise LegCharError(f"{path}: AC resistance {r} ohm")
-    return r
+    r_ac = rows[0][1]
+    if not (math.isfinite(r_ac) and r_ac > 0):
+        raise LegCharError(f"{path}: AC resistance {r_ac} ohm")
+    return r_ac
 
 
-def read_sweep(run_dir: Path, corner: pdk.Corner, locked: bool, source: str, s: Settings) -> Sweep:
-    dc = read_dc(Path(run_dir) / "leg_dc.txt", s)
+def read_sweep(run_dir: Path, corner: pdk.Corner, locked: bool, source: str, config: Settings) -> Sweep:
+    dc = read_dc(Path(run_dir) / "leg_dc.txt", config)
     r_ac = read_ac(Path(run_dir) / "leg_ac.txt")
     return Sweep(corner, locked, source, dc["vctrl"], dc["r_leg"], dc["r_poly"], dc["r_mos"], dc["i_a"],
-                 dc["i_b"], s.hand_check_vctrl_v, r_ac, Path(run_dir))
+                 dc["i_b"], config.hand_check_vctrl_v, r_ac, Path(run_dir))
 
 
-# ---- post-processing ----
+# POST-PROCESSING
 
 def index_at(vctrl_v: list[float], v: float) -> int:
     """The index of the sweep point at exactly v (within GRID_TOL_V); none is an error."""
@@ -229,6 +253,10 @@ def extremes(values: dict[str, float]) -> tuple[str, str]:
     """Names of the least and the greatest value; a tie goes to the first name in sort order."""
     if not values:
         raise LegCharError("no values to compare")
+    odd = sorted(name for name, x in values.items()
+                 if isinstance(x, bool) or not isinstance(x, (int, float)) or math.isnan(x))
+    if odd:
+        raise LegCharError(f"values of {odd} are not numbers, so there is no least or greatest")
     return (min(values, key=lambda n: (values[n], n)), min(values, key=lambda n: (-values[n], n)))
 
 
@@ -237,7 +265,7 @@ def leakage_bound(sweep: Sweep, i: int) -> bool:
     return abs(1 - sweep.i_b_a[i] / sweep.i_a_a[i]) > LEAK_SHARE
 
 
-# ---- hand calculation ----
+# HAND CALCULATION
 
 def kit_param(text: str, name: str, corner_factor: float) -> float:
     """Nominal value of `.param name = {a+corner_factor*b} + ...` in a kit parameter file."""
@@ -245,7 +273,14 @@ def kit_param(text: str, name: str, corner_factor: float) -> float:
                   rf"([-+0-9.eE]+)\s*\}}", text, re.M)
     if not m:
         raise LegCharError(f"parameter {name} not found in the form {{a+corner_factor*b}}")
-    return float(m.group(1)) + corner_factor * float(m.group(2))
+    return _kit_number(m.group(1), name) + corner_factor * _kit_number(m.group(2), name)
+
+
+def _kit_number(text: str, name: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise LegCharError(f"kit parameter {name}: {text!r} is not a number") from None
 
 
 @dataclass(frozen=True)
@@ -318,11 +353,11 @@ def hand_poly(corner: pdk.Corner, w_um: float, l_um: float) -> HandPoly:
     m = re.search(r"^\.param\s+corner_factor\s*=\s*([-+0-9.eE]+)", pdk.corner_header(corner), re.M)
     if not m:
         raise LegCharError(f"corner {corner.name}: no corner_factor in the model header")
-    cf = float(m.group(1))
+    corner_factor = _kit_number(m.group(1), "corner_factor")
     fet_text, res_text = fet.read_text(), res.read_text()
-    return HandPoly(w_um, l_um, corner.temp, kit_param(res_text, "sw_sky130_fd_pr__res_xhigh_po_rs", cf),
-                    kit_param(fet_text, "sw_polycd", cf), kit_param(res_text, "sw_poly_head_res", cf),
-                    fet.name, res.name)
+    return HandPoly(w_um, l_um, corner.temp, kit_param(res_text, "sw_sky130_fd_pr__res_xhigh_po_rs", corner_factor),
+                    kit_param(fet_text, "sw_polycd", corner_factor),
+                    kit_param(res_text, "sw_poly_head_res", corner_factor), fet.name, res.name)
 
 
 @dataclass(frozen=True)
@@ -360,7 +395,7 @@ def checks(ext_tt: Sweep, sch_tt: Sweep, hand: HandPoly, s: Settings) -> list[Ch
     ]
 
 
-# ---- runs ----
+# RUNS
 
 def characterise(corners: list[tuple[pdk.Corner, bool]], netlist: Path, s: Settings, run_root: Path = RUN_ROOT,
                  schematic: Path | None = SCHEMATIC) -> tuple[list[Sweep], Sweep | None]:
@@ -391,7 +426,7 @@ def characterise(corners: list[tuple[pdk.Corner, bool]], netlist: Path, s: Setti
     return ext, sch
 
 
-# ---- document ----
+# DOCUMENT
 
 def rel(path: Path) -> str:
     try:
@@ -535,10 +570,10 @@ def document(sweeps: list[Sweep], sch: Sweep, hand_tt: HandPoly, hands: dict[str
     return "\n".join(out) + "\n"
 
 
-def notes(sweeps: list[Sweep], hands: dict[str, HandPoly], s: Settings) -> list[str]:
+def notes(sweeps: list[Sweep], hands: dict[str, HandPoly], config: Settings) -> list[str]:
     """Observations read off the results (each line is computed, none is typed in)."""
     found = []
-    lo = s.ratio_lo_v
+    lo = config.ratio_lo_v
     bound = [w for w in sweeps if leakage_bound(w, index_at(w.vctrl_v, lo))]
     if bound:
         tops = []
@@ -549,11 +584,12 @@ def notes(sweeps: list[Sweep], hands: dict[str, HandPoly], s: Settings) -> list[
                      f"{LEAK_SHARE:.0%}): {', '.join(tops)}. There R_leg is set by the current from the inner "
                      f"nodes to vss, not by the channel (junction leakage, and ngspice's default gmin of "
                      f"1e-12 S across each junction), "
-                     f"so R({lo:g}) and the ratio R({lo:g})/R({s.ratio_hi_v:g}) are that current's figures.")
+                     f"so R({lo:g}) and the ratio R({lo:g})/R({config.ratio_hi_v:g}) are that current's figures.")
     missed = [w.corner.name for w in sweeps if crossing_v(w.vctrl_v, w.r_leg_ohm) is None]
     if missed:
-        found.append(f"- R_leg = 1 MOhm is not reached in {s.start_v:g} to {s.stop_v:g} V at: {', '.join(missed)}.")
-    v = s.hand_check_vctrl_v
+        found.append(f"- R_leg = 1 MOhm is not reached in {config.start_v:g} to {config.stop_v:g} V at: "
+                     f"{', '.join(missed)}.")
+    v = config.hand_check_vctrl_v
     poly = {w.corner.name: w.r_poly_ohm[index_at(w.vctrl_v, v)] for w in sweeps}
     by_res: dict[str, list[Sweep]] = {}
     flat = False
@@ -570,10 +606,12 @@ def notes(sweeps: list[Sweep], hands: dict[str, HandPoly], s: Settings) -> list[
                      f"({hot.corner.temp:g} C): simulated {sim:+.2%}, kit equations {kit:+.1%}.")
         flat = flat or (abs(kit) > POLY_TOL and abs(sim) < 0.1 * abs(kit))
     if flat:
-        found.append("- The simulated body of res_xhigh_po does not follow its model's tc1/tc2: the body "
-                     "resistance is an expression of v(t1,t2), and ngspice applies no model temperature "
-                     "coefficients to such a resistor (only the heads move). Away from 25 C the simulated "
-                     "poly part is off the kit equations by the tc1 term.")
+        found.append("- The simulated body of res_xhigh_po does not follow its model's tc1 and tc2. In the kit's "
+                     "combined models, which signoff and the project load, the body resistance is an expression "
+                     "of v(t1,t2), and ngspice applies no model temperature coefficients to such a resistor, so "
+                     "only the heads move. Away from 25 C the simulated poly part is off the kit equations by the "
+                     "tc1 term. The kit's older ngspice library (libs.tech/ngspice) does move the body "
+                     "(design review DR16).")
     mos = {w.corner.name: w.r_mos_ohm[index_at(w.vctrl_v, v)] for w in sweeps}
     lo_c, hi_c = extremes(mos)
     found.append(f"- MOS part at {v:g} V: least {mos[lo_c] / 1e3:.1f} kOhm ({lo_c}), greatest "
@@ -581,7 +619,7 @@ def notes(sweeps: list[Sweep], hands: dict[str, HandPoly], s: Settings) -> list[
     return found or ["- none"]
 
 
-# ---- step ----
+# STEP
 
 def main(netlist: Path, docs_dir: Path, run_root: Path = RUN_ROOT) -> int:
     try:

@@ -22,7 +22,7 @@ class MimError(RuntimeError):
     """A capacitance that could not be measured or that is off its hand value."""
 
 
-# ---- HAND VALUE AND CHECK ----
+# HAND VALUE AND CHECK
 
 def hand_unit_pf(w_um: float, l_um: float, cap: str = "nom") -> float:
     if not isinstance(cap, str) or cap not in CA_FF_UM2:
@@ -43,7 +43,7 @@ def check(measured_pf: float, hand_pf: float, tolerance: float = TOLERANCE) -> f
     return error
 
 
-# ---- RUNS ----
+# RUNS
 
 def deck(cell: str, ports: list[str], netlist: Path, corner: pdk.Corner) -> str:
     """1 V AC on top, every other port at 0 V; C = |I| / (2 pi f)."""
@@ -96,7 +96,7 @@ def extracted(cell: str) -> Path:
     return ROOT / "build" / "extracted" / f"{cell}.spice"
 
 
-# ---- TABLE ----
+# TABLE
 
 def main(run_root: Path = RUN_ROOT) -> int:
     """Extracted unit and array against the hand value at the table's corners, as a markdown table."""

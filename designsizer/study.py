@@ -1,15 +1,3 @@
-"""Second review of the plan: the shortest simulations of its cases 1, 2 and 4, and the THD post-processing.
-
-Run as `python3 -m designsizer.study`. It reads tests/cases/study_second_review.toml (fixed counts and
-leg variants) and designs/filter/design.toml (the base leg), writes one ngspice run folder a deck
-under build/study/, the figures to build/study/results.json and the tables to
-docs/study_second_review.md. Schematic-level legs: the kit's devices straight from the model library.
-
-The THD routine is the project's bench post-processing (tests/test_study.py): coherent sampling of an
-integer number of periods, FFT, harmonics 2 to hmax against the fundamental; input that is not
-coherent, garbled, empty or too short raises StudyError, never a number.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -18,7 +6,6 @@ import json
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,7 +26,7 @@ class StudyError(ValueError):
     """Samples, settings or results that cannot give a figure."""
 
 
-# ---------------------------------------------------------------- THD post-processing
+# THD POST-PROCESSING
 
 @dataclass(frozen=True)
 class Spectrum:
@@ -147,14 +134,24 @@ def chebyshev_harmonics(v, i, amplitude: float, degree: int, hmax: int = 9) -> S
                     10 * math.log10(resid) if resid > 0 else -math.inf)
 
 
+def spec_limit(name: str, bound: str, limits: Path = pdk.LIMITS) -> float:
+    """The bound ("min" or "max") of one row of the project's copy of the locked limits file."""
+    data = design_mod.read_toml(limits, "limits file", StudyError)
+    specs = data.get("spec")
+    if not isinstance(specs, list):
+        raise StudyError(f"limits file {limits} has no [[spec]] rows")
+    rows = [row for row in specs if isinstance(row, dict) and row.get("name") == name]
+    if len(rows) != 1 or bound not in rows[0]:
+        raise StudyError(f"limits file {limits} has no single {name} row with a {bound}")
+    value = rows[0][bound]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"limits file {limits}: {name} {bound} = {value!r} is not a number")
+    return float(value)
+
+
 def thd_limit_db(limits: Path = pdk.LIMITS) -> float:
-    """The specification's THD limit (row thd, max) from the project's copy of the locked file."""
-    with open(limits, "rb") as fh:
-        data = tomllib.load(fh)
-    rows = [s for s in data.get("spec", []) if s.get("name") == "thd"]
-    if len(rows) != 1 or "max" not in rows[0]:
-        raise StudyError(f"{limits} has no single thd row with a max")
-    return float(rows[0]["max"])
+    """The specification's THD limit (row thd, at most)."""
+    return spec_limit("thd", "max", limits)
 
 
 def judge_thd(thd_db: float, limit_db: float) -> bool:
@@ -194,58 +191,201 @@ def setting_for(vctrl, r_ohm, target_ohm: float) -> float:
     return float(v[j - 1] + frac * (v[j] - v[j - 1]))
 
 
-# ---------------------------------------------------------------- inputs
+# INPUTS
+
+VARIANT_KEYS = {"name", "about", "vcm_v", "k", "mos_l_um", "mos_w_um", "poly_l_um", "mos_device"}
+LEG_KEYS = ("k", "mos_l_um", "mos_w_um", "poly_l_um", "mos_device")  # vcm_v is the bench's
+TABLE_HMAX = 9  # the tables print harmonics up to 9
+
+
+def _table(data: dict, name: str, what: str = "study input") -> dict:
+    if name not in data:
+        raise StudyError(f"{what} lacks [{name}]")
+    if not isinstance(data[name], dict):
+        raise StudyError(f"{what}: [{name}] is not a table")
+    return data[name]
+
+
+def _entry(table: dict, section: str, key: str, what: str):
+    if key not in table:
+        raise StudyError(f"{what} lacks [{section}].{key}")
+    return table[key]
+
+
+def _count(table: dict, section: str, key: str, least: int = 1, what: str = "study input") -> int:
+    value = _entry(table, section, key, what)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise StudyError(f"{what}: [{section}].{key} = {value!r} is not a whole count of at least {least}")
+    return value
+
+
+def _quantity(table: dict, section: str, key: str, least: float | None = None, above: float | None = None,
+              below: float | None = None, what: str = "study input") -> float:
+    """A finite number; `least` is inclusive, `above` and `below` are strict."""
+    value = _entry(table, section, key, what)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"{what}: [{section}].{key} = {value!r} is not a number")
+    if (least is not None and value < least) or (above is not None and not value > above) \
+            or (below is not None and not value < below):
+        bounds = [f"at least {least:g}" if least is not None else "", f"above {above:g}" if above is not None else "",
+                  f"below {below:g}" if below is not None else ""]
+        raise StudyError(f"{what}: [{section}].{key} = {value!r} is not {' and '.join(b for b in bounds if b)}")
+    return float(value)
+
+
+def _names(table: dict, section: str, key: str, what: str = "study input") -> list[str]:
+    value = _entry(table, section, key, what)
+    if not isinstance(value, list) or not value or not all(isinstance(n, str) and n for n in value):
+        raise StudyError(f"{what}: [{section}].{key} = {value!r} is not a list of corner names")
+    if len(set(value)) != len(value):
+        raise StudyError(f"{what}: [{section}].{key} names a corner twice")
+    return value
+
+
+def check_cases(data: dict) -> dict:
+    """Every section and key that the study reads, with its type and range."""
+    drive = _table(data, "drive")
+    for key in ("settle_periods", "periods", "samples_per_period"):
+        _count(drive, "drive", key)
+    hmax = _count(drive, "drive", "hmax", TABLE_HMAX)
+    if drive["samples_per_period"] <= 2 * hmax:
+        raise StudyError(f"[drive].samples_per_period = {drive['samples_per_period']} cannot resolve "
+                         f"harmonic {hmax} (more than {2 * hmax} needed)")
+    _quantity(drive, "drive", "f0_hz", above=0)
+    _quantity(drive, "drive", "vd_pp_v", above=0)
+    _quantity(drive, "drive", "residual_max_db", below=0)
+
+    setting = _table(data, "setting")
+    _quantity(setting, "setting", "r_leg_ohm", above=0)
+    start_v = _quantity(setting, "setting", "vctrl_start_v", least=0)
+    _quantity(setting, "setting", "vctrl_stop_v", above=start_v)
+    step_v = _quantity(setting, "setting", "vctrl_step_mv", above=0) / 1000
+    points = sweep_points(setting)
+    reach_steps = (_quantity(setting, "setting", "vctrl_reach_v", above=0) - start_v) / step_v
+    if abs(reach_steps - round(reach_steps)) > 1e-6 or not 0 <= round(reach_steps) < points:
+        raise StudyError(f"[setting].vctrl_reach_v = {setting['vctrl_reach_v']!r} is not a point of the vctrl sweep")
+
+    cheb = _table(data, "cheb")
+    degree = _count(cheb, "cheb", "degree", hmax)
+    _count(cheb, "cheb", "points", degree + 2)
+    options = _entry(_table(data, "sim"), "sim", "options", "study input")
+    if not isinstance(options, str):
+        raise StudyError(f"study input: [sim].options = {options!r} is not a line of ngspice options")
+
+    variants = data.get("variant")
+    if not isinstance(variants, list) or not variants or not all(isinstance(v, dict) for v in variants):
+        raise StudyError("study input lacks [[variant]] tables")
+    for variant in variants:
+        name = variant.get("name")
+        if not isinstance(name, str) or not name or not isinstance(variant.get("about"), str):
+            raise StudyError(f"variant {variant!r} lacks a name or an about text")
+        unknown = sorted(set(variant) - VARIANT_KEYS)
+        if unknown:
+            raise StudyError(f"variant {name} has unknown keys {unknown}")
+        if "k" in variant:
+            _count(variant, f"variant {name}", "k")
+        for key in ("mos_l_um", "mos_w_um", "poly_l_um", "vcm_v"):
+            if key in variant:
+                _quantity(variant, f"variant {name}", key, above=0)
+        if "mos_device" in variant and not isinstance(variant["mos_device"], str):
+            raise StudyError(f"variant {name}: mos_device {variant['mos_device']!r} is not a device name")
+    names = [v["name"] for v in variants]
+    if len(set(names)) != len(names) or names[0] != "k2_l10":
+        raise StudyError("variants must be unique and start with the design leg k2_l10")
+    pairs = data.get("equivalence")
+    if not isinstance(pairs, list) or not all(isinstance(pair, dict) for pair in pairs):
+        raise StudyError("study input lacks [[equivalence]] tables")
+    for pair in pairs:
+        if pair.get("a") not in names or pair.get("b") not in names:
+            raise StudyError(f"equivalence {pair} names an unknown variant")
+
+    for section, keys in (("case1", ("corners", "reach_corners")), ("case2", ("reach_corners", "thd_corners")),
+                          ("case4", ("corners",))):
+        table = _table(data, section)
+        for key in keys:
+            _names(table, section, key)
+    for key in ("corners", "reach_corners"):
+        if "tt" not in data["case1"][key]:
+            raise StudyError(f"[case1].{key} lacks tt, which the equivalence and the checks need")
+    vcm_list = _entry(data["case4"], "case4", "vcm_v", "study input")
+    if not isinstance(vcm_list, list) or not vcm_list:
+        raise StudyError(f"study input: [case4].vcm_v = {vcm_list!r} is not a list of voltages")
+    for value in vcm_list:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+            raise StudyError(f"study input: [case4].vcm_v holds {value!r}, not a positive voltage")
+    return data
+
 
 def load_cases(path: Path = CASES) -> dict:
-    data = design_mod.read_toml(path, "study input", StudyError)
-    d = data.get("drive", {})
-    for key in ("settle_periods", "periods", "samples_per_period", "hmax"):
-        if not isinstance(d.get(key), int) or isinstance(d.get(key), bool) or d[key] < 1:
-            raise StudyError(f"[drive].{key} must be a positive integer (a fixed count)")
-    names = [v.get("name") for v in data.get("variant", [])]
-    if not names or len(set(names)) != len(names) or names[0] != "k2_l10":
-        raise StudyError("variants must be named, unique, and start with the design leg k2_l10")
-    for eq in data.get("equivalence", []):
-        if eq.get("a") not in names or eq.get("b") not in names:
-            raise StudyError(f"equivalence {eq} names an unknown variant")
-    return data
+    return check_cases(design_mod.read_toml(path, "study input", StudyError))
+
+
+def design_inputs(design: dict) -> dict[str, float]:
+    """The fields of design.toml that the study reads besides [leg] and [mim]."""
+    what = "design file"
+    filter_table = _table(design, "filter", what)
+    leg_char = _table(design, "leg_char", what)
+    return {"vcm_v": _quantity(filter_table, "filter", "vcm_v", above=0, what=what),
+            "fc_khz": _quantity(filter_table, "filter", "fc_khz", above=0, what=what),
+            "dv_mv": _quantity(leg_char, "leg_char", "dv_mv", above=0, what=what)}
 
 
 def variant_leg(base: dict, variant: dict) -> dict:
     leg = dict(base)
-    for key in ("k", "mos_l_um", "mos_w_um", "poly_l_um", "mos_device"):  # vcm_v is the bench's
+    for key in LEG_KEYS:
         if key in variant:
             leg[key] = variant[key]
-    design_mod.check_leg(leg)
+    try:
+        design_mod.check_leg(leg)
+    except design_mod.DesignError as err:
+        raise StudyError(f"variant {variant.get('name')}: {err}") from None
     return leg
 
 
 def all_corners(design: dict) -> dict[str, pdk.Corner]:
-    found = pdk.corners() + pdk.extra_corners(design["leg_char"].get("extra_corners", []))
-    return {c.name: c for c in found}
+    """The locked corners, then the project's own from [leg_char].extra_corners, by name."""
+    leg_char = design.get("leg_char", {})
+    if not isinstance(leg_char, dict):
+        raise StudyError("design file: [leg_char] is not a table")
+    try:
+        found = pdk.all_corners(leg_char.get("extra_corners", []))
+    except pdk.PdkError as err:
+        raise StudyError(f"corners: {err}") from None
+    return {corner.name: corner for corner, _ in found}
 
 
-# ---------------------------------------------------------------- decks
+def check_corners(cases: dict, corners: dict[str, pdk.Corner]) -> None:
+    for section in ("case1", "case2", "case4"):
+        for key, names in cases[section].items():
+            if key.endswith("corners"):
+                for name in names:
+                    if name not in corners:
+                        raise StudyError(f"[{section}].{key}: corner {name} is neither locked nor in "
+                                         f"design.toml's extra corners")
+
+
+# DECKS
 
 HEAD = "* designsizer study: {what}\n* Generated by designsizer/study.py ({cmd}).\n"
 
 
-def _g(x: float) -> str:
+def _number(x: float) -> str:
     return f"{x:.10g}"
 
 
-def sweep_deck(header: str, leg_text: str, mim: dict, vcm_v: float, dv_v: float, s: dict,
+def sweep_deck(header: str, leg_text: str, mim: dict, vcm_v: float, dv_v: float, setting: dict,
                options: str, what: str) -> str:
     """R_leg(vctrl) of one leg, dv centred on vcm, with the inner node between poly and MOS; and the
     capacitance of one MiM unit at the same corner (AC at 1 MHz)."""
     return (HEAD.format(what=what, cmd=COMMAND) + header + leg_text + options + "\n"
             + "X1 a b ctl vss ds_rmos_leg\nVss vss 0 0\n"
-            + f"Va a 0 {_g(vcm_v + dv_v / 2)}\nVb b 0 {_g(vcm_v - dv_v / 2)}\n"
-            + f"Vc ctl 0 {_g(s['vctrl_stop_v'])}\n"
+            + f"Va a 0 {_number(vcm_v + dv_v / 2)}\nVb b 0 {_number(vcm_v - dv_v / 2)}\n"
+            + f"Vc ctl 0 {_number(setting['vctrl_stop_v'])}\n"
             + f"XC1 t 0 {mim['device']} W={mim['unit_w_um']:g} L={mim['unit_l_um']:g} MF=1 m=1\n"
             + "Vt t 0 DC 0 AC 1\n"
             + ".control\nset numdgt=12\n"
-            + f"dc Vc {_g(s['vctrl_start_v'])} {_g(s['vctrl_stop_v'])} {_g(s['vctrl_step_mv'] / 1000)}\n"
+            + f"dc Vc {_number(setting['vctrl_start_v'])} {_number(setting['vctrl_stop_v'])} "
+              f"{_number(setting['vctrl_step_mv'] / 1000)}\n"
             + "wrdata sweep.txt v(ctl) i(Vb) v(x1.n1)\n"
             + "ac lin 1 1meg 1meg\nlet cunit = -imag(i(Vt))/(2*pi*1e6)\nwrdata cap.txt cunit\n"
             + ".endc\n.end\n")
@@ -257,8 +397,8 @@ def _pair_net(leg_text: str, vcm_v: float, vctrl_v: float, options: str) -> str:
     return (leg_text + options + "\n"
             + "Xp inp gp ctl vss ds_rmos_leg\nXn inn gn ctl vss ds_rmos_leg\nVss vss 0 0\n"
             + "Vgp gp vcm 0\nVgn gn vcm 0\n"
-            + f"Vcm vcm 0 {_g(vcm_v)}\nEp inp vcm d 0 0.5\nEn inn vcm d 0 -0.5\n"
-            + f"Vc ctl 0 {_g(vctrl_v)}\n")
+            + f"Vcm vcm 0 {_number(vcm_v)}\nEp inp vcm d 0 0.5\nEn inn vcm d 0 -0.5\n"
+            + f"Vc ctl 0 {_number(vctrl_v)}\n")
 
 
 def pair_tran_deck(header: str, leg_text: str, vcm_v: float, vctrl_v: float, drive: dict,
@@ -270,9 +410,9 @@ def pair_tran_deck(header: str, leg_text: str, vcm_v: float, vctrl_v: float, dri
     t1 = t0 + drive["periods"] / f0
     return (HEAD.format(what=what, cmd=COMMAND) + header
             + _pair_net(leg_text, vcm_v, vctrl_v, options)
-            + f"Vd d 0 SIN(0 {_g(amp)} {_g(f0)})\n"
+            + f"Vd d 0 SIN(0 {_number(amp)} {_number(f0)})\n"
             + ".control\nset numdgt=12\n"
-            + f"tran {_g(step)} {_g(t1)} {_g(t0)} {_g(step)}\n"
+            + f"tran {_number(step)} {_number(t1)} {_number(t0)} {_number(step)}\n"
             + "linearize i(Vgp) i(Vgn)\nwrdata pair.txt i(Vgp) i(Vgn)\n"
             + ".endc\n.end\n")
 
@@ -285,18 +425,18 @@ def pair_dc_deck(header: str, leg_text: str, vcm_v: float, vctrl_v: float, drive
     return (HEAD.format(what=what, cmd=COMMAND) + header
             + _pair_net(leg_text, vcm_v, vctrl_v, options)
             + "Vd d 0 0\n.control\nset numdgt=12\n"
-            + f"dc Vd {_g(-amp)} {_g(amp + step / 2)} {_g(step)}\n"
+            + f"dc Vd {_number(-amp)} {_number(amp + step / 2)} {_number(step)}\n"
             + "wrdata pairdc.txt v(d) i(Vgp) i(Vgn)\n.endc\n.end\n")
 
 
 def ideal_leg(r_ohm: float, c3_per_v2: float = 0.0) -> str:
     """A kit-free leg for the runner's own checks: i = (v + c3 v^3)/R between a and b."""
     return (".subckt ds_rmos_leg a b vctrl vss\n"
-            + f"B1 a b I = (v(a,b) + {_g(c3_per_v2)}*v(a,b)*v(a,b)*v(a,b))/{_g(r_ohm)}\n"
+            + f"B1 a b I = (v(a,b) + {_number(c3_per_v2)}*v(a,b)*v(a,b)*v(a,b))/{_number(r_ohm)}\n"
             + ".ends ds_rmos_leg\n")
 
 
-# ---------------------------------------------------------------- reading runs
+# READING RUNS
 
 @dataclass
 class Sweep:
@@ -316,24 +456,41 @@ class Sweep:
         return float(np.interp(vctrl_v, self.vctrl_v, self.r_poly_ohm))
 
 
-def sweep_points(s: dict) -> int:
+def sweep_points(setting: dict) -> int:
     """The fixed count of the vctrl sweep; the range must hold a whole number of steps."""
-    steps = (s["vctrl_stop_v"] - s["vctrl_start_v"]) / (s["vctrl_step_mv"] / 1000)
+    steps = (setting["vctrl_stop_v"] - setting["vctrl_start_v"]) / (setting["vctrl_step_mv"] / 1000)
     if abs(steps - round(steps)) > 1e-6 or round(steps) < 1:
-        raise StudyError("the vctrl sweep does not hold a whole number of steps")
+        raise StudyError(f"[setting]: the vctrl sweep from {setting['vctrl_start_v']!r} to "
+                         f"{setting['vctrl_stop_v']!r} V does not hold a whole number of "
+                         f"{setting['vctrl_step_mv']!r} mV steps")
     return round(steps) + 1
+
+
+SWEEP_TABLES = ("sweep.txt", "cap.txt")
+PAIR_TABLES = ("pair.txt",)
+PAIR_DC_TABLES = ("pairdc.txt",)
+
+
+def clear_tables(run_dir: Path, names: tuple[str, ...]) -> None:
+    """Deletes a run folder's old result tables, so that a run that writes none fails when read and an
+    old table never passes for this run's."""
+    for name in names:
+        (Path(run_dir) / name).unlink(missing_ok=True)
 
 
 def read_sweep(run_dir: Path, vcm_v: float, dv_v: float, points: int) -> Sweep:
     rows = np.array(spice.read_table(Path(run_dir) / "sweep.txt", 6))
     if rows.shape[0] != points:
         raise StudyError(f"{run_dir}: {rows.shape[0]} sweep points, expected {points}")
+    if not np.all(np.isfinite(rows)):
+        bad = int(np.argmax(~np.all(np.isfinite(rows), axis=1)))
+        raise StudyError(f"{run_dir}/sweep.txt: row {bad + 1} holds nan or inf ({rows[bad].tolist()})")
     v, i, n1 = rows[:, 1], rows[:, 3], rows[:, 5]
     with np.errstate(divide="ignore"):
         r = np.where(i > 0, dv_v / i, np.inf)
         rp = np.where(i > 0, (vcm_v + dv_v / 2 - n1) / i, np.inf)
     cap = spice.read_table(Path(run_dir) / "cap.txt", 2)
-    if len(cap) != 1 or not cap[0][1] > 0:
+    if len(cap) != 1 or not (math.isfinite(cap[0][1]) and cap[0][1] > 0):
         raise StudyError(f"{run_dir}: no MiM unit capacitance")
     return Sweep(v, r, rp, cap[0][1])
 
@@ -352,28 +509,32 @@ def read_pair_dc(run_dir: Path, drive: dict, cheb: dict) -> Spectrum:
                                cheb["degree"], drive["hmax"])
 
 
-# ---------------------------------------------------------------- the poly's temperature coefficient
+# POLY TEMPERATURE COEFFICIENT
 
 def poly_tc(corner: pdk.Corner, kit: str = pdk.KIT) -> tuple[float, float, float]:
     """tc1, tc2 and tnom of res_xhigh_po's body at the corner's res level, read from the kit's files.
-    ngspice drops a model's tc1 and tc2 on a resistor whose r is an expression (the kit's body is
-    one), so the kit's poly is flat over temperature in every ngspice run."""
-    cont = pdk.model_library(kit).parent / "continuous"
-    models = (cont / "models_resistors.spice").read_text()
+    With the kit's combined models, which signoff and the project load, the body's r is an
+    expression, and ngspice drops a model's tc1 and tc2 on such a resistor, so the simulated poly is
+    flat over temperature. The kit's older ngspice library (libs.tech/ngspice) does move it."""
+    continuous = pdk.model_library(kit).parent / "continuous"
+    models_path, params_path = continuous / "models_resistors.spice", continuous / f"parameters_res_{corner.res}.spice"
+    for path in (models_path, params_path):
+        if not path.is_file():
+            raise StudyError(f"kit file {path} is missing")
+    models = models_path.read_text()
     num = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
     m = re.search(r"^\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?^\.ends", models, re.M | re.S)
     tc = m and re.search(rf"\.model\s+resbody\s+r\s+tc1\s*=\s*\{{\s*{num}\s*{num}\s*\*\s*"
                          rf"sw_sky130_fd_pr__res_xhigh_po_rs\s*\}}\s*tc2\s*=\s*{num}\s*tnom\s*=\s*{num}",
                          m.group(0))
-    params = (cont / f"parameters_res_{corner.res}.spice").read_text()
     rs = re.search(rf"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{{\s*{num}\s*\+\s*corner_factor\s*\*\s*{num}\s*\}}",
-                   params)
+                   params_path.read_text())
     if not (tc and rs):
         raise StudyError("the kit's res_xhigh_po body model or sheet resistance is not in the expected form")
-    cf = re.search(rf"^\.param\s+corner_factor\s*=\s*{num}\s*$", pdk.corner_header(corner, kit), re.M)
-    if not cf:
+    corner_factor = re.search(rf"^\.param\s+corner_factor\s*=\s*{num}\s*$", pdk.corner_header(corner, kit), re.M)
+    if not corner_factor:
         raise StudyError(f"corner {corner.name}: no corner_factor in its section of the model library")
-    rsheet = float(rs.group(1)) + float(cf.group(1)) * float(rs.group(2))
+    rsheet = float(rs.group(1)) + float(corner_factor.group(1)) * float(rs.group(2))
     return float(tc.group(1)) + float(tc.group(2)) * rsheet, float(tc.group(3)), float(tc.group(4))
 
 
@@ -388,10 +549,10 @@ def with_poly_tc(leg_text: str, r_tc_ohm: float) -> str:
     old = "\nXR1 a n1 "
     if leg_text.count(old) != 1:
         raise StudyError("leg netlist has no single poly device XR1 from a to n1")
-    return leg_text.replace(old, f"\nRTC a atc {_g(r_tc_ohm)}\nXR1 atc n1 ")
+    return leg_text.replace(old, f"\nRTC a atc {_number(r_tc_ohm)}\nXR1 atc n1 ")
 
 
-# ---------------------------------------------------------------- the study
+# THE STUDY
 
 @dataclass
 class Study:
@@ -425,41 +586,61 @@ class Study:
         self._sweep_batch([k for k in keys if k[3]])
 
     def _sweep_batch(self, keys: list[tuple]) -> None:
-        dv = self.design["leg_char"]["dv_mv"] / 1000
+        dv_v = self.design["leg_char"]["dv_mv"] / 1000
         todo = [k for k in dict.fromkeys(keys) if k not in self.sweeps]
         jobs = []
         for key in todo:
             variant, corner, vcm, tc = key
             what = f"R_leg(vctrl) of {variant} at {corner}, vcm {vcm:g} V" + (", poly TC applied" if tc else "")
             deck = sweep_deck(pdk.corner_header(self.corners[corner]), self.leg_text(variant, corner, tc),
-                              self.design["mim"], vcm, dv, self.cases["setting"], self.cases["sim"]["options"],
+                              self.design["mim"], vcm, dv_v, self.cases["setting"], self.cases["sim"]["options"],
                               what)
-            jobs.append((deck, self._dir("sweep", key), "sweep"))
+            run_dir = self._dir("sweep", key)
+            clear_tables(run_dir, SWEEP_TABLES)
+            jobs.append((deck, run_dir, "sweep"))
         if jobs:
             spice.run_many(jobs, workers=WORKERS)
-        for key, (_, d, _) in zip(todo, jobs):
-            self.sweeps[key] = read_sweep(d, key[2], dv, sweep_points(self.cases["setting"]))
+        points = sweep_points(self.cases["setting"])
+        for key, (_, run_dir, _) in zip(todo, jobs):
+            self.sweeps[key] = read_sweep(run_dir, key[2], dv_v, points)
 
     def run_pairs(self, keys: list[tuple]) -> None:
         keys = list(dict.fromkeys(keys))
         self.run_sweeps([k[:4] for k in keys])
-        drive, opts = self.cases["drive"], self.cases["sim"]["options"]
+        drive, options = self.cases["drive"], self.cases["sim"]["options"]
         todo = [k for k in keys if k not in self.pairs]
-        jobs, settings = [], []
+        jobs, vctrl_settings = [], []
         for key in todo:
             variant, corner, vcm, tc, r_ohm = key
-            sw = self.sweeps[key[:4]]
-            vctrl = round(setting_for(sw.vctrl_v, sw.r_leg_ohm, r_ohm), 5)
+            sweep = self.sweeps[key[:4]]
+            vctrl = round(setting_for(sweep.vctrl_v, sweep.r_leg_ohm, r_ohm), 5)
             what = (f"THD of the {variant} leg pair at {corner}, R_leg {r_ohm:.6g} ohm, vctrl {vctrl:g} V"
                     + (", poly TC applied" if tc else ""))
             deck = pair_tran_deck(pdk.corner_header(self.corners[corner]), self.leg_text(variant, corner, tc),
-                                  vcm, vctrl, drive, opts, what)
-            jobs.append((deck, self._dir("pair", key, f"__r{r_ohm / 1e3:.0f}k"), "pair"))
-            settings.append(vctrl)
+                                  vcm, vctrl, drive, options, what)
+            run_dir = self._dir("pair", key, f"__r{r_ohm / 1e3:.0f}k")
+            clear_tables(run_dir, PAIR_TABLES)
+            jobs.append((deck, run_dir, "pair"))
+            vctrl_settings.append(vctrl)
         if jobs:
             spice.run_many(jobs, workers=WORKERS)
-        for key, vctrl, (_, d, _) in zip(todo, settings, jobs):
-            self.pairs[key] = (vctrl, read_pair(d, drive))
+        for key, vctrl, (_, run_dir, _) in zip(todo, vctrl_settings, jobs):
+            self.pairs[key] = (vctrl, read_pair(run_dir, drive))
+
+    def run_checks(self, vctrl_v: float, vcm_v: float, r_ohm: float) -> tuple[Spectrum, Spectrum]:
+        """The design leg pair at tt swept in DC for the Chebyshev method, and the transient bench with
+        ideal legs for the numeric floor."""
+        drive, options, cheb = self.cases["drive"], self.cases["sim"]["options"], self.cases["cheb"]
+        dc_dir, floor_dir = self.build / "check" / "k2_l10__tt__dc", self.build / "check" / "ideal_r__tran"
+        jobs = [(pair_dc_deck(pdk.corner_header(self.corners["tt"]), self.leg_text("k2_l10", "tt", False), vcm_v,
+                              vctrl_v, drive, cheb, options, "DC sweep of the k2_l10 pair at tt (Chebyshev check)"),
+                 dc_dir, "pairdc"),
+                (pair_tran_deck("", ideal_leg(r_ohm), vcm_v, 1.0, drive, options,
+                                "numeric floor: ideal 1 MOhm leg pair"), floor_dir, "pair")]
+        clear_tables(dc_dir, PAIR_DC_TABLES)
+        clear_tables(floor_dir, PAIR_TABLES)
+        spice.run_many(jobs, workers=WORKERS)
+        return read_pair_dc(dc_dir, drive, cheb), read_pair(floor_dir, drive)
 
 
 def _sp_row(sp: Spectrum, drive: dict, limit: float) -> dict:
@@ -472,266 +653,370 @@ def _sp_row(sp: Spectrum, drive: dict, limit: float) -> dict:
 def run_study(build: Path = BUILD, cases_path: Path = CASES) -> dict:
     cases = load_cases(cases_path)
     design = design_mod.load()
-    st = Study(cases, design, Path(build))
-    st.corners = all_corners(design)
-    s, drive, opts = cases["setting"], cases["drive"], cases["sim"]["options"]
-    vcm0 = float(design["filter"]["vcm_v"])
-    r_set = float(s["r_leg_ohm"])
-    v_top = float(s["vctrl_reach_v"])
-    fc_khz = float(design["filter"]["fc_khz"])
+    inputs = design_inputs(design)
+    the_study = Study(cases, design, Path(build))
+    the_study.corners = all_corners(design)
+    check_corners(cases, the_study.corners)
+    for variant in cases["variant"]:
+        variant_leg(design["leg"], variant)
+    limit, fc_hi_limit = thd_limit_db(), spec_limit("fc_hi", "min")
+    setting, drive = cases["setting"], cases["drive"]
+    vcm0, fc_khz = inputs["vcm_v"], inputs["fc_khz"]
+    r_set = float(setting["r_leg_ohm"])
+    v_top = float(setting["vctrl_reach_v"])
     names = [v["name"] for v in cases["variant"]]
     vcm_of = {v["name"]: float(v.get("vcm_v", vcm0)) for v in cases["variant"]}
-    c1, c2, c4 = cases["case1"], cases["case2"], cases["case4"]
-    for corner in set(c1["corners"] + c1["reach_corners"] + c2["reach_corners"] + c2["thd_corners"]
-                      + c4["corners"] + ["tt"]):
-        if corner not in st.corners:
-            raise StudyError(f"corner {corner} is neither locked nor in design.toml's extra corners")
+    case1, case2, case4 = cases["case1"], cases["case2"], cases["case4"]
     both = (False, True)
 
-    # Sweeps first (they give the settings and the reach), then the pairs.
-    st.run_sweeps([(n, c, vcm_of[n], tc) for n in names for c in c1["corners"] + c1["reach_corners"] for tc in both]
-                  + [("k2_l10", c, vcm0, tc) for c in c2["reach_corners"] + c2["thd_corners"] + ["tt"]
-                     for tc in both]
-                  + [("k2_l10", c, v, tc) for c in c4["corners"] for v in c4["vcm_v"] for tc in both])
-    c_tt = st.sweeps[("k2_l10", "tt", vcm0, False)].c_unit_f
+    # sweeps first (they give the settings and the reach), then the pairs
+    the_study.run_sweeps([(n, c, vcm_of[n], tc) for n in names for c in case1["corners"] + case1["reach_corners"]
+                          for tc in both]
+                         + [("k2_l10", c, vcm0, tc) for c in case2["reach_corners"] + case2["thd_corners"] + ["tt"]
+                            for tc in both]
+                         + [("k2_l10", c, v, tc) for c in case4["corners"] for v in case4["vcm_v"] for tc in both])
+    c_tt = the_study.sweeps[("k2_l10", "tt", vcm0, False)].c_unit_f
 
     def r10k(corner: str) -> float:
         # the corner's 10 kHz setting if tt's sits at r_set: the same R*C as tt
-        return r_set if corner == "tt" else r_set * c_tt / st.sweeps[("k2_l10", corner, vcm0, False)].c_unit_f
+        return r_set if corner == "tt" else r_set * c_tt / the_study.sweeps[("k2_l10", corner, vcm0, False)].c_unit_f
 
-    st.run_pairs([(n, c, vcm_of[n], tc, r_set) for n in names for c in c1["corners"] for tc in both]
-                 + [("k2_l10", c, vcm0, tc, r) for c in c2["thd_corners"] for tc in both
-                    for r in dict.fromkeys((r_set, r10k(c)))])
+    the_study.run_pairs([(n, c, vcm_of[n], tc, r_set) for n in names for c in case1["corners"] for tc in both]
+                        + [("k2_l10", c, vcm0, tc, r) for c in case2["thd_corners"] for tc in both
+                           for r in dict.fromkeys((r_set, r10k(c)))])
 
-    # Second method and numeric floor, design leg at tt.
-    vctrl_tt = st.pairs[("k2_l10", "tt", vcm0, False, r_set)][0]
-    checks = [(pair_dc_deck(pdk.corner_header(st.corners["tt"]), st.leg_text("k2_l10", "tt", False), vcm0,
-                            vctrl_tt, drive, cases["cheb"], opts, "DC sweep of the k2_l10 pair at tt (Chebyshev check)"),
-               st.build / "check" / "k2_l10__tt__dc", "pairdc"),
-              (pair_tran_deck("", ideal_leg(r_set), vcm0, 1.0, drive, opts, "numeric floor: ideal 1 MOhm leg pair"),
-               st.build / "check" / "ideal_r__tran", "pair")]
-    spice.run_many(checks, workers=WORKERS)
-    cheb = read_pair_dc(checks[0][1], drive, cases["cheb"])
-    floor = read_pair(checks[1][1], drive)
+    # second method and numeric floor, design leg at tt
+    vctrl_tt = the_study.pairs[("k2_l10", "tt", vcm0, False, r_set)][0]
+    cheb, floor = the_study.run_checks(vctrl_tt, vcm0, r_set)
 
-    limit = thd_limit_db()
+    leg = design["leg"]
     out = {"date": datetime.datetime.now(datetime.timezone.utc).date().isoformat(),
-           "command": COMMAND, "thd_limit_db": limit, "vcm_v": vcm0, "r_set_ohm": r_set,
-           "dv_mv": design["leg_char"]["dv_mv"], "vctrl_reach_v": v_top, "fc_khz": fc_khz, "c_unit_tt_f": c_tt,
-           "drive": drive, "poly_tc": {}, "case1": [], "equivalence": [], "case2_reach": [], "case2_thd": [],
-           "case4": [], "checks": {}}
-    for c in dict.fromkeys(c1["corners"] + c1["reach_corners"] + c2["reach_corners"] + c4["corners"]):
-        tc1, tc2, tnom = poly_tc(st.corners[c])
-        out["poly_tc"][c] = {"tc1_per_k": tc1, "tc2_per_k2": tc2, "tnom_c": tnom, "temp_c": st.corners[c].temp,
-                             "factor": poly_tc_factor(st.corners[c])}
+           "command": COMMAND, "thd_limit_db": limit, "fc_hi_limit_khz": fc_hi_limit, "vcm_v": vcm0,
+           "r_set_ohm": r_set, "dv_mv": inputs["dv_mv"], "vctrl_step_mv": setting["vctrl_step_mv"],
+           "vctrl_reach_v": v_top, "fc_khz": fc_khz, "c_unit_tt_f": c_tt, "drive": drive,
+           "leg": {key: leg[key] for key in ("poly_device", "poly_l_um", "k", "mos_device", "mos_w_um", "mos_l_um")},
+           "poly_tc": {}, "case1": [], "equivalence": [], "case2_reach": [], "case2_thd": [], "case4": [],
+           "checks": {}}
+    for c in dict.fromkeys(case1["corners"] + case1["reach_corners"] + case2["reach_corners"] + case4["corners"]):
+        tc1, tc2, tnom = poly_tc(the_study.corners[c])
+        out["poly_tc"][c] = {"tc1_per_k": tc1, "tc2_per_k2": tc2, "tnom_c": tnom,
+                             "temp_c": the_study.corners[c].temp, "factor": poly_tc_factor(the_study.corners[c])}
 
     def reach(variant: str, corner: str, vcm: float, tc: bool) -> dict:
-        sw = st.sweeps[(variant, corner, vcm, tc)]
-        r, rp = sw.at(v_top)
-        rel = (r_set * c_tt) / (r * sw.c_unit_f)
+        sweep = the_study.sweeps[(variant, corner, vcm, tc)]
+        r, rp = sweep.at(v_top)
+        if not (math.isfinite(r) and r > 0):
+            raise StudyError(f"{variant} at {corner}, vcm {vcm:g} V: no leg current at vctrl {v_top:g} V, "
+                             f"so no reach figure")
+        rel = (r_set * c_tt) / (r * sweep.c_unit_f)
         return {"corner": corner, "poly_tc": tc, "r_leg_ohm": r, "r_poly_ohm": rp, "r_mos_ohm": r - rp,
-                "c_unit_f": sw.c_unit_f, "fc_hi_rel": rel, "fc_hi_khz": fc_khz * rel}
+                "c_unit_f": sweep.c_unit_f, "fc_hi_rel": rel, "fc_hi_khz": fc_khz * rel}
 
     def thd(variant: str, corner: str, vcm: float, tc: bool, r_ohm: float) -> dict:
-        vctrl, sp = st.pairs[(variant, corner, vcm, tc, r_ohm)]
-        share = st.sweeps[(variant, corner, vcm, tc)].poly_at(vctrl) / r_ohm
+        vctrl, sp = the_study.pairs[(variant, corner, vcm, tc, r_ohm)]
+        share = the_study.sweeps[(variant, corner, vcm, tc)].poly_at(vctrl) / r_ohm
         return dict(_sp_row(sp, drive, limit), vctrl_v=vctrl, poly_share=share, r_set_ohm=r_ohm)
 
     for v in cases["variant"]:
         n = v["name"]
-        leg = variant_leg(design["leg"], v)
+        variant = variant_leg(leg, v)
         vcm = vcm_of[n]
         out["case1"].append({
-            "name": n, "about": v["about"], "k": leg["k"], "mos_device": leg["mos_device"],
-            "mos_w_um": leg["mos_w_um"], "mos_l_um": leg["mos_l_um"], "poly_l_um": leg["poly_l_um"], "vcm_v": vcm,
-            "thd": {c: thd(n, c, vcm, False, r_set) for c in c1["corners"]},
-            "thd_tc": {c: thd(n, c, vcm, True, r_set) for c in c1["corners"]},
-            "reach": {c: reach(n, c, vcm, False) for c in c1["reach_corners"]},
-            "reach_tc": {c: reach(n, c, vcm, True) for c in c1["reach_corners"]}})
+            "name": n, "about": v["about"], "poly_device": variant["poly_device"], "k": variant["k"],
+            "mos_device": variant["mos_device"], "mos_w_um": variant["mos_w_um"], "mos_l_um": variant["mos_l_um"],
+            "poly_l_um": variant["poly_l_um"], "vcm_v": vcm,
+            "thd": {c: thd(n, c, vcm, False, r_set) for c in case1["corners"]},
+            "thd_tc": {c: thd(n, c, vcm, True, r_set) for c in case1["corners"]},
+            "reach": {c: reach(n, c, vcm, False) for c in case1["reach_corners"]},
+            "reach_tc": {c: reach(n, c, vcm, True) for c in case1["reach_corners"]}})
         row = out["case1"][-1]
         for key in ("thd", "thd_tc"):
             c = worst(list(row[key]), lambda c: row[key][c]["thd_db"])
             row[f"worst_{key}"] = {"corner": c, "thd_db": row[key][c]["thd_db"]}
-    for eq in cases["equivalence"]:
-        a, b = st.sweeps[(eq["a"], "tt", vcm_of[eq["a"]], False)], st.sweeps[(eq["b"], "tt", vcm_of[eq["b"]], False)]
+    for pair in cases["equivalence"]:
+        a, b = (the_study.sweeps[(x, "tt", vcm_of[x], False)] for x in (pair["a"], pair["b"]))
         on = (a.r_leg_ohm < 10 * r_set) & (b.r_leg_ohm < 10 * r_set)
-        dev = np.abs(a.r_leg_ohm[on] / b.r_leg_ohm[on] - 1)
-        va, vb = (st.pairs[(x, "tt", vcm_of[x], False, r_set)][0] for x in (eq["a"], eq["b"]))
-        out["equivalence"].append({"a": eq["a"], "b": eq["b"], "max_dr_rel": float(dev.max()),
+        if not np.any(on):
+            raise StudyError(f"{pair['a']} and {pair['b']} are never both below {10 * r_set:g} ohm at tt")
+        deviation = np.abs(a.r_leg_ohm[on] / b.r_leg_ohm[on] - 1)
+        va, vb = (the_study.pairs[(x, "tt", vcm_of[x], False, r_set)][0] for x in (pair["a"], pair["b"]))
+        out["equivalence"].append({"a": pair["a"], "b": pair["b"], "max_dr_rel": float(deviation.max()),
                                    "vctrl_from_v": float(a.vctrl_v[on].min()),
                                    "dr_rel_top": float(a.at(v_top)[0] / b.at(v_top)[0] - 1),
                                    "dvctrl_1meg_mv": (va - vb) * 1000})
     out["case2_reach"] = [{"kit": reach("k2_l10", c, vcm0, False), "tc": reach("k2_l10", c, vcm0, True)}
-                          for c in c2["reach_corners"]]
-    for c in c2["thd_corners"]:
-        out["case2_thd"].append({"corner": c, "temp_c": st.corners[c].temp, "r_10k_ohm": r10k(c),
+                          for c in case2["reach_corners"]]
+    for c in case2["thd_corners"]:
+        out["case2_thd"].append({"corner": c, "temp_c": the_study.corners[c].temp, "r_10k_ohm": r10k(c),
                                  "at_1meg": thd("k2_l10", c, vcm0, False, r_set),
                                  "at_1meg_tc": thd("k2_l10", c, vcm0, True, r_set),
                                  "at_10k": thd("k2_l10", c, vcm0, False, r10k(c)),
                                  "at_10k_tc": thd("k2_l10", c, vcm0, True, r10k(c))})
-    for c in c4["corners"]:
+    for c in case4["corners"]:
         for tc in both:
-            base = reach("k2_l10", c, c4["vcm_v"][0], tc)
-            for vcm in c4["vcm_v"]:
+            base = reach("k2_l10", c, case4["vcm_v"][0], tc)
+            for vcm in case4["vcm_v"]:
                 r = dict(reach("k2_l10", c, vcm, tc), vcm_v=vcm)
                 r["fc_change_rel"] = base["r_leg_ohm"] / r["r_leg_ohm"] - 1
                 out["case4"].append(r)
-    tr = st.pairs[("k2_l10", "tt", vcm0, False, r_set)][1]
-    out["checks"] = {"cheb": _sp_row(cheb, drive, limit), "tran": _sp_row(tr, drive, limit),
+    tran = the_study.pairs[("k2_l10", "tt", vcm0, False, r_set)][1]
+    out["checks"] = {"cheb": _sp_row(cheb, drive, limit), "tran": _sp_row(tran, drive, limit),
                      "floor": _sp_row(floor, drive, limit), "vctrl_v": vctrl_tt}
     for key in ("at_1meg", "at_1meg_tc", "at_10k", "at_10k_tc"):
         out["checks"][f"worst_{key}"] = worst(out["case2_thd"], lambda r: r[key]["thd_db"])["corner"]
     return out
 
 
-# ---------------------------------------------------------------- the figures document
+# DOCUMENT
 
-def _k(x: float) -> str:
+def _kohm(x: float) -> str:
     return f"{x / 1e3:.1f}"
 
 
-def _d(x: float) -> str:
+def _decibel(x: float) -> str:
     return "below -200" if x == -math.inf or x < -200 else f"{x:.1f}"
 
 
-def render(res: dict) -> str:
-    date, cmd, dr = res["date"], f"`{res['command']}`", res["drive"]
-    amp = dr["vd_pp_v"] / 2
-    c1 = res["case1"]
-    thd_c = [c for c in c1[0]["thd"] if c != "tt"]
-    reach_c = [c for c in c1[0]["reach"] if c != "tt"]
+def _device(name: str) -> str:
+    return name.removeprefix("sky130_fd_pr__")
+
+
+def summary(results: dict) -> list[str]:
+    """The results paragraph of the document, every figure read from the results."""
+    limit, case1, checks = results["thd_limit_db"], results["case1"], results["checks"]
+    case1_corners = list(case1[0]["thd"])
+    thd_at = {x["corner"]: x for x in results["case2_thd"]}
+    worst_kit, worst_tc = thd_at[checks["worst_at_1meg"]], thd_at[checks["worst_at_1meg_tc"]]
+    found = [f"- The design leg pair gives a THD of {_decibel(thd_at['tt']['at_1meg']['thd_db'])} dB at tt and "
+             f"{_decibel(worst_kit['at_1meg']['thd_db'])} dB at its worst corner, {worst_kit['corner']}, against the "
+             f"specification's limit of {limit:g} dB. With the poly TC estimate its worst is "
+             f"{_decibel(worst_tc['at_1meg_tc']['thd_db'])} dB at {worst_tc['corner']} (Tables 1 and 6)."]
+
+    passing = [r["name"] for r in case1 if all(r["thd"][c]["passes"] for c in case1_corners)]
+    best = worst(case1, lambda r: -r["worst_thd"]["thd_db"])
+    slowest = worst(list(best["reach"].values()), lambda x: -x["fc_hi_khz"])
+    if passing:
+        found.append(f"- {', '.join(passing)} meet the limit at every case-1 corner ({', '.join(case1_corners)}).")
+    else:
+        found.append(f"- No variant meets the limit at every case-1 corner ({', '.join(case1_corners)}).")
+    found[-1] += (f" The best at its worst corner is {best['name']} ({best['about']}), with "
+                  f"{_decibel(best['worst_thd']['thd_db'])} dB at {best['worst_thd']['corner']}, and its fc_hi "
+                  f"estimate falls to {slowest['fc_hi_khz']:.2f} kHz at {slowest['corner']} (Table 2).")
+
+    reach = [x["kit"] for x in results["case2_reach"]]
+    reach_tc = [x["tc"] for x in results["case2_reach"]]
+    slow, slow_tc = (worst(rows, lambda x: -x["fc_hi_khz"]) for rows in (reach, reach_tc))
+    tt = next(x for x in reach if x["corner"] == "tt")
+    found.append(f"- At vctrl {results['vctrl_reach_v']:g} V the design leg's fc_hi estimate is "
+                 f"{tt['fc_hi_khz']:.2f} kHz "
+                 f"at tt and {slow['fc_hi_khz']:.2f} kHz at its slowest corner, {slow['corner']} "
+                 f"({slow_tc['fc_hi_khz']:.2f} kHz at {slow_tc['corner']} with the poly TC estimate). The "
+                 f"specification's fc_hi row needs at least {results['fc_hi_limit_khz']:g} kHz (Table 5).")
+
+    for e in results["equivalence"]:
+        found.append(f"- {e['a']} and {e['b']} have the same total MOS length. Their R_leg differs by at most "
+                     f"{e['max_dr_rel'] * 100:.2f} % where both are below 10 MOhm and by "
+                     f"{e['dr_rel_top'] * 100:+.2f} % "
+                     f"at {results['vctrl_reach_v']:g} V, and their 1 MOhm settings are {e['dvctrl_1meg_mv']:+.1f} mV "
+                     f"apart (Table 3).")
+
+    base_vcm = results["case4"][0]["vcm_v"]
+    moved = [x for x in results["case4"] if not x["poly_tc"] and x["vcm_v"] != base_vcm]
+    for vcm in dict.fromkeys(x["vcm_v"] for x in moved):
+        changes = [f"{x['fc_change_rel'] * 100:+.1f} % at {x['corner']}" for x in moved if x["vcm_v"] == vcm]
+        found.append(f"- Moving vcm from {base_vcm:g} to {vcm:g} V changes fc_hi at vctrl "
+                     f"{results['vctrl_reach_v']:g} V "
+                     f"by {' and '.join(changes)}, poly as simulated (Table 7).")
+
+    found.append(f"- The transient FFT gives {_decibel(checks['tran']['thd_db'])} dB for the design leg pair at tt, "
+                 f"and a Chebyshev fit to a DC sweep of the same pair gives {_decibel(checks['cheb']['thd_db'])} dB. "
+                 f"Ideal linear legs give a floor of {_decibel(checks['floor']['thd_db'])} dB (Table 4).")
+    return found
+
+
+def render(results: dict) -> str:
+    date, command, drive = results["date"], f"`{results['command']}`", results["drive"]
+    amp_v = drive["vd_pp_v"] / 2
+    case1, leg = results["case1"], results["leg"]
+    case1_corners = list(case1[0]["thd"])
+    thd_corners = [c for c in case1_corners if c != "tt"]
+    reach_corners = [c for c in case1[0]["reach"] if c != "tt"]
 
     def made(corners) -> str:
-        return f"Made by {cmd} on {date}; corners {', '.join(dict.fromkeys(corners))}; schematic-level legs."
+        return (f"Made by {command} on {date} at corners {', '.join(dict.fromkeys(corners))}, with "
+                f"schematic-level legs.")
 
-    tc_rows = " ".join(f"{c} {x['factor']:.4f}" for c, x in res["poly_tc"].items())
-    L = ["# Second review of the plan: figures of the shortest simulations", "",
-         f"Generated by designsizer/study.py (`{res['command']}`) from tests/cases/study_second_review.toml",
-         "and designs/filter/design.toml. The verdicts are in docs/review.md, section",
-         "\"Second review of the plan\". How the figures were made: the last section.", ""]
-    notes = ["## How the figures were made", "",
-             f"THD bench: two legs, each from vcm +- vd/2 (vcm = {res['vcm_v']:g} V unless a row says otherwise) "
-             "into an ideal",
-             "virtual ground at vcm (a 0 V source whose current is measured); vd, one sine source through two ideal",
-             f"VCVS, {amp:g} V peak ({dr['vd_pp_v']:g} Vpp differential across the legs, {amp / 2:g} V peak a side) "
-             f"at {dr['f0_hz'] / 1e3:g} kHz; {dr['settle_periods']} periods",
-             f"to settle, then {dr['periods']} periods at {dr['samples_per_period']} fixed steps a period "
-             "(coherent); FFT of the differential current, harmonics",
-             f"2 to {dr['hmax']} against the fundamental. Each leg at its own setting: the vctrl where its "
-             f"small-signal R_leg ({res['dv_mv']:g} mV",
-             f"centred on vcm) is {res['r_set_ohm'] / 1e6:g} MOhm, from a 1 mV vctrl sweep read log-linearly. "
-             f"The specification's THD limit is {res['thd_limit_db']:g} dB",
-             "(row thd).", "",
-             "Poly TC: ngspice applies no model tc1 or tc2 to a resistor whose r is an expression, and the kit's",
-             "res_xhigh_po body is one, so as simulated the poly is flat over temperature. The \"poly TC\" columns add",
-             "a linear series resistor per leg that gives the poly the kit's own tc1 and tc2 (tnom 25 C) at the",
-             f"corner's temperature, a study estimate. R_poly factors: {tc_rows}.", "",
-             f"fc_hi estimate: {res['fc_khz']:g} kHz x (1 MOhm x C_tt) / (R_leg({res['vctrl_reach_v']:g} V) x C), "
-             "C one MiM unit of design.toml at",
-             "the corner's cap level: the reach if tt's 10 kHz setting sits at R_leg = 1 MOhm (the specification's",
-             "fc_hi row needs at least 12 kHz).", ""]
+    lines = ["# Second review of the plan: simulations of the tuning leg", "",
+             f"We simulated the tuning leg of designs/filter/design.toml and {len(case1) - 1} variants of it, each as "
+             f"a leg pair into an ideal virtual ground at its own {results['r_set_ohm'] / 1e6:g} MOhm setting. "
+             f"The design "
+             f"leg (k2_l10) is one {_device(leg['poly_device'])} of L {leg['poly_l_um']:g} um in series with "
+             f"{leg['k']} {_device(leg['mos_device'])} of W {leg['mos_w_um']:g} um and L {leg['mos_l_um']:g} um, with "
+             f"its MOS end at vcm {results['vcm_v']:g} V. Every figure is of one element at schematic level, from "
+             f"{command} on {date} with the inputs of tests/cases/study_second_review.toml. The verdicts on the "
+             f"review's cases are in docs/review.md.", "",
+             "## Results", ""]
+    lines += summary(results)
+    lines += ["", "The HD3 and HD5 of every variant at every case-1 corner are in Table 8.", ""]
 
-    L += ["## Table 1. Case 1: THD of the leg pair at tt, each leg at its own 1 MOhm setting", "",
-          made(["tt"]) + " Poly share is R_poly / R_leg at the setting; R_ls is the large-signal R",
-          "from the fundamental; harmonics in dB against the fundamental.", "",
-          "| variant | leg | vcm (V) | poly L (um) | vctrl (V) | poly share | R_ls (kOhm) | HD2 | HD3 | HD5 | HD7 | HD9 | THD (dB) |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for r in c1:
+    lines += ["## Table 1. Case 1: THD of the leg pair at tt, each leg at its own 1 MOhm setting", "",
+              made(["tt"]) + " Poly share is R_poly / R_leg at the setting, and R_ls is the large-signal R from the "
+              "fundamental. Harmonics are in dB against the fundamental.", "",
+              "| variant | leg | vcm (V) | poly L (um) | vctrl (V) | poly share | R_ls (kOhm) | HD2 | HD3 | HD5 "
+              "| HD7 | HD9 | THD (dB) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in case1:
         t = r["thd"]["tt"]
         h = t["hd_db"]
-        L.append(f"| {r['name']} | {r['about']} | {r['vcm_v']:g} | {r['poly_l_um']:g} | {t['vctrl_v']:.4f} | {t['poly_share']:.3f} | "
-                 f"{_k(t['r_large_ohm'])} | {_d(h[2])} | {_d(h[3])} | {_d(h[5])} | {_d(h[7])} | {_d(h[9])} | "
-                 f"{_d(t['thd_db'])} |")
+        lines.append(f"| {r['name']} | {r['about']} | {r['vcm_v']:g} | {r['poly_l_um']:g} | {t['vctrl_v']:.4f} | "
+                     f"{t['poly_share']:.3f} | {_kohm(t['r_large_ohm'])} | {_decibel(h[2])} | {_decibel(h[3])} | "
+                     f"{_decibel(h[5])} | {_decibel(h[7])} | {_decibel(h[9])} | {_decibel(t['thd_db'])} |")
 
     head = ["variant"]
-    for c in thd_c:
+    for c in thd_corners:
         head += [f"THD {c} (dB)", f"THD {c}, poly TC (dB)"]
     head += ["worst THD (dB)", "worst THD, poly TC (dB)", "R_leg(1.8 V) tt (kOhm)", "fc_hi tt (kHz)"]
-    for c in reach_c:
+    for c in reach_corners:
         head += [f"fc_hi {c} (kHz)", f"fc_hi {c}, poly TC (kHz)"]
-    L += ["", f"## Table 2. Case 1: the variants at {', '.join(thd_c)} and their tuning reach", "",
-          made(thd_c + ["tt"] + reach_c) + " THD at each corner's own 1 MOhm setting; worst over tt and",
-          "these corners; fc_hi estimate from R_leg at vctrl = 1.8 V.", "",
-          "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    for r in c1:
+    lines += ["", f"## Table 2. Case 1: the variants at {', '.join(thd_corners)} and their tuning reach", "",
+              made(thd_corners + ["tt"] + reach_corners) + " THD is taken at each corner's own 1 MOhm setting, and "
+              "the worst is over tt and these corners. The fc_hi estimate comes from R_leg at vctrl = 1.8 V.", "",
+              "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for r in case1:
         cells = [r["name"]]
-        for c in thd_c:
-            t = r["thd"][c]
-            cells += [_d(t["thd_db"]), _d(r["thd_tc"][c]["thd_db"])]
-        cells += [f"{_d(r[k]['thd_db'])} ({r[k]['corner']})" for k in ("worst_thd", "worst_thd_tc")]
-        cells += [_k(r["reach"]["tt"]["r_leg_ohm"]), f"{r['reach']['tt']['fc_hi_khz']:.2f}"]
-        for c in reach_c:
+        for c in thd_corners:
+            cells += [_decibel(r["thd"][c]["thd_db"]), _decibel(r["thd_tc"][c]["thd_db"])]
+        cells += [f"{_decibel(r[k]['thd_db'])} ({r[k]['corner']})" for k in ("worst_thd", "worst_thd_tc")]
+        cells += [_kohm(r["reach"]["tt"]["r_leg_ohm"]), f"{r['reach']['tt']['fc_hi_khz']:.2f}"]
+        for c in reach_corners:
             cells += [f"{r['reach'][c]['fc_hi_khz']:.2f}", f"{r['reach_tc'][c]['fc_hi_khz']:.2f}"]
-        L.append("| " + " | ".join(cells) + " |")
+        lines.append("| " + " | ".join(cells) + " |")
 
-    L += ["", "## Table 3. Case 1: R(vctrl) of equal total length and different k", "",
-          made(["tt"]) + " Largest relative difference of R_leg over the sweep where both are below",
-          "10 MOhm, the difference at 1.8 V and the difference of the 1 MOhm settings.", "",
-          "| a | b | from vctrl (V) | max abs(R_a/R_b - 1) | R_a/R_b - 1 at 1.8 V | vctrl_a - vctrl_b at 1 MOhm (mV) |",
-          "|---|---|---|---|---|---|"]
-    for e in res["equivalence"]:
-        L.append(f"| {e['a']} | {e['b']} | {e['vctrl_from_v']:.3f} | {e['max_dr_rel'] * 100:.2f} % | "
-                 f"{e['dr_rel_top'] * 100:+.2f} % | {e['dvctrl_1meg_mv']:+.1f} |")
+    lines += ["", "## Table 3. Case 1: R(vctrl) of equal total length and different k", "",
+              made(["tt"]) + " The table gives the largest relative difference of R_leg over the sweep where both "
+              "legs are below 10 MOhm, the difference at 1.8 V and the difference of the 1 MOhm settings.", "",
+              "| a | b | from vctrl (V) | max abs(R_a/R_b - 1) | R_a/R_b - 1 at 1.8 V "
+              "| vctrl_a - vctrl_b at 1 MOhm (mV) |",
+              "|---|---|---|---|---|---|"]
+    for e in results["equivalence"]:
+        lines.append(f"| {e['a']} | {e['b']} | {e['vctrl_from_v']:.3f} | {e['max_dr_rel'] * 100:.2f} % | "
+                     f"{e['dr_rel_top'] * 100:+.2f} % | {e['dvctrl_1meg_mv']:+.1f} |")
 
-    ch = res["checks"]
-    L += ["", "## Table 4. Checks of the THD bench: a second method and the numeric floor", "",
-          made(["tt"]) + f" k2_l10 at vctrl = {ch['vctrl_v']:.4f} V: the transient FFT against a DC sweep",
-          "of the same pair fitted with a Chebyshev series (a memoryless leg: coefficient n is harmonic n);",
-          "the floor is the transient bench with ideal linear 1 MOhm legs (no kit).", "",
-          "| method | R_ls (kOhm) | HD3 | HD5 | HD7 | THD (dB) | off-bin residual (dB) |", "|---|---|---|---|---|---|---|"]
+    checks = results["checks"]
+    lines += ["", "## Table 4. Checks of the THD bench: a second method and the numeric floor", "",
+              made(["tt"]) + f" The design leg pair k2_l10 is set to vctrl = {checks['vctrl_v']:.4f} V. The "
+              "transient FFT is compared with a DC sweep of the same pair fitted with a Chebyshev series, where "
+              "coefficient n of a memoryless leg is harmonic n. The floor is the transient bench with ideal linear "
+              "1 MOhm legs, without the kit.", "",
+              "| method | R_ls (kOhm) | HD3 | HD5 | HD7 | THD (dB) | off-bin residual (dB) |",
+              "|---|---|---|---|---|---|---|"]
     for name, key in (("transient, FFT", "tran"), ("DC sweep, Chebyshev", "cheb"), ("ideal legs, FFT", "floor")):
-        x = ch[key]
-        L.append(f"| {name} | {_k(x['r_large_ohm'])} | {_d(x['hd_db'][3])} | {_d(x['hd_db'][5])} | "
-                 f"{_d(x['hd_db'][7])} | {_d(x['thd_db'])} | {_d(x['residual_db'])} |")
+        x = checks[key]
+        lines.append(f"| {name} | {_kohm(x['r_large_ohm'])} | {_decibel(x['hd_db'][3])} | {_decibel(x['hd_db'][5])} | "
+                     f"{_decibel(x['hd_db'][7])} | {_decibel(x['thd_db'])} | {_decibel(x['residual_db'])} |")
 
-    L += ["", "## Table 5. Case 2: R_leg of the design leg at vctrl = 1.8 V and the reach estimate", "",
-          made([x["kit"]["corner"] for x in res["case2_reach"]]) + " Poly and MOS parts from the node",
-          "between them; C is one MiM unit of design.toml (cap_mim_m3_1) at the corner's cap level.", "",
-          "| corner | R_leg (kOhm) | R_poly (kOhm) | R_mos (kOhm) | C unit (pF) | C / C_tt | fc_hi (kHz) | "
-          "R_poly, poly TC (kOhm) | R_leg, poly TC (kOhm) | fc_hi, poly TC (kHz) |",
-          "|---|---|---|---|---|---|---|---|---|---|"]
-    for x in res["case2_reach"]:
-        k, t = x["kit"], x["tc"]
-        L.append(f"| {k['corner']} | {_k(k['r_leg_ohm'])} | {_k(k['r_poly_ohm'])} | {_k(k['r_mos_ohm'])} | "
-                 f"{k['c_unit_f'] * 1e12:.4f} | {k['c_unit_f'] / res['c_unit_tt_f']:.4f} | {k['fc_hi_khz']:.2f} | "
-                 f"{_k(t['r_poly_ohm'])} | {_k(t['r_leg_ohm'])} | {t['fc_hi_khz']:.2f} |")
+    lines += ["", "## Table 5. Case 2: R_leg of the design leg at vctrl = 1.8 V and the reach estimate", "",
+              made([x["kit"]["corner"] for x in results["case2_reach"]]) + " The poly and MOS parts are split at the "
+              "node between them. C is one MiM unit of design.toml (cap_mim_m3_1) at the corner's cap level.", "",
+              "| corner | R_leg (kOhm) | R_poly (kOhm) | R_mos (kOhm) | C unit (pF) | C / C_tt | fc_hi (kHz) | "
+              "R_poly, poly TC (kOhm) | R_leg, poly TC (kOhm) | fc_hi, poly TC (kHz) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for x in results["case2_reach"]:
+        kit, tc = x["kit"], x["tc"]
+        lines.append(f"| {kit['corner']} | {_kohm(kit['r_leg_ohm'])} | {_kohm(kit['r_poly_ohm'])} | "
+                     f"{_kohm(kit['r_mos_ohm'])} | {kit['c_unit_f'] * 1e12:.4f} | "
+                     f"{kit['c_unit_f'] / results['c_unit_tt_f']:.4f} | {kit['fc_hi_khz']:.2f} | "
+                     f"{_kohm(tc['r_poly_ohm'])} | {_kohm(tc['r_leg_ohm'])} | {tc['fc_hi_khz']:.2f} |")
 
-    L += ["", "## Table 6. Case 2: THD of the design leg pair at every corner", "",
-          made([x["corner"] for x in res["case2_thd"]]) + " At the corner's own 1 MOhm setting, and at its",
-          "10 kHz setting if tt's is 1 MOhm (R = 1 MOhm x C_tt / C). Worst corner: "
-          f"{ch['worst_at_1meg']} at 1 MOhm, {ch['worst_at_1meg_tc']} at 1 MOhm with poly TC, "
-          f"{ch['worst_at_10k']} at the 10 kHz setting, {ch['worst_at_10k_tc']} there with poly TC.", "",
-          "| corner | temp (C) | vctrl at 1 MOhm (V) | HD3 | THD at 1 MOhm (dB) | THD at 1 MOhm, poly TC (dB) | "
-          "R at 10 kHz setting (kOhm) | THD there (dB) | THD there, poly TC (dB) |",
-          "|---|---|---|---|---|---|---|---|---|"]
-    for x in res["case2_thd"]:
+    lines += ["", "## Table 6. Case 2: THD of the design leg pair at every corner", "",
+              made([x["corner"] for x in results["case2_thd"]]) + " THD is taken at the corner's own 1 MOhm setting, "
+              "and at its 10 kHz setting if tt's is 1 MOhm (R = 1 MOhm x C_tt / C). The worst corner is "
+              f"{checks['worst_at_1meg']} at 1 MOhm, {checks['worst_at_1meg_tc']} at 1 MOhm with poly TC, "
+              f"{checks['worst_at_10k']} at the 10 kHz setting and {checks['worst_at_10k_tc']} there with poly TC.", "",
+              "| corner | temp (C) | vctrl at 1 MOhm (V) | HD3 | THD at 1 MOhm (dB) | THD at 1 MOhm, poly TC (dB) | "
+              "R at 10 kHz setting (kOhm) | THD there (dB) | THD there, poly TC (dB) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for x in results["case2_thd"]:
         a = x["at_1meg"]
-        L.append(f"| {x['corner']} | {x['temp_c']:g} | {a['vctrl_v']:.4f} | {_d(a['hd_db'][3])} | {_d(a['thd_db'])} | "
-                 f"{_d(x['at_1meg_tc']['thd_db'])} | {_k(x['r_10k_ohm'])} | {_d(x['at_10k']['thd_db'])} | "
-                 f"{_d(x['at_10k_tc']['thd_db'])} |")
+        lines.append(f"| {x['corner']} | {x['temp_c']:g} | {a['vctrl_v']:.4f} | {_decibel(a['hd_db'][3])} | "
+                     f"{_decibel(a['thd_db'])} | {_decibel(x['at_1meg_tc']['thd_db'])} | {_kohm(x['r_10k_ohm'])} | "
+                     f"{_decibel(x['at_10k']['thd_db'])} | {_decibel(x['at_10k_tc']['thd_db'])} |")
 
-    L += ["", "## Table 7. Case 4: R_leg of the design leg at vctrl = 1.8 V against vcm", "",
-          made([x["corner"] for x in res["case4"]]) + " fc change is fc(vcm) / fc(0.5 V) - 1 at vctrl = 1.8 V",
-          "(the same C).", "",
-          "| corner | poly TC | vcm (V) | R_leg (kOhm) | R_poly (kOhm) | R_mos (kOhm) | fc change | fc_hi (kHz) |",
-          "|---|---|---|---|---|---|---|---|"]
-    for x in res["case4"]:
-        L.append(f"| {x['corner']} | {'applied' if x['poly_tc'] else 'as simulated'} | {x['vcm_v']:g} | "
-                 f"{_k(x['r_leg_ohm'])} | {_k(x['r_poly_ohm'])} | {_k(x['r_mos_ohm'])} | "
-                 f"{x['fc_change_rel'] * 100:+.1f} % | {x['fc_hi_khz']:.2f} |")
-    L += [""] + notes
-    return "\n".join(L)
+    base_vcm = results["case4"][0]["vcm_v"]
+    lines += ["", "## Table 7. Case 4: R_leg of the design leg at vctrl = 1.8 V against vcm", "",
+              made([x["corner"] for x in results["case4"]]) + f" The fc change is fc(vcm) / fc({base_vcm:g} V) - 1 at "
+              "vctrl = 1.8 V with the same C.", "",
+              "| corner | poly TC | vcm (V) | R_leg (kOhm) | R_poly (kOhm) | R_mos (kOhm) | fc change | fc_hi (kHz) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for x in results["case4"]:
+        lines.append(f"| {x['corner']} | {'applied' if x['poly_tc'] else 'as simulated'} | {x['vcm_v']:g} | "
+                     f"{_kohm(x['r_leg_ohm'])} | {_kohm(x['r_poly_ohm'])} | {_kohm(x['r_mos_ohm'])} | "
+                     f"{x['fc_change_rel'] * 100:+.1f} % | {x['fc_hi_khz']:.2f} |")
+
+    head = ["variant"]
+    for c in case1_corners:
+        head += [f"HD3 {c}", f"HD5 {c}"]
+    lines += ["", "## Table 8. Case 1: HD3 and HD5 of every variant at every corner", "",
+              made(case1_corners) + " Each leg is at the corner's own 1 MOhm setting with the poly as simulated. "
+              "Harmonics are in dB against the fundamental.", "",
+              "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for r in case1:
+        cells = [r["name"]]
+        for c in case1_corners:
+            cells += [_decibel(r["thd"][c]["hd_db"][3]), _decibel(r["thd"][c]["hd_db"][5])]
+        lines.append("| " + " | ".join(cells) + " |")
+
+    factors = results["poly_tc"]
+    lines += ["", "## Method", "",
+              f"Each leg runs from vcm + vd/2 or vcm - vd/2 into an ideal virtual ground at vcm, a 0 V source whose "
+              f"current is measured. vcm is {results['vcm_v']:g} V unless a row says otherwise. One sine source "
+              f"drives vd "
+              f"through two ideal VCVS at {amp_v:g} V peak and {drive['f0_hz'] / 1e3:g} kHz, which is "
+              f"{drive['vd_pp_v']:g} Vpp differential across the legs and {amp_v / 2:g} V peak a side. The run "
+              f"settles for {drive['settle_periods']} periods and then samples {drive['periods']} periods at "
+              f"{drive['samples_per_period']} fixed steps a period, so the window is coherent. The FFT of the "
+              f"differential current gives harmonics 2 to {drive['hmax']} against the fundamental. The "
+              f"specification's THD limit is {results['thd_limit_db']:g} dB (row thd).", "",
+              f"Each leg is set to the vctrl where its small-signal R_leg ({results['dv_mv']:g} mV centred on vcm) is "
+              f"{results['r_set_ohm'] / 1e6:g} MOhm, read log-linearly from a {results['vctrl_step_mv']:g} mV "
+              "vctrl sweep.", "",
+              "With the kit's combined models (libs.tech/combined/sky130.lib.spice), which signoff and the project "
+              "load, the res_xhigh_po body is a resistor whose r is an expression. ngspice applies no model tc1 or "
+              "tc2 to such a resistor, so the simulated poly is flat over temperature. The kit's older ngspice "
+              "library (libs.tech/ngspice) does move it, by +11.0 % at -40 C and -7.6 % at 85 C for the same device "
+              "according to the design review (DR16). The \"poly TC\" columns therefore add a linear series resistor "
+              "to each leg, which gives the poly the kit's own tc1 and tc2 at the corner's temperature. This is an "
+              "estimate of the study, and its factors on R_poly are given below.", "",
+              f"Read from the kit's files by {command} on {date} for corners {', '.join(factors)}.", "",
+              "| corner | temp (C) | tc1 (1/K) | tc2 (1/K2) | tnom (C) | R_poly factor |",
+              "|---|---|---|---|---|---|"]
+    for c, x in factors.items():
+        lines.append(f"| {c} | {x['temp_c']:g} | {x['tc1_per_k']:.4g} | {x['tc2_per_k2']:.3g} | {x['tnom_c']:g} | "
+                     f"{x['factor']:.4f} |")
+    lines += ["",
+              f"The fc_hi estimate is {results['fc_khz']:g} kHz x (1 MOhm x C_tt) / "
+              f"(R_leg({results['vctrl_reach_v']:g} V) x C), "
+              "where C is one MiM unit of design.toml at the corner's cap level. It is the reach if tt's 10 kHz "
+              f"setting sits at R_leg = 1 MOhm. The specification's fc_hi row needs at least "
+              f"{results['fc_hi_limit_khz']:g} kHz."]
+    return "\n".join(lines) + "\n"
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m designsizer.study", description=__doc__.splitlines()[0])
-    ap.add_argument("--build", default=str(BUILD))
-    ap.add_argument("--doc", default=str(DOC))
-    args = ap.parse_args(argv)
-    res = run_study(Path(args.build))
+    parser = argparse.ArgumentParser(prog="python3 -m designsizer.study",
+                                     description="Leg-pair simulations of the second review's cases 1, 2 and 4.")
+    parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--doc", default=str(DOC))
+    args = parser.parse_args(argv)
+    try:
+        results = run_study(Path(args.build))
+        text = render(results)
+    except (StudyError, spice.SpiceError, pdk.PdkError, design_mod.DesignError) as err:
+        print(f"study: FAIL: {err}", file=sys.stderr)
+        return 1
     Path(args.build).mkdir(parents=True, exist_ok=True)
-    (Path(args.build) / "results.json").write_text(json.dumps(res, indent=1, default=float) + "\n")
-    Path(args.doc).write_text(render(res))
+    (Path(args.build) / "results.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+    Path(args.doc).write_text(text)
     print(f"wrote {Path(args.build) / 'results.json'} and {args.doc}")
     return 0
 

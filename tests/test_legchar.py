@@ -1,5 +1,4 @@
-"""Tests of designsizer/legchar.py: post-processing of the leg tables, the hand check, one real tt run."""
-
+import copy
 import math
 
 import pytest
@@ -31,6 +30,84 @@ def test_sweep_count_is_computed():
     assert legchar.sweep_count(0.0, 1.8, 0.05) == 37
     with pytest.raises(legchar.LegCharError, match="whole number"):
         legchar.sweep_count(0.0, 1.8, 0.07)
+
+
+@pytest.mark.parametrize("start_v, stop_v, step_v", [
+    (1.8, 1.8, 0.05),                       # no span
+    (1.8, 0.0, 0.05),                       # falling
+    (0.0, 1.8, 0.0),                        # no step
+    (0.0, 1.8, -0.05),                      # negative step
+    (0.0, math.inf, 0.05),
+    (0.0, 1.8, math.nan),
+])
+def test_sweep_that_does_not_increase_raises(start_v, stop_v, step_v):
+    with pytest.raises(legchar.LegCharError):
+        legchar.sweep_count(start_v, stop_v, step_v)
+
+
+def test_sweep_step_tolerance_edges():
+    # 36 steps of 1 V: off by 0.9e-6 of a step is whole, by 1.1e-6 is not
+    assert legchar.sweep_count(0.0, 36.0 + 0.9e-6, 1.0) == 37
+    with pytest.raises(legchar.LegCharError, match="whole number"):
+        legchar.sweep_count(0.0, 36.0 + 1.1e-6, 1.0)
+    with pytest.raises(legchar.LegCharError, match="whole number"):
+        legchar.sweep_count(0.0, 36.0 - 1.1e-6, 1.0)
+
+
+def with_leg_char(**fields):
+    data = copy.deepcopy(design.load())
+    data["leg_char"].update(fields)
+    return data
+
+
+def test_dv_limit_edges():
+    assert legchar.settings(with_leg_char(dv_mv=99.99)).dv_v == pytest.approx(0.09999)
+    for dv_mv in (100.0, 100.01, 0.0, -10.0):
+        with pytest.raises(legchar.LegCharError, match="small-signal"):
+            legchar.settings(with_leg_char(dv_mv=dv_mv))
+
+
+@pytest.mark.parametrize("key, value", [
+    ("dv_mv", "x"), ("dv_mv", True), ("dv_mv", math.nan), ("vctrl_step_v", "0.05"), ("vctrl_stop_v", [1.8]),
+    ("ratio_lo_v", math.inf), ("hand_check_vctrl_v", None),
+])
+def test_settings_that_are_not_numbers_raise(key, value):
+    with pytest.raises(legchar.LegCharError, match=key):
+        legchar.settings(with_leg_char(**{key: value}))
+
+
+def test_settings_that_are_missing_raise():
+    data = with_leg_char()
+    del data["leg_char"]["vctrl_step_v"]
+    with pytest.raises(legchar.LegCharError, match="lacks \\[leg_char\\].vctrl_step_v"):
+        legchar.settings(data)
+    data = with_leg_char()
+    del data["filter"]
+    with pytest.raises(legchar.LegCharError, match="filter"):
+        legchar.settings(data)
+    data = with_leg_char()
+    data["leg_char"] = 5
+    with pytest.raises(legchar.LegCharError, match="leg_char"):
+        legchar.settings(data)
+
+
+def test_extra_corner_with_a_locked_name_is_refused():
+    data = with_leg_char()
+    data["leg_char"]["extra_corners"].append({"name": "tt", "process": "ss", "vdd": 1.8, "temp": 27})
+    with pytest.raises(legchar.LegCharError, match="tt"):
+        legchar.all_corners(data)
+    data = with_leg_char()
+    data["leg_char"]["extra_corners"].append(dict(data["leg_char"]["extra_corners"][0]))
+    with pytest.raises(legchar.LegCharError, match="more than once"):
+        legchar.all_corners(data)
+    names = [c.name for c, locked in legchar.all_corners(design.load()) if locked]
+    assert names == [c.name for c in pdk.corners()]
+
+
+def test_corners_without_tt_are_refused(monkeypatch):
+    monkeypatch.setattr(pdk, "all_corners", lambda extra: [(c, True) for c in pdk.corners() if c.name != "tt"])
+    with pytest.raises(legchar.LegCharError, match="lack tt"):
+        legchar.all_corners(design.load())
 
 
 def test_ratio_and_crossing_on_known_numbers():
@@ -81,6 +158,24 @@ def test_garbled_or_empty_table_raises(tmp_path):
         legchar.read_ac(tmp_path / "ac.txt")
 
 
+@pytest.mark.parametrize("column", range(6))
+def test_nan_in_any_column_of_the_dc_table_raises(tmp_path, column):
+    pts = grid_points(lambda v: 1e6)
+    pts[7] = tuple(math.nan if k == column else x for k, x in enumerate(pts[7]))
+    with pytest.raises(legchar.LegCharError, match="row 8 holds nan"):
+        legchar.read_dc(write_dc(tmp_path / "nan.txt", pts), S)
+
+
+def test_ac_table_needs_one_point_at_1_hz(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1.0 4.945e5\n")
+    assert legchar.read_ac(path) == 4.945e5
+    for text in ("10.0 4.945e5\n", "1.0 4.945e5\n1.0 4.945e5\n", "nan 4.945e5\n", "1.0 -4.945e5\n"):
+        path.write_text(text)
+        with pytest.raises(legchar.LegCharError):
+            legchar.read_ac(path)
+
+
 def test_picks_do_not_depend_on_order():
     assert legchar.nearest_index([9e5, 1.2e6]) == 0
     assert legchar.nearest_index([1.2e6, 9e5]) == 1
@@ -88,6 +183,24 @@ def test_picks_do_not_depend_on_order():
     assert legchar.nearest_index([9.5e5, 1.1e6]) == 0
     assert legchar.extremes({"a": 190.0, "b": 410.0}) == ("a", "b")
     assert legchar.extremes({"a": 410.0, "b": 190.0}) == ("b", "a")
+
+
+def test_extremes_refuse_nan_in_both_orders():
+    for values in ({"a": math.nan, "b": 190.0}, {"a": 190.0, "b": math.nan}):
+        with pytest.raises(legchar.LegCharError, match="not numbers"):
+            legchar.extremes(values)
+
+
+def sweep_of(i_a_a, i_b_a):
+    n = len(i_a_a)
+    return legchar.Sweep(TT, True, "extracted", [0.6 + 0.05 * k for k in range(n)], [1e6] * n, [2e5] * n,
+                         [8e5] * n, list(i_a_a), list(i_b_a), 1.8, 1e6)
+
+
+def test_leakage_bound_edges_in_both_orders():
+    # LEAK_SHARE is 1 %: i_b off i_a by 1.01 % is leakage-bound, by 0.99 % is not, either way round
+    w = sweep_of([1e-8] * 4, [1e-8 * 0.9899, 1e-8 * 0.9901, 1e-8 * 1.0101, 1e-8 * 1.0099])
+    assert [legchar.leakage_bound(w, i) for i in range(4)] == [True, False, True, False]
 
 
 def test_hand_check_tolerance_edges():
@@ -108,6 +221,14 @@ def test_hand_poly_at_tt():
     assert h.r_ohm == pytest.approx(197958, rel=1e-4)
     # a wrong width (the 0p69 device) is far outside the 5 % of the check
     assert not legchar.Check("poly", legchar.hand_poly(TT, 0.69, 27.0).r_ohm, h.r_ohm, legchar.POLY_TOL).passed
+
+
+def test_kit_parameter_that_is_not_a_number_raises():
+    assert legchar.kit_param(".param sw_x = {2000+corner_factor*300}\n", "sw_x", -1.0) == 1700.0
+    with pytest.raises(legchar.LegCharError, match="not a number"):
+        legchar.kit_param(".param sw_x = {2000+corner_factor*e}\n", "sw_x", 1.0)
+    with pytest.raises(legchar.LegCharError, match="not found"):
+        legchar.kit_param(".param sw_y = 2000\n", "sw_y", 1.0)
 
 
 def test_first_cut_text_is_kept():

@@ -133,7 +133,7 @@ def test_all_corners_puts_the_locked_ones_first():
     assert pdk.all_corners([]) == [(c, True) for c in pdk.corners()]
 
 
-# ---- A MADE-UP KIT UNDER A FAKE PDK_ROOT ----
+# A MADE-UP KIT UNDER A FAKE PDK_ROOT
 
 LIBRARY = """.lib tt
 .include continuous/parameters_res_nom.spice

@@ -1,6 +1,4 @@
-"""Tests of designsizer/study.py: the THD post-processing, the pickers, the setting search, the study
-input, and two short ngspice runs of the pair bench with kit-free legs of known distortion."""
-
+import copy
 import math
 
 import numpy as np
@@ -61,6 +59,22 @@ def test_the_specifications_limit_just_past_and_just_inside():
 def test_non_coherent_garbled_or_empty_input_raises(bad):
     with pytest.raises(study.StudyError):
         study.spectrum(bad, P)
+
+
+def test_residual_limit_just_inside_and_just_past():
+    # an off-harmonic tone at bin 9 (9/8 of the fundamental) is the whole residual
+    inside = study.spectrum(tone({3: -50.0, 9 / 8: -80.1}), P)
+    assert inside.residual_db == pytest.approx(-80.1, abs=0.01)
+    with pytest.raises(study.StudyError, match="off the harmonic bins"):
+        study.spectrum(tone({3: -50.0, 9 / 8: -79.9}), P)
+
+
+def test_fundamental_share_just_inside_and_just_past():
+    # fund^2 must be at least half the AC power: a harmonic just below the fundamental passes
+    inside = study.spectrum(tone({3: -0.05}), P)
+    assert inside.hd_db[3] == pytest.approx(-0.05, abs=0.001)
+    with pytest.raises(study.StudyError, match="no fundamental"):
+        study.spectrum(tone({3: +0.05}), P)
 
 
 def test_too_few_samples_raises():
@@ -125,6 +139,14 @@ def test_setting_for_finds_the_falling_crossing_or_raises():
         study.setting_for(v, np.array([8e5, 7e5, 6e5, 5.5e5, 5e5]), 1e6)
 
 
+def test_setting_for_picks_the_highest_of_two_crossings_in_both_orders():
+    v = np.array([1.0, 1.1, 1.2, 1.3, 1.4, 1.5])
+    steep_first = np.array([3e6, 8e5, 1.5e6, 9e5, 6e5, 5e5])   # falls through at 1.0-1.1 and 1.2-1.3
+    steep_last = np.array([3e6, 1.5e6, 9e5, 2e6, 8e5, 5e5])    # falls through at 1.1-1.2 and 1.3-1.4
+    assert study.setting_for(v, steep_first, 1e6) == pytest.approx(1.2 + 0.1 * math.log(1.5) / math.log(1.5 / 0.9))
+    assert study.setting_for(v, steep_last, 1e6) == pytest.approx(1.3 + 0.1 * math.log(2) / math.log(2 / 0.8))
+
+
 def test_study_input_has_fixed_counts_and_known_variants():
     cases = study.load_cases()
     d = cases["drive"]
@@ -173,3 +195,184 @@ def test_pair_bench_cubic_legs_give_the_hand_hd3(tmp_path):
     hand = 20 * math.log10((c * a * a / 4) / (1 + 3 * c * a * a / 4))
     assert abs(sp.hd_db[3] - hand) < 0.1
     assert abs(sp.thd_db - hand) < 0.1
+
+
+def test_extra_corner_with_a_locked_name_is_refused():
+    data = copy.deepcopy(design.load())
+    data["leg_char"]["extra_corners"].append({"name": "tt", "process": "ss", "vdd": 1.8, "temp": 27})
+    with pytest.raises(study.StudyError, match="tt"):
+        study.all_corners(data)
+    assert study.all_corners(design.load())["tt"].process == "tt"
+
+
+def test_limits_file_missing_garbled_or_without_a_number_raises(tmp_path):
+    path = tmp_path / "limits.toml"
+    with pytest.raises(study.StudyError, match="missing"):
+        study.thd_limit_db(path)
+    for text in ('[[spec]\nname = "thd"\n', '[[spec]]\nname = "thd"\nmax = "x"\n',
+                 '[[spec]]\nname = "noise"\nmax = 60\n', '[[spec]]\nname = "thd"\nmax = nan\n', 'spec = 5\n'):
+        path.write_text(text)
+        with pytest.raises(study.StudyError):
+            study.thd_limit_db(path)
+    path.write_text('[[spec]]\nname = "thd"\nmax = -60\n')
+    assert study.thd_limit_db(path) == -60.0
+
+
+SECTIONS = ("drive", "setting", "cheb", "sim", "case1", "case2", "case4")
+
+
+@pytest.mark.parametrize("section", SECTIONS)
+def test_study_input_without_a_section_raises(section):
+    cases = copy.deepcopy(study.load_cases())
+    del cases[section]
+    with pytest.raises(study.StudyError, match=f"lacks \\[{section}\\]"):
+        study.check_cases(cases)
+
+
+@pytest.mark.parametrize("section, key", [(s, k) for s in SECTIONS for k in study.load_cases()[s]])
+def test_study_input_without_a_key_raises(section, key):
+    cases = copy.deepcopy(study.load_cases())
+    del cases[section][key]
+    with pytest.raises(study.StudyError, match=f"{section}\\].{key}"):
+        study.check_cases(cases)
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("drive", "periods", 0), ("drive", "periods", 8.0), ("drive", "hmax", True), ("drive", "hmax", 8),
+    ("drive", "samples_per_period", 18), ("drive", "f0_hz", 0.0), ("drive", "f0_hz", "2000"),
+    ("drive", "vd_pp_v", -0.6), ("drive", "residual_max_db", 0.0), ("setting", "r_leg_ohm", math.nan),
+    ("setting", "vctrl_start_v", -0.1), ("setting", "vctrl_stop_v", 0.3), ("setting", "vctrl_step_mv", 0.7),
+    ("setting", "vctrl_reach_v", 1.8005), ("setting", "vctrl_reach_v", 1.9), ("cheb", "degree", 8),
+    ("cheb", "points", 16), ("sim", "options", 1), ("case1", "corners", "tt"), ("case1", "corners", ["tt", 3]),
+    ("case1", "corners", ["ff_hot_rclow"]), ("case1", "reach_corners", []), ("case2", "thd_corners", ["tt", "tt"]),
+    ("case4", "vcm_v", [0.5, 0.0]), ("case4", "vcm_v", 0.5),
+])
+def test_study_input_out_of_range_raises(section, key, value):
+    cases = copy.deepcopy(study.load_cases())
+    cases[section][key] = value
+    with pytest.raises(study.StudyError):
+        study.check_cases(cases)
+
+
+def test_study_variants_and_pairs_are_checked():
+    for change in (lambda c: c["variant"][1].update(mos_l=20.0), lambda c: c["variant"][1].update(k=0),
+                   lambda c: c["variant"][1].update(vcm_v="0.4"), lambda c: c["variant"].reverse(),
+                   lambda c: c["equivalence"][0].update(b="k9"), lambda c: c.pop("equivalence"),
+                   lambda c: c["variant"][1].pop("about")):
+        cases = copy.deepcopy(study.load_cases())
+        change(cases)
+        with pytest.raises(study.StudyError):
+            study.check_cases(cases)
+    with pytest.raises(study.StudyError, match="k1_l20"):
+        study.variant_leg(design.load()["leg"], {"name": "k1_l20", "k": 4})
+
+
+def test_study_input_missing_or_garbled_file_raises(tmp_path):
+    with pytest.raises(study.StudyError, match="missing"):
+        study.load_cases(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[drive\nperiods = 8\n")
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.load_cases(garbled)
+
+
+def test_unknown_corner_and_design_fields_raise():
+    cases = copy.deepcopy(study.load_cases())
+    cases["case2"]["thd_corners"].append("nokit_corner")
+    with pytest.raises(study.StudyError, match="nokit_corner"):
+        study.check_corners(cases, study.all_corners(design.load()))
+    for section, key, value in (("filter", "vcm_v", "0.5"), ("filter", "fc_khz", 0.0), ("leg_char", "dv_mv", -10.0)):
+        data = copy.deepcopy(design.load())
+        data[section][key] = value
+        with pytest.raises(study.StudyError, match=key):
+            study.design_inputs(data)
+    data = copy.deepcopy(design.load())
+    del data["leg_char"]
+    with pytest.raises(study.StudyError, match="leg_char"):
+        study.design_inputs(data)
+
+
+# STALE TABLES AND NON-FINITE SWEEPS
+
+def write_sweep(run_dir, points, current_a=1e-8):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    setting = study.load_cases()["setting"]
+    lines = []
+    for n in range(points):
+        v = setting["vctrl_start_v"] + n * setting["vctrl_step_mv"] / 1000
+        lines.append(f"{v:.9e} {v:.9e} {v:.9e} {current_a:.9e} {v:.9e} 0.502\n")
+    (run_dir / "sweep.txt").write_text("".join(lines))
+    (run_dir / "cap.txt").write_text("1.000000e+06 1.818e-12\n")
+
+
+def test_nan_current_in_a_sweep_raises(tmp_path):
+    points = study.sweep_points(study.load_cases()["setting"])
+    write_sweep(tmp_path, points, 1e-8)
+    assert study.read_sweep(tmp_path, 0.5, 0.01, points).r_leg_ohm[0] == pytest.approx(1e6)
+    for bad in (math.nan, math.inf):
+        write_sweep(tmp_path, points, bad)
+        with pytest.raises(study.StudyError, match="nan or inf"):
+            study.read_sweep(tmp_path, 0.5, 0.01, points)
+    write_sweep(tmp_path, points, 1e-8)
+    (tmp_path / "cap.txt").write_text("1.000000e+06 inf\n")
+    with pytest.raises(study.StudyError, match="capacitance"):
+        study.read_sweep(tmp_path, 0.5, 0.01, points)
+
+
+def write_pair(run_dir, drive):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    n = drive["periods"] * drive["samples_per_period"]
+    t0 = drive["settle_periods"] / drive["f0_hz"]
+    lines = []
+    for k in range(n + 1):
+        t = t0 + k / (drive["f0_hz"] * drive["samples_per_period"])
+        i = 1.5e-7 * math.sin(2 * math.pi * drive["f0_hz"] * t)
+        lines.append(f"{t:.12e} {i:.12e} {t:.12e} {-i:.12e}\n")
+    (run_dir / "pair.txt").write_text("".join(lines))
+
+
+@pytest.fixture
+def idle_study(tmp_path, monkeypatch):
+    """A study whose ngspice runs write nothing, over the stale tables of an earlier run."""
+    monkeypatch.setattr(study.spice, "run_many", lambda jobs, workers=None: [])
+    data = design.load()
+    the_study = study.Study(study.load_cases(), data, tmp_path)
+    the_study.corners = study.all_corners(data)
+    return the_study
+
+
+def test_clear_tables_deletes_only_the_named(tmp_path):
+    for name in ("sweep.txt", "cap.txt", "sweep.sp"):
+        (tmp_path / name).write_text("old\n")
+    study.clear_tables(tmp_path, study.SWEEP_TABLES)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["sweep.sp"]
+    study.clear_tables(tmp_path / "none", study.PAIR_TABLES)
+
+
+def test_stale_sweep_table_is_never_read(idle_study):
+    key = ("k2_l10", "tt", 0.5, False)
+    points = study.sweep_points(idle_study.cases["setting"])
+    write_sweep(idle_study._dir("sweep", key), points)
+    study.read_sweep(idle_study._dir("sweep", key), 0.5, 0.01, points)
+    with pytest.raises(spice.SpiceError, match="missing"):
+        idle_study._sweep_batch([key])
+
+
+def test_stale_pair_table_is_never_read(idle_study):
+    key = ("k2_l10", "tt", 0.5, False, 1e6)
+    v = np.linspace(0.3, 1.8, 1501)
+    idle_study.sweeps[key[:4]] = study.Sweep(v, 1e6 * np.exp(2 * (1.38 - v)), np.full(v.size, 2e5), 1.818e-12)
+    run_dir = idle_study._dir("pair", key, "__r1000k")
+    write_pair(run_dir, idle_study.cases["drive"])
+    study.read_pair(run_dir, idle_study.cases["drive"])
+    with pytest.raises(spice.SpiceError, match="missing"):
+        idle_study.run_pairs([key])
+
+
+def test_stale_check_tables_are_never_read(idle_study):
+    write_pair(idle_study.build / "check" / "ideal_r__tran", idle_study.cases["drive"])
+    (idle_study.build / "check" / "k2_l10__tt__dc").mkdir(parents=True)
+    (idle_study.build / "check" / "k2_l10__tt__dc" / "pairdc.txt").write_text("0 0 0 0 0 0\n")
+    with pytest.raises(spice.SpiceError, match="missing"):
+        idle_study.run_checks(1.38, 0.5, 1e6)
+    assert not (idle_study.build / "check" / "ideal_r__tran" / "pair.txt").exists()

@@ -75,7 +75,7 @@ poly_l_um = 67.82
 
 [[variant]]
 name = "k2_l10_vcm400"
-about = "design leg at vcm 0.4 V (the plan's low end)"
+about = "design leg at vcm 0.4 V"
 vcm_v = 0.4
 
 [[variant]]

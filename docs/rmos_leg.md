@@ -69,7 +69,7 @@ Information, not a check: the kit equations with their temperature coefficients 
 
 ![R_leg against vctrl per corner](rmos_leg_r_vctrl.png)
 
-rmos_leg_r_vctrl.png: made by the run of make characterise, 2026-12-23 21:53 UTC, build/extracted/ds_rmos_leg.spice; log R_leg against vctrl, one curve a corner (dashed: the project's own corners), dotted line at 1 MOhm.
+rmos_leg_r_vctrl.png: made by the run of make characterise, 2026-12-23 23:33 UTC, build/extracted/ds_rmos_leg.spice; log R_leg against vctrl, one curve a corner (dashed: the project's own corners), dotted line at 1 MOhm.
 
 ## Notes
 
@@ -77,5 +77,5 @@ rmos_leg_r_vctrl.png: made by the run of make characterise, 2026-12-23 21:53 UTC
 - Poly part, res nom, fs_cold (-40 C) to sf_hot (85 C): simulated -0.01%, kit equations -26.5%.
 - Poly part, res high, ss_cold_rchigh (-40 C) to ss_hot_rchigh (85 C): simulated -0.01%, kit equations -27.8%.
 - Poly part, res low, ff_cold_rclow (-40 C) to ff_hot_rclow (85 C): simulated -0.01%, kit equations -25.1%.
-- The simulated body of res_xhigh_po does not follow its model's tc1/tc2: the body resistance is an expression of v(t1,t2), and ngspice applies no model temperature coefficients to such a resistor (only the heads move). Away from 25 C the simulated poly part is off the kit equations by the tc1 term.
+- The simulated body of res_xhigh_po does not follow its model's tc1 and tc2. In the kit's combined models, which signoff and the project load, the body resistance is an expression of v(t1,t2), and ngspice applies no model temperature coefficients to such a resistor, so only the heads move. Away from 25 C the simulated poly part is off the kit equations by the tc1 term. The kit's older ngspice library (libs.tech/ngspice) does move the body (design review DR16).
 - MOS part at 1.8 V: least 190.7 kOhm (ff_cold_rclow), greatest 410.7 kOhm (ss_hot_rchigh).
