@@ -12,6 +12,7 @@ POLY_WIDTH_UM = {"sky130_fd_pr__res_xhigh_po_0p35": 0.35, "sky130_fd_pr__res_xhi
                  "sky130_fd_pr__res_xhigh_po_1p41": 1.41}
 MIM_DEVICES = ("sky130_fd_pr__cap_mim_m3_1",)
 MAX_COUNT = 16  # units a side of the MiM array, and dummy rings
+DV_MAX_MV = 50.0  # the leg test voltage stays small-signal up to here
 
 
 class DesignError(ValueError):
@@ -107,7 +108,7 @@ def check_leg_char(leg_char: dict) -> None:
     for key in ("vctrl_start_v", "vctrl_stop_v", "ratio_lo_v", "ratio_hi_v", "hand_check_vctrl_v"):
         _num(leg_char, key, 0, 1.8)
     _num(leg_char, "vctrl_step_v", 0.001, 1.8)
-    _num(leg_char, "dv_mv", 0.1, 50)
+    _num(leg_char, "dv_mv", 0.1, DV_MAX_MV)
 
     # The locked names are pdk.all_corners' check: it needs the limits file, which a design
     # file does not.

@@ -22,7 +22,7 @@ AC_TOL = 0.01                  # chord (dv = 10 mV) against slope of a near-line
 LEAK_SHARE = 0.01              # i_b off i_a by more than this: the point is set by leakage to vss
 GRID_TOL_V = 1e-6              # wrdata prints 9 digits; a grid point is "exactly" within this
 GRID_STEPS_TOL = 1e-6          # a sweep span is a whole number of steps within this
-DV_MAX_V = 0.1                 # dv from here up is no longer a small-signal test
+DV_MAX_V = design.DV_MAX_MV / 1e3
 DC_COLUMNS = 10                # five wrdata pairs: r_leg r_poly r_mos i_a i_b
 AC_COLUMNS = 2
 FIRST_CUT = "## First cut"
@@ -91,8 +91,8 @@ def settings(data: dict) -> Settings:
     if not vcm_v > 0:
         raise LegCharError(f"vcm = {vcm_v:g} V is not a positive voltage")
     dv_v = _number(leg_char, "leg_char", "dv_mv") / 1e3
-    if not 0 < dv_v < DV_MAX_V:
-        raise LegCharError(f"dv = {dv_v * 1e3:g} mV is not a small-signal test voltage (above 0, below "
+    if not 0 < dv_v <= DV_MAX_V:
+        raise LegCharError(f"dv = {dv_v * 1e3:g} mV is not a small-signal test voltage (above 0, at most "
                            f"{DV_MAX_V * 1e3:g} mV)")
     start_v, stop_v, step_v = (_number(leg_char, "leg_char", key)
                                for key in ("vctrl_start_v", "vctrl_stop_v", "vctrl_step_v"))

@@ -61,8 +61,8 @@ def with_leg_char(**fields):
 
 
 def test_dv_limit_edges():
-    assert legchar.settings(with_leg_char(dv_mv=99.99)).dv_v == pytest.approx(0.09999)
-    for dv_mv in (100.0, 100.01, 0.0, -10.0):
+    assert legchar.settings(with_leg_char(dv_mv=50.0)).dv_v == pytest.approx(0.05)
+    for dv_mv in (50.01, 100.0, 0.0, -10.0):
         with pytest.raises(legchar.LegCharError, match="small-signal"):
             legchar.settings(with_leg_char(dv_mv=dv_mv))
 
