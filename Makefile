@@ -4,13 +4,21 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/filter.toml
 
-.PHONY: all lock netlists layout layout-views extract characterise mim study signoff test clean
+.PHONY: all lock tables gmid-report netlists layout layout-views extract characterise mim study signoff test clean
 
 all: signoff
 
 # Copy the locked specification (the pending list is the project's own, narrowed from the lock).
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# Step 1: gm/ID sweeps of every device at every corner, one gzip text table a device and corner.
+tables:
+	$(PYTHON) -m designsizer.cli tables
+
+# The second-simulation check of the tables, the headroom tables and plots: docs/gmid.md.
+gmid-report:
+	$(PYTHON) -m designsizer.cli gmid-report
 
 # Step 5: the cells' SPICE schematics, written apart from the layout, into build/cells
 # (signoff's rebuilt check holds the committed cells/*.spice to them).

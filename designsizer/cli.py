@@ -11,6 +11,8 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="designsizer",
                                      description="one sub-command a step of the flow, each a Make target")
     sub = parser.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("tables", help="gm/ID tables of every device at every corner into tables/ (step 1)")
+    sub.add_parser("gmid-report", help="second-simulation check, headroom and plots of the tables: docs/gmid.md")
     n = sub.add_parser("netlists", help="write the cells' SPICE schematics (step 5)")
     n.add_argument("--out", default=str(ROOT / "build" / "cells"))
     sub.add_parser("layout", help="draw every cell's layout into build/gds (step 6)")
@@ -21,6 +23,12 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--docs", default=str(ROOT / "docs"))
     sub.add_parser("mim", help="extracted MiM unit and array against the hand value, as a markdown table")
     args = parser.parse_args(argv)
+    if args.cmd == "tables":
+        from . import gmid
+        return gmid.main()
+    if args.cmd == "gmid-report":
+        from . import gmidreport
+        return gmidreport.main()
     if args.cmd == "netlists":
         from . import schematic
         for p in schematic.write_all(Path(args.out)):

@@ -1,0 +1,383 @@
+import lzma
+import math
+
+import numpy as np
+import pytest
+
+from designsizer import gmid
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+CORNERS = ("tt", "ss_cold_rchigh", "ff_hot_rclow", "sf_hot", "fs_cold", "ss_hot_rchigh", "ff_cold_rclow")
+BIAS = dict(L=1.0, VDS=0.6, VSB=0.0)   # a grid column
+PAST = 1e-6
+INSIDE = gmid.EDGE_TOL / 2
+CUT_L = ("0.15", "0.18")
+
+
+@pytest.fixture(scope="module")
+def nfet():
+    return gmid.load(NFET, "tt")
+
+
+@pytest.fixture(scope="module")
+def text():
+    """The committed nfet tt table cut to its two shortest lengths, which packs in a few ms."""
+    lines = lzma.decompress((gmid.TABLES / gmid.file_name(NFET, "tt")).read_bytes()).decode().split("\n")
+    kept = [f"# l_um: {' '.join(CUT_L)}" if line.startswith("# l_um:") else line for line in lines
+            if line.startswith("#") or line.split()[:1] in ([CUT_L[0]], [CUT_L[1]])]
+    return "\n".join(kept) + "\n"
+
+
+def pack(tmp_path, text):
+    path = tmp_path / gmid.file_name(NFET, "tt")
+    path.write_bytes(lzma.compress(text.encode(), preset=0))
+    return path
+
+
+def row(text, k):
+    """The numbers of data row k as strings."""
+    return [line for line in text.split("\n") if line and not line.startswith("#")][k].split()
+
+
+def put(text, k, fields):
+    """text with data row k replaced by fields, or dropped if fields is None."""
+    lines = text.split("\n")
+    n = [i for i, line in enumerate(lines) if line and not line.startswith("#")][k]
+    if fields is None:
+        del lines[n]
+    else:
+        lines[n] = " ".join(fields)
+    return "\n".join(lines)
+
+
+def field(text, k, column, value):
+    fields = row(text, k)
+    fields[column] = value
+    return put(text, k, fields)
+
+
+# COMMITTED TABLES
+
+def test_every_committed_table_loads_on_its_grid():
+    for device in gmid.DEVICES:
+        grid = gmid.grid_for(device)
+        for corner in CORNERS:
+            table = gmid.load(device, corner)
+            assert (table.device, table.corner) == (device, corner)
+            assert table.l_um.tolist() == list(grid.l_um)
+            assert table.vgs_v.tolist() == list(grid.vgs_v)
+            assert table.vds_v.tolist() == list(grid.vds_v)
+            assert table.vsb_v.tolist() == list(grid.vsb_v)
+
+
+def test_committed_tables_equal_a_fresh_sweep_of_a_subset(tmp_path):
+    subset = gmid.Grid((0.5, 2.0), 0.4, 1.2, 0.4, (0.6,), (0.0, 0.3))
+    corners = {c.name: c for c, _ in gmid.table_corners()}
+    pairs = [(NFET, "tt"), (PFET_LVT, "fs_cold")]
+    paths = gmid.make_tables([(device, corners[name]) for device, name in pairs], grid_of=lambda d: subset,
+                             folder=tmp_path / "tables", run_root=tmp_path / "run")
+    for path, (device, name) in zip(paths, pairs):
+        fresh = gmid.read(path)
+        committed = gmid.load(device, name)
+        index = []
+        for axis in gmid.COORDINATES:
+            at = np.searchsorted(getattr(committed, axis), getattr(fresh, axis))
+            assert getattr(committed, axis)[at] == pytest.approx(getattr(fresh, axis), abs=1e-9)
+            index.append(at)
+        for q in gmid.QUANTITIES:
+            # the files hold 5 significant digits
+            assert fresh.data[q] == pytest.approx(committed.data[q][np.ix_(*index)], rel=1e-4), (device, q)
+
+
+# GRID LIMITS
+
+@pytest.mark.parametrize("name, past, inside", [
+    ("L", 0.15 * (1 - PAST), 0.15 * (1 - INSIDE)),
+    ("L", 10.0 * (1 + PAST), 10.0 * (1 + INSIDE)),
+    ("VDS", 0.1 - PAST, 0.1 - INSIDE),
+    ("VDS", 1.8 + PAST, 1.8 + INSIDE),
+    ("VSB", -PAST, -INSIDE),
+    ("VSB", 0.9 + PAST, 0.9 + INSIDE),
+    ("VGS", -PAST, -INSIDE),
+    ("VGS", 1.8 + PAST, 1.8 + INSIDE),
+])
+def test_grid_edges(nfet, name, past, inside):
+    bias = dict(BIAS, VGS=0.9)
+    assert nfet.lookup("ID", **dict(bias, **{name: inside})) > 0
+    with pytest.raises(gmid.GmidError, match=f"{name} = .* is outside the grid"):
+        nfet.lookup("ID", **dict(bias, **{name: past}))
+
+
+def test_pfet_lvt_starts_at_its_own_least_length():
+    table = gmid.load(PFET_LVT, "tt")
+    assert table.lookup("ID", L=0.35 * (1 - INSIDE), VDS=0.6, VGS=0.9) > 0
+    for l_um in (0.35 * (1 - PAST), 0.15):
+        with pytest.raises(gmid.GmidError, match="L = .* outside the grid 0.35 to 10"):
+            table.lookup("ID", L=l_um, VDS=0.6, VGS=0.9)
+
+
+def test_gm_id_past_the_peak_or_the_least_fails(nfet):
+    curve = nfet.lookup("GM_ID", VGS=nfet.vgs_v, **BIAS)
+    peak = curve.max()
+    least = curve[curve.argmax():].min()
+    for gm_id in (peak * (1 - PAST), peak * (1 + INSIDE), least * (1 + PAST), least * (1 - INSIDE)):
+        assert 0 <= nfet.lookup("VGS", GM_ID=gm_id, **BIAS) <= 1.8
+    for gm_id in (peak * (1 + PAST), least * (1 - PAST)):
+        with pytest.raises(gmid.GmidError, match="outside"):
+            nfet.lookup("VGS", GM_ID=gm_id, **BIAS)
+
+
+def test_id_w_outside_its_range_fails(nfet):
+    curve = nfet.lookup("ID_W", VGS=nfet.vgs_v, **BIAS)
+    low, high = curve.min(), curve.max()
+    for id_w in (low * (1 + PAST), low * (1 - INSIDE), high * (1 - PAST), high * (1 + INSIDE)):
+        assert 0 <= nfet.lookup("VGS", ID_W=id_w, **BIAS) <= 1.8
+    for id_w in (low * (1 - PAST), high * (1 + PAST)):
+        with pytest.raises(gmid.GmidError, match="outside"):
+            nfet.lookup("VGS", ID_W=id_w, **BIAS)
+
+
+@pytest.mark.parametrize("bias, message", [
+    (dict(GM_ID=0.0), "above 0"), (dict(GM_ID=-10.0), "above 0"), (dict(ID_W=0.0), "above 0"),
+    (dict(GM_ID=math.nan), "not finite"), (dict(VGS=math.inf), "not finite"),
+])
+def test_bias_that_is_not_positive_or_finite_fails(nfet, bias, message):
+    with pytest.raises(gmid.GmidError, match=message):
+        nfet.lookup("ID", **BIAS, **bias)
+
+
+# NAMES
+
+@pytest.mark.parametrize("device", ["sky130_fd_pr__nfet_99v9", "nfet_01v8"])
+def test_unknown_device_fails(device):
+    with pytest.raises(gmid.GmidError, match=f"unknown device '{device}'"):
+        gmid.load(device, "tt")
+
+
+def test_unknown_corner_or_kit_fails():
+    with pytest.raises(gmid.GmidError, match="corner 'nocorner'"):
+        gmid.load(NFET, "nocorner")
+    with pytest.raises(gmid.GmidError, match="unknown kit 'nokit'"):
+        gmid.load(NFET, "tt", kit="nokit")
+
+
+@pytest.mark.parametrize("out", ["XYZ", "GM_ID_X", "W_ID", "GM_", ""])
+def test_unknown_output_fails(nfet, out):
+    with pytest.raises(gmid.GmidError, match="unknown output"):
+        nfet.lookup(out, VGS=0.9, **BIAS)
+
+
+@pytest.mark.parametrize("bias", [{}, dict(VGS=0.9, GM_ID=12.0), dict(GM_ID=12.0, ID_W=1e-6),
+                                  dict(VGS=0.9, GM_ID=12.0, ID_W=1e-6)])
+def test_bias_given_twice_or_not_at_all_fails(nfet, bias):
+    with pytest.raises(gmid.GmidError, match="exactly one of VGS, GM_ID and ID_W"):
+        nfet.lookup("ID", **BIAS, **bias)
+
+
+# GARBLED TABLES
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(gmid.GmidError, match="missing"):
+        gmid.load(NFET, "tt", folder=tmp_path)
+    with pytest.raises(gmid.GmidError, match="missing"):
+        gmid.read(tmp_path / gmid.file_name(NFET, "tt"))
+
+
+def test_cut_table_reads(tmp_path, text, nfet):
+    table = gmid.read(pack(tmp_path, text))
+    assert table.l_um.tolist() == [float(l_um) for l_um in CUT_L]
+    for q in gmid.QUANTITIES:
+        assert np.array_equal(table.data[q], nfet.data[q][:len(CUT_L)]), q
+
+
+def test_table_that_is_not_xz_or_is_cut_short_fails(tmp_path, text):
+    path = pack(tmp_path, text)
+    packed = path.read_bytes()
+    for data in (text.encode(), packed[:len(packed) // 2], b""):
+        path.write_bytes(data)
+        with pytest.raises(gmid.GmidError, match="garbled"):
+            gmid.read(path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("# vdd_v: 1.8\n", ""), "lacks \\['vdd_v'\\]"),
+    (lambda t: t.replace("# vdd_v: 1.8\n", "# vdd_v: 1.8\n# vdd_v: 1.8\n"), "vdd_v given twice"),
+    (lambda t: t.replace(" gm_s gds_s ", " gds_s gm_s "), "columns"),
+    (lambda t: t.replace(" vt_v ", " "), "columns"),
+    (lambda t: t.replace("# vgs_v: 0 to 1.8 step 0.05", "# vgs_v: 0 to 1.8 step 0.07"), "vgs_v .* not a grid"),
+    (lambda t: t.replace("# vgs_v: 0 to 1.8 step 0.05", "# vgs_v: 0 to 1.8 step -0.05"), "vgs_v .* not a grid"),
+    pytest.param(lambda t: t.replace("# vgs_v: 0 to 1.8 step 0.05", "# vgs_v: 0 to 1.8 step 0"),
+                 "vgs_v .* not a grid"),
+    (lambda t: t.replace("# vds_v: 0.1 0.2 ", "# vds_v: 0.2 0.1 "), "vds_v .* not a rising grid"),
+    (lambda t: t.replace("# kit: sky130\n", "# kit: nokit\n"), "nokit"),
+    (lambda t: t.replace("# device: sky130_fd_pr__nfet_01v8\n", "# device: sky130_fd_pr__nfet_99v9\n"),
+     "unknown device"),
+    (lambda t: field(t, 5, 6, "x"), "unparsed"),
+    (lambda t: put(t, 5, row(t, 5)[:-1]), f"{len(gmid.COLUMNS) - 1} numbers, expected {len(gmid.COLUMNS)}"),
+    (lambda t: field(t, 5, 6, "nan"), "nan"),
+    (lambda t: put(t, 5, None), "rows, the grid has"),
+    (lambda t: put(t, 5, row(t, 4)), "given twice"),
+    (lambda t: field(t, 0, 1, "0.025"), "vgs_v = 0.025 is off the grid"),
+    (lambda t: field(t, 0, 2, "2.0"), "vds_v = 2.0 is off the grid"),
+    (lambda t: field(t, 5, 4, "0"), "id is not above 0"),
+    (lambda t: field(t, 5, 4, "-1e-12"), "id is not above 0"),
+    (lambda t: field(t, 5, 6, "-1e-9"), "gds is not above 0"),
+])
+def test_garbled_table_fails(tmp_path, text, edit, message):
+    with pytest.raises(gmid.GmidError, match=message):
+        gmid.read(pack(tmp_path, edit(text)))
+
+
+def test_table_of_another_device_or_corner_fails(tmp_path):
+    data = (gmid.TABLES / gmid.file_name(NFET, "tt")).read_bytes()
+    (tmp_path / gmid.file_name(PFET, "tt")).write_bytes(data)
+    (tmp_path / gmid.file_name(NFET, "ss_cold_rchigh")).write_bytes(data)
+    with pytest.raises(gmid.GmidError, match=f"holds {NFET} at tt, not {PFET} at tt"):
+        gmid.load(PFET, "tt", folder=tmp_path)
+    with pytest.raises(gmid.GmidError, match=f"holds {NFET} at tt, not {NFET} at ss_cold_rchigh"):
+        gmid.load(NFET, "ss_cold_rchigh", folder=tmp_path)
+
+
+def test_write_then_read_is_exact(tmp_path):
+    committed = gmid.TABLES / gmid.file_name(NFET, "tt")
+    table = gmid.read(committed)
+    path = gmid.write(table, tmp_path / committed.name)
+    again = gmid.read(path)
+    assert again.header == table.header
+    for axis in gmid.COORDINATES:
+        assert np.array_equal(getattr(again, axis), getattr(table, axis))
+    for q in gmid.QUANTITIES:
+        assert np.array_equal(again.data[q], table.data[q]), q
+
+    # make tables wrote the committed file in another process, so this is the second write
+    assert path.read_bytes() == committed.read_bytes()
+
+
+# LOOKUP
+
+@pytest.mark.parametrize("device", [NFET, PFET])
+def test_vgs_and_ratio_lookups_agree(device):
+    table = gmid.load(device, "tt")
+    for gm_id in (6.0, 12.0, 22.0):
+        vgs = table.lookup("VGS", GM_ID=gm_id, **BIAS)
+        assert table.lookup("GM_ID", VGS=vgs, **BIAS) == pytest.approx(gm_id, rel=1e-6)
+    for id_w in (1e-9, 1e-6):
+        vgs = table.lookup("VGS", ID_W=id_w, **BIAS)
+        assert table.lookup("ID_W", VGS=vgs, **BIAS) == pytest.approx(id_w, rel=1e-6)
+
+
+@pytest.mark.parametrize("index", [(0, 0, 0, 0), (-1, -1, -1, -1), (10, 20, 4, 1), (3, 17, 0, 3)])
+def test_grid_points_give_the_stored_values(nfet, index):
+    at = dict(L=nfet.l_um[index[0]], VGS=nfet.vgs_v[index[1]], VDS=nfet.vds_v[index[2]], VSB=nfet.vsb_v[index[3]])
+    for q in gmid.QUANTITIES:
+        assert nfet.lookup(q.upper(), **at) == pytest.approx(nfet.data[q][index], rel=1e-9), q
+
+
+def test_pfet_lookups_are_magnitudes():
+    pfet = gmid.load(PFET, "tt")
+    assert pfet.lookup("ID", VGS=1.2, **BIAS) > 1e-6
+    vgs = pfet.lookup("VGS", GM_ID=10.0, **BIAS)
+    assert 0.3 < vgs < 1.8
+    assert pfet.lookup("VT", VGS=vgs, **BIAS) > 0.3
+    assert pfet.lookup("VDSAT", VGS=vgs, **BIAS) > 0
+
+
+def test_arrays_keep_their_shape(nfet):
+    l_um = np.array([[0.5, 1.0, 2.0], [0.6, 1.2, 3.5]])
+    id_w = nfet.lookup("ID_W", L=l_um, VDS=0.6, VGS=0.9)
+    assert isinstance(id_w, np.ndarray) and id_w.shape == (2, 3)
+    scalar = nfet.lookup("ID_W", L=1.0, VDS=0.6, VGS=0.9)
+    assert type(scalar) is float
+    assert id_w[0, 1] == pytest.approx(scalar, rel=1e-12)
+    vgs = nfet.lookup("VGS", L=l_um, VDS=0.6, GM_ID=np.full((2, 3), 12.0))
+    assert vgs.shape == (2, 3)
+    assert type(nfet.lookup("VGS", GM_ID=12.0, **BIAS)) is float
+
+
+# SIZING
+
+def test_size_follows_the_lookups(nfet):
+    sized = gmid.size(nfet, 1.0, 12.0, 40e-6, 0.6)
+    assert sized.w_um == pytest.approx(40e-6 / nfet.lookup("ID_W", GM_ID=12.0, **BIAS), rel=1e-9)
+    assert sized.id_a == pytest.approx(40e-6, rel=1e-6)
+    assert sized.gm_s == pytest.approx(12.0 * 40e-6, rel=1e-6)
+    assert sized.vgs_v == pytest.approx(nfet.lookup("VGS", GM_ID=12.0, **BIAS), rel=1e-12)
+
+
+def test_doubled_current_doubles_the_device(nfet):
+    single = gmid.size(nfet, 1.0, 12.0, 40e-6, 0.6)
+    double = gmid.size(nfet, 1.0, 12.0, 80e-6, 0.6)
+    for name in ("w_um", "id_a", "gm_s", "gds_s", "cgg_f", "sth_a2hz"):
+        assert getattr(double, name) == pytest.approx(2 * getattr(single, name), rel=1e-9), name
+    for name in ("vgs_v", "vt_v", "vdsat_v", "ef"):
+        assert getattr(double, name) == pytest.approx(getattr(single, name), rel=1e-9), name
+
+
+def test_fingers_near_the_table_width(nfet):
+    for id_a in (1e-6, 40e-6, 80e-6):
+        sized = gmid.size(nfet, 1.0, 12.0, id_a, 0.6)
+        assert sized.nf == max(1, round(sized.w_um / nfet.w_um))
+    assert gmid.size(nfet, 1.0, 12.0, 1e-6, 0.6).nf == 1
+
+
+@pytest.mark.parametrize("id_a", [0.0, -40e-6, math.nan, math.inf])
+def test_size_needs_a_positive_current(nfet, id_a):
+    with pytest.raises(gmid.GmidError, match="must be above 0"):
+        gmid.size(nfet, 1.0, 12.0, id_a, 0.6)
+
+
+# GRID CHECK
+
+def test_vgs_grid_step_edges():
+    # 36 steps of 50 mV: off by 0.9e-6 of a step is whole, by 1.1e-6 is not
+    gmid.Grid((1.0,), 0.0, 1.8 + 0.9e-6 * 0.05, 0.05, (0.6,), (0.0,)).check()
+    for stop_v in (1.8 + 1.1e-6 * 0.05, 1.8 - 1.1e-6 * 0.05):
+        with pytest.raises(gmid.GmidError, match="whole number"):
+            gmid.Grid((1.0,), 0.0, stop_v, 0.05, (0.6,), (0.0,)).check()
+
+
+@pytest.mark.parametrize("grid, message", [
+    (gmid.Grid((1.0,), 0.0, 1.8, 0.07, (0.6,), (0.0,)), "whole number"),
+    pytest.param(gmid.Grid((1.0,), 0.0, 1.8, 0.0, (0.6,), (0.0,)), "whole number"),
+    (gmid.Grid((1.0,), 0.0, 1.8, -0.05, (0.6,), (0.0,)), "whole number"),
+    (gmid.Grid((1.0,), 1.8, 0.0, 0.05, (0.6,), (0.0,)), "whole number"),
+    (gmid.Grid((2.0, 0.5), 0.0, 1.8, 0.05, (0.6,), (0.0,)), "l_um .* not rising"),
+    (gmid.Grid((0.5, 0.5), 0.0, 1.8, 0.05, (0.6,), (0.0,)), "l_um .* not rising"),
+    (gmid.Grid((), 0.0, 1.8, 0.05, (0.6,), (0.0,)), "l_um .* empty"),
+    (gmid.Grid((1.0,), 0.0, 1.8, 0.05, (), (0.0,)), "vds_v .* empty"),
+    (gmid.Grid((1.0,), 0.0, 1.8, 0.05, (0.6,), (0.3, 0.0)), "vsb_v .* not rising"),
+    (gmid.Grid((0.0, 1.0), 0.0, 1.8, 0.05, (0.6,), (0.0,)), "above 0"),
+    (gmid.Grid((1.0,), 0.0, 1.8, 0.05, (0.6,), (-0.3, 0.0)), "at least 0"),
+])
+def test_bad_grid_fails(grid, message):
+    with pytest.raises(gmid.GmidError, match=message):
+        grid.check()
+
+
+# BATCHES
+
+def test_a_batch_equals_single_lookups(nfet):
+    lengths = np.array([0.3, 1.2, 5.0])
+    drains = np.array([0.25, 0.5, 1.0])
+    bodies = np.array([0.0, 0.15, 0.45])
+    gm_id = np.array([8.0, 12.0, 18.0])
+    batch = nfet.lookup("ID_W", L=lengths, VDS=drains, VSB=bodies, GM_ID=gm_id)
+    for k in range(3):
+        single = nfet.lookup("ID_W", L=lengths[k], VDS=drains[k], VSB=bodies[k], GM_ID=gm_id[k])
+        assert batch[k] == pytest.approx(single, rel=1e-12)
+
+
+def test_lookup_all_agrees_with_lookup(nfet):
+    found = nfet.lookup_all(L=1.2, VDS=0.5, VSB=0.15, GM_ID=12.0)
+    for name in ("ID", "GDS", "CGG", "STH", "VGS"):
+        assert found[name] == pytest.approx(nfet.lookup(name, L=1.2, VDS=0.5, VSB=0.15, GM_ID=12.0), rel=1e-12)
+    assert found["GM"] / found["ID"] == pytest.approx(12.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [dict(L="1"), dict(GM_ID=0.0), dict(VDS=float("nan")), dict(VSB=True)])
+def test_lookup_all_refuses_bad_input(nfet, bad):
+    bias = dict(L=1.0, VDS=0.6, VSB=0.0, GM_ID=12.0) | bad
+    with pytest.raises(gmid.GmidError):
+        nfet.lookup_all(**bias)

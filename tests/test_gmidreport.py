@@ -1,0 +1,214 @@
+import dataclasses
+import math
+
+import pytest
+
+from designsizer import gmid, gmidreport, spice
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+POINT = gmidreport.CHECK_POINTS[0]
+PREDICTED = {"id": 1e-5, "gm": 1.2e-4, "gds": 2e-6}
+POINT_LINE = " 0 1e-05 0 0.00012 0 2e-06\n"   # wrdata pairs of id, gm and gds
+
+
+@pytest.fixture(scope="module")
+def sized():
+    real = gmid.size(gmid.load(NFET, "tt"), 1.0, 12.0, 10e-6, 0.6)
+    return dataclasses.replace(real, id_a=PREDICTED["id"], gm_s=PREDICTED["gm"], gds_s=PREDICTED["gds"])
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return {c.name: c for c, _ in gmid.table_corners()}["tt"]
+
+
+@pytest.fixture(scope="module")
+def checked(tmp_path_factory, tt):
+    (result,) = gmidreport.run_checks(points=[POINT], corners=[tt], run_root=tmp_path_factory.mktemp("point"))
+    return result
+
+
+def simulated_with(errors):
+    """Simulated values that leave these relative errors in the prediction."""
+    return {q: p / (1 + errors.get(q, 0.0)) for q, p in PREDICTED.items()}
+
+
+# COMPARISON
+
+@pytest.mark.parametrize("quantity", list(gmidreport.TOLERANCE))
+@pytest.mark.parametrize("share, passed", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_tolerance_edges(sized, quantity, share, passed):
+    error = share * gmidreport.TOLERANCE[quantity]
+    result = gmidreport.compare(POINT, "tt", sized, simulated_with({quantity: error}))
+    assert result.errors[quantity] == pytest.approx(error, rel=1e-9)
+    assert result.passed is passed
+
+
+def test_missing_simulated_quantity_fails(sized):
+    for q in gmidreport.TOLERANCE:
+        simulated = simulated_with({})
+        del simulated[q]
+        with pytest.raises(gmidreport.ReportError, match=f"lacks {q}"):
+            gmidreport.compare(POINT, "tt", sized, simulated)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, 0.0, -2e-6])
+def test_simulated_or_predicted_value_that_is_not_positive_fails(sized, value):
+    with pytest.raises(gmidreport.ReportError, match="gds"):
+        gmidreport.compare(POINT, "tt", sized, dict(simulated_with({}), gds=value))
+    with pytest.raises(gmidreport.ReportError, match="gds"):
+        gmidreport.compare(POINT, "tt", dataclasses.replace(sized, gds_s=value), simulated_with({}))
+
+
+@pytest.mark.parametrize("shares, name", [
+    ({"id": 0.9, "gds": 0.6}, "id"),
+    ({"id": 0.6, "gds": 0.9}, "gds"),
+    ({"id": -0.9, "gds": -0.6}, "id"),
+    ({"id": -0.6, "gds": -0.9}, "gds"),
+    ({"gm": 1.3, "gds": 1.2}, "gm"),
+    ({"gm": 1.2, "gds": -1.3}, "gds"),
+])
+def test_worst_quantity_is_the_furthest_outside_its_tolerance(sized, shares, name):
+    errors = {q: share * gmidreport.TOLERANCE[q] for q, share in shares.items()}
+    for tolerance in (gmidreport.TOLERANCE, dict(reversed(gmidreport.TOLERANCE.items()))):
+        result = gmidreport.compare(POINT, "tt", sized, simulated_with(errors), tolerance)
+        assert result.worst[0] == name
+        assert result.worst[1] == pytest.approx(errors[name], rel=1e-9)
+
+
+def test_accuracy_summary_keeps_the_largest_error_in_both_orders(sized):
+    near = dataclasses.replace(POINT, l_um=0.9)
+    far = dataclasses.replace(POINT, l_um=1.7)
+    small = gmidreport.compare(near, "tt", sized, simulated_with({"id": 0.01, "gds": -0.05}))
+    large = gmidreport.compare(far, "tt", sized, simulated_with({"id": -0.03, "gds": 0.02}))
+    for labelled, results in (([("L", near), ("L", far)], [small, large]),
+                              ([("L", far), ("L", near)], [large, small])):
+        (row,) = gmidreport.accuracy_summary(labelled, results)
+        assert row["points"] == 2
+        assert row["id"][0] == pytest.approx(-0.03) and row["id"][1] is far
+        assert row["gds"][0] == pytest.approx(-0.05) and row["gds"][1] is near
+
+
+# HEADROOM
+
+def test_worst_corner_is_the_largest_in_both_orders():
+    assert gmidreport.worst({"tt": 0.9, "ss_cold_rchigh": 1.1}) == ("ss_cold_rchigh", 1.1)
+    assert gmidreport.worst({"ss_cold_rchigh": 1.1, "tt": 0.9}) == ("ss_cold_rchigh", 1.1)
+    assert gmidreport.worst({"tt": 1.1, "ss_cold_rchigh": 0.9}) == ("tt", 1.1)
+    assert gmidreport.worst({"ss_cold_rchigh": 0.9, "tt": 1.1}) == ("tt", 1.1)
+    assert gmidreport.worst({"tt": 1.0, "ff_hot_rclow": 1.0}) == ("tt", 1.0)
+    assert gmidreport.worst({"ff_hot_rclow": 1.0, "tt": 1.0}) == ("ff_hot_rclow", 1.0)
+
+
+@pytest.mark.parametrize("values", [{}, {"tt": math.nan, "ss_cold_rchigh": 1.1},
+                                    {"tt": 1.1, "ss_cold_rchigh": math.nan}, {"tt": math.inf}])
+def test_worst_corner_refuses_empty_or_nan(values):
+    with pytest.raises(gmidreport.ReportError):
+        gmidreport.worst(values)
+
+
+def test_headroom_has_every_length_and_gm_id_at_each_corner():
+    corners = ["tt", "ss_cold_rchigh"]
+    found = gmidreport.headroom(NFET, corners, "VGS")
+    assert list(found) == [(l_um, g) for l_um in gmidreport.HEADROOM_L_UM for g in gmidreport.HEADROOM_GM_ID]
+    for values in found.values():
+        assert list(values) == corners
+        assert all(0 < v < 1.8 for v in values.values())
+    assert found[(1.0, 10.0)]["tt"] > found[(1.0, 20.0)]["tt"]
+
+
+def test_headroom_marks_a_gm_id_above_the_peak():
+    found = gmidreport.headroom("sky130_fd_pr__pfet_01v8_lvt", ["tt", "ff_hot_rclow"], "VGS")
+    assert len(found) == len(gmidreport.HEADROOM_L_UM) * len(gmidreport.HEADROOM_GM_ID)
+    # peak 19.83 there
+    assert found[(0.5, 20.0)]["ff_hot_rclow"] is None
+    assert found[(0.5, 20.0)]["tt"] is not None
+    table = gmid.load("sky130_fd_pr__pfet_01v8_lvt", "ff_hot_rclow")
+    peak = gmidreport.peak_gm_id(table, 0.5, gmidreport.HEADROOM_VDS_V, 0.0)
+    assert 19.5 < peak < 20.0
+
+
+# SECOND SIMULATION
+
+def test_check_point_passes(checked):
+    assert checked.passed, checked.errors
+
+
+def test_planted_nfet_pfet_swap_fails(tmp_path, tt):
+    # the run completes, and the pfet carries about 1e-4 of the sized current
+    (result,) = gmidreport.run_checks(points=[POINT], corners=[tt], run_root=tmp_path, simulate_as={NFET: PFET})
+    assert not result.passed
+    assert abs(result.errors["id"]) > 1
+
+
+def test_planted_factor_of_two_fails(checked):
+    for factor in (2.0, 0.5):
+        sized = dataclasses.replace(checked.sized, id_a=factor * checked.sized.id_a)
+        result = gmidreport.compare(checked.point, checked.corner, sized, checked.simulated)
+        assert not result.passed
+        assert result.worst[0] == "id"
+
+
+# FILES
+
+def test_read_point(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text(POINT_LINE)
+    assert gmidreport.read_point(path) == pytest.approx(PREDICTED)
+    path.write_text(POINT_LINE * 2)
+    with pytest.raises(gmidreport.ReportError, match="2 rows"):
+        gmidreport.read_point(path)
+    for value in ("0", "-2e-06", "nan"):
+        path.write_text(POINT_LINE.replace("2e-06", value))
+        with pytest.raises(gmidreport.ReportError, match="gds"):
+            gmidreport.read_point(path)
+    with pytest.raises(spice.SpiceError, match="missing"):
+        gmidreport.read_point(tmp_path / "none.txt")
+
+
+def test_committed_sweep_record_reads():
+    record = gmidreport.read_sweep_record()
+    assert record["tables"] == len(gmid.DEVICES) * 7
+
+
+@pytest.mark.parametrize("key", ["date", "tables", "workers", "elapsed_s", "largest_kb"])
+def test_sweep_record_without_a_key_fails(tmp_path, key):
+    lines = gmidreport.SWEEP_RECORD.read_text().splitlines(keepends=True)
+    path = tmp_path / "sweep.toml"
+    path.write_text("".join(line for line in lines if not line.startswith(f"{key} =")))
+    with pytest.raises(gmidreport.ReportError, match=f"lacks {key}"):
+        gmidreport.read_sweep_record(path)
+
+
+def test_missing_or_garbled_sweep_record_fails(tmp_path):
+    with pytest.raises(gmidreport.ReportError, match="missing"):
+        gmidreport.read_sweep_record(tmp_path / "sweep.toml")
+    (tmp_path / "sweep.toml").write_text('date = "\n')
+    with pytest.raises(gmidreport.ReportError, match="garbled"):
+        gmidreport.read_sweep_record(tmp_path / "sweep.toml")
+
+
+# KINKS
+
+def test_kink_of_the_cold_pfet_is_refused_by_the_lookup():
+    cold = gmid.load("sky130_fd_pr__pfet_01v8", "ss_cold_rchigh")
+    (low, high), = gmidreport.kinks(cold, 1.0, 0.6)
+    assert 20.5 < low < 21.5 < high < 22.0
+    with pytest.raises(gmid.GmidError, match="not monotonic"):
+        cold.lookup("VGS", L=1.0, VDS=0.6, GM_ID=(low + high) / 2)
+    assert cold.lookup("VGS", L=1.0, VDS=0.6, GM_ID=low - 0.5) > 0
+    assert gmidreport.kinks(gmid.load("sky130_fd_pr__pfet_01v8", "tt"), 1.0, 0.6) == []
+
+
+# DOCUMENT
+
+def test_document_holds_every_section(checked):
+    corners = gmid.table_corners()
+    record = gmidreport.read_sweep_record()
+    labelled = [("L", checked.point)]
+    accuracy = gmidreport.accuracy_summary(labelled, [checked])
+    text = gmidreport.document([checked], accuracy, corners, record, 0.25, "2026-12-23")
+    for heading in ("## Tables", "## Second simulation", "## Interpolation", "## Headroom", "## Plots", "## Budget"):
+        assert heading in text
+    assert "| nfet_01v8 | tt |" in text and "rises again" in text and "250 ms" in text

@@ -24,6 +24,8 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | target | what it does |
 |---|---|
 | `make lock` | copies the locked specification into signoff/ (the pending list is the project's own) |
+| `make tables` | step 1: gm/ID sweeps of nfet_01v8, pfet_01v8 and their lvt forms at every corner into tables/ (one xz text file a device and corner, about 2 minutes on 8 cores) |
+| `make gmid-report` | the tables' second-simulation check, interpolation error, headroom tables and plots: docs/gmid.md |
 | `make netlists` | step 5: the cells' SPICE schematics from designs/filter/design.toml into build/cells |
 | `make layout` | step 6: Magic writes each device with the kit's generators (layout/devices.tcl); KLayout Python (designsizer/layout/place.py) places, wires and labels them: build/gds/CELL.gds |
 | `make extract` | `signoff extract`: flat extracted netlists in build/extracted |
@@ -49,6 +51,9 @@ Two faults are planted, each a patch that signoff's faults check applies to a co
 | mim_spacing_cut | tests/faults/mim_spacing_cut.patch | the MiM array's pitch cut under the capm spacing | drc |
 | resistor_via_open | tests/faults/resistor_via_open.patch | the contacts under the top head of the leg's resistor deleted, which opens the chain between the poly part and the first triode device | lvs |
 
+Step 1 is built: tables/ holds the gm/ID tables that every sizing step reads through
+designsizer/gmid.py, and a test holds the committed tables to a fresh sweep of a fixed subset.
+
 No row of the specification is met yet: signoff/pending lists every row, cell and fault not yet
 built or met.
 
@@ -56,6 +61,7 @@ built or met.
 
 | document | what |
 |---|---|
+| docs/gmid.md | the gm/ID tables: grid, lookups, the second-simulation check, headroom at every corner and plots (`make gmid-report`) |
 | docs/first_cut.md | hand calculation of the first leg and MiM sizes, and the MiM capacitance against the extracted cells |
 | docs/rmos_leg.md | R_leg(vctrl) of the extracted leg at the five locked corners and two of the project's own (`make characterise`), with its hand checks and plot |
 | docs/review.md | the design-review table: each finding, the test or run that answers it, and its state |

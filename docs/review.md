@@ -9,7 +9,13 @@ The first cells are built and pass drc, lvs and pex in `signoff run signoff/filt
 | ds_mim_array | 2 x 2 units in one ring of dummy units | 7.614 pF extracted |
 
 The leg figures come from `make characterise` on the extracted leg (docs/rmos_leg.md) and the MiM
-figures from `make mim` (docs/first_cut.md). The faults mim_spacing_cut and resistor_via_open are
+figures from `make mim` (docs/first_cut.md).
+
+Step 1 is built. `make tables` sweeps nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at the five
+locked corners and our own two into tables/, and `make gmid-report` checks the lookups against direct
+ngspice runs (docs/gmid.md, run on 2026-12-24). The sized devices land within 4.1 % of ngspice in ID, 2.7 % in gm and
+2.7 % in gds at tt, ss_cold_rchigh and ff_hot_rclow. The tables give |VGS| 0.964 V at tt and 1.105 V
+at ss_cold_rchigh for the plan's PMOS pair (W/L 20/1 at 1 uA), against its 0.97 V and 1.11 V. The faults mim_spacing_cut and resistor_via_open are
 planted in copies of the project and caught by drc and lvs. No row of the specification is built
 yet, and signoff/pending lists each of them.
 
