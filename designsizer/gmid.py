@@ -3,7 +3,6 @@ from __future__ import annotations
 import lzma
 import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -118,19 +117,6 @@ def table_corners() -> list[tuple[pdk.Corner, bool]]:
 
 # DECK
 
-def fill(template: str, fields: dict[str, object]) -> str:
-    text = template
-    for key, value in fields.items():
-        mark = f"@{key}@"
-        if mark not in text:
-            raise GmidError(f"bench template has no {mark}")
-        text = text.replace(mark, str(value))
-    left = re.findall(r"@[a-z_]+@", text)
-    if left:
-        raise GmidError(f"bench template marks {sorted(set(left))} are not filled")
-    return text
-
-
 def diffusion(w_um: float, nf: int) -> tuple[float, float, float, float]:
     """ad, as (um2), pd, ps (um) of nf fingers of total width w_um, as the kit's symbols give them."""
     finger = w_um / nf
@@ -180,11 +166,11 @@ def deck(device: str, corner: pdk.Corner, grid: Grid, w_um: float = W_REF_UM, be
                    f"  wrdata noise_{k}.txt {noises}",
                    "  destroy all",
                    "end"]
-    return fill(Path(bench).read_text(), {
+    return spice.fill(Path(bench).read_text(), {
         "device": device, "corner": corner.name, "polarity": "nfet" if polarity == "n" else "pfet",
         "dc_count": len(grid.l_um) * len(OP_NAMES),
         "corner_header": pdk.corner_header(corner).rstrip("\n"),
-        "devices": "\n".join(devices), "blocks": "\n".join(blocks)})
+        "devices": "\n".join(devices), "blocks": "\n".join(blocks)}, GmidError)
 
 
 # READING THE RUN

@@ -64,13 +64,6 @@ CHECK_POINTS = (
 
 # SECOND SIMULATION
 
-def fill(template: str, fields: dict[str, object]) -> str:
-    try:
-        return gmid.fill(template, fields)
-    except gmid.GmidError as err:
-        raise ReportError(str(err)) from None
-
-
 def point_deck(device: str, corner: pdk.Corner, w_um: float, nf: int, l_um: float, vgs_v: float, vds_v: float,
                vsb_v: float, bench: Path = POINT_BENCH) -> str:
     polarity, _ = gmid.device_info(device)
@@ -80,12 +73,13 @@ def point_deck(device: str, corner: pdk.Corner, w_um: float, nf: int, l_um: floa
         raise ReportError(f"W {w_um} um, L {l_um} um and {nf} fingers must be above 0")
     sign = 1 if polarity == "n" else -1
     ad, as_, pd, ps = gmid.diffusion(w_um, nf)
-    return fill(Path(bench).read_text(), {
+    return spice.fill(Path(bench).read_text(), {
         "device": device, "polarity": "nfet" if polarity == "n" else "pfet", "corner": corner.name,
         "corner_header": pdk.corner_header(corner).rstrip("\n"),
         "vg_v": f"{sign * vgs_v:.6g}", "vd_v": f"{sign * vds_v:.6g}", "vb_v": f"{-sign * vsb_v:.6g}",
         "w_um": f"{w_um:.6g}", "l_um": f"{l_um:.6g}", "nf": nf,
-        "ad_um2": f"{ad:.6g}", "as_um2": f"{as_:.6g}", "pd_um": f"{pd:.6g}", "ps_um": f"{ps:.6g}"})
+        "ad_um2": f"{ad:.6g}", "as_um2": f"{as_:.6g}", "pd_um": f"{pd:.6g}", "ps_um": f"{ps:.6g}"},
+                      ReportError)
 
 
 def read_point(path: Path) -> dict[str, float]:

@@ -118,17 +118,7 @@ def all_corners(data: dict) -> list[tuple[pdk.Corner, bool]]:
 # DECKS AND TABLES
 
 def fill(template: str, fields: dict[str, object]) -> str:
-    """Replaces each @name@; a mark left over or a field unused is an error."""
-    text = template
-    for key, value in fields.items():
-        mark = f"@{key}@"
-        if mark not in text:
-            raise LegCharError(f"bench template has no {mark}")
-        text = text.replace(mark, str(value))
-    left = re.findall(r"@\w+@", text)
-    if left:
-        raise LegCharError(f"bench template marks {sorted(set(left))} are not filled")
-    return text
+    return spice.fill(template, fields, LegCharError)
 
 
 def deck(corner: pdk.Corner, netlist: Path, s: Settings, bench: Path = BENCH) -> str:

@@ -17,6 +17,20 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed or printed an error."""
 
 
+def fill(template: str, fields: dict[str, object], error: type[Exception] = SpiceError) -> str:
+    """Replaces each @name@ of a bench template; a mark left over or a field unused raises error."""
+    text = template
+    for key, value in fields.items():
+        mark = f"@{key}@"
+        if mark not in text:
+            raise error(f"bench template has no {mark}")
+        text = text.replace(mark, str(value))
+    left = re.findall(r"@\w+@", text)
+    if left:
+        raise error(f"bench template marks {sorted(set(left))} are not filled")
+    return text
+
+
 def run(deck: str, run_dir: Path, name: str = "deck", timeout_s: int = 1800) -> str:
     """Writes deck to run_dir/name.sp, runs ngspice -b there and returns its output. A failed run
     keeps its deck and output (name.out) in run_dir. The time-out is a guard against a hung process,

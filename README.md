@@ -24,7 +24,7 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | target | what it does |
 |---|---|
 | `make lock` | copies the locked specification into signoff/ (the pending list is the project's own) |
-| `make tables` | step 1: gm/ID sweeps of nfet_01v8, pfet_01v8 and their lvt forms at every corner into tables/ (one xz text file a device and corner, about 2 minutes on 8 cores) |
+| `make tables` | step 1: gm/ID sweeps of nfet_01v8, pfet_01v8 and their lvt forms at every corner into tables/ (one xz text file a device and corner, 126 s on 8 cores in `make tables` on 2026-12-24) |
 | `make gmid-report` | the tables' second-simulation check, interpolation error, headroom tables and plots: docs/gmid.md |
 | `make netlists` | step 5: the cells' SPICE schematics from designs/filter/design.toml into build/cells |
 | `make layout` | step 6: Magic writes each device with the kit's generators (layout/devices.tcl); KLayout Python (designsizer/layout/place.py) places, wires and labels them: build/gds/CELL.gds |
