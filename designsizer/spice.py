@@ -7,6 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 SEED = 1  # the fixed seed of every run
+# The kit's own spinit sets hsa. Without it ngspice bins a multi-finger device by its total width
+# and evaluates it at its finger width, which stops some sizes and silently changes others.
+SPICEINIT = ("set ngbehavior=hsa", "set num_threads=1", f"set rndseed={SEED}")
 # ngspice exits 0 after most control-section errors, so its output is read for them. A print of a
 # missing vector leaves only a checkvalid warning, and a failed meas leaves a "failed!" line.
 ERROR = re.compile(r"^\s*(Error|ERROR|.*fatal error|.*could not find a valid modelname|.*singular matrix"
@@ -39,7 +42,7 @@ def run(deck: str, run_dir: Path, name: str = "deck", timeout_s: int = 1800) -> 
     run_dir.mkdir(parents=True, exist_ok=True)
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
-    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset rndseed={SEED}\n")
+    (run_dir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(run_dir))
     try:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=env, capture_output=True,

@@ -66,3 +66,19 @@ def test_missing_empty_or_garbled_table_fails(tmp_path):
         path.write_text(text)
         with pytest.raises(spice.SpiceError, match=message):
             spice.read_table(path, 2)
+
+
+def test_fingers_are_binned_by_their_own_width(tmp_path):
+    """nfet_01v8 W 5 um in three fingers carries what three single fingers of 5/3 um do."""
+    from designsizer import pdk
+    corner = pdk.Corner("tt", "tt", 1.8, 27.0)
+    deck = (f"* three fingers against three devices\n{pdk.corner_header(corner)}"
+            "Vg g 0 0.9\nVd d 0 0.9\nVs d1 0 0.9\n"
+            "X1 d g 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=3\n"
+            + "".join(f"X{k} d1 g 0 0 sky130_fd_pr__nfet_01v8 W={5 / 3:.6f} L=1 nf=1\n" for k in (2, 3, 4))
+            + ".control\nop\nlet fingers = -i(vd)\nlet singles = -i(vs)\nwrdata id.txt fingers singles\n"
+              ".endc\n.end\n")
+    spice.run(deck, tmp_path)
+    (_, fingers, _, singles), = spice.read_table(tmp_path / "id.txt", 4)
+    assert fingers > 10e-6
+    assert fingers == pytest.approx(singles, rel=0.01)
