@@ -1,8 +1,10 @@
 from __future__ import annotations
 
+import hashlib
 import lzma
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -28,7 +30,17 @@ DEVICES = {
     "sky130_fd_pr__nfet_01v8_lvt": ("n", 0.15),
     "sky130_fd_pr__pfet_01v8_lvt": ("p", 0.35),
 }
-W_REF_UM = 10.0                # one finger; a sized device is drawn as fingers near this width
+W_REF_UM = 10.0                # the widest tabled finger
+# Finger widths swept a device: 10 um, then the narrower ones that the op-amp, the bias and the
+# tuning unit draw. Each sits inside one of the kit's width bins (edges at 0.55, 1, 3, 5 and 7 um),
+# since a table holds exactly only at its own finger width.
+WIDTHS_UM = {
+    "sky130_fd_pr__nfet_01v8": (10.0, 4.0, 2.0, 0.84, 0.5),
+    "sky130_fd_pr__pfet_01v8": (10.0, 4.0, 2.0),
+    "sky130_fd_pr__nfet_01v8_lvt": (10.0, 1.5),
+    "sky130_fd_pr__pfet_01v8_lvt": (10.0, 4.0),
+}
+FIT_TOL = 0.10                 # drawn W against the W that the gm/ID asks for
 DIFF_EXT_UM = 0.29             # drain and source extension for ad, as, pd and ps (the kit's symbols)
 # Short lengths are dense because ID at a fixed VGS is not monotonic in L there (reverse short-channel
 # effect near 0.2 and 0.3 um), which a cubic through sparse lengths misses by 10 % and more.
@@ -36,6 +48,9 @@ L_UM = (0.15, 0.18, 0.2, 0.22, 0.25, 0.3, 0.35, 0.42, 0.5, 0.75, 1.0, 1.5, 2.0, 
 VGS_START_V, VGS_STOP_V, VGS_STEP_V = 0.0, 1.8, 0.05
 VDS_V = (0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.8)
 VSB_V = (0.0, 0.3, 0.6, 0.9)
+# narrow fingers are analog devices of L 0.5 um and more, on a thinner body grid
+NARROW_L_UM = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 10.0)
+NARROW_VSB_V = (0.0, 0.45, 0.9)
 NOISE_HZ = (1.0, 10.0)
 
 # operating-point values read from ngspice for each instance
@@ -95,9 +110,20 @@ class Grid:
             raise GmidError("grid lengths and vds must be above 0, vsb at least 0")
 
 
-def grid_for(device: str) -> Grid:
+def grid_for(device: str, w_um: float = W_REF_UM) -> Grid:
     _, l_min = device_info(device)
-    return Grid(tuple(l for l in L_UM if l >= l_min), VGS_START_V, VGS_STOP_V, VGS_STEP_V, VDS_V, VSB_V)
+    check_width(device, w_um)
+    lengths, bodies = (L_UM, VSB_V) if w_um == W_REF_UM else (NARROW_L_UM, NARROW_VSB_V)
+    return Grid(tuple(l for l in lengths if l >= l_min), VGS_START_V, VGS_STOP_V, VGS_STEP_V, VDS_V, bodies)
+
+
+def check_width(device: str, w_um: float) -> float:
+    """w_um if it is one of the device's swept finger widths."""
+    device_info(device)
+    if isinstance(w_um, bool) or not isinstance(w_um, (int, float)) or float(w_um) not in WIDTHS_UM[device]:
+        raise GmidError(f"{device} is not swept at a finger width of {w_um!r} um (swept: "
+                        f"{', '.join(f'{w:g}' for w in WIDTHS_UM[device])} um)")
+    return float(w_um)
 
 
 def device_info(device: str) -> tuple[str, float]:
@@ -138,6 +164,7 @@ def noise_vectors(device: str, count: int) -> list[str]:
 
 
 def deck(device: str, corner: pdk.Corner, grid: Grid, w_um: float = W_REF_UM, bench: Path = BENCH) -> str:
+    """One run a device, finger width and corner: one instance a length, one finger each."""
     polarity, _ = device_info(device)
     grid.check()
     if not Path(bench).is_file():
@@ -167,7 +194,8 @@ def deck(device: str, corner: pdk.Corner, grid: Grid, w_um: float = W_REF_UM, be
                    "  destroy all",
                    "end"]
     return spice.fill(Path(bench).read_text(), {
-        "device": device, "corner": corner.name, "polarity": "nfet" if polarity == "n" else "pfet",
+        "device": device, "corner": corner.name, "w_um": f"{w_um:g}",
+        "polarity": "nfet" if polarity == "n" else "pfet",
         "dc_count": len(grid.l_um) * len(OP_NAMES),
         "corner_header": pdk.corner_header(corner).rstrip("\n"),
         "devices": "\n".join(devices), "blocks": "\n".join(blocks)}, GmidError)
@@ -250,8 +278,9 @@ def header_for(device: str, corner: pdk.Corner, grid: Grid, w_um: float) -> dict
     }
 
 
-def file_name(device: str, corner: str) -> str:
-    return f"{device.removeprefix('sky130_fd_pr__')}__{corner}.tsv.xz"
+def file_name(device: str, corner: str, w_um: float = W_REF_UM) -> str:
+    width = f"{w_um:g}".replace(".", "p")
+    return f"{device.removeprefix('sky130_fd_pr__')}__w{width}__{corner}.tsv.xz"
 
 
 def write(table: "Table", path: Path) -> Path:
@@ -387,6 +416,8 @@ class Table:
             w = float("nan")
         if not (math.isfinite(w) and w > 0):
             raise GmidError(f"{where}: w_um = {self.header['w_um']!r}")
+        if self.header.get("nf") != "1":
+            raise GmidError(f"{where}: nf = {self.header.get('nf')!r}; a table holds one finger")
         for q in LOG_QUANTITIES:
             if not np.all(self.data[q] > 0):
                 raise GmidError(f"{where}: {q} is not above 0 everywhere")
@@ -646,24 +677,241 @@ def _place(axis: np.ndarray, x: np.ndarray, name: str, table: Table, shown=None,
     return i, t
 
 
+# SWEEP RECORD
+
+# header keys that the record repeats, as the header gives them
+RECORDED = ("device", "corner", "process", "temp_c", "vdd_v", "res", "cap", "w_um", "nf", "l_um", "vgs_v", "vds_v",
+            "vsb_v")
+ENTRY_KEYS = ("file",) + RECORDED + ("sha256",)
+SUMMARY_KEYS = ("date", "tables", "workers", "elapsed_s", "largest_kb", "total_kb")
+
+
+def digest(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def entry_for(table: "Table", path: Path) -> dict[str, str]:
+    return {"file": Path(path).name} | {k: table.header[k] for k in RECORDED} | {"sha256": digest(path)}
+
+
+def write_record(folder: Path, entries: list[dict[str, str]], summary: dict | None = None) -> Path:
+    """tables/sweep.toml: the sweep's summary, then one entry a table with its content hash."""
+    lines = [f"# Generated by {GENERATOR}: one entry a table, with the sha256 of its file."]
+    for key, value in (summary or {}).items():
+        lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+    for entry in sorted(entries, key=lambda e: e["file"]):
+        lines += ["", "[[table]]"] + [f'{key} = "{entry[key]}"' for key in ENTRY_KEYS]
+    path = Path(folder) / SWEEP_RECORD.name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@lru_cache(maxsize=8)
+def _record(path: str, mtime_ns: int, size: int) -> dict[tuple[str, str, float], dict[str, str]]:
+    data = design.read_toml(Path(path), "sweep record", GmidError)
+    unknown = sorted(set(data) - set(SUMMARY_KEYS) - {"table"})
+    if unknown:
+        raise GmidError(f"sweep record {path} has unknown keys {unknown}")
+    entries = data.get("table")
+    if not isinstance(entries, list) or not entries:
+        raise GmidError(f"sweep record {path} has no [[table]] entries")
+    found = {}
+    for n, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict) or sorted(entry) != sorted(ENTRY_KEYS) \
+                or not all(isinstance(v, str) for v in entry.values()):
+            raise GmidError(f"sweep record {path}: entry {n} does not hold exactly {', '.join(ENTRY_KEYS)} as text")
+        try:
+            w_um = float(entry["w_um"])
+        except ValueError:
+            raise GmidError(f"sweep record {path}: entry {n} has w_um = {entry['w_um']!r}") from None
+        key = (entry["device"], entry["corner"], w_um)
+        if key in found:
+            raise GmidError(f"sweep record {path} names {entry['device']} at {entry['corner']}, {w_um:g} um twice")
+        if entry["file"] != file_name(*key):
+            raise GmidError(f"sweep record {path}: entry {n} names file {entry['file']}, not {file_name(*key)}")
+        found[key] = entry
+    return found
+
+
+def read_record(folder: Path = TABLES) -> dict[tuple[str, str, float], dict[str, str]]:
+    """(device, corner, finger width): the record's entry."""
+    path = Path(folder) / SWEEP_RECORD.name
+    if not path.is_file():
+        raise GmidError(f"sweep record {path} is missing (run make tables)")
+    stat = path.stat()
+    return _record(str(path.resolve()), stat.st_mtime_ns, stat.st_size)
+
+
+@lru_cache(maxsize=4)
+def _corners(design_key: tuple, limits_key: tuple) -> dict[str, pdk.Corner]:
+    return {c.name: c for c, _ in table_corners()}
+
+
+def corner_definitions() -> dict[str, pdk.Corner]:
+    keys = [(str(p), p.stat().st_mtime_ns) if p.is_file() else (str(p), None) for p in (design.DESIGN, pdk.LIMITS)]
+    return _corners(*keys)
+
+
+def check_corner(entry: dict[str, str], where: str) -> None:
+    """A recorded table against the definition of its corner."""
+    corner = corner_definitions().get(entry["corner"])
+    if corner is None:
+        raise GmidError(f"{where}: corner {entry['corner']!r} is not a corner of the project")
+    try:
+        values = (entry["process"], float(entry["temp_c"]), float(entry["vdd_v"]), entry["res"], entry["cap"])
+    except ValueError:
+        raise GmidError(f"{where}: temp_c {entry['temp_c']!r} or vdd_v {entry['vdd_v']!r} is not a number") from None
+    wanted = (corner.process, corner.temp, corner.vdd, corner.res, corner.cap)
+    if values != wanted:
+        raise GmidError(f"{where} was swept at process, temp, vdd, res, cap {values}, but corner {corner.name} is "
+                        f"{wanted} (run make tables)")
+
+
 @lru_cache(maxsize=None)
-def _cached(path: str, mtime_ns: int) -> Table:
+def _cached(path: str, sha256: str) -> Table:
     return read(Path(path))
 
 
-def load(device: str, corner: str, kit: str = pdk.KIT, folder: Path = TABLES) -> Table:
+def load(device: str, corner: str, w_um: float = W_REF_UM, kit: str = pdk.KIT, folder: Path = TABLES) -> Table:
+    """The table of one device, corner and finger width, after its integrity checks: its file's hash
+    must be the record's, and its header must agree with the record and with the corner's definition."""
     if kit != pdk.KIT:
         raise GmidError(f"unknown kit {kit!r}: tables exist for {pdk.KIT} only")
     device_info(device)
-    path = Path(folder) / file_name(device, corner)
+    if isinstance(w_um, bool) or not isinstance(w_um, (int, float)):
+        raise GmidError(f"finger width {w_um!r} is not a number")
+    record = read_record(folder)
+    entry = record.get((device, corner, float(w_um)))
+    if entry is None:
+        known = sorted({c for d, c, _ in record if d == device})
+        widths_there = sorted({w for d, c, w in record if d == device and c == corner}, reverse=True)
+        raise GmidError(f"no table of {device} at corner {corner!r} and finger width {w_um:g} um in the sweep record "
+                        f"(its corners: {', '.join(known) or 'none'}; widths at {corner}: "
+                        f"{', '.join(f'{w:g}' for w in widths_there) or 'none'})")
+    path = Path(folder) / entry["file"]
     if not path.is_file():
-        known = sorted(p.name for p in Path(folder).glob(f"{device.removeprefix('sky130_fd_pr__')}__*.tsv.xz"))
-        raise GmidError(f"no table of {device} at corner {corner!r} ({path} is missing; "
-                        f"found {', '.join(known) or 'none'})")
-    table = _cached(str(path.resolve()), path.stat().st_mtime_ns)
-    if table.device != device or table.corner != corner:
-        raise GmidError(f"{path} holds {table.device} at {table.corner}, not {device} at {corner}")
+        raise GmidError(f"table {path} is missing (run make tables)")
+    found = digest(path)
+    if found != entry["sha256"]:
+        raise GmidError(f"table {path} has changed since the sweep: its sha256 is not the one in "
+                        f"{SWEEP_RECORD.name} (run make tables)")
+    table = _cached(str(path.resolve()), found)
+    differ = [k for k in RECORDED if table.header[k] != entry[k]]
+    if differ:
+        raise GmidError(f"table {path}: header {', '.join(f'{k} {table.header[k]!r}' for k in differ)} differs from "
+                        f"the sweep record's {', '.join(repr(entry[k]) for k in differ)}")
+    check_corner(entry, f"table {path}")
     return table
+
+
+def widths(device: str, corner: str, folder: Path = TABLES) -> tuple[float, ...]:
+    """The finger widths tabled for a device at a corner, widest first."""
+    device_info(device)
+    found = sorted({w for d, c, w in read_record(folder) if d == device and c == corner}, reverse=True)
+    if not found:
+        raise GmidError(f"no table of {device} at corner {corner!r} in the sweep record")
+    return tuple(found)
+
+
+# CORNER THRESHOLD SHIFT
+
+# Names that the kit's library section sets outside Monte Carlo runs.
+SECTION_PARAMS = {"corner_factor": 1.0, "process_mc_factor": 1.0, "mismatch_factor": 1.0, "mc_mm_switch": 0.0,
+                  "mc_pr_switch": 0.0}
+PARAM = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[-+.\deE]+)")
+
+
+def _kit_file(name: str) -> Path:
+    path = pdk.model_library().parent / "continuous" / name
+    if not path.is_file():
+        raise GmidError(f"kit model file {path} is missing")
+    return path
+
+
+def _joined(text: str) -> list[str]:
+    """SPICE lines with their + continuations joined and comments dropped."""
+    lines: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+@lru_cache(maxsize=None)
+def _subckt(device: str) -> tuple[dict[str, str], str]:
+    """The device's own parameters and its delvto expression, from the kit's models_fet.spice."""
+    path = _kit_file("models_fet.spice")
+    match = re.search(rf"^\.subckt\s+{device}\s.*?^\.ends", path.read_text(), re.M | re.S)
+    if not match:
+        raise GmidError(f"{path} has no subcircuit {device}")
+    params, delvto = {}, None
+    for line in _joined(match.group(0)):
+        if line.lower().startswith(".param"):
+            params.update((k.lower(), v) for k, v in PARAM.findall(line[6:]))
+        elif line.lower().startswith("m"):
+            found = re.search(r"\bdelvto\s*=\s*(\{[^}]*\})", line)
+            delvto = found.group(1) if found else None
+    if delvto is None:
+        raise GmidError(f"{path}: subcircuit {device} sets no delvto")
+    return params, delvto
+
+
+@lru_cache(maxsize=None)
+def _kit_params(process: str) -> dict[str, str]:
+    """Global parameters: the mismatch and Monte Carlo constants, then the process corner's own."""
+    params = {}
+    for name in ("models_global.spice", f"parameters_fet_{process}.spice"):
+        for line in _joined(_kit_file(name).read_text()):
+            if line.lower().startswith(".param"):
+                params.update((k.lower(), v) for k, v in PARAM.findall(line[6:]))
+    return params
+
+
+class _Names(dict):
+    """Resolves a name of a kit expression on first use, so that only the terms of delvto are read."""
+
+    def __init__(self, sources: list[dict[str, str]], fixed: dict):
+        super().__init__()
+        self.sources, self.fixed = sources, fixed
+
+    def __missing__(self, name: str):
+        if name in self.fixed:
+            return self.fixed[name]
+        for source in self.sources:
+            if name in source:
+                value = _evaluate(source[name], self)
+                self[name] = value
+                return value
+        raise GmidError(f"kit expression names {name!r}, which no model file defines")
+
+
+def _evaluate(text: str, names: _Names) -> float:
+    expression = text.strip().removeprefix("{").removesuffix("}").lower()
+    try:
+        value = eval(expression, {"__builtins__": {}}, names)
+    except GmidError:
+        raise
+    except Exception as err:
+        raise GmidError(f"kit expression {text!r} cannot be evaluated: {err}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GmidError(f"kit expression {text!r} gives {value!r}")
+    return float(value)
+
+
+def corner_shift_v(device: str, process: str, w_um: float, l_um: float) -> float:
+    """The kit's delvto of one instance of total width w_um (mismatch off). The process corner moves
+    the threshold by an amount that scales with the instance's whole W and L, not its finger width,
+    so a table of one finger predicts nf fingers only after this shift is applied."""
+    if process not in pdk.PROCESSES:
+        raise GmidError(f"unknown process {process!r}")
+    params, delvto = _subckt(device)
+    fixed = SECTION_PARAMS | {"w": number("W", w_um, above=0.0), "l": number("L", l_um, above=0.0), "mult": 1.0,
+                              "nf": 1.0, "sqrt": math.sqrt, "agauss": lambda *_: 0.0}
+    return _evaluate(delvto, _Names([params, _kit_params(process)], fixed))
 
 
 # SIZING
@@ -673,12 +921,13 @@ class Sized:
     device: str
     corner: str
     l_um: float
-    w_um: float
-    nf: int                    # fingers near the table's width, as the device is to be drawn
+    w_um: float                # the whole device: nf fingers of finger_w_um
+    finger_w_um: float         # a tabled width
+    nf: int
     vgs_v: float
     vds_v: float
     vsb_v: float
-    gm_id: float
+    gm_id: float               # as drawn
     id_a: float
     gm_s: float
     gds_s: float
@@ -694,20 +943,83 @@ class Sized:
     ef: float
 
 
-def size(table: Table, l_um: float, gm_id: float, id_a: float, vds_v: float, vsb_v: float = 0.0) -> Sized:
-    """W for a drain current at a gm/ID; every extensive figure scales with W at a fixed ID/W. The
-    device is to be drawn as fingers near the table's width, since ID/W moves by several percent
-    between width bins (a pfet_01v8 of one 40 um finger carries about 5 % more than four of 10 um)."""
-    if not (math.isfinite(id_a) and id_a > 0):
-        raise GmidError(f"drain current {id_a} A must be above 0")
+def number(name: str, value, least: float | None = None, above: float | None = None) -> float:
+    """A finite number (never a string or a bool), at least `least` or above `above`."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GmidError(f"{name} = {value!r} is not a finite number")
+    if least is not None and value < least:
+        raise GmidError(f"{name} = {value!r} must be at least {least:g}")
+    if above is not None and value <= above:
+        raise GmidError(f"{name} = {value!r} must be above {above:g}")
+    return float(value)
+
+
+def pick_fingers(wanted: dict[float, float], tol: float = FIT_TOL) -> tuple[float, int] | None:
+    """(finger width, count): the widest tabled finger whose whole number comes within tol of the W
+    wanted at that width; None if none does. Fewer, wider fingers carry less edge capacitance."""
+    for finger in sorted(wanted, reverse=True):
+        w_um = wanted[finger]
+        nf = max(1, round(w_um / finger))
+        if abs(nf * finger / w_um - 1) <= tol:
+            return finger, nf
+    return None
+
+
+def size(device: str, corner: str, l_um: float, gm_id: float, id_a: float, vds_v: float, vsb_v: float = 0.0,
+         finger_w_um: float | None = None, folder: Path = TABLES, tol: float = FIT_TOL) -> Sized:
+    """Whole fingers of a tabled width for a drain current at a gm/ID. Each tabled width is judged on
+    its own table, since ID/W moves between the kit's width bins; finger_w_um forces one width. The
+    figures returned are those of the device as drawn, whose gm/ID differs a little from the one asked."""
+    for name, value in (("L", l_um), ("gm/ID", gm_id), ("drain current", id_a)):
+        number(name, value, above=0.0)
+    number("VDS", vds_v)
+    number("VSB", vsb_v)
+    tabled = widths(device, corner, folder)
+    if finger_w_um is not None:
+        number("finger width", finger_w_um, above=0.0)
+        if float(finger_w_um) not in tabled:
+            raise GmidError(f"{device} has no table at a finger width of {finger_w_um:g} um (tabled: "
+                            f"{', '.join(f'{w:g}' for w in tabled)} um)")
+        tabled = (float(finger_w_um),)
+    wanted, refused = {}, []
+    for finger in tabled:
+        try:
+            found = load(device, corner, finger, folder=folder).lookup_all(L=l_um, VDS=vds_v, VSB=vsb_v, GM_ID=gm_id)
+        except GmidError as err:
+            refused.append(f"{finger:g} um: {err}")
+            continue
+        wanted[finger] = id_a / (found["ID"] / finger)
+    picked = pick_fingers(wanted, tol)
+    if picked is None:
+        tried = [f"{max(1, round(w / f))} x {f:g} um is {100 * (max(1, round(w / f)) * f / w - 1):+.0f} % of "
+                 f"{w:.3g} um" for f, w in sorted(wanted.items(), reverse=True)]
+        raise GmidError(f"{device} at {corner}, L {l_um:g} um, gm/ID {gm_id:g}, {1e6 * id_a:g} uA: no whole number of "
+                        f"fingers of a tabled width comes within {100 * tol:g} % of the W asked for ("
+                        + "; ".join(tried + refused) + "). Change the current, gm/ID or L, or table another width")
+    return drawn(device, corner, l_um, picked[0], picked[1], id_a, vds_v, vsb_v, folder)
+
+
+def drawn(device: str, corner: str, l_um: float, finger_w_um: float, nf: int, id_a: float, vds_v: float,
+          vsb_v: float = 0.0, folder: Path = TABLES) -> Sized:
+    """The operating point of nf fingers of a tabled width carrying id_a, from that width's table."""
+    number("L", l_um, above=0.0)
+    number("drain current", id_a, above=0.0)
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise GmidError(f"finger count {nf!r} is not a whole number of 1 or more")
+    table = load(device, corner, number("finger width", finger_w_um, above=0.0), folder=folder)
+    w_um = nf * table.w_um
+    gm_id = table.lookup("GM_ID", L=l_um, VDS=number("VDS", vds_v), VSB=number("VSB", vsb_v), ID_W=id_a / w_um)
     found = table.lookup_all(L=l_um, VDS=vds_v, VSB=vsb_v, GM_ID=gm_id)
-    w_um = id_a / (found["ID"] / table.w_um)
-    scale = w_um / table.w_um
-    values = {q: found[q.upper()] for q in QUANTITIES}
-    for q in EXTENSIVE:
-        values[q] *= scale
-    nf = max(1, round(w_um / table.w_um))
-    return Sized(table.device, table.corner, l_um, w_um, nf, found["VGS"], vds_v, vsb_v, gm_id,
+    values = {q: found[q.upper()] * (w_um / table.w_um if q in EXTENSIVE else 1.0) for q in QUANTITIES}
+    # the drawn device's corner shift against the table's single finger moves VGS and VT alike; a
+    # positive delvto raises an nfet's threshold and lowers a pfet's magnitude
+    process = table.header["process"]
+    shift = corner_shift_v(device, process, w_um, l_um) - corner_shift_v(device, process, table.w_um, l_um)
+    if table.header["polarity"] == "p":
+        shift = -shift
+    values["vt"] += shift
+    return Sized(device, corner, float(l_um), w_um, table.w_um, nf, found["VGS"] + shift, float(vds_v), float(vsb_v),
+                 gm_id,
                  values["id"], values["gm"], values["gds"], values["gmb"], values["vt"], values["vdsat"],
                  values["cgg"], values["cgs"], values["cgd"], values["cdd"], values["sth"], values["sfl"],
                  values["ef"])
@@ -715,42 +1027,50 @@ def size(table: Table, l_um: float, gm_id: float, id_a: float, vds_v: float, vsb
 
 # MAKING THE TABLES
 
-def make_tables(jobs: list[tuple[str, pdk.Corner]], grid_of=grid_for, folder: Path = TABLES,
-                run_root: Path = RUN_ROOT, workers: int | None = None) -> list[Path]:
+def make_tables(jobs: list[tuple[str, float, pdk.Corner]], grid_of=grid_for, folder: Path = TABLES,
+                run_root: Path = RUN_ROOT, workers: int | None = None) -> list[tuple[Path, dict[str, str]]]:
+    """Sweeps (device, finger width, corner) jobs, writes one table each and the sweep record of the
+    folder. Returns (path, record entry) a job."""
     runs = []
-    for device, corner in jobs:
-        run_dir = Path(run_root) / f"{device}__{corner.name}"
+    for device, w_um, corner in jobs:
+        run_dir = Path(run_root) / Path(file_name(device, corner.name, w_um)).name.removesuffix(".tsv.xz")
         if run_dir.exists():
             for old in run_dir.glob("*.txt"):
                 old.unlink()
-        runs.append((deck(device, corner, grid_of(device)), run_dir, "gmid"))
+        runs.append((deck(device, corner, grid_of(device, w_um), w_um), run_dir, "gmid"))
     spice.run_many(runs, workers)
 
     def store(job, run):
-        (device, corner), (_, run_dir, _) = job, run
-        table = read_run(run_dir, device, corner, grid_of(device))
-        return write(table, Path(folder) / file_name(device, corner.name))
+        (device, w_um, corner), (_, run_dir, _) = job, run
+        table = read_run(run_dir, device, corner, grid_of(device, w_um), w_um)
+        path = write(table, Path(folder) / file_name(device, corner.name, w_um))
+        return path, entry_for(table, path)
 
     # xz compression releases the interpreter lock, so the files are written in parallel too
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        return list(pool.map(store, jobs, runs))
+        stored = list(pool.map(store, jobs, runs))
+    write_record(folder, [entry for _, entry in stored])
+    return stored
 
 
 def main() -> int:
     corners = [c for c, _ in table_corners()]
-    jobs = [(device, corner) for device in DEVICES for corner in corners]
+    jobs = [(device, w_um, corner) for device in DEVICES for w_um in WIDTHS_UM[device] for corner in corners]
+    for old in TABLES.glob("*.tsv.xz"):
+        old.unlink()
     workers = os.cpu_count() or 1
     start = time.monotonic()
-    paths = make_tables(jobs, workers=workers)
+    stored = make_tables(jobs, workers=workers)
     elapsed = time.monotonic() - start
-    for p in paths:
-        print(f"wrote {p.relative_to(ROOT)} ({p.stat().st_size / 1024:.0f} kB)")
-    largest_kb = max(p.stat().st_size for p in paths) / 1024
+    for path, _ in stored:
+        print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size / 1024:.0f} kB)")
+    sizes_kb = [path.stat().st_size / 1024 for path, _ in stored]
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    SWEEP_RECORD.write_text(f"# Generated by {GENERATOR}: the last full sweep, read by docs/gmid.md's generator.\n"
-                            f'date = "{stamp}"\ntables = {len(paths)}\nworkers = {workers}\n'
-                            f"elapsed_s = {elapsed:.1f}\nlargest_kb = {largest_kb:.0f}\n")
-    print(f"{len(paths)} tables in {elapsed:.1f} s on {workers} workers ({stamp}), largest {largest_kb:.0f} kB")
+    summary = {"date": stamp, "tables": len(stored), "workers": workers, "elapsed_s": round(elapsed, 1),
+               "largest_kb": round(max(sizes_kb)), "total_kb": round(sum(sizes_kb))}
+    write_record(TABLES, [entry for _, entry in stored], summary)
+    print(f"{len(stored)} tables in {elapsed:.1f} s on {workers} workers ({stamp}), largest {max(sizes_kb):.0f} kB, "
+          f"{sum(sizes_kb) / 1024:.1f} MB in all")
     return 0
 
 

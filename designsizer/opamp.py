@@ -49,6 +49,7 @@ class Role:
     device: str
     l_um: float
     gm_id: float | None
+    finger_w_um: float | None = None   # a tabled width; None lets sizing pick the widest that fits
 
 
 @dataclass(frozen=True)
@@ -108,7 +109,13 @@ def choices(data: dict) -> Choices:
         _, l_min = gmid.DEVICES[device]
         l_um = _number(section, f"[opamp.{name}]", "l_um", l_min, 10)
         gm_id = _number(section, f"[opamp.{name}]", "gm_id", 3, 30)
-        roles[name] = Role(device, l_um, gm_id)
+        finger = None
+        if "finger_w_um" in section:
+            finger = _number(section, f"[opamp.{name}]", "finger_w_um", MIN_W_UM, gmid.W_REF_UM)
+            if finger not in gmid.WIDTHS_UM[device]:
+                raise OpampError(f"[opamp.{name}] finger_w_um = {finger:g} is not a swept width of {device} "
+                                 f"({', '.join(f'{w:g}' for w in gmid.WIDTHS_UM[device])} um)")
+        roles[name] = Role(device, l_um, gm_id, finger)
     polarity = {name: gmid.DEVICES[r.device][0] for name, r in roles.items()}
     for name, want in (("input", "p"), ("tail_cascode", "p"), ("pmirror", "p"), ("sense", "p"), ("load", "n"),
                        ("cascode", "n"),
@@ -205,33 +212,21 @@ def _lookup_vsb(v: float) -> float:
     return min(max(v, LOOKUP_VSB_V[0]), LOOKUP_VSB_V[1])
 
 
-def tables(c: Choices, corner: str, folder: Path = gmid.TABLES) -> dict[str, gmid.Table]:
+def _unit(c: Choices, role: str, i_ua: float, vds_v: float, what: str, vsb_v: float = 0.0,
+          folder: Path = gmid.TABLES) -> gmid.Sized:
+    """Whole fingers of a tabled width for one unit of a role at the sizing corner."""
+    r = c.roles[role]
     try:
-        return {name: gmid.load(role.device, corner, folder=folder) for name, role in c.roles.items()}
-    except gmid.GmidError as err:
-        raise OpampError(f"tables: {err}") from None
-
-
-def _unit(table: gmid.Table, role: Role, i_ua: float, vds_v: float, what: str, vsb_v: float = 0.0) -> float:
-    try:
-        sized = gmid.size(table, role.l_um, role.gm_id, i_ua * 1e-6, _lookup_vds(vds_v), vsb_v)
+        return gmid.size(r.device, SIZING_CORNER, r.l_um, r.gm_id, i_ua * 1e-6, _lookup_vds(vds_v), vsb_v,
+                         finger_w_um=r.finger_w_um, folder=folder)
     except gmid.GmidError as err:
         raise OpampError(f"{what}: {err}") from None
-    if sized.w_um < MIN_W_UM:
-        raise OpampError(f"{what}: a finger of {sized.w_um:.3f} um at {i_ua:g} uA is under the least width "
-                         f"{MIN_W_UM} um; lower gm/ID or L")
-    return sized.w_um
-
-
-def _fingers(w_um: float) -> int:
-    return max(1, round(w_um / gmid.W_REF_UM))
 
 
 def size(c: Choices, folder: Path = gmid.TABLES, spread: dict[str, float] | None = None,
          vcm_v: float | None = None) -> Sizes:
     """Every device from gm/ID lookups at tt; C_C from the GBW aim at the lowest-current corner; R_Z
     from g_m2 at tt. vcm_v is chosen by the headroom check unless given."""
-    t = tables(c, SIZING_CORNER, folder)
     r = c.roles
     i1 = c.tail_ua / 2
     inj = c.sense_ua / 2           # current CMFB into each first-stage output
@@ -240,21 +235,22 @@ def size(c: Choices, folder: Path = gmid.TABLES, spread: dict[str, float] | None
     # PMOS mirror unit: a diode at the unit current
     vsg_guess = 1.0
     for _ in range(PASSES):
-        w_pu = _unit(t["pmirror"], r["pmirror"], c.unit_ua, vsg_guess, "PMOS mirror unit")
-        vsg_guess = t["pmirror"].lookup("VGS", L=r["pmirror"].l_um, VDS=_lookup_vds(vsg_guess),
-                                        ID_W=c.unit_ua * 1e-6 / w_pu)
-    # NMOS load unit: the CMFB diode's finger at half the sense current
-    w_nu = _unit(t["load"], r["load"], c.sense_ua / 2, 0.6, "NMOS load unit")
-    # sense finger: the reference-side half of a pair at a quarter of its tail
-    w_su = _unit(t["sense"], r["sense"], c.sense_ua / 4, 0.6, "sense finger")
+        pu = _unit(c, "pmirror", c.unit_ua, vsg_guess, "PMOS mirror unit", folder=folder)
+        vsg_guess = pu.vgs_v
+    # NMOS load unit: the CMFB diode's share at half the sense current
+    nu = _unit(c, "load", c.sense_ua / 2, 0.6, "NMOS load unit", folder=folder)
+    # sense unit: the reference-side half of a pair at a quarter of its tail
+    su = _unit(c, "sense", c.sense_ua / 4, 0.6, "sense unit", folder=folder)
+
+    def units(name: str, role: str, unit: gmid.Sized, count: int, i_ua: float) -> Device:
+        return Device(name, role, r[role].device, count * unit.w_um, r[role].l_um, count * unit.nf, i_ua)
 
     def pm(name: str, i_ua: float) -> Device:
-        n = _whole(i_ua / c.unit_ua, name)
-        return Device(name, "pmirror", r["pmirror"].device, n * w_pu, r["pmirror"].l_um, n, i_ua)
+        return units(name, "pmirror", pu, _whole(i_ua / c.unit_ua, name), i_ua)
 
     def sized(name: str, role: str, i_ua: float, vds_v: float, vsb_v: float = 0.0) -> Device:
-        w = _unit(t[role], r[role], i_ua, vds_v, name, vsb_v)
-        return Device(name, role, r[role].device, w, r[role].l_um, _fingers(w), i_ua)
+        one = _unit(c, role, i_ua, vds_v, name, vsb_v, folder=folder)
+        return units(name, role, one, 1, i_ua)
 
     devices = {}
     # the input pair's well is at the tail cascode's source, about 0.7 V above its own: the body
@@ -263,21 +259,21 @@ def size(c: Choices, folder: Path = gmid.TABLES, spread: dict[str, float] | None
         devices[name] = sized(name, "input", i1, 0.6, 0.7)
     devices["M3"] = sized("M3", "tail_cascode", c.tail_ua, 0.5)
     # the cascodes and their bias replica MB3 are fingers of one width at one current density
-    n_cas = _whole(icas / c.cascode_bias_ua, "cascode fingers")
-    w_cu = _unit(t["cascode"], r["cascode"], c.cascode_bias_ua, 0.3, "cascode finger", c.x_v)
+    n_cas = _whole(icas / c.cascode_bias_ua, "cascode units")
+    cu = _unit(c, "cascode", c.cascode_bias_ua, 0.3, "cascode unit", c.x_v, folder=folder)
     for name in ("M9", "M10"):
-        devices[name] = Device(name, "cascode", r["cascode"].device, n_cas * w_cu, r["cascode"].l_um, n_cas, icas)
-    devices["MB3"] = Device("MB3", "cascode", r["cascode"].device, w_cu, r["cascode"].l_um, 1, c.cascode_bias_ua)
+        devices[name] = units(name, "cascode", cu, n_cas, icas)
+    devices["MB3"] = units("MB3", "cascode", cu, 1, c.cascode_bias_ua)
     for name in ("M5", "M6"):
         devices[name] = sized(name, "out", c.out_ua, 0.4)
-    n_load = _whole(icas / (c.sense_ua / 2), "load fingers")
+    n_load = _whole(icas / (c.sense_ua / 2), "load units")
     for name in ("M11", "M12"):
-        devices[name] = Device(name, "load", r["load"].device, n_load * w_nu, r["load"].l_um, n_load, icas)
-    devices["M26"] = Device("M26", "load", r["load"].device, 2 * w_nu, r["load"].l_um, 2, c.sense_ua)
+        devices[name] = units(name, "load", nu, n_load, icas)
+    devices["M26"] = units("M26", "load", nu, 2, c.sense_ua)
     for name in ("M22", "M23"):
-        devices[name] = Device(name, "sense", r["sense"].device, 2 * w_su, r["sense"].l_um, 2, c.sense_ua / 2)
+        devices[name] = units(name, "sense", su, 2, c.sense_ua / 2)
     for name in ("M15", "M16", "M17", "M18"):
-        devices[name] = Device(name, "sense", r["sense"].device, w_su, r["sense"].l_um, 1, c.sense_ua / 4)
+        devices[name] = units(name, "sense", su, 1, c.sense_ua / 4)
     devices["M0"] = pm("M0", c.tail_ua)
     for name in ("M7", "M8"):
         devices[name] = pm(name, c.out_ua)
@@ -373,13 +369,23 @@ class OperatingPoint:
         return {k: v.gm_s for k, v in self.op.items()}
 
 
-def _device_op(table: gmid.Table, d: Device, i_a: float, vds_v: float, vsb_v: float = 0.0) -> gmid.Sized:
-    vds, vsb = _lookup_vds(vds_v), _lookup_vsb(vsb_v)
+def finger_width(d: Device) -> float:
+    """The tabled finger width that d is drawn with."""
+    finger = d.w_um / d.nf
+    for w in gmid.WIDTHS_UM.get(d.device, ()):
+        if abs(finger - w) <= 0.005 / d.nf:
+            return w
+    raise OpampError(f"{d.name}: {d.nf} fingers in W {d.w_um:g} um are {finger:.4g} um each, which is not a swept "
+                     f"width of {d.device}")
+
+
+def _device_op(d: Device, corner: str, i_a: float, vds_v: float, vsb_v: float = 0.0,
+               folder: Path = gmid.TABLES) -> gmid.Sized:
     try:
-        gm_id = table.lookup("GM_ID", L=d.l_um, VDS=vds, VSB=vsb, ID_W=i_a / d.w_um)
-        return gmid.size(table, d.l_um, gm_id, i_a, vds, vsb)
+        return gmid.drawn(d.device, corner, d.l_um, finger_width(d), d.nf, i_a, _lookup_vds(vds_v),
+                          _lookup_vsb(vsb_v), folder)
     except gmid.GmidError as err:
-        raise OpampError(f"{d.name} at {table.corner}: {err}") from None
+        raise OpampError(f"{d.name} at {corner}: {err}") from None
 
 
 _OPS: dict[tuple, OperatingPoint] = {}
@@ -411,7 +417,6 @@ def _biases(n: dict[str, float], vcm: float) -> tuple[dict[str, float], dict[str
 
 
 def _operating_point(c: Choices, s: Sizes, corner: str, spread: dict[str, float], folder: Path) -> OperatingPoint:
-    t = tables(c, corner, folder)
     k = spread[corner]
     d = s.devices
     vcm = s.vcm_v
@@ -425,7 +430,7 @@ def _operating_point(c: Choices, s: Sizes, corner: str, spread: dict[str, float]
     for _ in range(PASSES):
         vds, vsb = _biases(nodes, vcm)
         for name, dev in d.items():
-            op[name] = _device_op(t[dev.role], dev, k * dev.i_ua * 1e-6, vds[name], vsb.get(name, 0.0))
+            op[name] = _device_op(dev, corner, k * dev.i_ua * 1e-6, vds[name], vsb.get(name, 0.0), folder)
         vgs = {name: o.vgs_v for name, o in op.items()}
         nodes = {"o1": vgs["M5"], "tail": vcm + vgs["M1"],
                  "t0": vcm + vgs["M3"],                   # the tail cascode's gate is at vcm
@@ -712,6 +717,7 @@ def read_sizes(path: Path = SIZES) -> Sizes:
             raise OpampError(f"{where} (nf = {nf!r} is not a whole number of fingers)")
         devices[name] = Device(name, role, entry["device"], _positive(entry, "w_um", where),
                                _positive(entry, "l_um", where), nf, _positive(entry, "i_ua", where))
+        finger_width(devices[name])
     where = f"{path}: [opamp] is garbled"
     units, vcm = amp.get("c_c_units"), amp.get("vcm_v")
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:

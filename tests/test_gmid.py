@@ -1,5 +1,6 @@
 import lzma
 import math
+import shutil
 
 import numpy as np
 import pytest
@@ -62,25 +63,38 @@ def field(text, k, column, value):
 
 def test_every_committed_table_loads_on_its_grid():
     for device in gmid.DEVICES:
-        grid = gmid.grid_for(device)
-        for corner in CORNERS:
-            table = gmid.load(device, corner)
-            assert (table.device, table.corner) == (device, corner)
-            assert table.l_um.tolist() == list(grid.l_um)
-            assert table.vgs_v.tolist() == list(grid.vgs_v)
-            assert table.vds_v.tolist() == list(grid.vds_v)
-            assert table.vsb_v.tolist() == list(grid.vsb_v)
+        for w_um in gmid.WIDTHS_UM[device]:
+            grid = gmid.grid_for(device, w_um)
+            for corner in CORNERS:
+                table = gmid.load(device, corner, w_um)
+                assert (table.device, table.corner, table.w_um) == (device, corner, w_um)
+                assert table.l_um.tolist() == list(grid.l_um)
+                assert table.vgs_v.tolist() == list(grid.vgs_v)
+                assert table.vds_v.tolist() == list(grid.vds_v)
+                assert table.vsb_v.tolist() == list(grid.vsb_v)
+
+
+def test_the_record_holds_every_committed_table_and_nothing_else():
+    record = gmid.read_record()
+    wanted = {(d, c, w) for d in gmid.DEVICES for w in gmid.WIDTHS_UM[d] for c in CORNERS}
+    assert set(record) == wanted
+    assert sorted(p.name for p in gmid.TABLES.glob("*.tsv.xz")) == sorted(e["file"] for e in record.values())
+
+
+def test_tables_stay_under_40_mb():
+    assert sum(p.stat().st_size for p in gmid.TABLES.iterdir()) < 40e6
 
 
 def test_committed_tables_equal_a_fresh_sweep_of_a_subset(tmp_path):
-    subset = gmid.Grid((0.5, 2.0), 0.4, 1.2, 0.4, (0.6,), (0.0, 0.3))
+    subset = gmid.Grid((0.5, 2.0), 0.4, 1.2, 0.4, (0.6,), (0.0, 0.9))
     corners = {c.name: c for c, _ in gmid.table_corners()}
-    pairs = [(NFET, "tt"), (PFET_LVT, "fs_cold")]
-    paths = gmid.make_tables([(device, corners[name]) for device, name in pairs], grid_of=lambda d: subset,
-                             folder=tmp_path / "tables", run_root=tmp_path / "run")
-    for path, (device, name) in zip(paths, pairs):
-        fresh = gmid.read(path)
-        committed = gmid.load(device, name)
+    jobs = [(NFET, 10.0, "tt"), (PFET_LVT, 4.0, "fs_cold"), (NFET, 0.84, "ss_hot_rchigh")]
+    stored = gmid.make_tables([(device, w_um, corners[name]) for device, w_um, name in jobs],
+                              grid_of=lambda d, w: subset, folder=tmp_path / "tables", run_root=tmp_path / "run")
+    for (path, _), (device, w_um, name) in zip(stored, jobs):
+        fresh = gmid.load(device, name, w_um, folder=tmp_path / "tables")
+        assert fresh.header["w_um"] == f"{w_um:g}"
+        committed = gmid.load(device, name, w_um)
         index = []
         for axis in gmid.COORDINATES:
             at = np.searchsorted(getattr(committed, axis), getattr(fresh, axis))
@@ -179,10 +193,13 @@ def test_bias_given_twice_or_not_at_all_fails(nfet, bias):
 # GARBLED TABLES
 
 def test_missing_table_fails(tmp_path):
-    with pytest.raises(gmid.GmidError, match="missing"):
+    with pytest.raises(gmid.GmidError, match="sweep record .* is missing"):
         gmid.load(NFET, "tt", folder=tmp_path)
     with pytest.raises(gmid.GmidError, match="missing"):
         gmid.read(tmp_path / gmid.file_name(NFET, "tt"))
+    shutil.copy(gmid.SWEEP_RECORD, tmp_path)
+    with pytest.raises(gmid.GmidError, match="nfet_01v8__w10__tt.tsv.xz is missing"):
+        gmid.load(NFET, "tt", folder=tmp_path)
 
 
 def test_cut_table_reads(tmp_path, text, nfet):
@@ -230,14 +247,81 @@ def test_garbled_table_fails(tmp_path, text, edit, message):
         gmid.read(pack(tmp_path, edit(text)))
 
 
-def test_table_of_another_device_or_corner_fails(tmp_path):
-    data = (gmid.TABLES / gmid.file_name(NFET, "tt")).read_bytes()
-    (tmp_path / gmid.file_name(PFET, "tt")).write_bytes(data)
-    (tmp_path / gmid.file_name(NFET, "ss_cold_rchigh")).write_bytes(data)
-    with pytest.raises(gmid.GmidError, match=f"holds {NFET} at tt, not {PFET} at tt"):
-        gmid.load(PFET, "tt", folder=tmp_path)
-    with pytest.raises(gmid.GmidError, match=f"holds {NFET} at tt, not {NFET} at ss_cold_rchigh"):
-        gmid.load(NFET, "ss_cold_rchigh", folder=tmp_path)
+# INTEGRITY
+
+@pytest.fixture
+def copied(tmp_path):
+    """The committed nfet tt table and the record entry of it alone, in a folder of their own."""
+    name = gmid.file_name(NFET, "tt")
+    shutil.copy(gmid.TABLES / name, tmp_path / name)
+    entry = gmid.read_record()[(NFET, "tt", 10.0)]
+    gmid.write_record(tmp_path, [entry])
+    return tmp_path, dict(entry)
+
+
+def test_copied_table_loads(copied):
+    folder, _ = copied
+    assert gmid.load(NFET, "tt", folder=folder).w_um == 10.0
+    assert gmid.widths(NFET, "tt", folder) == (10.0,)
+
+
+def test_table_edited_after_the_sweep_fails(copied, text):
+    folder, _ = copied
+    path = folder / gmid.file_name(NFET, "tt")
+    path.write_bytes(lzma.compress(text.encode()))
+    with pytest.raises(gmid.GmidError, match="changed since the sweep"):
+        gmid.load(NFET, "tt", folder=folder)
+
+
+@pytest.mark.parametrize("key, value", [("temp_c", "-40"), ("w_um", "4"), ("vsb_v", "0 0.3 0.6"),
+                                        ("l_um", "0.15 10"), ("device", PFET), ("corner", "ff_hot_rclow")])
+def test_header_that_disagrees_with_the_record_fails(copied, key, value):
+    folder, entry = copied
+    entry[key] = value
+    if key in ("w_um", "device", "corner"):
+        entry["file"] = gmid.file_name(entry["device"], entry["corner"], float(entry["w_um"]))
+        shutil.copy(folder / gmid.file_name(NFET, "tt"), folder / entry["file"])
+    gmid.write_record(folder, [entry])
+    with pytest.raises(gmid.GmidError, match=f"header {key} .* differs from the sweep record"):
+        gmid.load(entry["device"], entry["corner"], float(entry["w_um"]), folder=folder)
+
+
+@pytest.mark.parametrize("key, value", [("temp_c", "30"), ("vdd_v", "1.62"), ("res", "high"), ("process", "ss")])
+def test_table_swept_at_another_corner_definition_fails(copied, key, value):
+    folder, _ = copied
+    table = gmid.load(NFET, "tt", folder=folder)
+    table.header[key] = value
+    path = gmid.write(table, folder / gmid.file_name(NFET, "tt"))
+    gmid.write_record(folder, [gmid.entry_for(gmid.read(path), path)])
+    with pytest.raises(gmid.GmidError, match="but corner tt is"):
+        gmid.load(NFET, "tt", folder=folder)
+
+
+def test_width_or_corner_not_in_the_record_fails(copied):
+    folder, _ = copied
+    with pytest.raises(gmid.GmidError, match="no table of .* finger width 4 um .* widths at tt: 10"):
+        gmid.load(NFET, "tt", 4.0, folder=folder)
+    with pytest.raises(gmid.GmidError, match="no table of .* corner 'fs_cold'"):
+        gmid.load(NFET, "fs_cold", folder=folder)
+    with pytest.raises(gmid.GmidError, match="not a number"):
+        gmid.load(NFET, "tt", "10", folder=folder)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace('w_um = "10"', 'w_um = "ten"'), "w_um = 'ten'"),
+    (lambda t: t.replace('sha256 =', 'digest ='), "does not hold exactly"),
+    (lambda t: t + t[t.index("[[table]]"):], "twice"),
+    (lambda t: t.replace('file = "nfet_01v8__w10__tt', 'file = "nfet_01v8__tt'), "names file"),
+    (lambda t: t.replace("[[table]]", "spare = 1\n[[table]]", 1), "unknown keys"),
+    (lambda t: t[:t.index("[[table]]")], "no \\[\\[table\\]\\]"),
+    (lambda t: t.replace('corner = "tt"', 'corner = "tt'), "garbled"),
+])
+def test_garbled_record_fails(copied, edit, message):
+    folder, _ = copied
+    path = folder / "sweep.toml"
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(gmid.GmidError, match=message):
+        gmid.load(NFET, "tt", folder=folder)
 
 
 def test_write_then_read_is_exact(tmp_path):
@@ -298,34 +382,89 @@ def test_arrays_keep_their_shape(nfet):
 
 # SIZING
 
-def test_size_follows_the_lookups(nfet):
-    sized = gmid.size(nfet, 1.0, 12.0, 40e-6, 0.6)
-    assert sized.w_um == pytest.approx(40e-6 / nfet.lookup("ID_W", GM_ID=12.0, **BIAS), rel=1e-9)
-    assert sized.id_a == pytest.approx(40e-6, rel=1e-6)
-    assert sized.gm_s == pytest.approx(12.0 * 40e-6, rel=1e-6)
-    assert sized.vgs_v == pytest.approx(nfet.lookup("VGS", GM_ID=12.0, **BIAS), rel=1e-12)
+def test_size_draws_whole_fingers_of_a_tabled_width(nfet):
+    sized = gmid.size(NFET, "tt", 1.0, 12.0, 40e-6, 0.6)
+    assert sized.finger_w_um in gmid.WIDTHS_UM[NFET]
+    assert sized.w_um == pytest.approx(sized.nf * sized.finger_w_um, rel=1e-12)
+    wanted = 40e-6 / gmid.load(NFET, "tt", sized.finger_w_um).lookup("ID_W", GM_ID=12.0, **BIAS)
+    assert abs(sized.w_um / wanted - 1) <= gmid.FIT_TOL
+    assert sized.id_a == pytest.approx(40e-6, rel=1e-4)
+    assert sized.gm_id == pytest.approx(sized.gm_s / sized.id_a, rel=1e-4)
 
 
-def test_doubled_current_doubles_the_device(nfet):
-    single = gmid.size(nfet, 1.0, 12.0, 40e-6, 0.6)
-    double = gmid.size(nfet, 1.0, 12.0, 80e-6, 0.6)
+def test_size_takes_the_widest_finger_that_fits():
+    for id_a in (4e-6, 12e-6, 40e-6, 200e-6):
+        sized = gmid.size(NFET, "tt", 1.0, 12.0, id_a, 0.6)
+        for wider in (w for w in gmid.WIDTHS_UM[NFET] if w > sized.finger_w_um):
+            w_um = id_a / gmid.load(NFET, "tt", wider).lookup("ID_W", GM_ID=12.0, **BIAS)
+            nf = max(1, round(w_um / wider))
+            assert abs(nf * wider / w_um - 1) > gmid.FIT_TOL, (id_a, wider)
+
+
+@pytest.mark.parametrize("wanted, picked", [
+    ({10.0: 9.2, 4.0: 8.0}, (10.0, 1)),
+    ({4.0: 8.0, 10.0: 9.2}, (10.0, 1)),
+    ({10.0: 8.0, 4.0: 8.0}, (4.0, 2)),
+    ({4.0: 8.0, 10.0: 8.0}, (4.0, 2)),
+    ({10.0: 10.0 / 1.1 * 0.9999, 2.0: 8.0}, (2.0, 4)),
+    ({10.0: 10.0 / 1.1 * 1.0001, 2.0: 8.0}, (10.0, 1)),
+    ({10.0: 10.0 / 0.9 * 1.0001, 2.0: 3.0}, None),
+    ({10.0: 10.0 / 0.9 * 0.9999, 2.0: 3.0}, (10.0, 1)),
+    ({0.5: 0.2}, None),
+    ({}, None),
+])
+def test_pick_fingers_edges_and_orders(wanted, picked):
+    assert gmid.pick_fingers(wanted) == picked
+
+
+def test_forced_finger_width():
+    sized = gmid.size(NFET, "tt", 1.0, 12.0, 8e-6, 0.6, finger_w_um=0.84)
+    assert sized.finger_w_um == 0.84 and sized.nf >= 2
+    with pytest.raises(gmid.GmidError, match="no table at a finger width of 3 um .* 10, 4, 2, 0.84, 0.5"):
+        gmid.size(NFET, "tt", 1.0, 12.0, 8e-6, 0.6, finger_w_um=3.0)
+
+
+def test_no_width_that_fits_is_a_clear_error():
+    with pytest.raises(gmid.GmidError, match="no whole number of fingers of a tabled width comes within .* 10 um"):
+        gmid.size(NFET, "tt", 1.0, 12.0, 40e-6, 0.6, tol=1e-6)
+    # 1 uA at gm/ID 12 asks for about 0.4 um, under the narrowest finger
+    with pytest.raises(gmid.GmidError, match="1 x 0.5 um is \\+2\\d % of 0.39"):
+        gmid.size(NFET, "tt", 1.0, 12.0, 1e-6, 0.6)
+
+
+@pytest.mark.parametrize("bad", [dict(id_a="40e-6"), dict(l_um="1"), dict(gm_id="12"), dict(vds_v="0.6"),
+                                 dict(finger_w_um="4"), dict(l_um=True), dict(vsb_v=math.nan)])
+def test_strings_and_flags_are_refused(bad):
+    args = dict(device=NFET, corner="tt", l_um=1.0, gm_id=12.0, id_a=40e-6, vds_v=0.6) | bad
+    with pytest.raises(gmid.GmidError, match="not a finite number"):
+        gmid.size(**args)
+
+
+def test_drawn_device_scales_with_its_fingers():
+    single = gmid.drawn(NFET, "tt", 1.0, 2.0, 2, 10e-6, 0.6)
+    double = gmid.drawn(NFET, "tt", 1.0, 2.0, 4, 20e-6, 0.6)
     for name in ("w_um", "id_a", "gm_s", "gds_s", "cgg_f", "sth_a2hz"):
         assert getattr(double, name) == pytest.approx(2 * getattr(single, name), rel=1e-9), name
-    for name in ("vgs_v", "vt_v", "vdsat_v", "ef"):
+    for name in ("vgs_v", "vt_v", "vdsat_v", "ef", "gm_id"):
         assert getattr(double, name) == pytest.approx(getattr(single, name), rel=1e-9), name
+    with pytest.raises(gmid.GmidError, match="finger count"):
+        gmid.drawn(NFET, "tt", 1.0, 2.0, 0, 10e-6, 0.6)
+    with pytest.raises(gmid.GmidError, match="not swept|no table"):
+        gmid.drawn(NFET, "tt", 1.0, 3.0, 2, 10e-6, 0.6)
 
 
-def test_fingers_near_the_table_width(nfet):
-    for id_a in (1e-6, 40e-6, 80e-6):
-        sized = gmid.size(nfet, 1.0, 12.0, id_a, 0.6)
-        assert sized.nf == max(1, round(sized.w_um / nfet.w_um))
-    assert gmid.size(nfet, 1.0, 12.0, 1e-6, 0.6).nf == 1
+def test_narrow_fingers_carry_less_than_the_wide_table_says():
+    """The reason for the narrow tables: a 0.84 um finger is in another bin and narrower than its
+    drawn width, and the 10 um table would oversize its current."""
+    wide = gmid.load(NFET, "tt").lookup("ID_W", VGS=0.8, **BIAS)
+    narrow = gmid.load(NFET, "tt", 0.84).lookup("ID_W", VGS=0.8, **BIAS)
+    assert narrow < 0.9 * wide
 
 
 @pytest.mark.parametrize("id_a", [0.0, -40e-6, math.nan, math.inf])
-def test_size_needs_a_positive_current(nfet, id_a):
-    with pytest.raises(gmid.GmidError, match="must be above 0"):
-        gmid.size(nfet, 1.0, 12.0, id_a, 0.6)
+def test_size_needs_a_positive_current(id_a):
+    with pytest.raises(gmid.GmidError, match="drain current"):
+        gmid.size(NFET, "tt", 1.0, 12.0, id_a, 0.6)
 
 
 # GRID CHECK
@@ -381,3 +520,45 @@ def test_lookup_all_refuses_bad_input(nfet, bad):
     bias = dict(L=1.0, VDS=0.6, VSB=0.0, GM_ID=12.0) | bad
     with pytest.raises(gmid.GmidError):
         nfet.lookup_all(**bias)
+
+
+# CORNER THRESHOLD SHIFT
+
+def test_corner_shift_against_a_hand_calculation():
+    # the kit's nfet_01v8 delvto at ff: sw_vth0 -0.015 V times its L, W and W L factors
+    hand = -0.015 * (0.008 * 8 / 2 + 0.992) * (0.035 * 7 / 4 + 0.965) * (0.001 * 56 / 8 + 0.999)
+    assert gmid.corner_shift_v(NFET, "ff", 4.0, 2.0) == pytest.approx(hand, rel=1e-9)
+    assert gmid.corner_shift_v(NFET, "ss", 4.0, 2.0) == pytest.approx(-hand, rel=1e-9)
+    for device in gmid.DEVICES:
+        assert gmid.corner_shift_v(device, "tt", 4.0, 2.0) == 0.0
+
+
+def test_drawn_device_moves_by_the_shift_of_its_whole_width():
+    one = gmid.drawn(NFET, "ff_hot_rclow", 2.5, 0.5, 1, 0.8e-6, 0.5)
+    eight = gmid.drawn(NFET, "ff_hot_rclow", 2.5, 0.5, 8, 6.4e-6, 0.5)
+    shift = gmid.corner_shift_v(NFET, "ff", 4.0, 2.5) - gmid.corner_shift_v(NFET, "ff", 0.5, 2.5)
+    assert shift > 0.005
+    assert eight.vgs_v - one.vgs_v == pytest.approx(shift, rel=1e-6)
+    assert eight.vt_v - one.vt_v == pytest.approx(shift, rel=1e-6)
+    assert eight.gm_id == pytest.approx(one.gm_id, rel=1e-9)
+    # a pfet's threshold magnitude falls as its delvto rises
+    p_one = gmid.drawn(PFET, "ff_hot_rclow", 2.5, 2.0, 1, 0.5e-6, 0.5)
+    p_eight = gmid.drawn(PFET, "ff_hot_rclow", 2.5, 2.0, 8, 4e-6, 0.5)
+    p_shift = gmid.corner_shift_v(PFET, "ff", 16.0, 2.5) - gmid.corner_shift_v(PFET, "ff", 2.0, 2.5)
+    assert p_one.vgs_v - p_eight.vgs_v == pytest.approx(p_shift, rel=1e-6)
+
+
+def test_corner_shift_refuses_what_it_cannot_read():
+    with pytest.raises(gmid.GmidError, match="no subcircuit sky130_fd_pr__nfet_99v9"):
+        gmid.corner_shift_v("sky130_fd_pr__nfet_99v9", "ff", 4.0, 2.0)
+    with pytest.raises(gmid.GmidError, match="unknown process"):
+        gmid.corner_shift_v(NFET, "nokit", 4.0, 2.0)
+    with pytest.raises(gmid.GmidError, match="not a finite number"):
+        gmid.corner_shift_v(NFET, "ff", "4", 2.0)
+    names = gmid._Names([{"a": "{b*2}"}], {})
+    with pytest.raises(gmid.GmidError, match="names 'b'"):
+        gmid._evaluate("{a+1}", names)
+    with pytest.raises(gmid.GmidError, match="cannot be evaluated"):
+        gmid._evaluate("{1+*2}", gmid._Names([], {}))
+    with pytest.raises(gmid.GmidError, match="gives"):
+        gmid._evaluate("{1/0.0 if 0 else 'x'}", gmid._Names([], {}))

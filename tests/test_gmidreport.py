@@ -14,7 +14,7 @@ POINT_LINE = " 0 1e-05 0 0.00012 0 2e-06\n"   # wrdata pairs of id, gm and gds
 
 @pytest.fixture(scope="module")
 def sized():
-    real = gmid.size(gmid.load(NFET, "tt"), 1.0, 12.0, 10e-6, 0.6)
+    real = gmid.size(NFET, "tt", 1.0, 12.0, 10e-6, 0.6)
     return dataclasses.replace(real, id_a=PREDICTED["id"], gm_s=PREDICTED["gm"], gds_s=PREDICTED["gds"])
 
 
@@ -169,10 +169,10 @@ def test_read_point(tmp_path):
 
 def test_committed_sweep_record_reads():
     record = gmidreport.read_sweep_record()
-    assert record["tables"] == len(gmid.DEVICES) * 7
+    assert record["tables"] == sum(len(w) for w in gmid.WIDTHS_UM.values()) * 7
 
 
-@pytest.mark.parametrize("key", ["date", "tables", "workers", "elapsed_s", "largest_kb"])
+@pytest.mark.parametrize("key", ["date", "tables", "workers", "elapsed_s", "largest_kb", "total_kb"])
 def test_sweep_record_without_a_key_fails(tmp_path, key):
     lines = gmidreport.SWEEP_RECORD.read_text().splitlines(keepends=True)
     path = tmp_path / "sweep.toml"
@@ -208,7 +208,166 @@ def test_document_holds_every_section(checked):
     record = gmidreport.read_sweep_record()
     labelled = [("L", checked.point)]
     accuracy = gmidreport.accuracy_summary(labelled, [checked])
-    text = gmidreport.document([checked], accuracy, corners, record, 0.25, "2026-12-23")
-    for heading in ("## Tables", "## Second simulation", "## Interpolation", "## Headroom", "## Plots", "## Budget"):
+    text = gmidreport.document([checked], accuracy, corners, record, 0.25, "2026-12-23", [])
+    for heading in ("## Tables", "## Second simulation", "## Interpolation", "## Headroom", "## Plots", "## Budget",
+                    "## Verdict"):
         assert heading in text
     assert "| nfet_01v8 | tt |" in text and "rises again" in text and "250 ms" in text
+    assert "Passed:" in text and "failed" not in text
+    failed = gmidreport.document([checked], accuracy, corners, record, 0.25, "2026-12-23", ["check: a point"])
+    assert "**This run failed.**" in failed and "- check: a point" in failed
+
+
+# KIT THRESHOLD
+
+def test_extrapolated_vth_is_the_zero_of_the_line():
+    # I = 2 mA/V (V - 0.4 V) through the kit's two gate points
+    low, high = (0.85, 2e-3 * 0.45), (0.98, 2e-3 * 0.58)
+    assert gmidreport.extrapolated_vth(low, high) == pytest.approx(0.4, abs=1e-12)
+    # I = 0.5 mA/V (V - 0.65 V)
+    assert gmidreport.extrapolated_vth((0.7, 2.5e-5), (0.9, 1.25e-4)) == pytest.approx(0.65, abs=1e-12)
+
+
+def test_extrapolated_vth_refuses_a_bad_pair():
+    low, high = (0.85, 0.9e-3), (0.98, 1.16e-3)
+    with pytest.raises(gmidreport.ReportError, match="not above"):
+        gmidreport.extrapolated_vth(high, low)
+    with pytest.raises(gmidreport.ReportError, match="equal currents"):
+        gmidreport.extrapolated_vth(low, (0.98, 0.9e-3))
+    with pytest.raises(gmidreport.ReportError, match="not all numbers"):
+        gmidreport.extrapolated_vth(low, (0.98, math.nan))
+
+
+def test_kit_baseline_reads_one_device(tmp_path):
+    path = tmp_path / "baseline_results.txt"
+    path.write_text(f"{NFET}_lvt    4.5e-01\n{NFET}    7.5e-01\n{PFET}    6.25e-01\n")
+    assert gmidreport.kit_baseline(NFET, path) == 0.75
+    assert gmidreport.kit_baseline(PFET, path) == 0.625
+
+
+def test_kit_baseline_fails_clearly(tmp_path):
+    path = tmp_path / "baseline_results.txt"
+    with pytest.raises(gmidreport.ReportError, match="missing"):
+        gmidreport.kit_baseline(NFET, path)
+    path.write_text(f"{NFET}_lvt    4.5e-01\n{PFET}    6.25e-01\n")
+    with pytest.raises(gmidreport.ReportError, match="0 times"):
+        gmidreport.kit_baseline(NFET, path)
+    path.write_text(f"{NFET}    7.5e-0l\n")
+    with pytest.raises(gmidreport.ReportError, match="unparsed number"):
+        gmidreport.kit_baseline(NFET, path)
+
+
+def test_kit_baseline_of_the_kit_reads():
+    for device in gmidreport.KIT_DEVICES:
+        assert 0.3 < gmidreport.kit_baseline(device) < 1.0
+
+
+@pytest.mark.parametrize("widths, picked", [
+    ((10.0, 4.0, 2.0, 0.84, 0.5), 4.0),
+    ((0.5, 0.84, 2.0, 4.0, 10.0), 4.0),
+    ((2.0, 10.0), 2.0),
+    ((10.0, 2.0), 2.0),
+    ((1.5, 6.0), 6.0),
+    ((6.0, 1.5), 6.0),
+])
+def test_nearest_width_by_ratio(widths, picked):
+    assert gmidreport.nearest_width(widths) == picked
+
+
+def test_nearest_width_refuses_nothing_or_nonsense():
+    with pytest.raises(gmidreport.ReportError, match="no tabled width"):
+        gmidreport.nearest_width([])
+    with pytest.raises(gmidreport.ReportError, match="above 0"):
+        gmidreport.nearest_width([4.0, 0.0])
+
+
+def test_kit_vth_deck_carries_the_polarity(tt):
+    nfet = gmidreport.kit_vth_deck(NFET, tt, 3.0, 0.15, 3.3)
+    pfet = gmidreport.kit_vth_deck(PFET, tt, 3.0, 0.15, 3.3)
+    assert "Vsup sup 0 dc 3.3" in nfet and "dc Vg 0 1.2 0.01" in nfet
+    assert "Vsup sup 0 dc -3.3" in pfet and "dc Vg 0 -1.2 -0.01" in pfet
+    with pytest.raises(gmidreport.ReportError, match="above 0"):
+        gmidreport.kit_vth_deck(NFET, tt, 3.0, 0.15, 0.0)
+
+
+def test_kit_sweep_off_its_grid_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("".join(f" {0.01 * k:g} 0.5 {0.01 * k:g} 1e-3\n" for k in range(120)))
+    with pytest.raises(gmidreport.ReportError, match="120 rows"):
+        gmidreport.read_kit_sweep(path)
+    path.write_text("".join(f" {0.02 * k:g} 0.5 {0.02 * k:g} 1e-3\n" for k in range(121)))
+    with pytest.raises(gmidreport.ReportError, match="not 0 to 1.2 V"):
+        gmidreport.read_kit_sweep(path)
+
+
+def test_kit_bench_reproduces_the_kit_baseline(tmp_path, tt):
+    deck = gmidreport.kit_vth_deck(NFET, tt, gmidreport.KIT_W_UM, gmidreport.KIT_L_UM, gmidreport.KIT_SUPPLY_V)
+    spice.run(deck, tmp_path, "kit_vth")
+    vth = gmidreport.extrapolated_vth(*gmidreport.read_kit_sweep(tmp_path / "sweep.txt"))
+    assert vth == pytest.approx(gmidreport.kit_baseline(NFET), abs=gmidreport.KIT_MATCH_V)
+
+
+def kit_row(device, supply_step_v):
+    return gmidreport.KitThreshold(device, 0.70, 0.70, 3.25, 0.70 + supply_step_v, 10.0, 1.8, 0.71, 1.7, 0.712,
+                                   0.69)
+
+
+def test_kit_threshold_lines_give_the_differences():
+    text = "\n".join(gmidreport.kit_threshold_lines([kit_row(NFET, 0.02), kit_row(PFET, 0.09)]))
+    assert "BSIM4 vth" in text and "drain-induced barrier lowering" in text
+    assert "| nfet_01v8 | +0.0 | +20.0 | -10.0 | -2.0 | +22.0 |" in text
+    assert "| pfet_01v8 | +0.0 | +90.0 | -80.0 | -2.0 | +22.0 |" in text
+    text = "\n".join(gmidreport.kit_threshold_lines([kit_row(NFET, -0.02)]))
+    assert "more than that" in text
+    with pytest.raises(gmidreport.ReportError, match="no kit threshold"):
+        gmidreport.kit_threshold_lines([])
+
+
+# THE GATE
+
+def test_every_device_has_a_multi_finger_point_below_5_um_at_each_check_corner():
+    for corner in gmidreport.CHECK_CORNERS:
+        for device in gmid.DEVICES:
+            fingers = []
+            for p in gmidreport.CHECK_POINTS:
+                if p.device == device:
+                    sized = gmid.size(device, corner, p.l_um, p.gm_id, p.id_ua * 1e-6, p.vds_v, p.vsb_v,
+                                      finger_w_um=p.finger_w_um)
+                    fingers.append((sized.finger_w_um, sized.nf))
+            assert any(w < 5 and nf >= 2 for w, nf in fingers), (device, corner, fingers)
+
+
+def test_every_narrow_width_has_a_check_point():
+    forced = {(p.device, p.finger_w_um) for p in gmidreport.CHECK_POINTS}
+    for device, widths in gmid.WIDTHS_UM.items():
+        for w_um in widths[1:]:
+            assert (device, w_um) in forced
+
+
+def test_failures_name_each_point_outside_and_refuse_empty_lists(checked, sized):
+    assert gmidreport.failures([checked], [checked]) == []
+    bad = gmidreport.compare(POINT, "tt", sized, simulated_with({"gds": 1.01 * gmidreport.TOLERANCE["gds"]}))
+    for checks, accuracy in (([bad], [checked]), ([checked], [bad])):
+        (line,) = gmidreport.failures(checks, accuracy)
+        assert "gds" in line
+    assert gmidreport.failures([], [checked]) == ["check: no point was simulated"]
+    assert gmidreport.failures([checked], []) == ["interpolation: no point was simulated"]
+
+
+def test_accuracy_run_simulated_as_the_wrong_polarity_fails(tmp_path, tt, checked):
+    labelled = gmidreport.accuracy_points(NFET, 4.0)[:2]
+    results = gmidreport.run_checks([p for _, p in labelled], [tt], run_root=tmp_path, simulate_as={NFET: PFET})
+    found = gmidreport.failures([checked], results)
+    assert len(found) == 2 and all(f.startswith("interpolation: nfet_01v8 1 x 4 um") for f in found)
+    (row,) = gmidreport.accuracy_summary(labelled, results)
+    assert row["failed"] == 2
+
+
+def test_narrow_multi_finger_point_holds_at_the_fast_corner(tmp_path):
+    """Eight fingers of 0.5 um at ff_hot_rclow: the point that missed ID by +9.5 % before the kit's
+    corner threshold shift was applied to the drawn device."""
+    corner = {c.name: c for c, _ in gmid.table_corners()}["ff_hot_rclow"]
+    point = next(p for p in gmidreport.CHECK_POINTS if p.finger_w_um == 0.5)
+    (result,) = gmidreport.run_checks([point], [corner], run_root=tmp_path)
+    assert result.sized.nf >= 2
+    assert result.passed, result.errors

@@ -37,7 +37,7 @@ def names():
 
 @pytest.fixture(scope="module")
 def base():
-    return gmid.size(gmid.load(NFET, "tt"), 1.0, 12.0, 10e-6, 0.6)
+    return gmid.size(NFET, "tt", 1.0, 12.0, 10e-6, 0.6)
 
 
 @pytest.fixture(scope="module")
@@ -176,13 +176,14 @@ def test_field_limits(data, path, low, high):
 # TABLES
 
 def test_folder_without_tables_fails(chosen, tmp_path):
-    with pytest.raises(opamp.OpampError, match="tables: no table of .* at corner 'tt'"):
-        opamp.tables(chosen, "tt", folder=tmp_path)
+    with pytest.raises(opamp.OpampError, match="sweep record .* is missing"):
+        opamp.size(chosen, folder=tmp_path)
 
 
-def test_unknown_corner_has_no_tables(chosen):
-    with pytest.raises(opamp.OpampError, match="tables: no table of .* 'nocorner'"):
-        opamp.tables(chosen, "nocorner")
+def test_unknown_corner_has_no_tables(chosen, names):
+    sizes = opamp.read_sizes()
+    with pytest.raises(opamp.OpampError, match="no table of .* 'nocorner'"):
+        opamp._device_op(sizes.devices[names[0]], "nocorner", 1e-6, 0.6)
 
 
 # BIAS SPREAD
