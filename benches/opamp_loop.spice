@@ -31,6 +31,8 @@ Vbn @bn@ @an@ dc 0 ac 1 @phase@
 Ibp 0 @bp@ dc 0 ac 0
 Ibn 0 @bn@ dc 0 ac 0 @phase@
 @amplifier@
+* a start at vcm: without it the averaging network lets the op settle with both outputs near 0
+.nodeset v(outp)=@vcm_v@ v(outn)=@vcm_v@ v(vgp)=@vcm_v@ v(vgn)=@vcm_v@ v(@bp@)=@vcm_v@ v(@bn@)=@vcm_v@
 
 .control
 op

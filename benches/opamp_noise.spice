@@ -1,6 +1,7 @@
 * opamp_noise: ds_fd_opamp in its integrator load at corner @corner@ (@case@), its input-referred
 * noise at the gate of M1 with the loop closed and the load's resistors noiseless. A template:
 * designsizer/predict.py (make predict) fills the @-marked fields.
+* op.txt (wrdata pairs): idd, outp and outn at the operating point.
 * noise.txt (wrdata): the input- and output-referred noise integrated over the band.
 @corner_header@
 .include @netlist@
@@ -22,8 +23,13 @@ Cop outp 0 @c_out@
 Con outn 0 @c_out@
 Vs gp vgp dc 0 ac 1
 XA gp vgn outp outn vcm ibias vdd 0 ds_fd_opamp
+* a start at vcm: without it the averaging network lets the op settle with both outputs near 0
+.nodeset v(outp)=@vcm_v@ v(outn)=@vcm_v@ v(vgp)=@vcm_v@ v(vgn)=@vcm_v@ v(gp)=@vcm_v@
 
 .control
+op
+let idd_a = -i(vdd)
+wrdata op.txt idd_a v(outp) v(outn)
 noise v(outp, outn) vs dec @points@ @f_start_hz@ @f_stop_hz@
 setplot noise2
 wrdata noise.txt inoise_total onoise_total

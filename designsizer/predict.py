@@ -25,6 +25,7 @@ FIGURES = tuple(TOLERANCE)
 # the model's node voltages (from vss) in the order of op.txt's inner nodes
 NODES = ("o1", "tail", "t0", "x", "cmv", "vcb", "ts")
 NODE_TOL_V = 0.05              # the headroom margins rest on these
+OP_CM_TOL_V = 0.05             # a run whose output CM is further from vcm settled elsewhere
 LOOP_POINTS = 40               # a decade
 LOOP_BAND_HZ = (1.0, 1e9)
 NOISE_POINTS = 40
@@ -176,7 +177,24 @@ class Simulated:
     p1_hz: float               # and where it is 3 dB down
 
 
-def simulated(run_dir: Path) -> Simulated:
+def settled(path: Path, vcm_v: float, columns: int) -> list[float]:
+    """The operating point of one run (idd, outp, outn first), refused unless the supply current is
+    positive and the output CM is within OP_CM_TOL_V of vcm: four op-amps or an averaging network
+    can settle at a false point, and its figures are then meaningless."""
+    try:
+        op = spice.read_table(path, columns)[0]
+    except spice.SpiceError as err:
+        raise PredictError(str(err)) from None
+    idd, vocm = op[1], (op[3] + op[5]) / 2
+    if not all(math.isfinite(v) for v in op):
+        raise PredictError(f"{path}: the operating point holds nan or inf")
+    if not idd > 0 or abs(vocm - vcm_v) > OP_CM_TOL_V:
+        raise PredictError(f"{path}: the run settled at a false operating point (idd {idd * 1e6:.3g} uA, output CM "
+                           f"{vocm:.3f} V against vcm {vcm_v:.3f} V)")
+    return op
+
+
+def simulated(run_dir: Path, vcm_v: float) -> Simulated:
     f, v_diff = read_ac(run_dir / "diff" / "vinj.txt")
     _, i_diff = read_ac(run_dir / "diff" / "iinj.txt")
     f_cm, v_cm = read_ac(run_dir / "cm" / "vinj.txt")
@@ -187,9 +205,11 @@ def simulated(run_dir: Path) -> Simulated:
         _, pm_cm = opamp.crossing(f_cm, tian(v_cm, i_cm))
     except opamp.OpampError as err:
         raise PredictError(f"{run_dir}: {err}") from None
+    op = [settled(run_dir / "diff" / "op.txt", vcm_v, OP_COLUMNS)]
+    settled(run_dir / "cm" / "op.txt", vcm_v, OP_COLUMNS)
+    settled(run_dir / "noise" / "op.txt", vcm_v, 6)
     try:
         noise = spice.read_table(run_dir / "noise" / "noise.txt", 4)
-        op = spice.read_table(run_dir / "diff" / "op.txt", OP_COLUMNS)
     except spice.SpiceError as err:
         raise PredictError(str(err)) from None
     vn = noise[0][1]
@@ -278,7 +298,7 @@ def run(run_root: Path = RUN_ROOT, case_folder: Path = CASES, workers: int | Non
     for case, name, s, run_dir in plan:
         op = opamp.operating_point(c, s, name, spread)
         m = opamp.model(c, s, op)
-        sim = simulated(run_dir)
+        sim = simulated(run_dir, s.vcm_v)
         row = compare(case.name, name, {k: getattr(m, k) for k in FIGURES}, {k: getattr(sim, k) for k in FIGURES},
                       op.nodes, sim.nodes)
         rows.append(replace(row, model=m, sim=sim))

@@ -338,3 +338,42 @@ def test_zero_of_the_wrong_sign_fails_the_check(rows, monkeypatch):
 
     monkeypatch.setattr(opamp, "gain", flipped)
     assert "pm_diff_deg" in row_with(opamp.model(chosen, sizes, op)).failed
+
+
+# OPERATING POINT OF A RUN
+
+def op_line(idd_a, outp_v, outn_v, extra=0):
+    """A wrdata line of pairs: idd, outp, outn, then extra zero pairs."""
+    return " ".join(f"0 {v}" for v in [idd_a, outp_v, outn_v] + [0.0] * extra) + "\n"
+
+
+@pytest.mark.parametrize("idd_a, outp_v, outn_v, good", [
+    (30e-6, 0.37, 0.37, True),
+    (30e-6, 0.37 + 0.049, 0.37 + 0.049, True),
+    (30e-6, 0.37 + 0.051, 0.37 + 0.051, False),
+    (30e-6, 0.37 - 0.051, 0.37 - 0.051, False),
+    (30e-6, 0.37 + 0.3, 0.37 - 0.3, True),      # a differential swing leaves the CM at vcm
+    (-4.15e-3, 0.0042, 0.0042, False),          # the false point the R_Z = 2/g_m2 run once found
+    (0.0, 0.37, 0.37, False),
+    (-1e-9, 0.37, 0.37, False),
+])
+def test_run_at_a_false_operating_point_fails(tmp_path, idd_a, outp_v, outn_v, good):
+    path = tmp_path / "op.txt"
+    path.write_text(op_line(idd_a, outp_v, outn_v))
+    if good:
+        assert predict.settled(path, 0.37, 6)[1] == idd_a
+    else:
+        with pytest.raises(predict.PredictError, match="false operating point"):
+            predict.settled(path, 0.37, 6)
+
+
+def test_missing_or_garbled_operating_point_fails(tmp_path):
+    with pytest.raises(predict.PredictError, match="missing"):
+        predict.settled(tmp_path / "op.txt", 0.37, 6)
+    path = tmp_path / "op.txt"
+    path.write_text(op_line(30e-6, 0.37, 0.37).replace("0.37", "nan", 1))
+    with pytest.raises(predict.PredictError, match="nan"):
+        predict.settled(path, 0.37, 6)
+    path.write_text(op_line(30e-6, 0.37, 0.37, extra=1))
+    with pytest.raises(predict.PredictError, match="8 numbers, expected 6"):
+        predict.settled(path, 0.37, 6)

@@ -30,7 +30,7 @@ Lookups follow pygmid: `table.lookup('ID_W', L=1, VDS=0.6, VSB=0, GM_ID=15)` ret
 
 `gmid.size` returns whole fingers of a tabled width, never another width. Each width is judged on its own table, and the widest whose whole number of fingers comes within 10 % of the W that the gm/ID asks for is taken, since fewer and wider fingers carry less edge capacitance. A role may name its finger width instead. Where no width fits, sizing stops and names the W asked for and each width's nearest count. The figures returned are those of the device as drawn, whose gm/ID differs a little from the one asked for.
 
-The kit moves each process corner's threshold by a delvto that scales with the instance's whole W and L, not with its finger width. A table of one finger therefore predicts nf fingers of that width only at tt. `gmid.drawn` evaluates the kit's own delvto expression (models_fet.spice and parameters_fet_PROCESS.spice, read at run time) for the drawn device and for the table's finger, and moves VGS and VT by the difference. For nfet_01v8 at ff, eight fingers of 0.5 um at L 2.5 um sit 7.4 mV above one finger, which took the second simulation's ID error at ff_hot_rclow from within tolerance to +9.5 % before the shift was applied. gm/ID, gm and gds at a given current do not move with it.
+The kit moves each process corner's threshold by a delvto that scales with the instance's whole W and L, not with its finger width. A table of one finger therefore predicts nf fingers of that width only at tt. `gmid.drawn` evaluates the kit's own delvto expression (models_fet.spice and parameters_fet_PROCESS.spice, read at run time) for the drawn device and for the table's finger, and moves VGS and VT by the difference. For nfet_01v8 at ff, eight fingers of 0.5 um at L 2.5 um sit 7.4 mV above one finger. Before the shift was applied, that check point missed ID by +9.5 % at ff_hot_rclow, outside the tolerance (`make gmid-report`, 2026-12-24). gm/ID, gm and gds at a given current do not move with the shift.
 
 The VT column is the model's threshold, the BSIM4 vth that ngspice reports for the instance at each bias. It is not the Vth that the kit quotes, which its regression test extrapolates from the drain current. That test feeds the gate through 680 ohm and the drain through 100 ohm from a 3.3 V supply, sweeps the gate from 0 to 1.2 V in 10 mV steps and extends the straight line through the drain current at 0.85 V and 0.98 V to zero current, at W 3 um and L 0.15 um. We ran that method at tt (benches/kit_vth.spice) at the kit's size and supply (a), at the tabled finger width with a 1.8 V supply (b), and at the kit's width with the same supply to split the two changes. We also applied it to the table at L 0.15 um, |VDS| 1.8 V and VSB 0 (c), and read the VT column there at |VGS| 0.98 V (d).
 
@@ -61,42 +61,42 @@ Each point is sized from the tables, then the device is simulated alone in ngspi
 
 | device | corner | L (um) | gm/ID | ID (uA) | VDS, VSB (V) | fingers | VGS (V) | ID error | gm error | gds error | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | tt | 1.2 | 12 | 40 | 0.5, 0.15 | 4 x 4 | 0.759 | +1.18 % | +0.59 % | +2.03 % | pass |
-| pfet_01v8 | tt | 0.6 | 12 | 20 | 0.4, 0.1 | 5 x 4 | 1.113 | +4.03 % | +2.61 % | -0.60 % | pass |
-| nfet_01v8_lvt | tt | 1.2 | 14 | 40 | 0.5, 0 | 18 x 1.5 | 0.584 | -1.00 % | -0.66 % | +0.17 % | pass |
-| pfet_01v8_lvt | tt | 0.6 | 12 | 20 | 0.4, 0 | 3 x 10 | 0.536 | +1.74 % | +1.40 % | +0.31 % | pass |
-| nfet_01v8 | tt | 1.2 | 12 | 79.7 | 0.5, 0.2 | 8 x 4 | 0.769 | +1.10 % | +0.57 % | +1.97 % | pass |
-| nfet_01v8 | tt | 1.2 | 12 | 37.7 | 0.5, 0.2 | 8 x 2 | 0.769 | +1.35 % | +0.89 % | +2.98 % | pass |
-| nfet_01v8 | tt | 2.5 | 10 | 10.8 | 0.5, 0.2 | 8 x 0.84 | 0.790 | +1.53 % | +0.90 % | -0.16 % | pass |
-| nfet_01v8 | tt | 2.5 | 10 | 6.4 | 0.5, 0.2 | 8 x 0.5 | 0.787 | +1.68 % | +1.26 % | +1.37 % | pass |
-| pfet_01v8 | tt | 2.5 | 12 | 8.7 | 0.5, 0.2 | 8 x 4 | 1.190 | +1.88 % | +1.09 % | +1.41 % | pass |
-| pfet_01v8 | tt | 2.5 | 12 | 4.2 | 0.5, 0.2 | 8 x 2 | 1.165 | +2.00 % | +1.25 % | +0.63 % | pass |
-| nfet_01v8_lvt | tt | 2.5 | 12 | 13.5 | 0.5, 0.2 | 8 x 1.5 | 0.632 | +1.29 % | +0.00 % | +0.39 % | pass |
-| pfet_01v8_lvt | tt | 2.5 | 12 | 5.1 | 0.5, 0.2 | 8 x 4 | 0.608 | +3.02 % | +1.85 % | +1.28 % | pass |
-| nfet_01v8 | ss_cold_rchigh | 1.2 | 12 | 40 | 0.5, 0.15 | 1 x 10 | 0.836 | +0.62 % | +0.63 % | -1.67 % | pass |
-| pfet_01v8 | ss_cold_rchigh | 0.6 | 12 | 20 | 0.4, 0.1 | 3 x 4 | 1.272 | +3.24 % | +1.72 % | -0.62 % | pass |
-| nfet_01v8_lvt | ss_cold_rchigh | 1.2 | 14 | 40 | 0.5, 0 | 12 x 1.5 | 0.669 | -0.63 % | -0.19 % | +0.62 % | pass |
-| pfet_01v8_lvt | ss_cold_rchigh | 0.6 | 12 | 20 | 0.4, 0 | 4 x 4 | 0.775 | +3.80 % | +2.51 % | +3.88 % | pass |
-| nfet_01v8 | ss_cold_rchigh | 1.2 | 12 | 79.7 | 0.5, 0.2 | 6 x 4 | 0.837 | +2.19 % | +1.34 % | +2.83 % | pass |
-| nfet_01v8 | ss_cold_rchigh | 1.2 | 12 | 37.7 | 0.5, 0.2 | 6 x 2 | 0.838 | +2.26 % | +1.52 % | +3.71 % | pass |
-| nfet_01v8 | ss_cold_rchigh | 2.5 | 10 | 10.8 | 0.5, 0.2 | 6 x 0.84 | 0.868 | +1.61 % | +1.04 % | +0.03 % | pass |
-| nfet_01v8 | ss_cold_rchigh | 2.5 | 10 | 6.4 | 0.5, 0.2 | 7 x 0.5 | 0.851 | +1.95 % | +1.26 % | +2.68 % | pass |
-| pfet_01v8 | ss_cold_rchigh | 2.5 | 12 | 8.7 | 0.5, 0.2 | 5 x 4 | 1.331 | +1.52 % | +0.62 % | +0.82 % | pass |
-| pfet_01v8 | ss_cold_rchigh | 2.5 | 12 | 4.2 | 0.5, 0.2 | 5 x 2 | 1.307 | +1.78 % | +1.12 % | +0.57 % | pass |
-| nfet_01v8_lvt | ss_cold_rchigh | 2.5 | 12 | 13.5 | 0.5, 0.2 | 5 x 1.5 | 0.721 | +0.91 % | -0.37 % | +0.04 % | pass |
-| pfet_01v8_lvt | ss_cold_rchigh | 2.5 | 12 | 5.1 | 0.5, 0.2 | 4 x 4 | 0.850 | +3.40 % | +1.91 % | +1.68 % | pass |
-| nfet_01v8 | ff_hot_rclow | 1.2 | 12 | 40 | 0.5, 0.15 | 2 x 10 | 0.697 | -0.65 % | -0.48 % | -2.53 % | pass |
-| pfet_01v8 | ff_hot_rclow | 0.6 | 12 | 20 | 0.4, 0.1 | 7 x 4 | 0.975 | +4.60 % | +3.37 % | -0.31 % | pass |
-| nfet_01v8_lvt | ff_hot_rclow | 1.2 | 14 | 40 | 0.5, 0 | 3 x 10 | 0.518 | -1.16 % | -0.75 % | -1.56 % | pass |
-| pfet_01v8_lvt | ff_hot_rclow | 0.6 | 12 | 20 | 0.4, 0 | 5 x 10 | 0.304 | +2.17 % | +1.69 % | +0.40 % | pass |
-| nfet_01v8 | ff_hot_rclow | 1.2 | 12 | 79.7 | 0.5, 0.2 | 10 x 4 | 0.711 | +0.51 % | +0.15 % | +1.63 % | pass |
-| nfet_01v8 | ff_hot_rclow | 1.2 | 12 | 37.7 | 0.5, 0.2 | 10 x 2 | 0.709 | +0.77 % | +0.39 % | +2.58 % | pass |
-| nfet_01v8 | ff_hot_rclow | 2.5 | 10 | 10.8 | 0.5, 0.2 | 9 x 0.84 | 0.733 | +1.64 % | +0.99 % | -0.16 % | pass |
-| nfet_01v8 | ff_hot_rclow | 2.5 | 10 | 6.4 | 0.5, 0.2 | 9 x 0.5 | 0.731 | +1.42 % | +1.28 % | -0.97 % | pass |
-| pfet_01v8 | ff_hot_rclow | 2.5 | 12 | 8.7 | 0.5, 0.2 | 12 x 4 | 1.061 | +2.08 % | +1.47 % | +1.77 % | pass |
-| pfet_01v8 | ff_hot_rclow | 2.5 | 12 | 4.2 | 0.5, 0.2 | 12 x 2 | 1.035 | +2.38 % | +1.72 % | +0.94 % | pass |
-| nfet_01v8_lvt | ff_hot_rclow | 2.5 | 12 | 13.5 | 0.5, 0.2 | 10 x 1.5 | 0.567 | +1.35 % | +0.10 % | +0.52 % | pass |
-| pfet_01v8_lvt | ff_hot_rclow | 2.5 | 12 | 5.1 | 0.5, 0.2 | 13 x 4 | 0.391 | +2.47 % | +1.58 % | +0.79 % | pass |
+| nfet_01v8 | tt | 1.2 | 12 | 40 | 0.5, 0.15 | 4 x 4 | 0.759 | +1.06 % | +0.36 % | +1.83 % | pass |
+| pfet_01v8 | tt | 0.6 | 12 | 20 | 0.4, 0.1 | 5 x 4 | 1.113 | +3.71 % | +2.26 % | -0.42 % | pass |
+| nfet_01v8_lvt | tt | 1.2 | 14 | 40 | 0.5, 0 | 18 x 1.5 | 0.584 | -1.25 % | -0.99 % | +0.12 % | pass |
+| pfet_01v8_lvt | tt | 0.6 | 12 | 20 | 0.4, 0 | 3 x 10 | 0.536 | +1.55 % | +1.17 % | -0.02 % | pass |
+| nfet_01v8 | tt | 1.2 | 12 | 79.7 | 0.5, 0.2 | 8 x 4 | 0.769 | +0.97 % | +0.32 % | +1.76 % | pass |
+| nfet_01v8 | tt | 1.2 | 12 | 37.7 | 0.5, 0.2 | 8 x 2 | 0.769 | +1.16 % | +0.55 % | +2.48 % | pass |
+| nfet_01v8 | tt | 2.5 | 10 | 10.8 | 0.5, 0.2 | 8 x 0.84 | 0.791 | +1.21 % | +0.74 % | -0.21 % | pass |
+| nfet_01v8 | tt | 2.5 | 10 | 6.4 | 0.5, 0.2 | 8 x 0.5 | 0.788 | +1.13 % | +1.05 % | +1.08 % | pass |
+| pfet_01v8 | tt | 2.5 | 12 | 8.7 | 0.5, 0.2 | 8 x 4 | 1.191 | +1.67 % | +0.97 % | +1.30 % | pass |
+| pfet_01v8 | tt | 2.5 | 12 | 4.2 | 0.5, 0.2 | 8 x 2 | 1.165 | +1.78 % | +0.99 % | +0.11 % | pass |
+| nfet_01v8_lvt | tt | 2.5 | 12 | 13.5 | 0.5, 0.2 | 8 x 1.5 | 0.632 | +1.10 % | -0.10 % | -0.01 % | pass |
+| pfet_01v8_lvt | tt | 2.5 | 12 | 5.1 | 0.5, 0.2 | 8 x 4 | 0.608 | +2.63 % | +1.46 % | +0.79 % | pass |
+| nfet_01v8 | ss_cold_rchigh | 1.2 | 12 | 40 | 0.5, 0.15 | 1 x 10 | 0.836 | +0.37 % | +0.33 % | -1.96 % | pass |
+| pfet_01v8 | ss_cold_rchigh | 0.6 | 12 | 20 | 0.4, 0.1 | 3 x 4 | 1.272 | +2.83 % | +1.40 % | -0.44 % | pass |
+| nfet_01v8_lvt | ss_cold_rchigh | 1.2 | 14 | 40 | 0.5, 0 | 12 x 1.5 | 0.669 | -0.91 % | -0.49 % | +0.56 % | pass |
+| pfet_01v8_lvt | ss_cold_rchigh | 0.6 | 12 | 20 | 0.4, 0 | 4 x 4 | 0.775 | +3.49 % | +2.17 % | +3.91 % | pass |
+| nfet_01v8 | ss_cold_rchigh | 1.2 | 12 | 79.7 | 0.5, 0.2 | 6 x 4 | 0.837 | +1.94 % | +1.08 % | +2.48 % | pass |
+| nfet_01v8 | ss_cold_rchigh | 1.2 | 12 | 37.7 | 0.5, 0.2 | 6 x 2 | 0.838 | +1.87 % | +1.18 % | +2.96 % | pass |
+| nfet_01v8 | ss_cold_rchigh | 2.5 | 10 | 10.8 | 0.5, 0.2 | 6 x 0.84 | 0.868 | +1.19 % | +0.73 % | -0.11 % | pass |
+| nfet_01v8 | ss_cold_rchigh | 2.5 | 10 | 6.4 | 0.5, 0.2 | 7 x 0.5 | 0.851 | +1.50 % | +0.91 % | +2.26 % | pass |
+| pfet_01v8 | ss_cold_rchigh | 2.5 | 12 | 8.7 | 0.5, 0.2 | 5 x 4 | 1.331 | +1.30 % | +0.65 % | +0.82 % | pass |
+| pfet_01v8 | ss_cold_rchigh | 2.5 | 12 | 4.2 | 0.5, 0.2 | 5 x 2 | 1.307 | +1.46 % | +0.65 % | -0.18 % | pass |
+| nfet_01v8_lvt | ss_cold_rchigh | 2.5 | 12 | 13.5 | 0.5, 0.2 | 5 x 1.5 | 0.721 | +0.69 % | -0.48 % | -0.43 % | pass |
+| pfet_01v8_lvt | ss_cold_rchigh | 2.5 | 12 | 5.1 | 0.5, 0.2 | 4 x 4 | 0.850 | +2.89 % | +1.54 % | +1.14 % | pass |
+| nfet_01v8 | ff_hot_rclow | 1.2 | 12 | 40 | 0.5, 0.15 | 2 x 10 | 0.697 | -0.83 % | -0.72 % | -2.65 % | pass |
+| pfet_01v8 | ff_hot_rclow | 0.6 | 12 | 20 | 0.4, 0.1 | 7 x 4 | 0.975 | +4.31 % | +2.97 % | -0.21 % | pass |
+| nfet_01v8_lvt | ff_hot_rclow | 1.2 | 14 | 40 | 0.5, 0 | 3 x 10 | 0.518 | -1.38 % | -1.04 % | -1.66 % | pass |
+| pfet_01v8_lvt | ff_hot_rclow | 0.6 | 12 | 20 | 0.4, 0 | 5 x 10 | 0.304 | +2.03 % | +1.58 % | +0.12 % | pass |
+| nfet_01v8 | ff_hot_rclow | 1.2 | 12 | 79.7 | 0.5, 0.2 | 10 x 4 | 0.711 | +0.39 % | -0.02 % | +1.47 % | pass |
+| nfet_01v8 | ff_hot_rclow | 1.2 | 12 | 37.7 | 0.5, 0.2 | 10 x 2 | 0.708 | +0.65 % | +0.17 % | +2.19 % | pass |
+| nfet_01v8 | ff_hot_rclow | 2.5 | 10 | 10.8 | 0.5, 0.2 | 9 x 0.84 | 0.733 | +1.38 % | +0.84 % | -0.19 % | pass |
+| nfet_01v8 | ff_hot_rclow | 2.5 | 10 | 6.4 | 0.5, 0.2 | 9 x 0.5 | 0.731 | +0.88 % | +0.78 % | -1.16 % | pass |
+| pfet_01v8 | ff_hot_rclow | 2.5 | 12 | 8.7 | 0.5, 0.2 | 12 x 4 | 1.061 | +1.89 % | +1.27 % | +1.70 % | pass |
+| pfet_01v8 | ff_hot_rclow | 2.5 | 12 | 4.2 | 0.5, 0.2 | 12 x 2 | 1.035 | +2.20 % | +1.56 % | +0.44 % | pass |
+| nfet_01v8_lvt | ff_hot_rclow | 2.5 | 12 | 13.5 | 0.5, 0.2 | 10 x 1.5 | 0.567 | +1.20 % | -0.07 % | +0.02 % | pass |
+| pfet_01v8_lvt | ff_hot_rclow | 2.5 | 12 | 5.1 | 0.5, 0.2 | 13 x 4 | 0.391 | +2.17 % | +1.29 % | +0.43 % | pass |
 
 ## Interpolation
 
@@ -104,42 +104,42 @@ Between grid values the lookup is only as good as its interpolation. On every ta
 
 | device | finger (um) | axis | points | outside | ID error | gm error | gds error |
 |---|---|---|---|---|---|---|---|
-| nfet_01v8 | 10 | L | 16 | 0 | -5.73 % (L 0.164) | -1.77 % (L 0.164) | -10.59 % (L 0.19) |
-| nfet_01v8 | 10 | VDS | 7 | 0 | -3.31 % (VDS 0.15) | -5.14 % (VDS 0.15) | +1.45 % (VDS 0.25) |
-| nfet_01v8 | 10 | VSB | 3 | 0 | +0.87 % (VSB 0.15) | +0.45 % (VSB 0.15) | +0.81 % (VSB 0.15) |
-| nfet_01v8 | 4 | L | 8 | 0 | -0.90 % (L 7.75) | -0.66 % (L 1.22) | +6.54 % (L 0.612) |
-| nfet_01v8 | 4 | VDS | 7 | 0 | -3.14 % (VDS 0.15) | -4.99 % (VDS 0.15) | +3.19 % (VDS 0.15) |
-| nfet_01v8 | 4 | VSB | 2 | 0 | +1.82 % (VSB 0.225) | +1.05 % (VSB 0.225) | +1.72 % (VSB 0.225) |
-| nfet_01v8 | 2 | L | 8 | 0 | -1.49 % (L 0.612) | -0.95 % (L 0.612) | +4.24 % (L 7.75) |
-| nfet_01v8 | 2 | VDS | 7 | 0 | -3.17 % (VDS 0.15) | -4.97 % (VDS 0.15) | +3.81 % (VDS 0.15) |
-| nfet_01v8 | 2 | VSB | 2 | 0 | +1.78 % (VSB 0.225) | +1.06 % (VSB 0.225) | +1.79 % (VSB 0.225) |
-| nfet_01v8 | 0.84 | L | 8 | 0 | -1.30 % (L 0.612) | -0.74 % (L 0.612) | +4.93 % (L 7.75) |
-| nfet_01v8 | 0.84 | VDS | 7 | 0 | -3.15 % (VDS 0.15) | -4.97 % (VDS 0.15) | +3.87 % (VDS 0.15) |
+| nfet_01v8 | 10 | L | 16 | 0 | -5.70 % (L 0.164) | -1.59 % (L 0.19) | -10.63 % (L 0.19) |
+| nfet_01v8 | 10 | VDS | 7 | 0 | -4.64 % (VDS 0.15) | -7.81 % (VDS 0.15) | -4.63 % (VDS 0.15) |
+| nfet_01v8 | 10 | VSB | 3 | 0 | +0.87 % (VSB 0.15) | +0.44 % (VSB 0.15) | +0.80 % (VSB 0.15) |
+| nfet_01v8 | 4 | L | 8 | 0 | -1.79 % (L 7.75) | -1.15 % (L 7.75) | +6.67 % (L 0.612) |
+| nfet_01v8 | 4 | VDS | 7 | 0 | -4.31 % (VDS 0.15) | -7.46 % (VDS 0.15) | +1.88 % (VDS 0.25) |
+| nfet_01v8 | 4 | VSB | 2 | 0 | +1.81 % (VSB 0.225) | +1.06 % (VSB 0.225) | +1.72 % (VSB 0.225) |
+| nfet_01v8 | 2 | L | 8 | 0 | -1.86 % (L 0.612) | -1.28 % (L 0.612) | +3.99 % (L 7.75) |
+| nfet_01v8 | 2 | VDS | 7 | 0 | -4.40 % (VDS 0.15) | -7.44 % (VDS 0.15) | +1.57 % (VDS 0.25) |
+| nfet_01v8 | 2 | VSB | 2 | 0 | +1.78 % (VSB 0.225) | +1.06 % (VSB 0.225) | +1.78 % (VSB 0.225) |
+| nfet_01v8 | 0.84 | L | 8 | 0 | -1.76 % (L 0.612) | -1.12 % (L 0.612) | +4.63 % (L 7.75) |
+| nfet_01v8 | 0.84 | VDS | 7 | 0 | -4.33 % (VDS 0.15) | -7.41 % (VDS 0.15) | +1.59 % (VDS 0.25) |
 | nfet_01v8 | 0.84 | VSB | 2 | 0 | +1.84 % (VSB 0.225) | +1.12 % (VSB 0.225) | +1.72 % (VSB 0.225) |
-| nfet_01v8 | 0.5 | L | 8 | 0 | -0.75 % (L 1.22) | -0.56 % (L 1.22) | +13.33 % (L 7.75) |
-| nfet_01v8 | 0.5 | VDS | 7 | 0 | -3.11 % (VDS 0.15) | -5.02 % (VDS 0.15) | +4.48 % (VDS 0.15) |
-| nfet_01v8 | 0.5 | VSB | 2 | 0 | +1.78 % (VSB 0.225) | +1.09 % (VSB 0.225) | +1.70 % (VSB 0.225) |
-| pfet_01v8 | 10 | L | 16 | 0 | +6.18 % (L 0.164) | +4.23 % (L 0.164) | +8.13 % (L 0.274) |
-| pfet_01v8 | 10 | VDS | 7 | 0 | -2.87 % (VDS 0.15) | -4.88 % (VDS 0.15) | +2.10 % (VDS 0.25) |
-| pfet_01v8 | 10 | VSB | 3 | 0 | +1.02 % (VSB 0.15) | +0.63 % (VSB 0.15) | +1.02 % (VSB 0.15) |
-| pfet_01v8 | 4 | L | 8 | 0 | +1.98 % (L 0.612) | +1.32 % (L 0.612) | +3.74 % (L 7.75) |
-| pfet_01v8 | 4 | VDS | 7 | 0 | -2.95 % (VDS 0.15) | -4.99 % (VDS 0.15) | +1.65 % (VDS 0.25) |
-| pfet_01v8 | 4 | VSB | 2 | 0 | +2.10 % (VSB 0.225) | +1.26 % (VSB 0.225) | +2.06 % (VSB 0.225) |
-| pfet_01v8 | 2 | L | 8 | 0 | +2.21 % (L 0.612) | +1.44 % (L 0.612) | +8.76 % (L 0.612) |
-| pfet_01v8 | 2 | VDS | 7 | 0 | -2.98 % (VDS 0.15) | -5.00 % (VDS 0.15) | +2.24 % (VDS 0.25) |
-| pfet_01v8 | 2 | VSB | 2 | 0 | +1.96 % (VSB 0.225) | +1.21 % (VSB 0.225) | +2.17 % (VSB 0.225) |
-| nfet_01v8_lvt | 10 | L | 16 | 0 | +4.24 % (L 0.164) | +2.18 % (L 0.164) | +7.10 % (L 0.164) |
-| nfet_01v8_lvt | 10 | VDS | 7 | 0 | -3.13 % (VDS 0.15) | -5.09 % (VDS 0.15) | +2.92 % (VDS 0.15) |
-| nfet_01v8_lvt | 10 | VSB | 3 | 0 | +0.66 % (VSB 0.15) | +0.44 % (VSB 0.15) | +0.55 % (VSB 0.15) |
-| nfet_01v8_lvt | 1.5 | L | 8 | 0 | -0.79 % (L 1.22) | -1.31 % (L 2.45) | +0.88 % (L 0.866) |
-| nfet_01v8_lvt | 1.5 | VDS | 7 | 0 | -3.26 % (VDS 0.15) | -5.12 % (VDS 0.15) | +1.62 % (VDS 0.25) |
-| nfet_01v8_lvt | 1.5 | VSB | 2 | 0 | +1.51 % (VSB 0.225) | +0.91 % (VSB 0.225) | +1.06 % (VSB 0.225) |
-| pfet_01v8_lvt | 10 | L | 10 | 0 | +1.71 % (L 0.612) | +1.35 % (L 0.612) | +11.55 % (L 7.75) |
-| pfet_01v8_lvt | 10 | VDS | 7 | 0 | -3.14 % (VDS 0.15) | -4.07 % (VDS 0.15) | +1.69 % (VDS 0.375) |
-| pfet_01v8_lvt | 10 | VSB | 3 | 0 | +1.10 % (VSB 0.15) | +0.71 % (VSB 0.15) | +0.82 % (VSB 0.15) |
-| pfet_01v8_lvt | 4 | L | 8 | 0 | +4.06 % (L 0.612) | +2.86 % (L 0.612) | +7.76 % (L 7.75) |
-| pfet_01v8_lvt | 4 | VDS | 7 | 0 | -3.19 % (VDS 0.15) | -3.92 % (VDS 0.15) | +1.88 % (VDS 0.375) |
-| pfet_01v8_lvt | 4 | VSB | 2 | 0 | +2.20 % (VSB 0.225) | +1.41 % (VSB 0.225) | +1.72 % (VSB 0.225) |
+| nfet_01v8 | 0.5 | L | 8 | 0 | -0.86 % (L 1.22) | -0.78 % (L 1.22) | +13.91 % (L 7.75) |
+| nfet_01v8 | 0.5 | VDS | 7 | 0 | -4.28 % (VDS 0.15) | -7.51 % (VDS 0.15) | +2.49 % (VDS 0.15) |
+| nfet_01v8 | 0.5 | VSB | 2 | 0 | +1.78 % (VSB 0.225) | +1.10 % (VSB 0.225) | +1.69 % (VSB 0.225) |
+| pfet_01v8 | 10 | L | 16 | 0 | +6.19 % (L 0.164) | +4.25 % (L 0.164) | +8.29 % (L 0.274) |
+| pfet_01v8 | 10 | VDS | 7 | 0 | -3.82 % (VDS 0.15) | -7.17 % (VDS 0.15) | +3.54 % (VDS 0.25) |
+| pfet_01v8 | 10 | VSB | 3 | 0 | +1.01 % (VSB 0.15) | +0.63 % (VSB 0.15) | +1.03 % (VSB 0.15) |
+| pfet_01v8 | 4 | L | 8 | 0 | +1.67 % (L 0.612) | +0.93 % (L 0.612) | +4.07 % (L 0.612) |
+| pfet_01v8 | 4 | VDS | 7 | 0 | -3.99 % (VDS 0.15) | -7.24 % (VDS 0.15) | +3.58 % (VDS 0.25) |
+| pfet_01v8 | 4 | VSB | 2 | 0 | +2.09 % (VSB 0.225) | +1.27 % (VSB 0.225) | +2.10 % (VSB 0.225) |
+| pfet_01v8 | 2 | L | 8 | 0 | +1.94 % (L 0.612) | +1.11 % (L 0.612) | +9.59 % (L 0.612) |
+| pfet_01v8 | 2 | VDS | 7 | 0 | -4.04 % (VDS 0.15) | -7.47 % (VDS 0.15) | +3.99 % (VDS 0.25) |
+| pfet_01v8 | 2 | VSB | 2 | 0 | +1.96 % (VSB 0.225) | +1.23 % (VSB 0.225) | +2.17 % (VSB 0.225) |
+| nfet_01v8_lvt | 10 | L | 16 | 0 | +4.18 % (L 0.164) | +2.10 % (L 0.164) | +7.16 % (L 0.164) |
+| nfet_01v8_lvt | 10 | VDS | 7 | 0 | -4.28 % (VDS 0.15) | -7.44 % (VDS 0.15) | +2.07 % (VDS 0.25) |
+| nfet_01v8_lvt | 10 | VSB | 3 | 0 | +0.65 % (VSB 0.15) | +0.44 % (VSB 0.15) | +0.53 % (VSB 0.15) |
+| nfet_01v8_lvt | 1.5 | L | 8 | 0 | -1.28 % (L 0.612) | -1.33 % (L 2.45) | +1.01 % (L 0.866) |
+| nfet_01v8_lvt | 1.5 | VDS | 7 | 0 | -4.49 % (VDS 0.15) | -7.70 % (VDS 0.15) | +2.99 % (VDS 0.25) |
+| nfet_01v8_lvt | 1.5 | VSB | 2 | 0 | +1.49 % (VSB 0.225) | +0.86 % (VSB 0.225) | +1.01 % (VSB 0.225) |
+| pfet_01v8_lvt | 10 | L | 10 | 0 | +1.60 % (L 0.383) | +1.19 % (L 0.383) | +11.49 % (L 7.75) |
+| pfet_01v8_lvt | 10 | VDS | 7 | 0 | -4.06 % (VDS 0.15) | -5.69 % (VDS 0.15) | +1.45 % (VDS 0.375) |
+| pfet_01v8_lvt | 10 | VSB | 3 | 0 | +1.02 % (VSB 0.15) | +0.63 % (VSB 0.15) | +0.73 % (VSB 0.15) |
+| pfet_01v8_lvt | 4 | L | 8 | 0 | +3.89 % (L 0.612) | +2.59 % (L 0.612) | +7.67 % (L 7.75) |
+| pfet_01v8_lvt | 4 | VDS | 7 | 0 | -4.03 % (VDS 0.15) | -5.29 % (VDS 0.15) | +1.80 % (VDS 0.375) |
+| pfet_01v8_lvt | 4 | VSB | 2 | 0 | +2.04 % (VSB 0.225) | +1.31 % (VSB 0.225) | +1.61 % (VSB 0.225) |
 
 ## Headroom
 
@@ -297,7 +297,7 @@ gm/ID against ID/W and the intrinsic gain gm/gds against gm/ID at L 1 um, |VDS| 
 
 ## Budget
 
-`make tables` made 84 tables in 183 s on 8 workers on 2026-12-24, against a budget of 15 minutes on 8 cores. They take 29.6 MB in all, against 40 MB, and the largest file is 653 kB, against 1 MB. A lookup of 1000 points (ID/W at a given gm/ID, random L, VDS and VSB, seed 1, nfet_01v8 at 10 um and tt) took 350 ms in `make gmid-report` on 2026-12-24, against 1 s.
+`make tables` made 84 tables in 183 s on 8 workers on 2026-12-24, against a budget of 15 minutes on 8 cores. They take 29.6 MB in all, against 40 MB, and the largest file is 653 kB, against 1 MB. A lookup of 1000 points (ID/W at a given gm/ID, random L, VDS and VSB, seed 1, nfet_01v8 at 10 um and tt) took 339 ms in `make gmid-report` on 2026-12-24, against 1 s.
 
 ## Verdict
 

@@ -5,8 +5,8 @@ The four integrators of the filter share one two-stage fully differential op-amp
 
 We made three choices that the paper does not show, each for a reason found in the sizing.
 
-- The input pair is pfet_01v8_lvt with its well at the tail cascode's source. The body effect lifts its VSG to 0.64 V at tt, so the pair stays saturated above the first-stage outputs, and its flicker noise is lower than that of pfet_01v8.
-- The tail is cascoded by M3, whose gate is at vcm. Without it, the virtual grounds' CM, which follows the output CM through the integrator's resistors, moves the tail current through the tail's output conductance. That is a positive CM loop inside the CMFB loop, of gain 47 at tt (R_in/(R_in + R_F) g_ds0 R_1 g_m2 R_2), and the return ratio at the CM sense gates then starts negative.
+- The input pair is pfet_01v8_lvt with its well at the tail cascode's source. The body effect lifts its VSG to 0.65 V at tt, so the pair stays saturated above the first-stage outputs, and its flicker noise is lower than that of pfet_01v8.
+- The tail is cascoded by M3, whose gate is at vcm. Without it, the virtual grounds' CM, which follows the output CM through the integrator's resistors, moves the tail current through the tail's output conductance. That is a positive CM loop inside the CMFB loop, of gain 52 at tt (R_in/(R_in + R_F) g_ds0 R_1 g_m2 R_2), and the return ratio at the CM sense gates then starts negative.
 - The cascode gate is a replica of the cascode (MB3, one of its fingers) over a poly part R_B. Its drop follows T/R_ref times R_B, so the load's drain voltage rises with temperature as the load's VDSAT does, and the poly spread cancels. A long-L diode, tried first in its place, did not follow the cascode's VGS over temperature.
 
 Pins: inp, inn, outp, outn, vcm, ibias (the reference current, 2 uA at tt, drawn out of the pin), vdd, vss. The schematic is cells/ds_fd_opamp.spice, written by `make netlists` from designs/filter/sizes.toml, which `make size` writes from designs/filter/design.toml and the gm/ID tables.
@@ -17,60 +17,60 @@ Sizes and operating point at tt (`make opamp-doc`, 2026-12-24, from the tables).
 
 | instance | role | device | W (um) | L (um) | fingers | I at tt (uA) | gm/ID (1/V) | VGS (V) |
 |---|---|---|---|---|---|---|---|---|
-| MB1 | reference diode (pin ibias) | pfet_01v8 | 10.11 | 2 | 2 | 2.00 | 14.0 | 1.113 |
-| MB2 | cascode bias source | pfet_01v8 | 10.11 | 2 | 2 | 2.00 | 14.0 | 1.113 |
-| MB3 | cascode replica over R_B | nfet_01v8 | 2.34 | 1 | 1 | 2.00 | 18.1 | 0.709 |
-| M0 | tail | pfet_01v8 | 50.54 | 2 | 10 | 10.00 | 14.0 | 1.113 |
-| M3 | tail cascode, gate at vcm | pfet_01v8 | 19.39 | 1 | 2 | 10.00 | 13.2 | 1.172 |
-| M1 | input pair | pfet_01v8_lvt | 182.31 | 6 | 18 | 5.00 | 15.8 | 0.645 |
-| M9 | load cascode | nfet_01v8 | 7.03 | 1 | 3 | 6.00 | 18.0 | 0.711 |
-| M11 | load | nfet_01v8_lvt | 8.67 | 10 | 6 | 6.00 | 7.9 | 0.660 |
-| M5 | second stage | nfet_01v8 | 5.35 | 1 | 1 | 7.00 | 16.0 | 0.671 |
-| M7 | second-stage source | pfet_01v8 | 35.37 | 2 | 7 | 7.00 | 14.0 | 1.112 |
-| M19 | sense pair tail | pfet_01v8 | 10.11 | 2 | 2 | 2.00 | 13.9 | 1.114 |
-| M22 | CM sense, output side | pfet_01v8 | 10.24 | 4 | 2 | 1.00 | 14.0 | 1.120 |
-| M15 | CM sense, vcm side | pfet_01v8 | 5.12 | 4 | 1 | 0.50 | 14.0 | 1.120 |
-| M26 | CMFB diode to the load gates | nfet_01v8_lvt | 2.89 | 10 | 2 | 2.00 | 8.0 | 0.657 |
+| MB1 | reference diode (pin ibias) | pfet_01v8 | 8.00 | 2 | 2 | 2.00 | 13.2 | 1.115 |
+| MB2 | cascode bias source | pfet_01v8 | 8.00 | 2 | 2 | 2.00 | 13.1 | 1.115 |
+| MB3 | cascode replica over R_B | nfet_01v8 | 4.00 | 1 | 2 | 2.00 | 19.1 | 0.682 |
+| M0 | tail | pfet_01v8 | 40.00 | 2 | 10 | 10.00 | 13.1 | 1.116 |
+| M3 | tail cascode, gate at vcm | pfet_01v8 | 20.00 | 1 | 2 | 10.00 | 13.3 | 1.171 |
+| M1 | input pair | pfet_01v8_lvt | 180.00 | 6 | 18 | 5.00 | 15.7 | 0.645 |
+| M9 | load cascode | nfet_01v8 | 12.00 | 1 | 6 | 6.00 | 19.1 | 0.685 |
+| M11 | load | nfet_01v8_lvt | 9.00 | 10 | 6 | 6.00 | 7.8 | 0.675 |
+| M5 | second stage | nfet_01v8 | 6.00 | 1 | 3 | 7.00 | 15.8 | 0.670 |
+| M7 | second-stage source | pfet_01v8 | 28.00 | 2 | 7 | 7.00 | 13.2 | 1.114 |
+| M19 | sense pair tail | pfet_01v8 | 8.00 | 2 | 2 | 2.00 | 13.1 | 1.116 |
+| M22 | CM sense, output side | pfet_01v8 | 12.00 | 4 | 6 | 1.00 | 14.2 | 1.069 |
+| M15 | CM sense, vcm side | pfet_01v8 | 6.00 | 4 | 3 | 0.50 | 14.2 | 1.069 |
+| M26 | CMFB diode to the load gates | nfet_01v8_lvt | 3.00 | 10 | 2 | 2.00 | 7.9 | 0.672 |
 
-C_C is 7 cap_mim_m3_1 units of 30 x 30 um a side (12.73 pF at tt), sized for a GBW of 68 times the 12 kHz top cutoff at the lowest-current corner with the integrator load. R_Z is res_xhigh_po_0p35 of L 1.24 um (8.93 kOhm at tt, 1/g_m2 at tt). R_B is res_xhigh_po_0p35 of L 20.365 um (150.0 kOhm at tt).
+C_C is 7 cap_mim_m3_1 units of 30 x 30 um a side (12.73 pF at tt), sized for a GBW of 68 times the 12 kHz top cutoff at the lowest-current corner with the integrator load. R_Z is res_xhigh_po_0p35 of L 1.258 um (9.07 kOhm at tt, 1/g_m2 at tt). R_B is res_xhigh_po_0p35 of L 20.365 um (150.0 kOhm at tt).
 
 The integrator that each side drives is taken from design.toml's [opamp_load] until step 3 supplies it: C_F 30 pF with R_F 1000 kOhm across it, 1000 kOhm from the virtual ground to vcm, 500 kOhm from the output to vcm, and 1 and 3 pF of wiring at the virtual ground and the output.
 
 ## VCM and headroom
 
-vcm is 0.370 V: the lowest value in 0.30 to 0.45 V (5 mV steps) at which every device keeps at least 50 mV of saturation margin at every corner, at both ends of the +-30 mV vcm band and at both ends of the +-0.15 V output swing. The lowest qualifying value is taken because a low vcm gives the tuning devices at the virtual grounds more overdrive. The worst margin there is 51 mV (M5 output at ff_hot_rclow).
+vcm is 0.370 V: the lowest value in 0.30 to 0.45 V (5 mV steps) at which every device keeps at least 50 mV of saturation margin at every corner, at both ends of the +-30 mV vcm band and at both ends of the +-0.15 V output swing. The lowest qualifying value is taken because a low vcm gives the tuning devices at the virtual grounds more overdrive. The worst margin there is 54 mV (M5 output at ff_hot_rclow).
 
-The margin is VDS less VDSAT (magnitudes) at the worse end of the band and the swing, from table lookups of every device at the corner's own reference current. The node voltages that it rests on agree with ngspice within 13 mV in every row of the prediction check below.
+The margin is VDS less VDSAT (magnitudes) at the worse end of the band and the swing, from table lookups of every device at the corner's own reference current. The node voltages that it rests on agree with ngspice within 11 mV in every row of the prediction check below.
 
 Margins in mV at vcm 0.370 V (`make opamp-doc`, 2026-12-24):
 
 | device | tt | ss_cold_rchigh | ff_hot_rclow | sf_hot | fs_cold | ss_hot_rchigh | ff_cold_rclow |
 |---|---|---|---|---|---|---|---|
-| M0 tail | 119 | 77 | 142 | 119 | 109 | 157 | 72 |
-| M3 tail cascode | 401 | 338 | 450 | 324 | 479 | 357 | 442 |
-| M1 input | 226 | 386 | 76 | 288 | 171 | 197 | 267 |
-| M9 cascode | 278 | 400 | 170 | 158 | 412 | 196 | 374 |
-| M11 load | 95 | 100 | 82 | 98 | 95 | 114 | 83 |
-| M5 output | 85 | 116 | 51 | 60 | 112 | 65 | 108 |
-| M7 output source | 1142 | 1169 | 1113 | 1121 | 1165 | 1128 | 1159 |
-| M19 sense tail | 171 | 106 | 215 | 190 | 141 | 234 | 100 |
-| M22 sense | 546 | 670 | 423 | 501 | 604 | 442 | 665 |
-| M15 sense reference | 683 | 770 | 600 | 668 | 706 | 600 | 772 |
-| MB2 cascode bias source | 682 | 747 | 607 | 647 | 717 | 614 | 750 |
+| M0 tail | 108 | 70 | 128 | 107 | 101 | 145 | 64 |
+| M3 tail cascode | 400 | 338 | 449 | 324 | 478 | 357 | 442 |
+| M1 input | 227 | 382 | 78 | 289 | 169 | 196 | 267 |
+| M9 cascode | 291 | 412 | 186 | 173 | 425 | 211 | 386 |
+| M11 load | 88 | 92 | 76 | 89 | 89 | 102 | 78 |
+| M5 output | 86 | 116 | 54 | 62 | 113 | 66 | 109 |
+| M7 output source | 1130 | 1161 | 1098 | 1107 | 1156 | 1114 | 1150 |
+| M19 sense tail | 210 | 147 | 252 | 228 | 181 | 272 | 140 |
+| M22 sense | 485 | 604 | 368 | 440 | 541 | 375 | 607 |
+| M15 sense reference | 636 | 718 | 558 | 623 | 655 | 554 | 725 |
+| MB2 cascode bias source | 697 | 757 | 624 | 664 | 728 | 629 | 764 |
 
 The worst margin over devices and corners against vcm:
 
 | vcm (V) | worst margin (mV) | device | corner |
 |---|---|---|---|
-| 0.300 | -19 | M5 output | ff_hot_rclow |
-| 0.320 | 1 | M5 output | ff_hot_rclow |
-| 0.340 | 21 | M5 output | ff_hot_rclow |
-| 0.360 | 41 | M5 output | ff_hot_rclow |
-| 0.370 | 51 | M5 output | ff_hot_rclow |
-| 0.380 | 61 | M5 output | ff_hot_rclow |
-| 0.400 | 42 | M0 tail | ff_cold_rclow |
-| 0.420 | 22 | M0 tail | ff_cold_rclow |
-| 0.440 | 2 | M0 tail | ff_cold_rclow |
+| 0.300 | -16 | M5 output | ff_hot_rclow |
+| 0.320 | 4 | M5 output | ff_hot_rclow |
+| 0.340 | 24 | M5 output | ff_hot_rclow |
+| 0.360 | 44 | M5 output | ff_hot_rclow |
+| 0.370 | 54 | M5 output | ff_hot_rclow |
+| 0.380 | 54 | M0 tail | ff_cold_rclow |
+| 0.400 | 34 | M0 tail | ff_cold_rclow |
+| 0.420 | 14 | M0 tail | ff_cold_rclow |
+| 0.440 | -6 | M0 tail | ff_cold_rclow |
 
 ## Equation model
 
@@ -80,13 +80,13 @@ Coefficients, poles and zero per corner, with ngspice's DC gain and -3 dB freque
 
 | corner | a (dB) | b (s) | c (s^2) | d (s^3) | tau_z (s) | p1 (Hz) | p2 (Hz) | p3 (Hz) | z1 (Hz) | ngspice DC gain (dB) | ngspice -3 dB (Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 76.9 | 0.00117 | 6.75e-11 | 6.65e-20 | 4.37e-12 | 136 | 2.68e+06 | 1.57e+08 | 3.64e+10 | 77.0 | 133 |
-| ss_cold_rchigh | 79.1 | 0.0019 | 1.18e-10 | 1.34e-19 | -2.32e-10 | 84.1 | 2.47e+06 | 1.37e+08 | -6.85e+08 | 78.6 | 89 |
-| ff_hot_rclow | 60.5 | 0.000142 | 7.41e-12 | 6.9e-21 | 1.92e-09 | 1.16e+03 | 2.91e+06 | 1.62e+08 | 8.27e+07 | 64.5 | 750 |
-| sf_hot | 78.4 | 0.00132 | 7.71e-11 | 8.08e-20 | -9.94e-10 | 121 | 2.64e+06 | 1.47e+08 | -1.6e+08 | 78.3 | 126 |
-| fs_cold | 74.5 | 0.000906 | 5.12e-11 | 4.69e-20 | 1.7e-09 | 177 | 2.73e+06 | 1.69e+08 | 9.38e+07 | 75.1 | 158 |
-| ss_hot_rchigh | 75.1 | 0.00115 | 7.34e-11 | 8.94e-20 | -6.58e-09 | 140 | 2.4e+06 | 1.27e+08 | -2.42e+07 | 74.9 | 141 |
-| ff_cold_rclow | 79.3 | 0.0012 | 6.04e-11 | 4.67e-20 | 5.07e-09 | 134 | 3.06e+06 | 2e+08 | 3.14e+07 | 79.3 | 133 |
+| tt | 75.8 | 0.00104 | 6.05e-11 | 6.38e-20 | 4.6e-12 | 154 | 2.64e+06 | 1.46e+08 | 3.46e+10 | 76.0 | 150 |
+| ss_cold_rchigh | 78.0 | 0.0017 | 1.08e-10 | 1.32e-19 | 8.24e-10 | 94.2 | 2.41e+06 | 1.26e+08 | 1.93e+08 | 77.9 | 94 |
+| ff_hot_rclow | 59.9 | 0.000133 | 6.99e-12 | 6.83e-21 | 1.08e-09 | 1.24e+03 | 2.89e+06 | 1.55e+08 | 1.48e+08 | 63.4 | 841 |
+| sf_hot | 77.1 | 0.00114 | 6.72e-11 | 7.47e-20 | -1.56e-09 | 140 | 2.61e+06 | 1.39e+08 | -1.02e+08 | 77.0 | 141 |
+| fs_cold | 73.5 | 0.000809 | 4.63e-11 | 4.58e-20 | 1.54e-09 | 198 | 2.68e+06 | 1.56e+08 | 1.03e+08 | 74.3 | 178 |
+| ss_hot_rchigh | 73.9 | 0.00101 | 6.53e-11 | 8.5e-20 | -6.66e-09 | 159 | 2.36e+06 | 1.18e+08 | -2.39e+07 | 73.8 | 158 |
+| ff_cold_rclow | 78.3 | 0.00107 | 5.41e-11 | 4.49e-20 | 4.09e-09 | 150 | 3.04e+06 | 1.86e+08 | 3.89e+07 | 78.5 | 141 |
 
 A z1 of either sign above 1 GHz is the zero nearly cancelled by R_Z. R_Z is poly and g_m2 moves with the corner, so tau_z is not 0 away from tt.
 
@@ -103,15 +103,15 @@ The check passes when GBW, both margins and noise are within 25 %, idd within 10
 
 | case | corner | GBW (MHz) | PM diff (deg) | PM CM (deg) | noise (uVrms) | idd (uA) | worst node (mV) | output CM - vcm (mV) | result |
 |---|---|---|---|---|---|---|---|---|---|
-| chosen | tt | 0.907 / 0.820 (+11%) | 73.9 / 71.6 (+3%) | 66.3 / 68.5 (-3%) | 5.18 / 5.36 (-3%) | 32.0 / 31.8 (+1%) | cmv -8 | +7 | pass |
-| chosen | ss_cold_rchigh | 0.725 / 0.661 (+10%) | 76.0 / 74.6 (+2%) | 69.1 / 69.4 (-0%) | 4.46 / 4.67 (-5%) | 22.1 / 21.9 (+1%) | cmv -10 | +7 | pass |
-| chosen | ff_hot_rclow | 1.120 / 1.023 (+9%) | 71.4 / 67.6 (+6%) | 62.2 / 66.1 (-6%) | 5.95 / 5.98 (-0%) | 45.1 / 44.8 (+1%) | tail +5 | +7 | pass |
-| chosen | sf_hot | 0.945 / 0.858 (+10%) | 73.3 / 71.0 (+3%) | 65.8 / 69.4 (-5%) | 5.51 / 5.68 (-3%) | 37.7 / 37.6 (+0%) | cmv -9 | +7 | pass |
-| chosen | fs_cold | 0.893 / 0.801 (+11%) | 73.8 / 71.8 (+3%) | 65.7 / 66.6 (-1%) | 4.53 / 4.76 (-5%) | 25.9 / 25.5 (+2%) | cmv -7 | +7 | pass |
-| chosen | ss_hot_rchigh | 0.754 / 0.686 (+10%) | 76.8 / 74.5 (+3%) | 69.5 / 71.8 (-3%) | 5.60 / 5.83 (-4%) | 32.9 / 32.8 (+0%) | cmv -13 | +9 | pass |
-| chosen | ff_cold_rclow | 1.159 / 1.039 (+12%) | 69.9 / 68.0 (+3%) | 61.4 / 64.1 (-4%) | 4.41 / 4.58 (-4%) | 30.3 / 29.9 (+1%) | tail +7 | +5 | pass |
-| rz_0 | tt | 1.135 / 1.020 (+11%) | 36.0 / 34.1 (+5%) | 41.4 / 47.0 (-12%) | 5.18 / 5.36 (-3%) | 32.0 / 31.8 (+1%) | cmv -8 | +7 | pass |
-| rz_2 | tt | 1.141 / 0.991 (+15%) | 105.6 / 102.4 (+3%) | 87.7 / 86.8 (+1%) | 5.18 / 5.36 (-3%) | 32.0 / 31.8 (+1%) | cmv -8 | +7 | pass |
+| chosen | tt | 0.900 / 0.815 (+10%) | 73.8 / 72.6 (+2%) | 65.9 / 70.3 (-6%) | 5.18 / 5.23 (-1%) | 32.0 / 31.7 (+1%) | tail +7 | -2 | pass |
+| chosen | ss_cold_rchigh | 0.720 / 0.657 (+10%) | 75.5 / 75.4 (+0%) | 68.4 / 72.2 (-5%) | 4.48 / 4.53 (-1%) | 22.1 / 21.9 (+1%) | t0 -7 | -2 | pass |
+| chosen | ff_hot_rclow | 1.118 / 1.018 (+10%) | 71.7 / 68.9 (+4%) | 62.1 / 67.3 (-8%) | 5.88 / 5.85 (+1%) | 45.1 / 44.7 (+1%) | tail +9 | -3 | pass |
+| chosen | sf_hot | 0.938 / 0.853 (+10%) | 73.5 / 72.2 (+2%) | 65.6 / 70.7 (-7%) | 5.53 / 5.56 (-1%) | 37.7 / 37.6 (+0%) | x +5 | -3 | pass |
+| chosen | fs_cold | 0.887 / 0.806 (+10%) | 73.7 / 72.6 (+2%) | 65.3 / 69.6 (-6%) | 4.53 / 4.55 (-0%) | 25.9 / 25.4 (+2%) | tail +10 | -2 | pass |
+| chosen | ss_hot_rchigh | 0.748 / 0.682 (+10%) | 76.7 / 75.4 (+2%) | 69.1 / 73.1 (-5%) | 5.65 / 5.71 (-1%) | 32.9 / 32.8 (+0%) | x +3 | -2 | pass |
+| chosen | ff_cold_rclow | 1.152 / 1.033 (+12%) | 70.3 / 69.5 (+1%) | 61.4 / 67.0 (-8%) | 4.39 / 4.44 (-1%) | 30.3 / 29.8 (+2%) | tail +11 | -3 | pass |
+| rz_0 | tt | 1.131 / 1.007 (+12%) | 35.5 / 35.0 (+1%) | 40.4 / 49.8 (-19%) | 5.18 / 5.23 (-1%) | 32.0 / 31.7 (+1%) | tail +7 | -2 | pass |
+| rz_2 | tt | 1.137 / 1.000 (+14%) | 105.7 / 103.6 (+2%) | 87.5 / 88.1 (-1%) | 5.18 / 5.23 (-1%) | 32.0 / 31.7 (+1%) | tail +7 | -2 | pass |
 
 At R_Z = 0 the zero sits in the right half-plane at 1.2 times the GBW and takes 38 degrees off the simulated margin. The fault z1_sign_flipped (tests/faults/z1_sign_flipped.patch, a [[fault]] of signoff/filter.toml with command `make predict`) flips the zero's sign in the model, which then predicts the R_Z = 0 op-amp about as the R_Z = 2/g_m2 row and the other way round, and the check fails on both rows.
 
@@ -119,9 +119,9 @@ Noise of the model at tt by group (input-referred, 100 Hz to 10 kHz):
 
 | group | uVrms |
 |---|---|
-| input pair M1, M2 | 1.91 |
-| loads M11, M12 | 4.58 |
-| CM sense, vcm sides M15 to M18 | 1.46 |
+| input pair M1, M2 | 1.92 |
+| loads M11, M12 | 4.59 |
+| CM sense, vcm sides M15 to M18 | 1.42 |
 | second stage M5 to M8 | 0.22 |
 
 Flicker noise of the loads dominates. They are nfet_01v8_lvt at the longest length in the tables (10 um) and a gm/ID of 8.
@@ -134,23 +134,23 @@ Every branch is a mirror of the reference current, so the supply current follows
 |---|---|---|---|---|---|
 | tt | 1.000 | 131.9 | 68.1 | 40.0 | -28.1 |
 | ss_cold_rchigh | 0.690 | 91.0 | 109.0 | 27.6 | -81.4 |
-| ff_hot_rclow | 1.409 | 185.8 | 14.2 | 56.4 | +42.2 |
-| sf_hot | 1.177 | 155.2 | 44.8 | 47.1 | +2.2 |
-| fs_cold | 0.810 | 106.8 | 93.2 | 32.4 | -60.9 |
+| ff_hot_rclow | 1.410 | 185.9 | 14.1 | 56.4 | +42.3 |
+| sf_hot | 1.177 | 155.2 | 44.8 | 47.1 | +2.3 |
+| fs_cold | 0.810 | 106.8 | 93.2 | 32.4 | -60.8 |
 | ss_hot_rchigh | 1.029 | 135.7 | 64.3 | 41.2 | -23.2 |
-| ff_cold_rclow | 0.947 | 124.8 | 75.2 | 37.9 | -37.3 |
+| ff_cold_rclow | 0.946 | 124.8 | 75.2 | 37.8 | -37.4 |
 
 GBW and the phase margins are sized at the lowest-current corner, ss_cold_rchigh. The fault tail_mirror_2x (four tails of twice the width, in the shared cell) must cross 200 uA at ff_hot_rclow and sf_hot, and does by the last column. The doubled tail's current can flow, since the voltage CMFB sets the load currents. The fault itself is built with ds_filter and spec:idd.
 
 ## Budget
 
-- The step 2 part of `make size` took 7.2 s (`make opamp-doc`, 2026-12-24, measured as `python3 -m designsizer.cli size` from the committed tables on this machine).
-- `make predict` took 6.8 s on 8 workers (the same run, 9 rows, three ngspice runs each).
+- The step 2 part of `make size` took 8.2 s (`make opamp-doc`, 2026-12-24, measured as `python3 -m designsizer.cli size` from the committed tables on this machine).
+- `make predict` took 6.0 s on 8 workers (the same run, 9 rows, three ngspice runs each).
 
 ## Not covered yet
 
 - The layout (step 6), and so the extracted op-amp. The MiM bottom plate sits on the output and is not in the schematic's figures.
-- Mismatch, offset and the output CM error under mismatch. Without mismatch the output CM sits +5 to +9 mV from vcm (the prediction check's rows).
+- Mismatch, offset and the output CM error under mismatch. Without mismatch the output CM sits -3 to -2 mV from vcm (the prediction check's rows).
 - The two ends of the vcm band are covered by the headroom margins only, not simulated.
 - Slew rate and large-signal settling.
 - The reference itself: its spread is a sketch's, and its start-up belongs to ds_bias.
