@@ -472,20 +472,15 @@ class Table:
         values["W"] = np.full(l_um.shape, self.w_um)
         return values
 
-    def lookup_all(self, *, L: float, VDS: float, VSB: float = 0.0, GM_ID: float | None = None,
-                   ID_W: float | None = None) -> dict[str, float]:
-        """Every quantity and VGS at one point given by gm/ID or by ID/W, from one solve."""
-        given = [name for name, v in (("GM_ID", GM_ID), ("ID_W", ID_W)) if v is not None]
-        if len(given) != 1:
-            raise GmidError(f"give exactly one of GM_ID and ID_W (given: {given or 'none'})")
-        bias = GM_ID if GM_ID is not None else ID_W
+    def lookup_all(self, *, L: float, VDS: float, VSB: float = 0.0, GM_ID: float) -> dict[str, float]:
+        """Every quantity and VGS at one point given by gm/ID, from one solve."""
         names = [q.upper() for q in QUANTITIES] + ["VGS"]
-        for name, v in (("L", L), ("VDS", VDS), ("VSB", VSB), (given[0], bias)):
+        for name, v in (("L", L), ("VDS", VDS), ("VSB", VSB), ("GM_ID", GM_ID)):
             if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
                 raise GmidError(f"{name} = {v!r} is not a finite number")
-        if bias <= 0:
-            raise GmidError(f"{given[0]} = {bias} must be above 0")
-        values = self._values(names, given[0], *(np.array([float(v)]) for v in (bias, L, VDS, VSB)))
+        if GM_ID <= 0:
+            raise GmidError(f"GM_ID = {GM_ID} must be above 0")
+        values = self._values(names, "GM_ID", *(np.array([float(v)]) for v in (GM_ID, L, VDS, VSB)))
         return {q: float(v[0]) for q, v in values.items()}
 
     def _corners(self, l_um, vds, vsb):
@@ -1013,9 +1008,11 @@ def drawn(device: str, corner: str, l_um: float, finger_w_um: float, nf: int, id
         raise GmidError(f"finger count {nf!r} is not a whole number of 1 or more")
     table = load(device, corner, number("finger width", finger_w_um, above=0.0), folder=folder)
     w_um = nf * table.w_um
-    # solved at the drawn ID/W itself: a detour through gm/ID meets ID/W again about 2 % off the grid
-    found = table.lookup_all(L=l_um, VDS=number("VDS", vds_v), VSB=number("VSB", vsb_v), ID_W=id_a / w_um)
-    gm_id = found["GM"] / found["ID"]
+    # The figures are taken at the gm/ID that the drawn ID/W gives, since columns of one gm/ID share an
+    # inversion level and interpolate more smoothly near triode. Off the grid the current found
+    # there differs from id_a by up to about 2 %, and it is reported as found.
+    gm_id = table.lookup("GM_ID", L=l_um, VDS=number("VDS", vds_v), VSB=number("VSB", vsb_v), ID_W=id_a / w_um)
+    found = table.lookup_all(L=l_um, VDS=vds_v, VSB=vsb_v, GM_ID=gm_id)
     values = {q: found[q.upper()] * (w_um / table.w_um if q in EXTENSIVE else 1.0) for q in QUANTITIES}
     # the drawn device's corner shift against the table's single finger moves VGS and VT alike; a
     # positive delvto raises an nfet's threshold and lowers a pfet's magnitude

@@ -106,7 +106,9 @@ def write(rows: list[predict.Row], predict_s: float, path: Path = DOC) -> Path:
            "## Sizes",
            "",
            f"Sizes and operating point at tt ({run}, from the tables). Devices of a pair or a group are alike, "
-           "so one of each is shown.",
+           "so one of each is shown. Each device is whole fingers of a tabled width. I is the current that the "
+           "tables give at the gm/ID solved for the branch's current, which lies within about 2 % of it off "
+           "the grid.",
            "",
            "| instance | role | device | W (um) | L (um) | fingers | I at tt (uA) | gm/ID (1/V) | VGS (V) |",
            "|---|---|---|---|---|---|---|---|---|"]
@@ -187,6 +189,11 @@ def write(rows: list[predict.Row], predict_s: float, path: Path = DOC) -> Path:
             "tests/cases/opamp_*.toml (the same op-amp at R_Z = 0 and at R_Z = 2/g_m2) into build/predict, "
             "simulates each in its integrator load, and holds the model to ngspice. The benches are "
             "benches/opamp_loop.spice and benches/opamp_noise.spice, run with every bench resistor noiseless.",
+            "",
+            "Each run starts from nodesets at vcm, and its operating point is refused unless the supply current is "
+            "positive and the output CM lies within 50 mV of vcm. Without the nodesets the R_Z = 2/g_m2 case once "
+            "settled with both outputs at 4 mV and a supply current of -4.2 mA, which the check had read as a "
+            "loop gain of 1e-7 (`make predict`, tt, 2026-12-24).",
             "",
             "- GBW is where |v(outp, outn) / v(gp, gn)| falls through 1 with the differential loop broken at the "
             "input pair's gates.",

@@ -24,8 +24,8 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | target | what it does |
 |---|---|
 | `make lock` | copies the locked specification into signoff/ (the pending list is the project's own) |
-| `make tables` | step 1: gm/ID sweeps of nfet_01v8, pfet_01v8 and their lvt forms at every corner into tables/ (one xz text file a device and corner, 126 s on 8 cores in `make tables` on 2026-12-24) |
-| `make gmid-report` | the tables' second-simulation check, interpolation error, headroom tables and plots: docs/gmid.md |
+| `make tables` | step 1: gm/ID sweeps of nfet_01v8, pfet_01v8 and their lvt forms at every corner and at each finger width the designs draw into tables/ (one xz text file a device, width and corner, recorded with its sha256 in tables/sweep.toml; 84 tables in 183 s on 8 cores in `make tables` on 2026-12-24) |
+| `make gmid-report` | the tables' gate: the second-simulation check at multi-finger points, the interpolation error at every width and the kit's Vth method, then headroom tables and plots in docs/gmid.md; it fails when any point lies outside its tolerance |
 | `make bias-spread` | the reference sketch's current at every corner (benches/bias_spread.spice) into designs/filter/bias_spread.toml |
 | `make size` | step 2: the op-amp sized from the tables, its vcm from the headroom check and its equation model, into designs/filter/sizes.toml |
 | `make predict` | the prediction check: the op-amp model's GBW, phase margins, noise, idd and node voltages against ngspice, for the chosen op-amp at every corner and the cases tests/cases/opamp_*.toml |
@@ -57,8 +57,11 @@ Three faults are planted, each a patch that signoff's faults check applies to a 
 | resistor_via_open | tests/faults/resistor_via_open.patch | the contacts under the top head of the leg's resistor deleted, which opens the chain between the poly part and the first triode device | lvs |
 | z1_sign_flipped | tests/faults/z1_sign_flipped.patch | the sign of the zero z1 flipped in the op-amp model | `make predict` (the prediction check) |
 
-Step 1 is built: tables/ holds the gm/ID tables that every sizing step reads through
-designsizer/gmid.py, and a test holds the committed tables to a fresh sweep of a fixed subset.
+Every ngspice run of the project, and signoff's through [spice] init, sets ngbehavior=hsa as the kit's
+own spinit does, so that a device of several fingers takes the model bin of its finger width.
+Step 1 is built: tables/ holds the gm/ID tables at the finger widths that the designs draw, which every
+sizing step reads through designsizer/gmid.py. Sizing returns whole fingers of a tabled width, a table
+edited after its sweep is refused, and a test holds the committed tables to a fresh sweep of a fixed subset.
 Step 2 is built: designsizer/opamp.py sizes ds_fd_opamp, chooses vcm and predicts its loop figures,
 noise and current, and `make predict` holds the prediction to ngspice (docs/opamp.md).
 

@@ -6,21 +6,21 @@ The four integrators of the filter share one two-stage fully differential op-amp
 We made three choices that the paper does not show, each for a reason found in the sizing.
 
 - The input pair is pfet_01v8_lvt with its well at the tail cascode's source. The body effect lifts its VSG to 0.65 V at tt, so the pair stays saturated above the first-stage outputs, and its flicker noise is lower than that of pfet_01v8.
-- The tail is cascoded by M3, whose gate is at vcm. Without it, the virtual grounds' CM, which follows the output CM through the integrator's resistors, moves the tail current through the tail's output conductance. That is a positive CM loop inside the CMFB loop, of gain 52 at tt (R_in/(R_in + R_F) g_ds0 R_1 g_m2 R_2), and the return ratio at the CM sense gates then starts negative.
+- The tail is cascoded by M3, whose gate is at vcm. Without it, the virtual grounds' CM, which follows the output CM through the integrator's resistors, moves the tail current through the tail's output conductance. That is a positive CM loop inside the CMFB loop, of gain 50 at tt (R_in/(R_in + R_F) g_ds0 R_1 g_m2 R_2), and the return ratio at the CM sense gates then starts negative.
 - The cascode gate is a replica of the cascode (MB3, one of its fingers) over a poly part R_B. Its drop follows T/R_ref times R_B, so the load's drain voltage rises with temperature as the load's VDSAT does, and the poly spread cancels. A long-L diode, tried first in its place, did not follow the cascode's VGS over temperature.
 
 Pins: inp, inn, outp, outn, vcm, ibias (the reference current, 2 uA at tt, drawn out of the pin), vdd, vss. The schematic is cells/ds_fd_opamp.spice, written by `make netlists` from designs/filter/sizes.toml, which `make size` writes from designs/filter/design.toml and the gm/ID tables.
 
 ## Sizes
 
-Sizes and operating point at tt (`make opamp-doc`, 2026-12-24, from the tables). Devices of a pair or a group are alike, so one of each is shown.
+Sizes and operating point at tt (`make opamp-doc`, 2026-12-24, from the tables). Devices of a pair or a group are alike, so one of each is shown. Each device is whole fingers of a tabled width. I is the current that the tables give at the gm/ID solved for the branch's current, which lies within about 2 % of it off the grid.
 
 | instance | role | device | W (um) | L (um) | fingers | I at tt (uA) | gm/ID (1/V) | VGS (V) |
 |---|---|---|---|---|---|---|---|---|
 | MB1 | reference diode (pin ibias) | pfet_01v8 | 8.00 | 2 | 2 | 2.00 | 13.2 | 1.115 |
 | MB2 | cascode bias source | pfet_01v8 | 8.00 | 2 | 2 | 2.00 | 13.1 | 1.115 |
 | MB3 | cascode replica over R_B | nfet_01v8 | 4.00 | 1 | 2 | 2.00 | 19.1 | 0.682 |
-| M0 | tail | pfet_01v8 | 40.00 | 2 | 10 | 10.00 | 13.1 | 1.116 |
+| M0 | tail | pfet_01v8 | 40.00 | 2 | 10 | 9.84 | 13.1 | 1.115 |
 | M3 | tail cascode, gate at vcm | pfet_01v8 | 20.00 | 1 | 2 | 10.00 | 13.3 | 1.171 |
 | M1 | input pair | pfet_01v8_lvt | 180.00 | 6 | 18 | 5.00 | 15.7 | 0.645 |
 | M9 | load cascode | nfet_01v8 | 12.00 | 1 | 6 | 6.00 | 19.1 | 0.685 |
@@ -46,11 +46,11 @@ Margins in mV at vcm 0.370 V (`make opamp-doc`, 2026-12-24):
 
 | device | tt | ss_cold_rchigh | ff_hot_rclow | sf_hot | fs_cold | ss_hot_rchigh | ff_cold_rclow |
 |---|---|---|---|---|---|---|---|
-| M0 tail | 108 | 70 | 128 | 107 | 101 | 145 | 64 |
+| M0 tail | 109 | 69 | 128 | 107 | 101 | 145 | 63 |
 | M3 tail cascode | 400 | 338 | 449 | 324 | 478 | 357 | 442 |
-| M1 input | 227 | 382 | 78 | 289 | 169 | 196 | 267 |
+| M1 input | 227 | 382 | 78 | 289 | 168 | 197 | 266 |
 | M9 cascode | 291 | 412 | 186 | 173 | 425 | 211 | 386 |
-| M11 load | 88 | 92 | 76 | 89 | 89 | 102 | 78 |
+| M11 load | 88 | 93 | 77 | 90 | 90 | 103 | 79 |
 | M5 output | 86 | 116 | 54 | 62 | 113 | 66 | 109 |
 | M7 output source | 1130 | 1161 | 1098 | 1107 | 1156 | 1114 | 1150 |
 | M19 sense tail | 210 | 147 | 252 | 228 | 181 | 272 | 140 |
@@ -67,10 +67,10 @@ The worst margin over devices and corners against vcm:
 | 0.340 | 24 | M5 output | ff_hot_rclow |
 | 0.360 | 44 | M5 output | ff_hot_rclow |
 | 0.370 | 54 | M5 output | ff_hot_rclow |
-| 0.380 | 54 | M0 tail | ff_cold_rclow |
-| 0.400 | 34 | M0 tail | ff_cold_rclow |
-| 0.420 | 14 | M0 tail | ff_cold_rclow |
-| 0.440 | -6 | M0 tail | ff_cold_rclow |
+| 0.380 | 53 | M0 tail | ff_cold_rclow |
+| 0.400 | 33 | M0 tail | ff_cold_rclow |
+| 0.420 | 13 | M0 tail | ff_cold_rclow |
+| 0.440 | -7 | M0 tail | ff_cold_rclow |
 
 ## Equation model
 
@@ -80,19 +80,21 @@ Coefficients, poles and zero per corner, with ngspice's DC gain and -3 dB freque
 
 | corner | a (dB) | b (s) | c (s^2) | d (s^3) | tau_z (s) | p1 (Hz) | p2 (Hz) | p3 (Hz) | z1 (Hz) | ngspice DC gain (dB) | ngspice -3 dB (Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 75.8 | 0.00104 | 6.05e-11 | 6.38e-20 | 4.6e-12 | 154 | 2.64e+06 | 1.46e+08 | 3.46e+10 | 76.0 | 150 |
-| ss_cold_rchigh | 78.0 | 0.0017 | 1.08e-10 | 1.32e-19 | 8.24e-10 | 94.2 | 2.41e+06 | 1.26e+08 | 1.93e+08 | 77.9 | 94 |
-| ff_hot_rclow | 59.9 | 0.000133 | 6.99e-12 | 6.83e-21 | 1.08e-09 | 1.24e+03 | 2.89e+06 | 1.55e+08 | 1.48e+08 | 63.4 | 841 |
-| sf_hot | 77.1 | 0.00114 | 6.72e-11 | 7.47e-20 | -1.56e-09 | 140 | 2.61e+06 | 1.39e+08 | -1.02e+08 | 77.0 | 141 |
-| fs_cold | 73.5 | 0.000809 | 4.63e-11 | 4.58e-20 | 1.54e-09 | 198 | 2.68e+06 | 1.56e+08 | 1.03e+08 | 74.3 | 178 |
-| ss_hot_rchigh | 73.9 | 0.00101 | 6.53e-11 | 8.5e-20 | -6.66e-09 | 159 | 2.36e+06 | 1.18e+08 | -2.39e+07 | 73.8 | 158 |
-| ff_cold_rclow | 78.3 | 0.00107 | 5.41e-11 | 4.49e-20 | 4.09e-09 | 150 | 3.04e+06 | 1.86e+08 | 3.89e+07 | 78.5 | 141 |
+| tt | 75.8 | 0.00104 | 6.04e-11 | 6.38e-20 | 2e-11 | 154 | 2.64e+06 | 1.46e+08 | 7.96e+09 | 76.0 | 150 |
+| ss_cold_rchigh | 78.1 | 0.00169 | 1.08e-10 | 1.32e-19 | 8.31e-10 | 94.5 | 2.41e+06 | 1.26e+08 | 1.92e+08 | 77.9 | 94 |
+| ff_hot_rclow | 59.9 | 0.000133 | 6.99e-12 | 6.83e-21 | 1.14e-09 | 1.23e+03 | 2.89e+06 | 1.55e+08 | 1.4e+08 | 63.4 | 841 |
+| sf_hot | 77.1 | 0.00115 | 6.73e-11 | 7.48e-20 | -1.51e-09 | 140 | 2.61e+06 | 1.39e+08 | -1.05e+08 | 77.0 | 141 |
+| fs_cold | 73.5 | 0.000808 | 4.62e-11 | 4.58e-20 | 1.54e-09 | 198 | 2.68e+06 | 1.56e+08 | 1.03e+08 | 74.3 | 178 |
+| ss_hot_rchigh | 73.9 | 0.001 | 6.52e-11 | 8.5e-20 | -6.61e-09 | 159 | 2.36e+06 | 1.18e+08 | -2.41e+07 | 73.8 | 158 |
+| ff_cold_rclow | 78.3 | 0.00107 | 5.42e-11 | 4.5e-20 | 4.1e-09 | 149 | 3.04e+06 | 1.86e+08 | 3.88e+07 | 78.5 | 141 |
 
 A z1 of either sign above 1 GHz is the zero nearly cancelled by R_Z. R_Z is poly and g_m2 moves with the corner, so tau_z is not 0 away from tt.
 
 ## Prediction check
 
 `make predict` sizes nothing. It writes the op-amp of designs/filter/sizes.toml and the cases of tests/cases/opamp_*.toml (the same op-amp at R_Z = 0 and at R_Z = 2/g_m2) into build/predict, simulates each in its integrator load, and holds the model to ngspice. The benches are benches/opamp_loop.spice and benches/opamp_noise.spice, run with every bench resistor noiseless.
+
+Each run starts from nodesets at vcm, and its operating point is refused unless the supply current is positive and the output CM lies within 50 mV of vcm. Without the nodesets the R_Z = 2/g_m2 case once settled with both outputs at 4 mV and a supply current of -4.2 mA, which the check had read as a loop gain of 1e-7 (`make predict`, tt, 2026-12-24).
 
 - GBW is where |v(outp, outn) / v(gp, gn)| falls through 1 with the differential loop broken at the input pair's gates.
 - The phase margins come from Tian's double injection (a series voltage and a shunt current, differential at the input pair's gates, common-mode at the CM sense gates), with T = (Tv Ti - 1)/(Tv + Ti + 2). The break leaves the operating point alone.
@@ -104,14 +106,14 @@ The check passes when GBW, both margins and noise are within 25 %, idd within 10
 | case | corner | GBW (MHz) | PM diff (deg) | PM CM (deg) | noise (uVrms) | idd (uA) | worst node (mV) | output CM - vcm (mV) | result |
 |---|---|---|---|---|---|---|---|---|---|
 | chosen | tt | 0.900 / 0.815 (+10%) | 73.8 / 72.6 (+2%) | 65.9 / 70.3 (-6%) | 5.18 / 5.23 (-1%) | 32.0 / 31.7 (+1%) | tail +7 | -2 | pass |
-| chosen | ss_cold_rchigh | 0.720 / 0.657 (+10%) | 75.5 / 75.4 (+0%) | 68.4 / 72.2 (-5%) | 4.48 / 4.53 (-1%) | 22.1 / 21.9 (+1%) | t0 -7 | -2 | pass |
-| chosen | ff_hot_rclow | 1.118 / 1.018 (+10%) | 71.7 / 68.9 (+4%) | 62.1 / 67.3 (-8%) | 5.88 / 5.85 (+1%) | 45.1 / 44.7 (+1%) | tail +9 | -3 | pass |
-| chosen | sf_hot | 0.938 / 0.853 (+10%) | 73.5 / 72.2 (+2%) | 65.6 / 70.7 (-7%) | 5.53 / 5.56 (-1%) | 37.7 / 37.6 (+0%) | x +5 | -3 | pass |
-| chosen | fs_cold | 0.887 / 0.806 (+10%) | 73.7 / 72.6 (+2%) | 65.3 / 69.6 (-6%) | 4.53 / 4.55 (-0%) | 25.9 / 25.4 (+2%) | tail +10 | -2 | pass |
-| chosen | ss_hot_rchigh | 0.748 / 0.682 (+10%) | 76.7 / 75.4 (+2%) | 69.1 / 73.1 (-5%) | 5.65 / 5.71 (-1%) | 32.9 / 32.8 (+0%) | x +3 | -2 | pass |
-| chosen | ff_cold_rclow | 1.152 / 1.033 (+12%) | 70.3 / 69.5 (+1%) | 61.4 / 67.0 (-8%) | 4.39 / 4.44 (-1%) | 30.3 / 29.8 (+2%) | tail +11 | -3 | pass |
+| chosen | ss_cold_rchigh | 0.724 / 0.657 (+10%) | 75.4 / 75.4 (-0%) | 68.8 / 72.2 (-5%) | 4.41 / 4.53 (-3%) | 22.1 / 21.9 (+1%) | t0 -7 | -2 | pass |
+| chosen | ff_hot_rclow | 1.118 / 1.018 (+10%) | 71.7 / 68.9 (+4%) | 62.3 / 67.3 (-7%) | 5.84 / 5.85 (-0%) | 45.1 / 44.7 (+1%) | tail +9 | -3 | pass |
+| chosen | sf_hot | 0.938 / 0.853 (+10%) | 73.5 / 72.2 (+2%) | 65.8 / 70.7 (-7%) | 5.49 / 5.56 (-1%) | 37.7 / 37.6 (+0%) | x +5 | -3 | pass |
+| chosen | fs_cold | 0.885 / 0.806 (+10%) | 73.8 / 72.6 (+2%) | 65.8 / 69.6 (-5%) | 4.48 / 4.55 (-1%) | 25.9 / 25.4 (+2%) | tail +10 | -2 | pass |
+| chosen | ss_hot_rchigh | 0.748 / 0.682 (+10%) | 76.7 / 75.4 (+2%) | 69.3 / 73.1 (-5%) | 5.61 / 5.71 (-2%) | 32.9 / 32.8 (+0%) | x +3 | -2 | pass |
+| chosen | ff_cold_rclow | 1.152 / 1.033 (+12%) | 70.3 / 69.5 (+1%) | 61.9 / 67.0 (-8%) | 4.33 / 4.44 (-3%) | 30.3 / 29.8 (+2%) | tail +11 | -3 | pass |
 | rz_0 | tt | 1.131 / 1.007 (+12%) | 35.5 / 35.0 (+1%) | 40.4 / 49.8 (-19%) | 5.18 / 5.23 (-1%) | 32.0 / 31.7 (+1%) | tail +7 | -2 | pass |
-| rz_2 | tt | 1.137 / 1.000 (+14%) | 105.7 / 103.6 (+2%) | 87.5 / 88.1 (-1%) | 5.18 / 5.23 (-1%) | 32.0 / 31.7 (+1%) | tail +7 | -2 | pass |
+| rz_2 | tt | 1.137 / 1.000 (+14%) | 105.7 / 103.6 (+2%) | 87.6 / 88.1 (-1%) | 5.18 / 5.23 (-1%) | 32.0 / 31.7 (+1%) | tail +7 | -2 | pass |
 
 At R_Z = 0 the zero sits in the right half-plane at 1.2 times the GBW and takes 38 degrees off the simulated margin. The fault z1_sign_flipped (tests/faults/z1_sign_flipped.patch, a [[fault]] of signoff/filter.toml with command `make predict`) flips the zero's sign in the model, which then predicts the R_Z = 0 op-amp about as the R_Z = 2/g_m2 row and the other way round, and the check fails on both rows.
 
@@ -144,8 +146,8 @@ GBW and the phase margins are sized at the lowest-current corner, ss_cold_rchigh
 
 ## Budget
 
-- The step 2 part of `make size` took 8.2 s (`make opamp-doc`, 2026-12-24, measured as `python3 -m designsizer.cli size` from the committed tables on this machine).
-- `make predict` took 6.0 s on 8 workers (the same run, 9 rows, three ngspice runs each).
+- The step 2 part of `make size` took 9.8 s (`make opamp-doc`, 2026-12-24, measured as `python3 -m designsizer.cli size` from the committed tables on this machine).
+- `make predict` took 9.9 s on 8 workers (the same run, 9 rows, three ngspice runs each).
 
 ## Not covered yet
 

@@ -12,9 +12,11 @@ The leg figures come from `make characterise` on the extracted leg (docs/rmos_le
 figures from `make mim` (docs/first_cut.md).
 
 Step 1 is built. `make tables` sweeps nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at the five
-locked corners and our own two into tables/, and `make gmid-report` checks the lookups against direct
-ngspice runs (docs/gmid.md, run on 2026-12-24). The sized devices land within 4.1 % of ngspice in ID, 2.7 % in gm and
-2.7 % in gds at tt, ss_cold_rchigh and ff_hot_rclow. The tables give |VGS| 0.964 V at tt and 1.105 V
+locked corners and our own two, at each finger width that the designs draw, into tables/, and
+`make gmid-report` checks the lookups against direct ngspice runs and fails when a point lies outside
+its tolerance (docs/gmid.md, run on 2026-12-24). The sized devices, drawn as the fingers that sizing
+returns, land within 4.6 % of ngspice in ID, 3.4 % in gm and 3.9 % in gds at tt, ss_cold_rchigh and
+ff_hot_rclow. The tables give |VGS| 0.964 V at tt and 1.105 V
 at ss_cold_rchigh for the plan's PMOS pair (W/L 20/1 at 1 uA), against its 0.97 V and 1.11 V. The faults mim_spacing_cut and resistor_via_open are
 planted in copies of the project and caught by drc and lvs. No row of the specification is built
 yet, and signoff/pending lists each of them.
@@ -35,14 +37,15 @@ whole filter about 10 dB better than its element alone.
 ## Findings of the design review
 
 Each finding of the design review of the plan (first round DR1 to DR10, second round DR11 to
-DR19), the test or run that answers it, and its state.
+DR19, and DR22 of the third round), the test or run that answers it, and its state. The other
+findings of the third round (DR20, DR21 and DR23 to DR28) are not in this table yet.
 
 | finding | name | answered by | state |
 |---|---|---|---|
 | DR1 | One triode device per leg cannot give both 12 kHz reach and -60 dB THD | R(vctrl) of the extracted leg at every corner; the leg pair's THD; step 4's search at filter level; spec:thd | open, step 4. R(vctrl) is in docs/rmos_leg.md and the pair's THD in the study (Tables 1, 2, 6). Its fix by k devices in series is withdrawn by DR12 and its element judgement by DR19. |
 | DR2 | No dynamic-range scaling: inner integrators swing 2.5 times the output | a synthesis test on node peak gains; a case with 2.6599 taken as a load resistance that must fail the cheby1 check | open, step 3 |
-| DR3 | The supply-current row fails at the hot, fast corner | idd per corner from the bias spread (step 2); tail_mirror_2x in ds_fd_opamp, caught by spec:idd | partly done. `make size` prints idd of four op-amps and the reference at every corner from the reference sketch's spread (`make bias-spread`): 131.9 uA at tt and 185.8 uA at ff_hot_rclow, where four doubled tails would add 56.4 uA (docs/opamp.md, `make opamp-doc`, 2026-12-24). GBW and phase margin are sized at ss_cold_rchigh. The prediction check holds one op-amp's idd to ngspice within 2 % at every corner. An edited copy of the tt, sf_hot and ff_hot_rclow benches with M0 at twice its width raised one op-amp's idd by 9.7, 11.5 and 13.7 uA (2026-12-24). Open: ds_bias, the fault tail_mirror_2x and spec:idd with ds_filter. |
-| DR4 | z1's sign flip cannot break the prediction check near R_Z = 1/g_m2 | the zero coded as tau_z = C_C (1/g_m2 - R_Z); the prediction check on tests/cases/ op-amps at R_Z = 0 and 2/g_m2; fault z1_sign_flipped | done. designsizer/opamp.py codes tau_z, and tau_z = 0 gives no zero. `make predict` passes on the chosen op-amp at every corner and on tests/cases/opamp_rz_0.toml and opamp_rz_2.toml at tt (differential margin 34.1 and 102.4 degrees simulated, against 71.7 for the chosen op-amp, docs/opamp.md). The fault z1_sign_flipped is a [[fault]] with command `make predict`. On a patched copy the check predicted 105.8 degrees at R_Z = 0 against 34.1 simulated and failed (`make predict`, tt, 2026-12-24). |
+| DR3 | The supply-current row fails at the hot, fast corner | idd per corner from the bias spread (step 2); tail_mirror_2x in ds_fd_opamp, caught by spec:idd | partly done. `make size` prints idd of four op-amps and the reference at every corner from the reference sketch's spread (`make bias-spread`): 131.9 uA at tt and 185.9 uA at ff_hot_rclow, where four doubled tails would add 56.4 uA (docs/opamp.md, `make opamp-doc`, 2026-12-24). GBW and phase margin are sized at ss_cold_rchigh. The prediction check holds one op-amp's idd to ngspice within 2 % at every corner. An edited copy of the tt, sf_hot and ff_hot_rclow loop benches with M0 at twice its width and fingers raised one op-amp's idd by 9.7, 11.5 and 13.6 uA (the op-amp re-sized under hsa, 2026-12-24). Open: ds_bias, the fault tail_mirror_2x and spec:idd with ds_filter. |
+| DR4 | z1's sign flip cannot break the prediction check near R_Z = 1/g_m2 | the zero coded as tau_z = C_C (1/g_m2 - R_Z); the prediction check on tests/cases/ op-amps at R_Z = 0 and 2/g_m2; fault z1_sign_flipped | done. designsizer/opamp.py codes tau_z, and tau_z = 0 gives no zero. `make predict` passes on the chosen op-amp at every corner and on tests/cases/opamp_rz_0.toml and opamp_rz_2.toml at tt (differential margin 35.0 and 103.6 degrees simulated, against 72.6 for the chosen op-amp, docs/opamp.md). The fault z1_sign_flipped is a [[fault]] with command `make predict`. On a patched copy the check predicted 105.9 degrees at R_Z = 0 against 35.0 simulated and failed (`make predict`, tt, the op-amp re-sized under hsa, 2026-12-24). |
 | DR5 | Searches that find no crossing void the run | may_fail on the search and fc measures; ripple over the reachable settings; bench tests with an unreachable setting; fault c2_halved caught by spec:ripple | open, ac and tune benches |
 | DR6 | Power-up is never tested | the thd bench from vdd = 0 with uic and a ramp; a copy without the start-up device that fails it | open, thd bench and ds_bias |
 | DR7 | The loop-gain bench cannot insert a probe into the extracted ds_filter | loop as a command bench on a copy of $SIGNOFF_NETLIST, broken at gate terminals; one comparison with a schematic-level loop run at tt | open, ds_filter |
@@ -58,6 +61,7 @@ DR19), the test or run that answers it, and its state.
 | DR17 | A quad's gate voltages cannot come from a divider and a threshold replica | nothing while no quad is used | done, no quad is used |
 | DR18 | The plan's poly TC estimate dropped part of the kit's coefficient | study.poly_tc reads tc1 = -1.47e-3 - 5e-7 rs and tc2 from the kit's model file (tests/test_study.py) | done for the study, whose factors are 0.8615 at sf_hot and 1.1720 at fs_cold. Step 4 and the crossings must use the same routine. |
 | DR19 | One element measured alone misjudges the filter's THD by about 10 dB | step 4's map at filter level, with ideal op-amps first and then the step 2 op-amp | open, steps 3 and 4 |
+| DR22 | ngspice picks the wrong model bin for every multi-finger device | ngbehavior=hsa in spice.run's run-folder .spiceinit and in signoff/filter.toml's [spice] init; tests/test_spice.py holds nfet_01v8 L 1 um W 5 um nf 3 to three single fingers within 1 %; tables at the finger widths drawn, with multi-finger points in `make gmid-report`; the op-amp re-sized and re-predicted | done. Without hsa that device stops ngspice, with it the two agree within 1 % (`make test`, 2026-12-24). `make tables` swept 84 tables, each device at 10 um and the narrower widths the op-amp, bias and tuning unit draw (docs/gmid.md), and sizing returns whole fingers of a tabled width. The multi-finger points of `make gmid-report` also found that the kit's process corners move the threshold in proportion to the instance's whole W and L: eight 0.5 um fingers missed ID by +9.5 % at ff_hot_rclow until `gmid.drawn` applied the kit's own delvto of the drawn device. With it every point passes (36 check points, 234 interpolation points, 2026-12-24). `make size` re-sized ds_fd_opamp on tabled fingers (PMOS mirror gm/ID 13, cascode 19), and `make predict` passes all 9 rows: GBW +10 to +14 %, PM diff within 4 %, PM cm within 8 % (19 % for the R_Z = 0 case), noise within 3 %, idd within 2 %, nodes within 11 mV (docs/opamp.md, 2026-12-24). |
 
 ## Second review of the plan
 
@@ -149,5 +153,5 @@ temperature. That is an estimate beside the simulated figure, never a replacemen
 
 ## Test misses
 
-None. Every test written for the cases of this round passes (`make test`, 254 tests, 2026-12-23),
-and no test is skipped or marked as expected to fail.
+None. Every test passes (`make test`, 783 tests, 2026-12-24), and no test is skipped or marked as
+expected to fail.
