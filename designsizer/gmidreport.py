@@ -627,7 +627,7 @@ def document(checks: list[Comparison], accuracy: list[dict], corners: list[tuple
         "tables/sweep.toml records every table with its header values and the sha256 of its file. A table is "
         "refused at load when its hash differs from the record's (it was edited after the sweep), when its "
         "header disagrees with the record, or when the recorded process, temperature, supply and resistor and "
-        "capacitor levels differ from the corner's definition in the locked limits or signoff/filter.toml.",
+        "capacitor levels differ from the corner's definition in the locked limits or design.toml.",
         "",
         "The columns are ID, gm, gds, gmb, VT, VDSAT, cgg, cgs, cgd and cdd, then the drain-current noise. "
         "ngspice reports the gate charge derivatives without the overlap capacitances, so cgg, cgs, cgd "
