@@ -815,9 +815,6 @@ def widths(device: str, corner: str, folder: Path = TABLES) -> tuple[float, ...]
 
 # CORNER THRESHOLD SHIFT
 
-# Names that the kit's library section sets outside Monte Carlo runs.
-SECTION_PARAMS = {"corner_factor": 1.0, "process_mc_factor": 1.0, "mismatch_factor": 1.0, "mc_mm_switch": 0.0,
-                  "mc_pr_switch": 0.0}
 PARAM = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[-+.\deE]+)")
 
 
@@ -909,7 +906,11 @@ def corner_shift_v(device: str, process: str, w_um: float, l_um: float) -> float
     if process not in pdk.PROCESSES:
         raise GmidError(f"unknown process {process!r}")
     params, delvto = _subckt(device)
-    fixed = SECTION_PARAMS | {"w": number("W", w_um, above=0.0), "l": number("L", l_um, above=0.0), "mult": 1.0,
+    try:
+        section = pdk.section_params(process)
+    except pdk.PdkError as err:
+        raise GmidError(str(err)) from None
+    fixed = section | {"w": number("W", w_um, above=0.0), "l": number("L", l_um, above=0.0), "mult": 1.0,
                               "nf": 1.0, "sqrt": math.sqrt, "agauss": lambda *_: 0.0}
     return _evaluate(delvto, _Names([params, _kit_params(process)], fixed))
 

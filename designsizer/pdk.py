@@ -136,15 +136,33 @@ def all_corners(extra_entries: list[dict], limits: Path = LIMITS) -> list[tuple[
     return [(c, True) for c in locked] + [(c, False) for c in own]
 
 
+def section(process: str, kit: str = KIT) -> str:
+    """The body of the kit's library section for a process."""
+    lib = model_library(kit)
+    match = re.search(rf"^\.lib {process}\n(.*?)^\.endl {process}\b", lib.read_text(), re.M | re.S)
+    if not match:
+        raise PdkError(f"section {process} not found in {lib}")
+    return match.group(1)
+
+
+def section_params(process: str, kit: str = KIT) -> dict[str, float]:
+    """The numbers that the section sets with .param (corner_factor, the Monte Carlo switches), in lower case."""
+    found = {}
+    for line in section(process, kit).splitlines():
+        m = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)\s*", line, re.I)
+        if m:
+            try:
+                found[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                raise PdkError(f"section {process}: {line!r} is not a number") from None
+    return found
+
+
 def corner_header(corner: Corner, kit: str = KIT) -> str:
     """ngspice lines that load the models of one corner, with absolute include paths: the kit's own
     section for the process, with the resistor and capacitor parameter files swapped for the corner's."""
     lib = model_library(kit)
-    text = lib.read_text()
-    match = re.search(rf"^\.lib {corner.process}\n(.*?)^\.endl {corner.process}\b", text, re.M | re.S)
-    if not match:
-        raise PdkError(f"section {corner.process} not found in {lib}")
-    body = match.group(1)
+    body = section(corner.process, kit)
     swaps = {
         "continuous/parameters_res_nom.spice": f"continuous/parameters_res_{corner.res}.spice",
         "continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{corner.cap}.spice",

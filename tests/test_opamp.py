@@ -587,3 +587,20 @@ def test_committed_sizes_equal_a_fresh_sizing(fresh):
         assert device.w_um == pytest.approx(other.w_um, abs=0.01), name
         assert (device.role, device.device, device.l_um, device.nf, device.i_ua) == \
             (other.role, other.device, other.l_um, other.nf, other.i_ua), name
+
+
+# FINGER WIDTH OF A ROLE
+
+def test_role_finger_width_must_be_swept(data):
+    chosen = opamp.choices(set_field(data, ("opamp", "out", "finger_w_um"), 0.5))
+    assert chosen.roles["out"].finger_w_um == 0.5
+    sized = opamp._unit(chosen, "out", chosen.out_ua, 0.4, "M5")
+    assert sized.finger_w_um == 0.5 and sized.nf > 10
+    # one 4 um finger is a third short of the W that gm/ID 16 asks for
+    forced = opamp.choices(set_field(data, ("opamp", "out", "finger_w_um"), 4.0))
+    with pytest.raises(opamp.OpampError, match=r"M5: .*\(1 x 4 um is -3[0-9] %"):
+        opamp._unit(forced, "out", forced.out_ua, 0.4, "M5")
+    with pytest.raises(opamp.OpampError, match="finger_w_um = 3 is not a swept width"):
+        opamp.choices(set_field(data, ("opamp", "out", "finger_w_um"), 3.0))
+    with pytest.raises(opamp.OpampError, match="finger_w_um"):
+        opamp.choices(set_field(data, ("opamp", "out", "finger_w_um"), "4"))

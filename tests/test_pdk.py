@@ -192,3 +192,17 @@ def test_missing_model_file_fails(fake_kit):
 def test_missing_magic_start_up_file_fails(fake_kit):
     with pytest.raises(pdk.PdkError, match="sky130A.magicrc is missing"):
         pdk.magicrc()
+
+
+def test_section_params_are_the_kit_numbers():
+    found = pdk.section_params("ff")
+    assert found["corner_factor"] == 1.0 and found["mismatch_factor"] == 1.0
+    assert found["mc_mm_switch"] == 0.0 and found["mc_pr_switch"] == 0.0
+
+
+def test_garbled_or_missing_section_param_fails(fake_kit):
+    (fake_kit / "sky130.lib.spice").write_text(LIBRARY.replace(".lib tt\n", ".lib tt\n.param corner_factor=one\n"))
+    with pytest.raises(pdk.PdkError, match="corner_factor=one.* is not a number"):
+        pdk.section_params("tt")
+    with pytest.raises(pdk.PdkError, match="section ss not found"):
+        pdk.section_params("ss")

@@ -297,7 +297,7 @@ gm/ID against ID/W and the intrinsic gain gm/gds against gm/ID at L 1 um, |VDS| 
 
 ## Budget
 
-`make tables` made 84 tables in 183 s on 8 workers on 2026-12-24, against a budget of 15 minutes on 8 cores. They take 29.6 MB in all, against 40 MB, and the largest file is 653 kB, against 1 MB. A lookup of 1000 points (ID/W at a given gm/ID, random L, VDS and VSB, seed 1, nfet_01v8 at 10 um and tt) took 335 ms in `make gmid-report` on 2026-12-24, against 1 s.
+`make tables` made 84 tables in 183 s on 8 workers on 2026-12-24, against a budget of 15 minutes on 8 cores. They take 29.6 MB in all, against 40 MB, and the largest file is 653 kB, against 1 MB. A lookup of 1000 points (ID/W at a given gm/ID, random L, VDS and VSB, seed 1, nfet_01v8 at 10 um and tt) took 321 ms in `make gmid-report` on 2026-12-24, against 1 s.
 
 ## Verdict
 

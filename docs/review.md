@@ -153,5 +153,5 @@ temperature. That is an estimate beside the simulated figure, never a replacemen
 
 ## Test misses
 
-None. Every test passes (`make test`, 783 tests, 2026-12-24), and no test is skipped or marked as
+None. Every test passes (`make test`, 786 tests, 2026-12-24), and no test is skipped or marked as
 expected to fail.
