@@ -1,7 +1,8 @@
 * opamp_loop: ds_fd_opamp in its integrator load at corner @corner@ (@case@), with Tian's double
 * injection where the @loop@ loop is broken. A template: designsizer/predict.py (make predict) fills
 * the @-marked fields.
-* Each side: C_F and R_F from the output to the opposite virtual ground, the input resistors to vcm.
+* Each side: C_F in series with its lead resistor, and R_F, from the output to the opposite virtual
+* ground; the input resistors to vcm.
 * op.txt (wrdata pairs): idd, outp, outn, vgp, vgn, then the inner nodes o1p, tail, t0, xp, cmv,
 * vcb and ta at the operating point.
 * vinj.txt, iinj.txt (wrdata, complex): vA, vB, iA and the output for the voltage injection, then
@@ -12,9 +13,11 @@
 Vdd vdd 0 1.8
 Vvcm vcm 0 @vcm_v@
 Ibias ibias 0 @ibias_a@
-Cfp outp vgn @c_f@
+Cfp outp lfp @c_f@
+Rlfp lfp vgn @r_lead@ noisy=0
 Rfp outp vgn @r_f@ noisy=0
-Cfn outn vgp @c_f@
+Cfn outn lfn @c_f@
+Rlfn lfn vgp @r_lead@ noisy=0
 Rfn outn vgp @r_f@ noisy=0
 Rip vgp vcm @r_in@ noisy=0
 Rin vgn vcm @r_in@ noisy=0
@@ -31,8 +34,9 @@ Vbn @bn@ @an@ dc 0 ac 1 @phase@
 Ibp 0 @bp@ dc 0 ac 0
 Ibn 0 @bn@ dc 0 ac 0 @phase@
 @amplifier@
-* a start at vcm: without it the averaging network lets the op settle with both outputs near 0
+* a start at vcm and at the model's inner nodes: without it the op can settle with both outputs near 0
 .nodeset v(outp)=@vcm_v@ v(outn)=@vcm_v@ v(vgp)=@vcm_v@ v(vgn)=@vcm_v@ v(@bp@)=@vcm_v@ v(@bn@)=@vcm_v@
++ v(@cms@)=@vcm_v@ @start@
 
 .control
 op

@@ -9,9 +9,11 @@
 Vdd vdd 0 1.8
 Vvcm vcm 0 @vcm_v@
 Ibias ibias 0 @ibias_a@
-Cfp outp vgn @c_f@
+Cfp outp lfp @c_f@
+Rlfp lfp vgn @r_lead@ noisy=0
 Rfp outp vgn @r_f@ noisy=0
-Cfn outn vgp @c_f@
+Cfn outn lfn @c_f@
+Rlfn lfn vgp @r_lead@ noisy=0
 Rfn outn vgp @r_f@ noisy=0
 Rip vgp vcm @r_in@ noisy=0
 Rin vgn vcm @r_in@ noisy=0
@@ -23,8 +25,9 @@ Cop outp 0 @c_out@
 Con outn 0 @c_out@
 Vs gp vgp dc 0 ac 1
 XA gp vgn outp outn vcm ibias vdd 0 ds_fd_opamp
-* a start at vcm: without it the averaging network lets the op settle with both outputs near 0
-.nodeset v(outp)=@vcm_v@ v(outn)=@vcm_v@ v(vgp)=@vcm_v@ v(vgn)=@vcm_v@ v(gp)=@vcm_v@
+* a start at vcm and at the model's inner nodes: without it the op can settle with both outputs near 0
+.nodeset v(outp)=@vcm_v@ v(outn)=@vcm_v@ v(vgp)=@vcm_v@ v(vgn)=@vcm_v@ v(gp)=@vcm_v@ v(xa.cms)=@vcm_v@
++ @start@
 
 .control
 op

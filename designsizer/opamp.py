@@ -35,7 +35,8 @@ POLY_MIN_L_UM = 0.5
 MIN_W_UM = 0.42                # least drawn finger width of the 1.8 V devices
 ROLES = ("input", "tail_cascode", "pmirror", "load", "cascode", "out", "sense")
 CURRENT_KEYS = ("ibias_ua", "unit_ua", "tail_ua", "out_ua", "sense_ua", "cascode_bias_ua")
-LOAD_KEYS = ("c_f_pf", "r_f_kohm", "r_in_kohm", "r_out_kohm", "c_in_pf", "c_out_pf")
+LOAD_KEYS = ("c_f_pf", "lead_ns", "r_f_kohm", "r_in_kohm", "r_out_kohm", "c_in_pf", "c_out_pf")
+SENSE_KEYS = ("r_kohm", "c_w_um", "c_l_um")
 
 
 class OpampError(RuntimeError):
@@ -55,11 +56,23 @@ class Role:
 @dataclass(frozen=True)
 class Load:
     c_f_pf: float
+    lead_ns: float             # the lead resistor in series with C_F, as R C_F
     r_f_kohm: float
     r_in_kohm: float
     r_out_kohm: float
     c_in_pf: float
     c_out_pf: float
+
+    @property
+    def r_lead_ohm(self) -> float:
+        return self.lead_ns * 1e-9 / (self.c_f_pf * 1e-12)
+
+
+@dataclass(frozen=True)
+class SenseNetwork:
+    r_kohm: float              # each averaging part
+    c_w_um: float              # the MiM across it
+    c_l_um: float
 
 
 @dataclass(frozen=True)
@@ -74,7 +87,9 @@ class Choices:
     rz_gm2: float
     x_v: float
     margin_mv: float
+    cm_excursion_mv: float
     roles: dict[str, Role]
+    sense_network: SenseNetwork
     load: Load
     mim_device: str
     mim_w_um: float
@@ -123,11 +138,16 @@ def choices(data: dict) -> Choices:
         if polarity[name] != want:
             raise OpampError(f"[opamp.{name}] needs a {want}fet, not {roles[name].device}")
     load_section = _table(data, "opamp_load", "opamp_load")
-    load = Load(*(_number(load_section, "[opamp_load]", k, 1e-3, 1e6) for k in LOAD_KEYS))
+    load = Load(*(_number(load_section, "[opamp_load]", k, 0 if k == "lead_ns" else 1e-3, 1e6) for k in LOAD_KEYS))
+    network_section = _table(amp, "sense_network", "opamp.sense_network")
+    network = SenseNetwork(_number(network_section, "[opamp.sense_network]", "r_kohm", 10, 1e5),
+                           *(_number(network_section, "[opamp.sense_network]", k, 2, 100) for k in SENSE_KEYS[1:]))
     mim = _table(data, "mim", "mim")
     c = Choices(**currents, gbw_ratio=_number(amp, "[opamp]", "gbw_ratio", 10, 1000),
                 rz_gm2=_number(amp, "[opamp]", "rz_gm2", 0, 5), x_v=_number(amp, "[opamp]", "x_v", 0.1, 0.6),
-                margin_mv=_number(amp, "[opamp]", "margin_mv", 0, 300), roles=roles, load=load,
+                margin_mv=_number(amp, "[opamp]", "margin_mv", 0, 300),
+                cm_excursion_mv=_number(amp, "[opamp]", "cm_excursion_mv", 0, 100), roles=roles,
+                sense_network=network, load=load,
                 mim_device=_mim_device(mim), mim_w_um=_number(mim, "[mim]", "unit_w_um", 2, 30),
                 mim_l_um=_number(mim, "[mim]", "unit_l_um", 2, 30))
     for key in ("ibias_ua", "tail_ua", "out_ua", "sense_ua", "cascode_bias_ua"):
@@ -202,6 +222,9 @@ class Sizes:
     mim_device: str
     mim_w_um: float
     mim_l_um: float
+    r_avg_l_um: float          # each averaging part of the CM sense
+    c_avg_w_um: float          # the MiM across it
+    c_avg_l_um: float
 
 
 def _lookup_vds(v: float) -> float:
@@ -286,8 +309,9 @@ def size(c: Choices, folder: Path = gmid.TABLES, spread: dict[str, float] | None
     # the cascode gate sits x_v above a replica of the cascode, across a poly part: I R_b follows
     # T / R_ref x R_b, so x rises with temperature as the loads' VDSAT does, and the poly cancels
     r_b_l_um = poly_length(c.x_v / (c.cascode_bias_ua * 1e-6))
+    net = c.sense_network
     partial = Sizes(devices, 1, None, r_b_l_um, vcm_v if vcm_v is not None else sum(VCM_RANGE_V) / 2,
-                    c.mim_device, c.mim_w_um, c.mim_l_um)
+                    c.mim_device, c.mim_w_um, c.mim_l_um, poly_length(net.r_kohm * 1e3), net.c_w_um, net.c_l_um)
     if vcm_v is None:
         ops = {k: operating_point(c, partial, k, spread, folder) for k in corner_names(spread)}
         vcm_v = choose_vcm(c, ops)[0]
@@ -328,6 +352,10 @@ def poly_ohm(l_um: float | None, corner: pdk.Corner) -> float:
 
 def c_c_farad(s: Sizes, corner: pdk.Corner) -> float:
     return s.c_c_units * mimchar.hand_unit_pf(s.mim_w_um, s.mim_l_um, corner.cap) * 1e-12
+
+
+def c_avg_farad(s: Sizes, corner: pdk.Corner) -> float:
+    return mimchar.hand_unit_pf(s.c_avg_w_um, s.c_avg_l_um, corner.cap) * 1e-12
 
 
 # CORNERS
@@ -448,10 +476,11 @@ def _operating_point(c: Choices, s: Sizes, corner: str, spread: dict[str, float]
 
 # HEADROOM
 
-def margins(op: OperatingPoint, vcm_v: float, band_v: float = VCM_BAND_V,
-            swing_v: float = SWING_V) -> dict[str, float]:
+def margins(op: OperatingPoint, vcm_v: float, band_v: float = VCM_BAND_V, swing_v: float = SWING_V,
+            excursion_v: float = 0.0) -> dict[str, float]:
     """Saturation margin (V) of each device that can leave saturation, at the worse end of the vcm
-    band and of the output swing. The node voltages other than vcm come from the operating point."""
+    band and of the output swing, the output CM moved by excursion_v. The sense gates see only the
+    averaged CM. The node voltages other than vcm come from the operating point."""
     g = {name: o.vgs_v for name, o in op.op.items()}
     sat = {name: o.vdsat_v for name, o in op.op.items()}
     n = op.nodes
@@ -464,10 +493,10 @@ def margins(op: OperatingPoint, vcm_v: float, band_v: float = VCM_BAND_V,
         "M1 input": (lo + g["M1"]) - n["o1"] - sat["M1"],
         "M9 cascode": n["o1"] - n["x"] - sat["M9"],
         "M11 load": n["x"] - sat["M11"],
-        "M5 output": (lo - swing_v) - sat["M5"],
-        "M7 output source": VDD_V - (hi + swing_v) - sat["M7"],
+        "M5 output": (lo - swing_v - excursion_v) - sat["M5"],
+        "M7 output source": VDD_V - (hi + swing_v + excursion_v) - sat["M7"],
         "M19 sense tail": VDD_V - (hi + vsg_full) - sat["M19"],
-        "M22 sense": (lo - swing_v + vsg_full) - n["cmv"] - sat["M22"],
+        "M22 sense": (lo - excursion_v + vsg_full) - n["cmv"] - sat["M22"],
         "M15 sense reference": (lo + g["M22"]) - n["o1"] - sat["M15"],
         "MB2 cascode bias source": VDD_V - n["vcb"] - sat["MB2"],
     }
@@ -495,7 +524,7 @@ def choose_vcm(c: Choices, ops: dict[str, OperatingPoint]) -> tuple[float, dict[
     (corner, device, margin) at each candidate."""
     table = {}
     for vcm in vcm_candidates():
-        per_corner = {k: worst(margins(op, vcm)) for k, op in ops.items()}
+        per_corner = {k: worst(margins(op, vcm, excursion_v=c.cm_excursion_mv / 1e3)) for k, op in ops.items()}
         corner, (dev, m) = min(per_corner.items(), key=lambda kv: kv[1][1])
         table[vcm] = (corner, dev, m)
     for vcm, (_, _, m) in table.items():
@@ -620,14 +649,17 @@ def model(c: Choices, s: Sizes, op: OperatingPoint) -> Model:
     load = c.load
     c_f, c_in = load.c_f_pf * 1e-12, load.c_in_pf * 1e-12
     r_f, r_in, r_out = load.r_f_kohm * 1e3, load.r_in_kohm * 1e3, load.r_out_kohm * 1e3
+    r_lead = load.r_lead_ohm
+    # the averaging network: the sense node is a virtual ground for the differential signal
+    r_avg, c_avg = poly_ohm(s.r_avg_l_um, corner), c_avg_farad(s, corner)
     gm1, gm2 = o["M1"].gm_s, o["M5"].gm_s
     g_cas = o["M9"].gds_s * o["M11"].gds_s / (o["M9"].gm_s + o["M9"].gmb_s)
     r1 = 1 / (o["M1"].gds_s + g_cas + 2 * o["M15"].gds_s)
     c1 = o["M5"].cgs_f + o["M1"].cdd_f + o["M9"].cdd_f + 2 * o["M15"].cdd_f
     c_in_all = c_in + o["M1"].cgg_f
     c_net = c_f * c_in_all / (c_f + c_in_all)
-    r2 = 1 / (o["M5"].gds_s + o["M7"].gds_s + 1 / r_out + 1 / (r_f + r_in))
-    c2 = o["M5"].cdd_f + o["M7"].cdd_f + o["M22"].cgg_f + load.c_out_pf * 1e-12 + c_net
+    r2 = 1 / (o["M5"].gds_s + o["M7"].gds_s + 1 / r_out + 1 / (r_f + r_in) + 1 / r_avg)
+    c2 = o["M5"].cdd_f + o["M7"].cdd_f + c_avg + load.c_out_pf * 1e-12 + c_net
     c_c = c_c_farad(s, corner) + o["M5"].cgd_f
     r_z = poly_ohm(s.r_z_l_um, corner)
     a, b, cc, d, tau_z = coefficients(gm1, gm2, r1, r2, c1, c2, c_c, r_z)
@@ -636,19 +668,23 @@ def model(c: Choices, s: Sizes, op: OperatingPoint) -> Model:
     f = FREQ_HZ
     amp = gain(a, b, cc, d, tau_z, f)
     w = 2 * math.pi * f
-    z_f = r_f / (1 + 1j * w * r_f * c_f)
+    z_lead = r_lead + 1 / (1j * w * c_f)
+    z_f = r_f * z_lead / (r_f + z_lead)
     z_in = r_in / (1 + 1j * w * r_in * c_in_all)
     beta = z_in / (z_in + z_f)
     gbw, _ = crossing(f, amp)
     _, pm_diff = crossing(f, amp * beta)
 
-    # CM loop: the sense pairs inject into the first-stage outputs directly and, through the diode
-    # M26 and the loads M11, M12, by their gates
+    # CM loop: the averaging network's pole with the sense gates and its zero, then the sense pairs,
+    # which inject into the first-stage outputs directly and, through the diode M26 and the loads
+    # M11, M12, by their gates
+    c_gates = 2 * o["M22"].cgg_f
+    h_avg = (1 + 1j * w * r_avg * c_avg) / (1 + 1j * w * r_avg * (c_avg + c_gates / 2))
     g_s = o["M22"].gm_s
     mirror = o["M11"].gm_s / o["M26"].gm_s
     c_cmv = o["M26"].cgg_f + 2 * o["M11"].cgg_f + 2 * o["M22"].cdd_f
     g_cm = g_s * (0.5 + mirror / (1 + 1j * w * c_cmv / o["M26"].gm_s))
-    t_cm = g_cm / gm1 * amp
+    t_cm = g_cm / gm1 * amp * h_avg
     ugf_cm, pm_cm = crossing(f, t_cm)
 
     fn = NOISE_HZ
@@ -683,7 +719,8 @@ def write_sizes(c: Choices, s: Sizes, path: Path = SIZES) -> Path:
              "[opamp]", f"vcm_v = {s.vcm_v:.3f}", f"c_c_units = {s.c_c_units}",
              f'mim_device = "{s.mim_device}"', f"mim_w_um = {s.mim_w_um:g}", f"mim_l_um = {s.mim_l_um:g}",
              f'r_z_device = "{POLY_DEVICE}"', f"r_z_w_um = {POLY_W_UM:g}",
-             f"r_z_l_um = {s.r_z_l_um if s.r_z_l_um is not None else 0:g}", f"r_b_l_um = {s.r_b_l_um:g}", ""]
+             f"r_z_l_um = {s.r_z_l_um if s.r_z_l_um is not None else 0:g}", f"r_b_l_um = {s.r_b_l_um:g}",
+             f"r_avg_l_um = {s.r_avg_l_um:g}", f"c_avg_w_um = {s.c_avg_w_um:g}", f"c_avg_l_um = {s.c_avg_l_um:g}", ""]
     for name, dev in s.devices.items():
         lines += [f"[opamp.devices.{name}]", f'role = "{dev.role}"', f'device = "{dev.device}"',
                   f"w_um = {dev.w_um:.2f}", f"l_um = {dev.l_um:g}", f"nf = {dev.nf}", f"i_ua = {dev.i_ua:g}", ""]
@@ -728,7 +765,9 @@ def read_sizes(path: Path = SIZES) -> Sizes:
         raise OpampError(f"{where} (mim_device {amp.get('mim_device')!r})")
     l_z = _positive(amp, "r_z_l_um", where, zero=True)
     return Sizes(devices, units, l_z if l_z > 0 else None, _positive(amp, "r_b_l_um", where), float(vcm),
-                 amp["mim_device"], _positive(amp, "mim_w_um", where), _positive(amp, "mim_l_um", where))
+                 amp["mim_device"], _positive(amp, "mim_w_um", where), _positive(amp, "mim_l_um", where),
+                 _positive(amp, "r_avg_l_um", where), _positive(amp, "c_avg_w_um", where),
+                 _positive(amp, "c_avg_l_um", where))
 
 
 # REPORT
@@ -743,7 +782,7 @@ def report(c: Choices, s: Sizes, spread: dict[str, float], folder: Path = gmid.T
            f"C_C {s.c_c_units} MiM units ({c_c_farad(s, corner_by_name('tt')) * 1e12:.2f} pF at tt), "
            f"R_Z {poly_ohm(s.r_z_l_um, corner_by_name('tt')) / 1e3:.2f} kOhm at tt (L {s.r_z_l_um} um)"]
     out.append("margins (mV) at the chosen vcm:")
-    rows = {k: margins(op, s.vcm_v) for k, op in ops.items()}
+    rows = {k: margins(op, s.vcm_v, excursion_v=c.cm_excursion_mv / 1e3) for k, op in ops.items()}
     devices = list(next(iter(rows.values())))
     out.append(f"  {'device':26s}" + "".join(f"{k:>16s}" for k in names))
     for dev in devices:

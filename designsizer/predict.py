@@ -82,22 +82,22 @@ def case_sizes(case: Case, sizes: opamp.Sizes, gm2_tt: float) -> opamp.Sizes:
 # DECKS
 
 def cm_break(netlist: str) -> str:
-    """The op-amp with the CMFB sense gates (XM22, XM23) on ports of their own, gsp and gsn, as the
-    loop bench of the filter breaks them on the flat netlist."""
+    """The op-amp with the CMFB sense gates (XM22, XM23) on ports of their own, gsp and gsn, and the
+    averaging network's node cms on a port, as the loop bench of the filter breaks them on the flat
+    netlist. Both gates see cms, so the two breaks carry one loop."""
     out = []
     found = {"subckt": 0, "XM22": 0, "XM23": 0}
     for line in netlist.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "ds_fd_opamp"]:
-            line = line.replace("ds_fd_opamp", "ds_fd_opamp_cmbreak", 1) + " gsp gsn"
+            line = line.replace("ds_fd_opamp", "ds_fd_opamp_cmbreak", 1) + " gsp gsn cms"
             found["subckt"] += 1
         elif words[:1] == [".ends"]:
             line = ".ends ds_fd_opamp_cmbreak"
         elif words[:1] in (["XM22"], ["XM23"]):
             gate = "gsp" if words[0] == "XM22" else "gsn"
-            expected = "outp" if words[0] == "XM22" else "outn"
-            if len(words) < 5 or words[2] != expected:
-                raise PredictError(f"{words[0]}'s gate is not {expected}: {line!r}")
+            if len(words) < 5 or words[2] != "cms":
+                raise PredictError(f"{words[0]}'s gate is not cms: {line!r}")
             words[2] = gate
             line = " ".join(words)
             found[words[0]] += 1
@@ -108,13 +108,26 @@ def cm_break(netlist: str) -> str:
     return "\n".join(out) + "\n"
 
 
+# the model's nodes: the op-amp's own nodes that start at their value
+START_NODES = {"o1": ("o1p", "o1n", "zp", "zn"), "tail": ("tail",), "t0": ("t0",), "x": ("xp", "xn"),
+               "cmv": ("cmv",), "vcb": ("vcb",), "ts": ("ta", "tb")}
+
+
+def start(nodes: dict[str, float]) -> str:
+    """Nodesets of the op-amp's inner nodes (instance XA) at the model's node voltages from vss."""
+    missing = [k for k in START_NODES if k not in nodes]
+    if missing:
+        raise PredictError(f"the model's operating point lacks {', '.join(missing)}")
+    return " ".join(f"v(xa.{name})={nodes[k]:.4f}" for k, names in START_NODES.items() for name in names)
+
+
 def _common(c: opamp.Choices, s: opamp.Sizes, corner: pdk.Corner, case: str, netlist: Path,
-            spread: dict[str, float]) -> dict:
+            spread: dict[str, float], nodes: dict[str, float]) -> dict:
     load = c.load
-    return {"corner": corner.name, "case": case, "corner_header": pdk.corner_header(corner).rstrip("\n"),
+    return {"start": start(nodes),"corner": corner.name, "case": case, "corner_header": pdk.corner_header(corner).rstrip("\n"),
             "netlist": netlist.resolve(), "vcm_v": f"{s.vcm_v:g}",
             "ibias_a": f"{c.ibias_ua * spread[corner.name] * 1e-6:.6g}",
-            "c_f": f"{load.c_f_pf:g}p", "r_f": f"{load.r_f_kohm:g}k", "r_in": f"{load.r_in_kohm:g}k",
+            "c_f": f"{load.c_f_pf:g}p", "r_lead": f"{load.r_lead_ohm:.6g}", "r_f": f"{load.r_f_kohm:g}k", "r_in": f"{load.r_in_kohm:g}k",
             "c_in": f"{load.c_in_pf:g}p", "r_out": f"{load.r_out_kohm:g}k", "c_out": f"{load.c_out_pf:g}p"}
 
 
@@ -122,11 +135,11 @@ def loop_deck(common: dict, loop: str) -> str:
     if not LOOP_BENCH.is_file():
         raise PredictError(f"bench template {LOOP_BENCH} is missing")
     if loop == "diff":
-        nodes = {"ap": "vgp", "an": "vgn", "bp": "gp", "bn": "gn", "phase": "180", "combine": "-",
+        nodes = {"ap": "vgp", "an": "vgn", "bp": "gp", "bn": "gn", "phase": "180", "combine": "-", "cms": "xa.cms",
                  "amplifier": "XA gp gn outp outn vcm ibias vdd 0 ds_fd_opamp"}
     elif loop == "cm":
-        nodes = {"ap": "outp", "an": "outn", "bp": "gsp", "bn": "gsn", "phase": "0", "combine": "+",
-                 "amplifier": "XA vgp vgn outp outn vcm ibias vdd 0 gsp gsn ds_fd_opamp_cmbreak"}
+        nodes = {"ap": "cms", "an": "cms", "bp": "gsp", "bn": "gsn", "phase": "0", "combine": "+", "cms": "cms",
+                 "amplifier": "XA vgp vgn outp outn vcm ibias vdd 0 gsp gsn cms ds_fd_opamp_cmbreak"}
     else:
         raise PredictError(f"unknown loop {loop!r}")
     fields = dict(common, loop="differential" if loop == "diff" else "common-mode", points=LOOP_POINTS,
@@ -286,9 +299,13 @@ def run(run_root: Path = RUN_ROOT, case_folder: Path = CASES, workers: int | Non
             netlist.write_text(text)
             cm_netlist = run_dir / "ds_fd_opamp_cmbreak.spice"
             cm_netlist.write_text(cm_break(text))
-            jobs.append((loop_deck(_common(c, s, corner, case.name, netlist, spread), "diff"), run_dir / "diff", "loop"))
-            jobs.append((loop_deck(_common(c, s, corner, case.name, cm_netlist, spread), "cm"), run_dir / "cm", "loop"))
-            jobs.append((noise_deck(_common(c, s, corner, case.name, netlist, spread)), run_dir / "noise", "noise"))
+            nodes = opamp.operating_point(c, s, name, spread).nodes
+            jobs.append((loop_deck(_common(c, s, corner, case.name, netlist, spread, nodes), "diff"), run_dir / "diff",
+                         "loop"))
+            jobs.append((loop_deck(_common(c, s, corner, case.name, cm_netlist, spread, nodes), "cm"), run_dir / "cm",
+                         "loop"))
+            jobs.append((noise_deck(_common(c, s, corner, case.name, netlist, spread, nodes)), run_dir / "noise",
+                         "noise"))
             plan.append((case, name, s, run_dir))
     try:
         spice.run_many(jobs, workers)

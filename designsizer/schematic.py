@@ -61,7 +61,7 @@ OPAMP_NODES = {
     "M5": ("outp", "o1p", "vss", "vss"), "M6": ("outn", "o1n", "vss", "vss"),
     "M7": ("outp", "ibias", "vdd", "vdd"), "M8": ("outn", "ibias", "vdd", "vdd"),
     "M19": ("ta", "ibias", "vdd", "vdd"), "M20": ("tb", "ibias", "vdd", "vdd"),
-    "M22": ("cmv", "outp", "ta", "ta"), "M23": ("cmv", "outn", "tb", "tb"),
+    "M22": ("cmv", "cms", "ta", "ta"), "M23": ("cmv", "cms", "tb", "tb"),
     "M15": ("o1p", "vcm", "ta", "ta"), "M16": ("o1n", "vcm", "ta", "ta"),
     "M17": ("o1p", "vcm", "tb", "tb"), "M18": ("o1n", "vcm", "tb", "tb"),
     "M26": ("cmv", "cmv", "vss", "vss"),
@@ -71,8 +71,9 @@ OPAMP_GROUPS = (
      ("MB1", "MB2", "MB3")),
     ("first stage: PMOS pair with its tail cascoded from vcm, cascoded NMOS load", ("M0", "M3", "M1", "M2", "M9", "M10", "M11", "M12")),
     ("second stage", ("M5", "M6", "M7", "M8")),
-    ("CMFB: the sense pairs' output sides feed the load gates through M26, their reference sides "
-     "the first-stage outputs", ("M19", "M20", "M22", "M23", "M15", "M16", "M17", "M18", "M26")),
+    ("CMFB: both sense pairs see the outputs' average at cms; their output sides feed the load gates "
+     "through M26, their reference sides the first-stage outputs",
+     ("M19", "M20", "M22", "M23", "M15", "M16", "M17", "M18", "M26")),
 )
 OPAMP_PORTS = "inp inn outp outn vcm ibias vdd vss"
 
@@ -94,6 +95,12 @@ def fd_opamp(sizes, source: str = "designs/filter/sizes.toml") -> str:
             lines.append(f"X{name} {d} {g} {s} {b} {dev.device} W={dev.w_um:.2f} L={dev.l_um:g} nf={dev.nf} "
                          f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g} m=1")
     lines.append(f"XRB sb vss vss sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L={sizes.r_b_l_um:g} mult=1 m=1")
+    lines.append("* CM sense: an averaging part from each output to cms, a MiM across each, its bottom plate at the output")
+    for side in ("p", "n"):
+        lines.append(f"XRA{side} out{side} cms vss sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L={sizes.r_avg_l_um:g} "
+                     "mult=1 m=1")
+        lines.append(f"XCA{side} cms out{side} {sizes.mim_device} W={sizes.c_avg_w_um:g} L={sizes.c_avg_l_um:g} "
+                     "MF=1 m=1")
     lines.append("* compensation")
     for side in ("p", "n"):
         top = f"o1{side}"

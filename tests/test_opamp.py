@@ -84,7 +84,14 @@ def test_committed_design_gives_its_choices(committed, chosen):
         assert chosen.roles[role] == opamp.Role(amp[role]["device"], amp[role]["l_um"], amp[role]["gm_id"]), role
     for key in opamp.LOAD_KEYS:
         assert getattr(chosen.load, key) == committed["opamp_load"][key], key
+    for key in opamp.SENSE_KEYS:
+        assert getattr(chosen.sense_network, key) == amp["sense_network"][key], key
+    assert chosen.load.r_lead_ohm == pytest.approx(amp_load_lead_ohm(committed["opamp_load"]))
     assert chosen.mim_device == committed["mim"]["device"]
+
+
+def amp_load_lead_ohm(load):
+    return load["lead_ns"] * 1e-9 / (load["c_f_pf"] * 1e-12)
 
 
 @pytest.mark.parametrize("path, message", [
@@ -93,7 +100,12 @@ def test_committed_design_gives_its_choices(committed, chosen):
     (("opamp", "input", "gm_id"), "lacks \\[opamp.input\\] gm_id"),
     (("opamp", "out", "device"), "\\[opamp.out\\] device None is not one of"),
     (("opamp", "sense"), "lacks \\[opamp.sense\\]"),
+    (("opamp", "cm_excursion_mv"), "lacks \\[opamp\\] cm_excursion_mv"),
+    (("opamp", "sense_network"), "lacks \\[opamp.sense_network\\]"),
+    (("opamp", "sense_network", "r_kohm"), "lacks \\[opamp.sense_network\\] r_kohm"),
+    (("opamp", "sense_network", "c_w_um"), "lacks \\[opamp.sense_network\\] c_w_um"),
     (("opamp_load", "c_f_pf"), "lacks \\[opamp_load\\] c_f_pf"),
+    (("opamp_load", "lead_ns"), "lacks \\[opamp_load\\] lead_ns"),
     (("opamp_load",), "lacks \\[opamp_load\\]"),
     (("mim", "unit_w_um"), "lacks \\[mim\\] unit_w_um"),
 ])
@@ -304,6 +316,10 @@ def test_missing_sizes_fail(tmp_path):
     (lambda t: edit_line(t, "vcm_v", "vcm_v = 0.451"), "vcm_v 0.451 is out of range"),
     (lambda t: edit_line(t, "vcm_v", "vcm_v = nan"), "vcm_v nan is out of range"),
     (lambda t: edit_line(t, "r_b_l_um", ""), "\\[opamp\\] is garbled"),
+    (lambda t: edit_line(t, "r_avg_l_um", ""), "\\[opamp\\] is garbled .*r_avg_l_um"),
+    (lambda t: edit_line(t, "r_avg_l_um", "r_avg_l_um = 0"), "\\[opamp\\] is garbled .*r_avg_l_um"),
+    (lambda t: edit_line(t, "c_avg_w_um", "c_avg_w_um = nan"), "\\[opamp\\] is garbled .*c_avg_w_um"),
+    (lambda t: edit_line(t, "c_avg_l_um", 'c_avg_l_um = "16"'), "\\[opamp\\] is garbled .*c_avg_l_um"),
     (lambda t: t.replace("[opamp]\n", "[opamp\n", 1), "sizes file .* is garbled"),
 ])
 def test_garbled_sizes_fail(tmp_path, edit, message):
@@ -507,8 +523,19 @@ def test_margins_by_hand(base, names, chosen):
     assert found["M5 output"] == (0.37 - 0.03 - 0.15) - 0.07
     assert found["M0 tail"] == 1.8 - ((0.37 + 0.03) + 0.93) - 0.11
     assert found["M11 load"] == 0.28 - 0.09
-    assert found["M22 sense"] == ((0.37 - 0.03) - 0.15 + (0.74 + (0.74 - 0.68))) - 0.55 - 0.06
+    # the sense gates see the averaged CM, never the swing
+    assert found["M22 sense"] == ((0.37 - 0.03) + (0.74 + (0.74 - 0.68))) - 0.55 - 0.06
     assert len(found) == 11
+
+
+def test_cm_excursion_costs_the_output_devices_and_the_sense(base, names):
+    op = point(base, names, vgs={"M3": 0.93, "M22": 0.74, "M15": 0.68},
+               vdsat={"M0": 0.11, "M5": 0.07, "M7": 0.1, "M11": 0.09, "M22": 0.06}, nodes={"x": 0.28, "cmv": 0.55})
+    still = opamp.margins(op, 0.37)
+    moved = opamp.margins(op, 0.37, excursion_v=0.004)
+    for name in ("M5 output", "M7 output source", "M22 sense"):
+        assert moved[name] == pytest.approx(still[name] - 0.004, abs=1e-12)
+    assert moved["M0 tail"] == still["M0 tail"]
 
 
 def test_vcm_candidates():
@@ -536,7 +563,7 @@ def limited(base, names, name, kind, amount):
 @pytest.mark.parametrize("order", [1, -1])
 def test_lowest_vcm_with_the_margin(base, names, chosen, corners, vcm, corner, device, margin, below, order):
     ops = {name: limited(base, names, name, *spec) for name, spec in list(corners.items())[::order]}
-    found, table = opamp.choose_vcm(dataclasses.replace(chosen, margin_mv=50.0), ops)
+    found, table = opamp.choose_vcm(dataclasses.replace(chosen, margin_mv=50.0, cm_excursion_mv=0.0), ops)
     assert found == vcm
     assert table[vcm][:2] == (corner, device)
     assert table[vcm][2] == pytest.approx(margin, abs=1e-9)
@@ -553,7 +580,18 @@ def test_no_vcm_with_the_margin_names_the_best(base, names, chosen, order):
     ops = dict([("A", squeezed), ("B", point(base, names, "B"))][::order])
     with pytest.raises(opamp.OpampError, match="leaves 200 mV of margin; the best is 0.425 V with 141 mV "
                                                "\\(M0 tail at A\\)"):
-        opamp.choose_vcm(dataclasses.replace(chosen, margin_mv=200.0), ops)
+        opamp.choose_vcm(dataclasses.replace(chosen, margin_mv=200.0, cm_excursion_mv=0.0), ops)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cm_excursion_raises_the_chosen_vcm(base, names, chosen, order):
+    # M5 output needs vcm - 0.18 - 0.098 - excursion >= 0.05
+    ops = {name: limited(base, names, name, "output", vdsat) for name, vdsat in
+           [("A", 0.098), ("B", 0.088)][::order]}
+    still, _ = opamp.choose_vcm(dataclasses.replace(chosen, margin_mv=50.0, cm_excursion_mv=0.0), ops)
+    moved, table = opamp.choose_vcm(dataclasses.replace(chosen, margin_mv=50.0, cm_excursion_mv=5.0), ops)
+    assert (still, moved) == (0.33, 0.335)
+    assert table[moved][:2] == ("A", "M5 output")
 
 
 # CURRENT

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from designsizer import design, opamp, predict, schematic
+from designsizer import design, opamp, predict, schematic, spice
 
 PREDICTED = {"gbw_hz": 8e5, "pm_diff_deg": 75.0, "pm_cm_deg": 69.0, "noise_uvrms": 5.2, "idd_ua": 32.0}
 NODES = {"o1": 0.65, "tail": 1.2, "t0": 1.5, "x": 0.3, "cmv": 0.65, "vcb": 1.0, "ts": 1.1}
@@ -217,11 +217,14 @@ def netlist():
 def test_cm_break_moves_the_sense_gates(netlist):
     broken = predict.cm_break(netlist).splitlines()
     assert [line for line in broken if line.startswith(".subckt")] == \
-        [f".subckt ds_fd_opamp_cmbreak {schematic.OPAMP_PORTS} gsp gsn"]
+        [f".subckt ds_fd_opamp_cmbreak {schematic.OPAMP_PORTS} gsp gsn cms"]
     assert broken[-1] == ".ends ds_fd_opamp_cmbreak"
     assert [line.split()[:5] for line in broken if line.split()[:1] in (["XM22"], ["XM23"])] == \
         [["XM22", "cmv", "gsp", "ta", "ta"], ["XM23", "cmv", "gsn", "tb", "tb"]]
     assert sum(1 for line in broken if " gsp " in f" {line} ") == 2
+    # the averaging network still ends at cms, now a port of its own
+    assert [line.split()[:3] for line in broken if line.split()[:1] in (["XRAp"], ["XRAn"])] == \
+        [["XRAp", "outp", "cms"], ["XRAn", "outn", "cms"]]
 
 
 def without(netlist, name):
@@ -236,16 +239,29 @@ def cut(netlist, name, words):
 @pytest.mark.parametrize("edit, message", [
     (lambda n: without(n, "XM22"), "no single XM22 to break"),
     (lambda n: without(n, "XM23"), "no single XM23 to break"),
-    (lambda n: n.replace("XM22 cmv outp ", "XM22 cmv outn "), "XM22's gate is not outp"),
-    (lambda n: n.replace("XM23 cmv outn ", "XM23 cmv vcm "), "XM23's gate is not outn"),
-    (lambda n: cut(n, "XM22", 4), "XM22's gate is not outp"),
-    (lambda n: cut(n, "XM23", 2), "XM23's gate is not outn"),
-    (lambda n: n.replace(".ends", "XM22 cmv outp ta ta sky130_fd_pr__pfet_01v8 W=1 L=4\n.ends"), "no single XM22"),
+    (lambda n: n.replace("XM22 cmv cms ", "XM22 cmv outp "), "XM22's gate is not cms"),
+    (lambda n: n.replace("XM23 cmv cms ", "XM23 cmv vcm "), "XM23's gate is not cms"),
+    (lambda n: cut(n, "XM22", 4), "XM22's gate is not cms"),
+    (lambda n: cut(n, "XM23", 2), "XM23's gate is not cms"),
+    (lambda n: n.replace(".ends", "XM22 cmv cms ta ta sky130_fd_pr__pfet_01v8 W=1 L=4\n.ends"), "no single XM22"),
     (lambda n: n.replace(".subckt ds_fd_opamp ", ".subckt ds_other "), "no single subckt"),
 ])
 def test_netlist_without_a_clean_sense_gate_fails(netlist, edit, message):
     with pytest.raises(predict.PredictError, match=message):
         predict.cm_break(edit(netlist))
+
+
+def test_start_sets_every_inner_node_at_the_model():
+    nodes = {"o1": 0.61, "tail": 1.02, "t0": 1.51, "x": 0.3, "cmv": 0.52, "vcb": 0.98, "ts": 1.4}
+    words = predict.start(nodes).split()
+    assert "v(xa.o1p)=0.6100" in words and "v(xa.zn)=0.6100" in words
+    assert "v(xa.ta)=1.4000" in words and "v(xa.tb)=1.4000" in words
+    assert len(words) == sum(len(v) for v in predict.START_NODES.values())
+
+
+def test_start_without_a_node_fails():
+    with pytest.raises(predict.PredictError, match="lacks cmv"):
+        predict.start({"o1": 0.61, "tail": 1.02, "t0": 1.51, "x": 0.3, "vcb": 0.98, "ts": 1.4})
 
 
 def test_unknown_loop_fails():
@@ -377,3 +393,44 @@ def test_missing_or_garbled_operating_point_fails(tmp_path):
     path.write_text(op_line(30e-6, 0.37, 0.37, extra=1))
     with pytest.raises(predict.PredictError, match="8 numbers, expected 6"):
         predict.settled(path, 0.37, 6)
+
+
+# THE FAULT tail_mirror_2x
+
+def doubled_tail(netlist: str) -> str:
+    """M0 drawn at twice its width and fingers, as the fault plants it in the shared cell."""
+    out, found = [], 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:1] == ["XM0"]:
+            fields = dict(w.split("=", 1) for w in words[6:])
+            fields["W"] = f"{2 * float(fields['W']):.2f}"
+            fields["nf"] = str(2 * int(fields["nf"]))
+            line = " ".join(words[:6] + [f"{k}={v}" for k, v in fields.items()])
+            found += 1
+        out.append(line)
+    assert found == 1
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.parametrize("corner", ["ff_hot_rclow"])
+def test_doubled_tail_raises_the_supply_current(tmp_path, corner):
+    """The doubled tail's current must flow: idd rises by about the tail current at that corner. The
+    faulty op-amp's output CM leaves vcm (0.20 V against 0.375 V at ff_hot_rclow), because the CMFB
+    diode cannot carry enough current to sink it, so its operating point is read as it is."""
+    chosen = opamp.choices(design.load())
+    sizes = opamp.read_sizes()
+    spread = opamp.read_spread()
+    nodes = opamp.operating_point(chosen, sizes, corner, spread).nodes
+    text = schematic.fd_opamp(sizes)
+    idd = {}
+    for name, netlist in (("clean", text), ("fault", doubled_tail(text))):
+        run_dir = tmp_path / name
+        run_dir.mkdir()
+        path = run_dir / "ds_fd_opamp.spice"
+        path.write_text(netlist)
+        common = predict._common(chosen, sizes, opamp.corner_by_name(corner), name, path, spread, nodes)
+        spice.run(predict.noise_deck(common), run_dir, "noise")
+        idd[name] = spice.read_table(run_dir / "op.txt", 6)[0][1] * 1e6
+    tail_ua = chosen.tail_ua * spread[corner]
+    assert idd["fault"] - idd["clean"] == pytest.approx(tail_ua, rel=0.1)

@@ -32,3 +32,17 @@ def test_array_counts_active_and_dummy_units():
     assert count(text, "XC", ["top", "bot"]) == 4 and count(text, "XD", ["vss", "vss"]) == 12
     text = schematic.mim_array(DATA["mim"], {"cols": 2, "rows": 1, "dummy_rings": 0})
     assert count(text, "XC", ["top", "bot"]) == 2 and count(text, "XD", ["vss", "vss"]) == 0
+
+
+def test_opamp_senses_a_linear_average():
+    from designsizer import opamp
+    sizes = opamp.read_sizes()
+    lines = schematic.fd_opamp(sizes).splitlines()
+    words = {line.split()[0]: line.split() for line in lines if line.startswith("X")}
+    # no sense gate sees an output; each output reaches cms through a poly part with a MiM across it
+    assert words["XM22"][2] == words["XM23"][2] == "cms"
+    assert words["XRAp"][1:4] == ["outp", "cms", "vss"] and words["XRAn"][1:4] == ["outn", "cms", "vss"]
+    assert words["XCAp"][1:3] == ["cms", "outp"] and words["XCAn"][1:3] == ["cms", "outn"]
+    assert f"L={sizes.r_avg_l_um:g}" in words["XRAp"] and f"W={sizes.c_avg_w_um:g}" in words["XCAn"]
+    gates = [w[2] for name, w in words.items() if name.startswith("XM")]
+    assert "outp" not in gates and "outn" not in gates
