@@ -1,4 +1,5 @@
 import math
+import os
 import re
 
 import numpy as np
@@ -370,13 +371,25 @@ def test_unknown_corner_fails(tmp_path):
         L.run(tmp_path, 1, corners=["nocorner"])
 
 
-# BENCHES AT TT
+# BENCHES AT EVERY CORNER
 
 @pytest.fixture(scope="module")
-def tt(tmp_path_factory):
+def every(tmp_path_factory):
     root = tmp_path_factory.mktemp("linearity")
-    (found,) = L.run(root, L.WORKERS, corners=["tt"])
+    return L.run(root, os.cpu_count()), root
+
+
+@pytest.fixture(scope="module")
+def tt(every):
+    rows, root = every
+    (found,) = [r for r in rows if r.corner == "tt"]
     return found, root / "tt"
+
+
+def test_every_corner_passes(every):
+    rows, _ = every
+    assert [r.corner for r in rows] == [c.name for c in opamp.corner_list()]
+    assert [(r.corner, r.failed) for r in rows if r.failed] == []
 
 
 def fourier(run_dir, tmp_path, name):
