@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/filter.toml
 
-.PHONY: all lock tables gmid-report bias-spread size predict opamp-doc netlists layout layout-views extract characterise mim study signoff test clean
+.PHONY: all lock tables gmid-report bias-spread size predict opamp-doc cm-loop netlists layout layout-views extract characterise mim study signoff test clean
 
 all: signoff
 
@@ -32,9 +32,18 @@ size:
 predict:
 	$(PYTHON) -m designsizer.cli predict
 
+# The op-amp's loops and CM step at both ends of the vcm band and of the supply, at every corner.
+cm-loop:
+	$(PYTHON) -m designsizer.cli cm-loop
+
 # The prediction check, then docs/opamp.md from the sizing and the check.
 opamp-doc:
 	$(PYTHON) -m designsizer.cli predict --doc
+
+# The op-amp's output CM ripple and the THD of an integrator of legs, against an ideal CM average.
+.PHONY: linearity
+linearity:
+	$(PYTHON) -m designsizer.cli linearity
 
 # Step 5: the cells' SPICE schematics, written apart from the layout, into build/cells
 # (signoff's rebuilt check holds the committed cells/*.spice to them).

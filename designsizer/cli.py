@@ -17,6 +17,9 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("size", help="step 2: the op-amp from the tables, its vcm and model: designs/filter/sizes.toml")
     p = sub.add_parser("predict", help="the prediction check of the op-amp model against ngspice")
     p.add_argument("--doc", action="store_true", help="also write docs/opamp.md")
+    q = sub.add_parser("linearity", help="the op-amp's output CM ripple and integrator THD at every corner")
+    q.add_argument("--netlist", help="an op-amp netlist file in place of the chosen op-amp (with --vcm)")
+    q.add_argument("--vcm", help="that netlist's vcm (V)")
     n = sub.add_parser("netlists", help="write the cells' SPICE schematics (step 5)")
     n.add_argument("--out", default=str(ROOT / "build" / "cells"))
     sub.add_parser("layout", help="draw every cell's layout into build/gds (step 6)")
@@ -26,6 +29,7 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "ds_rmos_leg.spice"))
     c.add_argument("--docs", default=str(ROOT / "docs"))
     sub.add_parser("mim", help="extracted MiM unit and array against the hand value, as a markdown table")
+    sub.add_parser("cm-loop", help="the op-amp's loops and CM step at the ends of the vcm band and of the supply")
     args = parser.parse_args(argv)
     if args.cmd == "tables":
         from . import gmid
@@ -42,6 +46,13 @@ def main(argv: list[str] | None = None) -> int:
     if args.cmd == "predict":
         from . import predict
         return predict.main(doc=args.doc)
+    if args.cmd == "linearity":
+        from . import linearity
+        options = []
+        for flag, value in (("--netlist", args.netlist), ("--vcm", args.vcm)):
+            if value is not None:
+                options += [flag, value]
+        return linearity.main(options)
     if args.cmd == "netlists":
         from . import schematic
         for p in schematic.write_all(Path(args.out)):
@@ -60,6 +71,9 @@ def main(argv: list[str] | None = None) -> int:
     elif args.cmd == "mim":
         from . import mimchar
         return mimchar.main()
+    elif args.cmd == "cm-loop":
+        from . import cmloop
+        return cmloop.main()
     return 0
 
 

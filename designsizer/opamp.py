@@ -440,7 +440,7 @@ def _biases(n: dict[str, float], vcm: float) -> tuple[dict[str, float], dict[str
            "M19": VDD_V - n["ts"], "M20": VDD_V - n["ts"], "M22": n["ts"] - n["cmv"], "M23": n["ts"] - n["cmv"],
            "M15": n["ts"] - n["o1"], "M16": n["ts"] - n["o1"], "M17": n["ts"] - n["o1"], "M18": n["ts"] - n["o1"],
            "M26": n["cmv"], "MB1": n["pb"], "MB2": VDD_V - n["vcb"], "MB3": n["vcb"] - n["x"]}
-    vsb = {"M9": n["x"], "M10": n["x"], "MB3": n["x"], "M3": VDD_V - n["t0"], "M1": n["t0"] - n["tail"], "M2": n["t0"] - n["tail"]}
+    vsb = {"M9": n["x"], "M10": n["x"], "MB3": n["x"], "M1": n["t0"] - n["tail"], "M2": n["t0"] - n["tail"]}
     return vds, vsb
 
 

@@ -55,7 +55,7 @@ def mim_array(mim: dict, arr: dict) -> str:
 OPAMP_NODES = {
     "MB1": ("ibias", "ibias", "vdd", "vdd"), "MB2": ("vcb", "ibias", "vdd", "vdd"),
     "MB3": ("vcb", "vcb", "sb", "vss"),
-    "M0": ("t0", "ibias", "vdd", "vdd"), "M3": ("tail", "vcm", "t0", "vdd"), "M1": ("o1p", "inp", "tail", "t0"), "M2": ("o1n", "inn", "tail", "t0"),
+    "M0": ("t0", "ibias", "vdd", "vdd"), "M3": ("tail", "vcm", "t0", "t0"), "M1": ("o1p", "inp", "tail", "t0"), "M2": ("o1n", "inn", "tail", "t0"),
     "M9": ("o1p", "vcb", "xp", "vss"), "M10": ("o1n", "vcb", "xn", "vss"),
     "M11": ("xp", "cmv", "vss", "vss"), "M12": ("xn", "cmv", "vss", "vss"),
     "M5": ("outp", "o1p", "vss", "vss"), "M6": ("outn", "o1n", "vss", "vss"),
