@@ -36,9 +36,9 @@ predict:
 cm-loop:
 	$(PYTHON) -m designsizer.cli cm-loop
 
-# The prediction check, then docs/opamp.md from the sizing and the check.
+# The prediction, linearity, CM loop and phase checks, then docs/opamp.md from the sizing and their runs.
 opamp-doc:
-	$(PYTHON) -m designsizer.cli predict --doc
+	$(PYTHON) -m designsizer.cli opamp-doc
 
 # The op-amp's output CM ripple and the THD of an integrator of legs, against an ideal CM average.
 .PHONY: linearity
@@ -73,6 +73,11 @@ mim: extract
 # The second review's shortest simulations: docs/study_second_review.md (schematic-level legs).
 study:
 	$(PYTHON) -m designsizer.study
+
+# The loaded integrator's phase error at 8, 10 and 12 kHz at every corner, with and without the lead.
+.PHONY: phase
+phase:
+	$(PYTHON) -m designsizer.cli phase
 
 signoff: layout netlists
 	$(SIGNOFF) run $(CONFIG)

@@ -15,8 +15,8 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("gmid-report", help="second-simulation check, headroom and plots of the tables: docs/gmid.md")
     sub.add_parser("bias-spread", help="the reference sketch's current at every corner: designs/filter/bias_spread.toml")
     sub.add_parser("size", help="step 2: the op-amp from the tables, its vcm and model: designs/filter/sizes.toml")
-    p = sub.add_parser("predict", help="the prediction check of the op-amp model against ngspice")
-    p.add_argument("--doc", action="store_true", help="also write docs/opamp.md")
+    sub.add_parser("predict", help="the prediction check of the op-amp model against ngspice")
+    sub.add_parser("opamp-doc", help="the op-amp's checks, then docs/opamp.md")
     q = sub.add_parser("linearity", help="the op-amp's output CM ripple and integrator THD at every corner")
     q.add_argument("--netlist", help="an op-amp netlist file in place of the chosen op-amp (with --vcm)")
     q.add_argument("--vcm", help="that netlist's vcm (V)")
@@ -29,6 +29,7 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "ds_rmos_leg.spice"))
     c.add_argument("--docs", default=str(ROOT / "docs"))
     sub.add_parser("mim", help="extracted MiM unit and array against the hand value, as a markdown table")
+    sub.add_parser("phase", help="the loaded integrator's phase error with and without the lead resistor")
     sub.add_parser("cm-loop", help="the op-amp's loops and CM step at the ends of the vcm band and of the supply")
     args = parser.parse_args(argv)
     if args.cmd == "tables":
@@ -45,7 +46,10 @@ def main(argv: list[str] | None = None) -> int:
         return opamp.main()
     if args.cmd == "predict":
         from . import predict
-        return predict.main(doc=args.doc)
+        return predict.main()
+    if args.cmd == "opamp-doc":
+        from . import opampdoc
+        return opampdoc.main()
     if args.cmd == "linearity":
         from . import linearity
         options = []
@@ -71,6 +75,9 @@ def main(argv: list[str] | None = None) -> int:
     elif args.cmd == "mim":
         from . import mimchar
         return mimchar.main()
+    elif args.cmd == "phase":
+        from . import phase
+        return phase.main()
     elif args.cmd == "cm-loop":
         from . import cmloop
         return cmloop.main()

@@ -220,7 +220,7 @@ def decks(c: opamp.Choices, sizes: opamp.Sizes, spread: dict[str, float], corner
     """The differential and CM loop decks of the loop bench and the step deck of one point."""
     try:
         nodes = start_nodes(opamp.operating_point(c, sizes, corner.name, spread).nodes, condition.vcm_shift_v)
-        common = predict._common(c, shifted(sizes, condition), corner, condition.name, netlist, spread, nodes)
+        common = predict.common(c, shifted(sizes, condition), corner, condition.name, netlist, spread, nodes)
         cm_common = dict(common, netlist=Path(cm_netlist).resolve())
         return {"diff": with_supply(predict.loop_deck(common, "diff"), condition.vdd_v),
                 "cm": with_supply(predict.loop_deck(cm_common, "cm"), condition.vdd_v),

@@ -1,15 +1,17 @@
 from __future__ import annotations
 
 import math
+import os
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, opamp, predict
+from . import ROOT, cmloop, design, linearity, opamp, phase, predict
 
 DOC = ROOT / "docs" / "opamp.md"
 GENERATOR = "designsizer/opampdoc.py (make opamp-doc)"
@@ -22,6 +24,20 @@ ROLE_TEXT = {
     "M15": "CM sense, vcm side", "M16": "CM sense, vcm side", "M17": "CM sense, vcm side",
     "M18": "CM sense, vcm side", "M26": "CMFB diode to the load gates",
 }
+PINS = (("inp, inn", "input", "the differential input, at the virtual grounds of the integrator"),
+        ("outp, outn", "output", "the differential output"),
+        ("vcm", "input", "the common-mode reference of the outputs and the tail cascode's gate"),
+        ("ibias", "bias", "the reference current, drawn out of the pin through the PMOS diode MB1"),
+        ("vdd, vss", "supply", "1.8 V and ground"))
+# The op-amp of commit 7153a71 (sense pairs gated by the outputs, vcm 0.370 V) through the linearity
+# benches once, in today's load: `python3 -m designsizer.cli linearity --netlist ... --vcm 0.370`,
+# 2026-12-24. Corner: (CM ripple at 2f mVpp, largest CM excursion mV, THD of the integrator of legs dB).
+OLD_OPAMP = {
+    "tt": (2.6246, 5.091, -54.61), "ss_cold_rchigh": (7.0009, 9.479, -44.90), "ff_hot_rclow": (1.3263, 3.969, -58.59),
+    "sf_hot": (2.6093, 5.658, -57.10), "fs_cold": (2.1132, 3.978, -52.58), "ss_hot_rchigh": (1.1411, 2.862, -63.28),
+    "ff_cold_rclow": (6.6532, 9.837, -43.33),
+}
+GBW_AIM_HZ = 5e6               # the ladder's ripple without the lead resistor needs about this
 SHOWN = ("MB1", "MB2", "MB3", "M0", "M3", "M1", "M9", "M11", "M5", "M7", "M19", "M22", "M15", "M26")
 
 
@@ -45,7 +61,67 @@ def noise_parts(c: opamp.Choices, s: opamp.Sizes, op: opamp.OperatingPoint) -> d
     return {k: math.sqrt(float(np.trapezoid(v, fn))) * 1e6 for k, v in groups.items()}
 
 
-def write(rows: list[predict.Row], predict_s: float, path: Path = DOC) -> Path:
+@dataclass(frozen=True)
+class Runs:
+    rows: list[predict.Row]
+    linearity: list[linearity.Row]
+    loops: list[cmloop.Point]
+    phase: phase.Result
+    seconds: dict[str, float]
+
+
+def run_all(workers: int | None = None) -> Runs:
+    """The prediction check, the linearity, CM loop and phase benches, each timed on its own."""
+    workers = workers or os.cpu_count()
+    seconds, found = {}, {}
+    for name, call in (("predict", lambda: predict.run(workers=workers)),
+                       ("linearity", lambda: linearity.run(workers=workers)),
+                       ("cm-loop", lambda: cmloop.run(workers=workers)),
+                       ("phase", lambda: phase.run(workers=workers))):
+        start = time.monotonic()
+        found[name] = call()
+        seconds[name] = time.monotonic() - start
+    return Runs(found["predict"], found["linearity"], found["cm-loop"], found["phase"], seconds)
+
+
+def failures(runs: Runs) -> list[str]:
+    bad = [f"prediction {r.case} {r.corner}: {', '.join(r.failed)}" for r in runs.rows if r.failed]
+    bad += [f"linearity {r.corner}: {', '.join(r.failed)}" for r in runs.linearity if r.failed]
+    bad += [f"CM loop {p.corner} {p.condition.name}: {'; '.join(cmloop.failures(p))}" for p in runs.loops
+            if cmloop.failures(p)]
+    return bad + [f"phase {b}" for b in phase.failures(runs.phase)]
+
+
+def sense_network(c: opamp.Choices, s: opamp.Sizes, op: opamp.OperatingPoint) -> dict[str, float]:
+    """The averaging network at a corner: its zero and pole with the sense gates, the share of the
+    output load it takes, and the output CM that a 1 % mismatch of its parts leaves under the swing."""
+    corner = opamp.corner_by_name(op.corner)
+    r = opamp.poly_ohm(s.r_avg_l_um, corner)
+    c_avg = opamp.c_avg_farad(s, corner)
+    c_gates = 2 * op.op["M22"].cgg_f
+    r_out = c.load.r_out_kohm * 1e3
+    return {"r_kohm": r / 1e3, "c_pf": c_avg * 1e12, "c_gates_pf": c_gates * 1e12,
+            "zero_khz": 1 / (2 * math.pi * r * c_avg) / 1e3,
+            "pole_khz": 1 / (2 * math.pi * r * (c_avg + c_gates / 2)) / 1e3,
+            "divider": c_avg / (c_avg + c_gates / 2),
+            "load_share": r_out / r,
+            "poly_um": 2 * s.r_avg_l_um, "mim_um2": 2 * s.c_avg_w_um * s.c_avg_l_um,
+            "c_c_um2": 2 * s.c_c_units * s.mim_w_um * s.mim_l_um,
+            "mismatch_mv": 0.01 / 4 * 2 * opamp.SWING_V * 1e3}
+
+
+def gbw_cost(c: opamp.Choices, spread: dict[str, float], gbw_hz: float) -> dict[str, float]:
+    """What a GBW of GBW_AIM_HZ at the slowest corner costs: g_m1 and g_m2 scale together at their
+    gm/ID, because C_C is already near the least that the second pole allows, so the tail and both
+    output branches scale by the same factor."""
+    scale = GBW_AIM_HZ / gbw_hz
+    extra_ua = (scale - 1) * (c.tail_ua + 2 * c.out_ua)
+    four = opamp.AMPLIFIERS * extra_ua * max(spread[k] for k in opamp.corner_names(spread))
+    return {"scale": scale, "extra_ua": extra_ua, "four_worst_ua": four}
+
+
+def write(runs: Runs, path: Path = DOC) -> Path:
+    rows = runs.rows
     c = opamp.choices(design.load())
     s = opamp.read_sizes()
     spread = opamp.read_spread()
@@ -60,9 +136,6 @@ def write(rows: list[predict.Row], predict_s: float, path: Path = DOC) -> Path:
     r_z_k = opamp.poly_ohm(s.r_z_l_um, opamp.corner_by_name("tt")) / 1e3
     r_b_k = opamp.poly_ohm(s.r_b_l_um, opamp.corner_by_name("tt")) / 1e3
     worst_vcm = vcm_table[s.vcm_v]
-    m_tt = models["tt"]
-    tail_loop = (c.load.r_in_kohm / (c.load.r_in_kohm + c.load.r_f_kohm) * tt.op["M0"].gds_s * m_tt.r1
-                 * m_tt.gm2 * m_tt.r2)
     node_worst_mv = max(abs(e) for r in rows for e in r.node_errors.values()) * 1e3
     idd_worst = max(abs(r.errors["idd_ua"]) for r in rows)
     cm = [(r.sim.vocm_v - s.vcm_v) * 1e3 for r in rows]
@@ -71,47 +144,81 @@ def write(rows: list[predict.Row], predict_s: float, path: Path = DOC) -> Path:
     zero_row, chosen_row = by_case[("rz_0", "tt")], by_case[(predict.CHOSEN, "tt")]
     z_ratio = zero_row.model.z1 / (2 * math.pi) / zero_row.model.gbw_hz
     pm_drop = chosen_row.simulated["pm_diff_deg"] - zero_row.simulated["pm_diff_deg"]
-    out = [f"<!-- Generated by {GENERATOR} from designs/filter/sizes.toml, the tables and the prediction check's "
-           "runs. -->",
+    net = sense_network(c, s, tt)
+    chosen = [r for r in rows if r.case == predict.CHOSEN]
+    pm_diff = [r.simulated["pm_diff_deg"] for r in chosen]
+    slowest = min(chosen, key=lambda r: r.simulated["gbw_hz"])
+    cost = gbw_cost(c, spread, slowest.simulated["gbw_hz"])
+    idd = opamp.idd_table(c, spread)
+    idd_top = max(idd.items(), key=lambda kv: kv[1]["idd_ua"])
+    crossing_corners = [k for k, row in idd.items() if row["fault_over_ua"] > 0]
+    rhp = [p for p in runs.loops if cmloop.complete(p) and p.cm.rhp]
+    rhp_corners = sorted({p.corner for p in rhp}, key=corners.index)
+    rhp_conditions = sorted({f"vdd {p.condition.vdd_v:g} V and vcm {p.vcm_v:.3f} V" for p in rhp})
+    loop_least, loop_name, loop_pm = cmloop.least_margin(runs.loops)
+    late = cmloop.slowest(runs.loops)
+    thd_worst = linearity.worst(runs.linearity)
+    widest = linearity.largest_excursion(runs.linearity)
+    noise_sim = {r.corner: r.simulated["noise_uvrms"] for r in chosen}
+    cm_least = min(p.cm.pm_deg for p in runs.loops if cmloop.complete(p))
+    old_ripple = [v[0] for v in OLD_OPAMP.values()]
+    new_ripple = [r.ripple.ripple_mv_pp * 1e3 for r in runs.linearity]
+    gained = {r.corner: OLD_OPAMP[r.corner][2] - r.thd.thd_db for r in runs.linearity if r.corner in OLD_OPAMP}
+    over_aim = [k for k, v in noise_sim.items() if v > 4.0]
+
+    out = [f"<!-- Generated by {GENERATOR} from designs/filter/sizes.toml, the tables and the runs of the "
+           "prediction, linearity, CM loop and phase checks. -->",
            "# Op-amp ds_fd_opamp",
            "",
            "The four integrators of the filter share one two-stage fully differential op-amp, drawn after the "
            "reference paper's section 3. A PMOS input pair drives a cascoded NMOS load, and NMOS common-source "
            "stages with PMOS sources drive the outputs. Each side is compensated by a Miller capacitor in series "
-           "with a nulling resistor near 1/g_m2. Two sense pairs compare each output with vcm. Their output "
-           "sides feed a diode (M26) whose voltage drives the load gates, which is the voltage CMFB. Their vcm "
-           "sides inject their current straight into the first-stage outputs, which is the current CMFB. Every "
-           "current is a mirror of the reference current that leaves through the PMOS diode at pin ibias.",
+           "with a nulling resistor. A poly part from each output to the node cms, with a MiM across it, forms "
+           "the outputs' average, and two sense pairs compare it with vcm. Their output sides feed a diode "
+           "(M26) whose voltage drives the load gates, which is the voltage CMFB. Their vcm sides inject their "
+           "current straight into the first-stage outputs, which is the current CMFB. Every current is a mirror "
+           "of the reference current that leaves through the PMOS diode at pin ibias.",
            "",
-           "We made three choices that the paper does not show, each for a reason found in the sizing.",
-           "",
-           "- The input pair is pfet_01v8_lvt with its well at the tail cascode's source. The body effect lifts "
-           f"its VSG to {tt.op['M1'].vgs_v:.2f} V at tt, so the pair stays saturated above the first-stage outputs, "
-           "and its flicker noise is lower than that of pfet_01v8.",
-           "- The tail is cascoded by M3, whose gate is at vcm. Without it, the virtual grounds' CM, which follows "
-           "the output CM through the integrator's resistors, moves the tail current through the tail's output "
-           f"conductance. That is a positive CM loop inside the CMFB loop, of gain {tail_loop:.0f} at tt "
-           "(R_in/(R_in + R_F) g_ds0 R_1 g_m2 R_2), and the return ratio at the CM sense gates then starts "
-           "negative.",
-           "- The cascode gate is a replica of the cascode (MB3, one of its fingers) over a poly part R_B. Its drop "
-           "follows T/R_ref times R_B, so the load's drain voltage rises with temperature as the load's VDSAT does, "
-           "and the poly spread cancels. A long-L diode, tried first in its place, did not follow the cascode's "
-           "VGS over temperature.",
-           "",
-           f"Pins: inp, inn, outp, outn, vcm, ibias (the reference current, {c.ibias_ua:g} uA at tt, drawn out of "
-           "the pin), vdd, vss. The schematic is cells/ds_fd_opamp.spice, written by `make netlists` from "
-           "designs/filter/sizes.toml, which `make size` writes from designs/filter/design.toml and the gm/ID "
-           "tables.",
-           "",
-           "## Sizes",
-           "",
-           f"Sizes and operating point at tt ({run}, from the tables). Devices of a pair or a group are alike, "
-           "so one of each is shown. Each device is whole fingers of a tabled width. I is the current that the "
-           "tables give at the gm/ID solved for the branch's current, which lies within about 2 % of it off "
-           "the grid.",
-           "",
-           "| instance | role | device | W (um) | L (um) | fingers | I at tt (uA) | gm/ID (1/V) | VGS (V) |",
-           "|---|---|---|---|---|---|---|---|---|"]
+           "| pin | kind | function |",
+           "|---|---|---|"]
+    out += [f"| {pin} | {kind} | {what} |" for pin, kind, what in PINS]
+    out += ["",
+            f"The reference current is {c.ibias_ua:g} uA at tt. The schematic is cells/ds_fd_opamp.spice, written "
+            "by `make netlists` from designs/filter/sizes.toml, which `make size` writes from "
+            "designs/filter/design.toml and the gm/ID tables.",
+            "",
+            "We made these choices, which the paper does not show, each for a reason found in the sizing or the "
+            "benches.",
+            "",
+            "- The input pair is pfet_01v8_lvt with its well at the tail cascode's source. The body effect lifts "
+            f"its VSG to {tt.op['M1'].vgs_v:.2f} V at tt, so the pair stays saturated above the first-stage "
+            "outputs, and its flicker noise is lower than that of pfet_01v8.",
+            "- The tail is cascoded by M3, whose gate is at vcm and whose body sits in the pair's well at its own "
+            "source. The virtual grounds' CM follows the output CM through the integrator's resistors and moves "
+            "the tail node, so the tail's output conductance closes a positive CM loop inside the CMFB loop. "
+            "With M3 at L 1 um and the loads and sense re-sized for noise, the CM return ratio at the sense gates "
+            "started negative at tt (a right-half-plane open-loop pole near 1 Hz). An ideal tail current or an "
+            "ideal M0 removed it, so M3 went to L 2 um at gm/ID 16. Its body at its source lowers its VSG, which "
+            "gives M0 70 to 100 mV more headroom.",
+            "- The cascode gate is a replica of the cascode (MB3, one of its fingers) over a poly part R_B. Its "
+            "drop follows T/R_ref times R_B, so the load's drain voltage rises with temperature as the load's "
+            "VDSAT does, and the poly spread cancels.",
+            "- The CM sense is linear (DR21). A sense pair whose gates see the outputs turns the +-0.15 V swing "
+            "into a 2f ripple on the output CM, which the triode tuning elements turn into HD3. The averaging "
+            "parts carry no DC current, and each has a MiM across it that keeps the CM loop's phase (DR26).",
+            f"- R_Z is {c.rz_gm2:g}/g_m2 at tt rather than 1/g_m2. The lead resistor in series with C_F and the "
+            "virtual ground's capacitance put a pole in the feedback factor, and the zero moved into the left "
+            "half-plane pays the phase back (DR27).",
+            "",
+            "## Sizes",
+            "",
+            f"Sizes and operating point at tt ({run}, from the tables). Devices of a pair or a group are alike, "
+            "so one of each is shown. Each device is whole fingers of a tabled width. I is the current that the "
+            "tables give at the gm/ID solved for the branch's current, which lies within about 2 % of it off "
+            "the grid.",
+            "",
+            "| instance | role | device | W (um) | L (um) | fingers | I at tt (uA) | gm/ID (1/V) | VGS (V) |",
+            "|---|---|---|---|---|---|---|---|---|"]
     for name in SHOWN:
         d, o = s.devices[name], tt.op[name]
         out.append(f"| {name} | {ROLE_TEXT[name]} | {short(d.device)} | {d.w_um:.2f} | {d.l_um:g} | {d.nf} | "
@@ -122,28 +229,54 @@ def write(rows: list[predict.Row], predict_s: float, path: Path = DOC) -> Path:
             f"with the integrator load. R_Z is res_xhigh_po_0p35 of L {s.r_z_l_um:g} um ({r_z_k:.2f} kOhm at tt, "
             f"{c.rz_gm2:g}/g_m2 at tt). R_B is res_xhigh_po_0p35 of L {s.r_b_l_um:g} um ({r_b_k:.1f} kOhm at tt).",
             "",
-            "The integrator that each side drives is taken from design.toml's [opamp_load] until step 3 supplies "
-            f"it: C_F {c.load.c_f_pf:g} pF with R_F {c.load.r_f_kohm:g} kOhm across it, {c.load.r_in_kohm:g} kOhm "
-            f"from the virtual ground to vcm, {c.load.r_out_kohm:g} kOhm from the output to vcm, and {c.load.c_in_pf:g} "
-            f"and {c.load.c_out_pf:g} pF of wiring at the virtual ground and the output.",
+            f"Each averaging part is res_xhigh_po_0p35 of L {s.r_avg_l_um:g} um ({net['r_kohm']:.0f} kOhm at tt) "
+            f"with a cap_mim_m3_1 of {s.c_avg_w_um:g} x {s.c_avg_l_um:g} um ({net['c_pf']:.2f} pF) across it, its "
+            "bottom plate on the output. We sized the network as follows.",
+            "",
+            f"- Load. The two parts in series load the outputs by {2 * net['r_kohm'] / 1e3:.0f} MOhm differential, "
+            f"which adds {net['load_share'] * 100:.0f} % to the conductance of the {c.load.r_out_kohm:g} kOhm that "
+            "the filter's resistors put on each output.",
+            f"- Pole and zero. With the gates of M22 and M23 ({net['c_gates_pf']:.2f} pF at tt) the network has a "
+            f"zero at {net['zero_khz']:.0f} kHz and a pole at {net['pole_khz']:.0f} kHz, and above both it is a "
+            f"capacitive divider of {net['divider']:.2f}. That lowers the CM loop's crossover without a phase "
+            f"dip, and the CM margins below are at least {cm_least:.1f} degrees.",
+            f"- Mismatch. A 1 % mismatch between the two parts moves the sensed CM by {net['mismatch_mv']:.2f} mV "
+            "at the signal frequency under the full swing, and not at all at DC, since no DC current flows.",
+            f"- Area. The two parts are {net['poly_um']:.0f} um of 0.35 um poly and the two MiMs "
+            f"{net['mim_um2']:.0f} um2, against {net['c_c_um2']:.0f} um2 of C_C.",
+            "",
+            "The integrator that each side drives in the benches comes from design.toml's [opamp_load] until step "
+            f"3 supplies it. C_F is {c.load.c_f_pf:g} pF, the smallest capacitor of a 10 kHz ladder at 1 MOhm, "
+            f"in series with a lead resistor of {c.load.r_lead_ohm / 1e3:.1f} kOhm ({c.load.lead_ns:g} ns with "
+            f"C_F), with R_F {c.load.r_f_kohm:g} kOhm across both. {c.load.r_in_kohm:g} kOhm runs from the virtual "
+            f"ground to vcm, and {c.load.r_out_kohm:g} kOhm from the output to vcm. The virtual ground carries "
+            f"{c.load.c_in_pf:g} pF of elements and wiring besides M1's own gate ({tt.op['M1'].cgg_f * 1e12:.1f} pF "
+            f"at tt), and the output {c.load.c_out_pf:g} pF.",
             "",
             "## VCM and headroom",
             "",
             f"vcm is {s.vcm_v:.3f} V: the lowest value in 0.30 to 0.45 V (5 mV steps) at which every device keeps "
             f"at least {c.margin_mv:g} mV of saturation margin at every corner, at both ends of the +-30 mV vcm band "
-            "and at both ends of the +-0.15 V output swing. The lowest qualifying value is taken because a low vcm "
-            "gives the tuning devices at the virtual grounds more overdrive. The worst margin there is "
+            f"and at both ends of the +-0.15 V output swing, with the output CM moved by {c.cm_excursion_mv:g} mV. "
+            "The lowest qualifying value is taken because a low vcm gives the tuning devices at the virtual "
+            "grounds more overdrive. The worst margin there is "
             f"{worst_vcm[2] * 1e3:.0f} mV ({worst_vcm[1]} at {worst_vcm[0]}).",
             "",
+            f"The {c.cm_excursion_mv:g} mV is an allowance for the output CM's largest distance from vcm under the "
+            "full swing. The linearity check below measures it at every corner and fails a corner past the "
+            f"allowance. The largest measured is {widest.ripple.excursion_mv:.2f} mV at {widest.corner}, almost all "
+            "of it the CMFB's static offset.",
+            "",
             "The margin is VDS less VDSAT (magnitudes) at the worse end of the band and the swing, from table "
-            "lookups of every device at the corner's own reference current. The node voltages that it rests on "
+            "lookups of every device at the corner's own reference current. The sense gates see the averaged "
+            "CM, not the swing. The node voltages that it rests on "
             f"agree with ngspice within {node_worst_mv:.0f} mV in every row of the prediction check below.",
             "",
             f"Margins in mV at vcm {s.vcm_v:.3f} V ({run}):",
             "",
             "| device | " + " | ".join(corners) + " |",
             "|---|" + "---|" * len(corners)]
-    margins = {k: opamp.margins(op, s.vcm_v) for k, op in ops.items()}
+    margins = {k: opamp.margins(op, s.vcm_v, excursion_v=c.cm_excursion_mv / 1e3) for k, op in ops.items()}
     for dev in next(iter(margins.values())):
         out.append(f"| {dev} | " + " | ".join(f"{margins[k][dev] * 1e3:.0f}" for k in corners) + " |")
     out += ["", "The worst margin over devices and corners against vcm:", "",
@@ -159,10 +292,13 @@ def write(rows: list[predict.Row], predict_s: float, path: Path = DOC) -> Path:
             "zero, p1 = -1/((1 + g_m2 R_2) R_1 C_C), p2 = -g_m2 C_C/(C_1 C_2 + C_C C_1 + C_C C_2), p3 = -1/(R_Z C_1) "
             "and z1 = 1/tau_z. R_1 is the input pair's output resistance against the cascoded load and the "
             "current CMFB devices. C_1 holds the second stage's gate and the drains at the first-stage output. "
-            "R_2 and C_2 hold the second stage, the CM sense gate, the output resistors and wiring, and C_F in "
-            "series with the virtual ground's capacitance. The differential loop gain is A(s) times the "
-            "integrator's feedback factor. The CM loop gain runs through the same two stages from the sense "
-            "pairs' transconductance, with the pole of the CMFB diode and the load gates.",
+            "R_2 and C_2 hold the second stage, the averaging network (its part and MiM to the sense node, a "
+            "virtual ground for the differential signal), the output resistors and wiring, and C_F in series "
+            "with the virtual ground's capacitance. The differential loop gain is A(s) times the integrator's "
+            "feedback factor, whose feedback branch is C_F in series with the lead resistor, across R_F. The CM "
+            "loop gain runs through the averaging network's zero and pole with the sense gates, then through "
+            "the same two stages from the sense pairs' transconductance, with the pole of the CMFB diode and "
+            "the load gates.",
             "",
             "Coefficients, poles and zero per corner, with ngspice's DC gain and -3 dB frequency of the same "
             f"op-amp beside them (the first point of the sweep, 40 a decade, below -3 dB; {run}). ngspice's pz analysis gave up on this circuit (iteration limit), so "
@@ -190,15 +326,19 @@ def write(rows: list[predict.Row], predict_s: float, path: Path = DOC) -> Path:
             "simulates each in its integrator load, and holds the model to ngspice. The benches are "
             "benches/opamp_loop.spice and benches/opamp_noise.spice, run with every bench resistor noiseless.",
             "",
-            "Each run starts from nodesets at vcm, and its operating point is refused unless the supply current is "
-            "positive and the output CM lies within 50 mV of vcm. Without the nodesets the R_Z = 2/g_m2 case once "
-            "settled with both outputs at 4 mV and a supply current of -4.2 mA, which the check had read as a "
-            "loop gain of 1e-7 (`make predict`, tt, 2026-12-24).",
+            "Each run starts from nodesets at vcm and at the model's inner node voltages, and its operating point "
+            "is refused unless the supply current is positive and the output CM lies within 50 mV of vcm. Without "
+            "the nodesets at vcm the R_Z = 2/g_m2 case once settled with both outputs at 4 mV and a supply current "
+            "of -4.2 mA, which the check had read as a loop gain of 1e-7 (`make predict`, tt, 2026-12-24). With "
+            "the averaging network and nodesets at vcm alone, ngspice reached the operating point at "
+            "ss_cold_rchigh only after gmin stepping had failed on a singular matrix, which the run treats as an "
+            "error, so the inner nodes start at the model's values.",
             "",
             "- GBW is where |v(outp, outn) / v(gp, gn)| falls through 1 with the differential loop broken at the "
             "input pair's gates.",
             "- The phase margins come from Tian's double injection (a series voltage and a shunt current, "
-            "differential at the input pair's gates, common-mode at the CM sense gates), with "
+            "differential at the input pair's gates, common-mode between the sense node cms and the sense "
+            "gates), with "
             "T = (Tv Ti - 1)/(Tv + Ti + 2). The break leaves the operating point alone.",
             "- Noise is the input-referred noise at the gate of M1, integrated over 100 Hz to 10 kHz, with the loop "
             "closed.",
@@ -228,14 +368,129 @@ def write(rows: list[predict.Row], predict_s: float, path: Path = DOC) -> Path:
             "flips the zero's sign in the model, which then predicts the R_Z = 0 op-amp about as the R_Z = 2/g_m2 "
             "row and the other way round, and the check fails on both rows.",
             "",
-            "Noise of the model at tt by group (input-referred, 100 Hz to 10 kHz):",
+            "## Noise",
             "",
-            "| group | uVrms |", "|---|---|"]
-    for k, v in noise_parts(c, s, tt).items():
-        out.append(f"| {k} | {v:.2f} |")
+            "The input-referred noise over 100 Hz to 10 kHz, by device group in the model and in total in the model "
+            f"and ngspice's noise bench, per corner (uVrms, {run}). We aim at 4 uVrms at every corner.",
+            "",
+            "| corner | " + " | ".join(noise_parts(c, s, tt)) + " | model | ngspice |",
+            "|---|" + "---|" * (len(noise_parts(c, s, tt)) + 2)]
+    for k in corners:
+        parts = noise_parts(c, s, ops[k])
+        out.append(f"| {k} | " + " | ".join(f"{v:.2f}" for v in parts.values())
+                   + f" | {models[k].noise_uvrms:.2f} | {noise_sim[k]:.2f} |")
     out += ["",
             "Flicker noise of the loads dominates. They are nfet_01v8_lvt at the longest length in the tables "
-            "(10 um) and a gm/ID of 8.",
+            f"(10 um), at gm/ID {c.roles['load'].gm_id:g}. At that length the kit's flicker noise, referred to the "
+            "input, falls as the loads widen, but each step costs CM phase through the larger gates at the CMFB "
+            "diode, so we stopped there. The sense pairs are at L 10 um, which lowers the flicker noise that "
+            "their vcm sides inject into the first-stage outputs. "
+            + (f"The aim is missed at {', '.join(over_aim)}, by at most "
+               f"{max(noise_sim[k] for k in over_aim) - 4.0:.2f} uVrms. The thermal noise of the pair and the loads "
+               "alone comes to about 2.5 uVrms at the hot corners (a hand estimate from 4 kT gamma/g_m), and a "
+               "longer load needs tables past L 10 um."
+               if over_aim else "The aim is met at every corner."),
+            "",
+            "## Linearity in the integrator",
+            "",
+            "`make linearity` drives the op-amp in its integrator load with a 2 kHz sine sized for 0.6 Vpp "
+            "differential at the output, at every corner. The CM ripple bench uses the ideal resistors of the "
+            "load and reports the output CM's component at 4 kHz and its largest distance from vcm. The THD "
+            "bench replaces R_in and R_F by unit legs (designs/filter/design.toml's [leg], the MOS end at the "
+            "virtual ground) at the vctrl that sets a leg to R_F, which is the leg's 10 kHz setting. It runs "
+            "twice, with the op-amp as drawn and with a bench copy whose averaging network is replaced by an "
+            "ideal average (a VCVS). THD counts harmonics 2 to 9 of two periods after one. The check fails a "
+            f"corner whose THD is more than {linearity.THD_TOL_DB:g} dB from the ideal average's, or whose CM "
+            f"excursion exceeds the {c.cm_excursion_mv:g} mV allowance.",
+            "",
+            "The op-amp as drawn beside the op-amp of the first part of step 2, whose sense pairs saw the outputs "
+            "(commit 7153a71, vcm 0.370 V, run once through the same benches in the same load with "
+            "`python3 -m designsizer.cli linearity --netlist ... --vcm 0.370`, 2026-12-24):",
+            "",
+            "| corner | vctrl (V) | CM ripple at 2f (mVpp) | CM excursion (mV) | THD (dB) | THD, ideal average (dB) | "
+            "difference (dB) | old op-amp: CM ripple (mVpp) | old: excursion (mV) | old: THD (dB) | result |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in runs.linearity:
+        old = OLD_OPAMP.get(r.corner)
+        old_cells = f"{old[0]:.2f} | {old[1]:.2f} | {old[2]:.1f}" if old else "not run | not run | not run"
+        ref = f"{r.reference.thd_db:.2f} | {r.difference_db:+.2f}" if r.reference else "none | none"
+        out.append(f"| {r.corner} | {r.vctrl_v:.3f} | {r.ripple.ripple_mv_pp:.4f} | {r.ripple.excursion_mv:.2f} | "
+                   f"{r.thd.thd_db:.2f} | {ref} | {old_cells} | "
+                   + ("pass" if not r.failed else "FAIL " + ", ".join(r.failed)) + " |")
+    out += ["",
+            f"The linear sense takes the 2f ripple from {min(old_ripple):.1f} to {max(old_ripple):.1f} mVpp down "
+            f"to {min(new_ripple):.1f} to {max(new_ripple):.1f} uVpp, and the op-amp's THD stays within "
+            f"{abs(thd_worst.difference_db):.2f} dB of the ideal average ({thd_worst.corner}). The THD that "
+            "remains is the legs' own, which step 4 chooses. The old op-amp's THD in the same bench was "
+            f"{min(gained.values()):.1f} ({min(gained, key=gained.get)}) to {max(gained.values()):.1f} dB "
+            f"({max(gained, key=gained.get)}) worse.",
+            "",
+            "## Integrator phase error (DR20)",
+            "",
+            "`make phase` measures the loaded integrator's phase against the same elements with an ideal op-amp, "
+            "arg(H_sim/H_ideal), at 8, 10 and 12 kHz, without and with the lead resistor "
+            f"({c.load.r_lead_ohm / 1e3:.1f} kOhm in series with C_F). Without it the error is the op-amp's share, "
+            "about -f/(beta GBW). In this lossy integrator R_F takes back part of the lead's phase, since "
+            "1/(2 pi f C_F) is near R_F here, so the residual is larger than in the ladder's lossless "
+            "integrators. The lead resistor itself is step 3's to size with the filter's own elements "
+            f"({run}, degrees):",
+            "",
+            "| corner | no lead 8 kHz | no lead 10 kHz | no lead 12 kHz | lead 8 kHz | lead 10 kHz | lead 12 kHz |",
+            "|---|---|---|---|---|---|---|"]
+    for r in runs.phase.rows:
+        out.append(f"| {r.corner} | " + " | ".join(f"{v:+.3f}" for v in r.no_lead_deg + r.lead_deg) + " |")
+    hand = runs.phase.hand
+    out += ["",
+            f"The hand value at {hand.corner} and {hand.f_hz / 1e3:g} kHz with the simulated GBW "
+            f"({hand.gbw_hz / 1e6:.3f} MHz) is {hand.hand_deg:+.3f} degrees against {hand.simulated_deg:+.3f} "
+            f"simulated ({hand.error:+.0%}).",
+            "",
+            "## The loops over the vcm band and the supply (DR25, DR26, DR27)",
+            "",
+            "`make cm-loop` runs both loops at every corner at the two ends of the vcm band (at 1.8 V) and at vdd "
+            "1.62 and 1.98 V (at vcm), and a CM step of 1 uA into each output in the integrator load. The CM "
+            "return ratio's sign at low frequency is reported. A negative one is a right-half-plane open-loop "
+            "pole, which is judged by the closed loop: the step must settle within 0.1 mV by 10 us with no "
+            f"growing ringing. Every margin must be at least {cmloop.PM_LIMIT_DEG:g} degrees ({run}):",
+            "",
+            "| corner | condition | vcm (V) | vdd (V) | PM diff (deg) | PM cm (deg) | CM return ratio at 1 Hz | "
+            "RHP pole | step settles (us) | overshoot | result |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for pt in runs.loops:
+        bad = cmloop.failures(pt)
+        if not cmloop.complete(pt):
+            out.append(f"| {pt.corner} | {pt.condition.name} | {pt.vcm_v:.3f} | {pt.condition.vdd_v:.2f} | "
+                       f"FAIL {bad[0]} | | | | | | FAIL |")
+            continue
+        out.append(f"| {pt.corner} | {pt.condition.name} | {pt.vcm_v:.3f} | {pt.condition.vdd_v:.2f} | "
+                   f"{pt.diff.pm_deg:.1f} | {pt.cm.pm_deg:.1f} | {pt.cm.t_low.real:+.3g} | "
+                   f"{'yes' if pt.cm.rhp else 'no'} | {pt.step.time_s * 1e6:.2f} | {pt.step.overshoot:.1%} | "
+                   + ("pass" if not bad else "FAIL " + "; ".join(bad)) + " |")
+    out += ["",
+            f"The least margin is {loop_pm:.1f} degrees ({loop_name}, {loop_least.corner} "
+            f"{loop_least.condition.name}), and the slowest step settles in {late.step.time_s * 1e6:.2f} us "
+            f"({late.corner} {late.condition.name}). The differential margin with the lead resistor, the smallest "
+            f"C_F and the virtual ground's capacitance lies between {min(pm_diff):.1f} and {max(pm_diff):.1f} "
+            "degrees over the corners at 1.8 V.",
+            ""]
+    if rhp:
+        out += [f"The CM return ratio starts negative at {', '.join(rhp_conditions)} at {', '.join(rhp_corners)}. "
+                "At 1.62 V the sense pairs' tails M19 and M20 leave saturation (0.11 V across M19 at tt), and "
+                "the tail M0 is near its edge. The top of the vcm band, where the earlier review found the sign "
+                "negative, is now positive everywhere, and the body of M3 at its source removed the case at the "
+                "two hot corners. At every listed point the closed loop settles. The specification's corners "
+                "are all at 1.8 V, so we list the case rather than give the sense pairs a lower VSG, which the "
+                "vcm sides' drains at the first-stage outputs do not allow.",
+                ""]
+    out += ["## Bandwidth and its cost",
+            "",
+            f"The slowest corner's GBW is {slowest.simulated['gbw_hz'] / 1e6:.3f} MHz ({slowest.corner}). Without "
+            f"the lead resistor the ladder's ripple would need about {GBW_AIM_HZ / 1e6:g} MHz. C_C is already near "
+            "the least that keeps the second pole past the crossover, so g_m1 and g_m2 would have to grow together "
+            f"by {cost['scale']:.1f} times at their gm/ID. That is {cost['extra_ua']:.0f} uA more per op-amp at tt "
+            f"in the tail and the two output branches, and {cost['four_worst_ua']:.0f} uA more for four op-amps at "
+            "the highest-current corner, against the 200 uA of the whole filter. The lead resistor costs no "
+            "current.",
             "",
             "## Supply current (DR3)",
             "",
@@ -249,31 +504,58 @@ def write(rows: list[predict.Row], predict_s: float, path: Path = DOC) -> Path:
             "| corner | reference over tt | idd (uA) | margin to 200 uA | four doubled tails add (uA) | "
             "with them, over 200 uA by |",
             "|---|---|---|---|---|---|"]
-    for k, row in opamp.idd_table(c, spread).items():
+    for k, row in idd.items():
         out.append(f"| {k} | {row['scale']:.3f} | {row['idd_ua']:.1f} | {row['margin_ua']:.1f} | "
                    f"{row['tails_2x_ua']:.1f} | {row['fault_over_ua']:+.1f} |")
     out += ["",
-            "GBW and the phase margins are sized at the lowest-current corner, ss_cold_rchigh. The fault "
-            "tail_mirror_2x (four tails of twice the width, in the shared cell) must cross 200 uA at "
-            "ff_hot_rclow and sf_hot, and does by the last column. The doubled tail's current can flow, since "
-            "the voltage CMFB sets the load currents. The fault itself is built with ds_filter and spec:idd.",
+            f"idd is at most {idd_top[1]['idd_ua']:.1f} uA ({idd_top[0]}). GBW and the phase margins are sized at "
+            "the lowest-current corner, ss_cold_rchigh. The fault tail_mirror_2x (four tails of twice the width, "
+            f"in the shared cell) crosses 200 uA at {', '.join(crossing_corners) or 'no corner'} by the last "
+            "column. Its current flows: a test runs one op-amp with M0 at twice its width and fingers at "
+            "ff_hot_rclow and finds idd raised by the tail current within 10 %. The faulty op-amp's output CM "
+            "then sits near 0.2 V, because the CMFB diode cannot sink the extra current. The fault itself is "
+            "built with ds_filter and spec:idd.",
             "",
             "## Budget",
             "",
             f"- The step 2 part of `make size` took {size_s:.1f} s ({run}, measured as `python3 -m designsizer.cli "
             "size` from the committed tables on this machine).",
-            f"- `make predict` took {predict_s:.1f} s on 8 workers (the same run, {len(rows)} rows, three ngspice "
-            "runs each).",
+            f"- In the same run on {os.cpu_count()} workers: the prediction check took "
+            f"{runs.seconds['predict']:.1f} s ({len(rows)} rows, three ngspice runs each), the linearity check "
+            f"{runs.seconds['linearity']:.1f} s, the CM loop check {runs.seconds['cm-loop']:.1f} s and the phase "
+            f"check {runs.seconds['phase']:.1f} s.",
             "",
             "## Not covered yet",
             "",
-            "- The layout (step 6), and so the extracted op-amp. The MiM bottom plate sits on the output and is "
+            "- The layout (step 6), and so the extracted op-amp. The MiM bottom plates sit on the outputs and are "
             "not in the schematic's figures.",
             "- Mismatch, offset and the output CM error under mismatch. Without mismatch the output CM sits "
             f"{cm_lo:+.0f} to {cm_hi:+.0f} mV from vcm (the prediction check's rows).",
-            "- The two ends of the vcm band are covered by the headroom margins only, not simulated.",
             "- Slew rate and large-signal settling.",
             "- The reference itself: its spread is a sketch's, and its start-up belongs to ds_bias.",
             ""]
     Path(path).write_text("\n".join(out))
     return Path(path)
+
+
+def main() -> int:
+    try:
+        runs = run_all()
+    except (predict.PredictError, opamp.OpampError, linearity.LinearityError, cmloop.CmLoopError,
+            phase.PhaseError, design.DesignError, OSError) as err:
+        print(f"opamp-doc failed: {err}")
+        return 1
+    print(predict.table(runs.rows))
+    print(linearity.table(runs.linearity))
+    print(cmloop.table(runs.loops))
+    print(phase.table(runs.phase))
+    print(f"wrote {write(runs).relative_to(ROOT)}")
+    bad = failures(runs)
+    if bad:
+        print("opamp-doc: the document shows failed checks: " + "; ".join(bad))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

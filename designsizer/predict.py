@@ -4,7 +4,6 @@ import math
 import os
 import re
 import sys
-import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -121,7 +120,7 @@ def start(nodes: dict[str, float]) -> str:
     return " ".join(f"v(xa.{name})={nodes[k]:.4f}" for k, names in START_NODES.items() for name in names)
 
 
-def _common(c: opamp.Choices, s: opamp.Sizes, corner: pdk.Corner, case: str, netlist: Path,
+def common(c: opamp.Choices, s: opamp.Sizes, corner: pdk.Corner, case: str, netlist: Path,
             spread: dict[str, float], nodes: dict[str, float]) -> dict:
     load = c.load
     return {"start": start(nodes),"corner": corner.name, "case": case, "corner_header": pdk.corner_header(corner).rstrip("\n"),
@@ -300,11 +299,11 @@ def run(run_root: Path = RUN_ROOT, case_folder: Path = CASES, workers: int | Non
             cm_netlist = run_dir / "ds_fd_opamp_cmbreak.spice"
             cm_netlist.write_text(cm_break(text))
             nodes = opamp.operating_point(c, s, name, spread).nodes
-            jobs.append((loop_deck(_common(c, s, corner, case.name, netlist, spread, nodes), "diff"), run_dir / "diff",
+            jobs.append((loop_deck(common(c, s, corner, case.name, netlist, spread, nodes), "diff"), run_dir / "diff",
                          "loop"))
-            jobs.append((loop_deck(_common(c, s, corner, case.name, cm_netlist, spread, nodes), "cm"), run_dir / "cm",
+            jobs.append((loop_deck(common(c, s, corner, case.name, cm_netlist, spread, nodes), "cm"), run_dir / "cm",
                          "loop"))
-            jobs.append((noise_deck(_common(c, s, corner, case.name, netlist, spread, nodes)), run_dir / "noise",
+            jobs.append((noise_deck(common(c, s, corner, case.name, netlist, spread, nodes)), run_dir / "noise",
                          "noise"))
             plan.append((case, name, s, run_dir))
     try:
@@ -338,19 +337,14 @@ def table(rows: list[Row]) -> str:
     return "\n".join(lines)
 
 
-def main(doc: bool = False) -> int:
-    start = time.monotonic()
+def main() -> int:
     try:
         rows = run(workers=os.cpu_count())
     except (PredictError, opamp.OpampError) as err:
         print(f"prediction check failed: {err}")
         return 1
-    elapsed = time.monotonic() - start
     print(table(rows))
     bad = [r for r in rows if r.failed]
-    if doc:
-        from . import opampdoc
-        print(f"wrote {opampdoc.write(rows, elapsed).relative_to(ROOT)}")
     if bad:
         print(f"prediction check failed: {len(bad)} of {len(rows)} rows outside their tolerances")
         return 1

@@ -429,7 +429,7 @@ def test_doubled_tail_raises_the_supply_current(tmp_path, corner):
         run_dir.mkdir()
         path = run_dir / "ds_fd_opamp.spice"
         path.write_text(netlist)
-        common = predict._common(chosen, sizes, opamp.corner_by_name(corner), name, path, spread, nodes)
+        common = predict.common(chosen, sizes, opamp.corner_by_name(corner), name, path, spread, nodes)
         spice.run(predict.noise_deck(common), run_dir, "noise")
         idd[name] = spice.read_table(run_dir / "op.txt", 6)[0][1] * 1e6
     tail_ua = chosen.tail_ua * spread[corner]
