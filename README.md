@@ -29,7 +29,10 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | `make bias-spread` | the reference sketch's current at every corner (benches/bias_spread.spice) into designs/filter/bias_spread.toml |
 | `make size` | step 2: the op-amp sized from the tables, its vcm from the headroom check and its equation model, into designs/filter/sizes.toml |
 | `make predict` | the prediction check: the op-amp model's GBW, phase margins, noise, idd and node voltages against ngspice, for the chosen op-amp at every corner and the cases tests/cases/opamp_*.toml |
-| `make opamp-doc` | the prediction check, then docs/opamp.md |
+| `make linearity` | the op-amp's output CM ripple at 2f and CM excursion under a 0.6 Vpp swing, and the THD of an integrator of unit legs against a bench copy with an ideal CM average, at every corner; it fails a corner more than 1 dB from that reference or past the excursion allowance |
+| `make cm-loop` | both loops and a CM step at every corner, at the two ends of the vcm band and at vdd 1.62 and 1.98 V; a negative CM return ratio (a right-half-plane open-loop pole) is reported and judged by the step |
+| `make phase` | the loaded integrator's phase error at 8, 10 and 12 kHz at every corner, with and without the lead resistor |
+| `make opamp-doc` | the prediction, linearity, CM loop and phase checks, then docs/opamp.md |
 | `make netlists` | step 5: the cells' SPICE schematics from designs/filter/design.toml and sizes.toml into build/cells |
 | `make layout` | step 6: Magic writes each device with the kit's generators (layout/devices.tcl); KLayout Python (designsizer/layout/place.py) places, wires and labels them: build/gds/CELL.gds |
 | `make extract` | `signoff extract`: flat extracted netlists in build/extracted |
@@ -47,7 +50,7 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | ds_rmos_leg | unit tuning leg: res_xhigh_po in series with k triode NMOS, in a p+ guard ring | DRC, LVS, PEX in signoff |
 | ds_mim_unit | one cap_mim_m3_1 unit | DRC, LVS, PEX in signoff |
 | ds_mim_array | 2 x 2 units inside a ring of dummy units | DRC, LVS, PEX in signoff |
-| ds_fd_opamp | two-stage fully differential op-amp with voltage and current CMFB (schematic) | schematic only: signoff's rebuilt check holds cells/ds_fd_opamp.spice to `make netlists`; no layout yet |
+| ds_fd_opamp | two-stage fully differential op-amp with voltage and current CMFB, both sensing a linear average of the outputs (schematic) | schematic only: signoff's rebuilt check holds cells/ds_fd_opamp.spice to `make netlists`; no layout yet |
 
 Three faults are planted, each a patch that signoff's faults check applies to a copy of the project:
 
@@ -63,7 +66,10 @@ Step 1 is built: tables/ holds the gm/ID tables at the finger widths that the de
 sizing step reads through designsizer/gmid.py. Sizing returns whole fingers of a tabled width, a table
 edited after its sweep is refused, and a test holds the committed tables to a fresh sweep of a fixed subset.
 Step 2 is built: designsizer/opamp.py sizes ds_fd_opamp, chooses vcm and predicts its loop figures,
-noise and current, and `make predict` holds the prediction to ngspice (docs/opamp.md).
+noise and current, and `make predict` holds the prediction to ngspice. `make linearity`, `make cm-loop`
+and `make phase` measure the op-amp in its integrator load: CM ripple and THD, the loops over the vcm
+band and the supply, and the integrator's phase error (docs/opamp.md). `make test` runs all four checks
+at every corner.
 
 No row of the specification is met yet: signoff/pending lists every row, cell and fault not yet
 built or met.
@@ -73,7 +79,7 @@ built or met.
 | document | what |
 |---|---|
 | docs/gmid.md | the gm/ID tables: grid, lookups, the second-simulation check, headroom at every corner and plots (`make gmid-report`) |
-| docs/opamp.md | the op-amp: sizes, vcm and headroom, the equation model, the prediction check and idd per corner (`make opamp-doc`) |
+| docs/opamp.md | the op-amp: sizes, vcm and headroom, the equation model, the prediction check, noise, linearity, phase error, the loops over the vcm band and the supply, and idd per corner (`make opamp-doc`) |
 | docs/first_cut.md | hand calculation of the first leg and MiM sizes, and the MiM capacitance against the extracted cells |
 | docs/rmos_leg.md | R_leg(vctrl) of the extracted leg at the five locked corners and two of the project's own (`make characterise`), with its hand checks and plot |
 | docs/review.md | the design-review table: each finding, the test or run that answers it, and its state |

@@ -37,14 +37,15 @@ whole filter about 10 dB better than its element alone.
 ## Findings of the design review
 
 Each finding of the design review of the plan (first round DR1 to DR10, second round DR11 to
-DR19, and DR22 of the third round), the test or run that answers it, and its state. The other
-findings of the third round (DR20, DR21 and DR23 to DR28) are not in this table yet.
+DR19, DR20 to DR22 and DR25 to DR27 of the third round), the test or run that answers it, and its
+state. The other findings of the third round (DR23, DR24 and DR28) belong to the filter's benches and
+step 4 and are not in this table yet.
 
 | finding | name | answered by | state |
 |---|---|---|---|
 | DR1 | One triode device per leg cannot give both 12 kHz reach and -60 dB THD | R(vctrl) of the extracted leg at every corner; the leg pair's THD; step 4's search at filter level; spec:thd | open, step 4. R(vctrl) is in docs/rmos_leg.md and the pair's THD in the study (Tables 1, 2, 6). Its fix by k devices in series is withdrawn by DR12 and its element judgement by DR19. |
 | DR2 | No dynamic-range scaling: inner integrators swing 2.5 times the output | a synthesis test on node peak gains; a case with 2.6599 taken as a load resistance that must fail the cheby1 check | open, step 3 |
-| DR3 | The supply-current row fails at the hot, fast corner | idd per corner from the bias spread (step 2); tail_mirror_2x in ds_fd_opamp, caught by spec:idd | partly done. `make size` prints idd of four op-amps and the reference at every corner from the reference sketch's spread (`make bias-spread`): 131.9 uA at tt and 185.9 uA at ff_hot_rclow, where four doubled tails would add 56.4 uA (docs/opamp.md, `make opamp-doc`, 2026-12-24). GBW and phase margin are sized at ss_cold_rchigh. The prediction check holds one op-amp's idd to ngspice within 2 % at every corner. An edited copy of the tt, sf_hot and ff_hot_rclow loop benches with M0 at twice its width and fingers raised one op-amp's idd by 9.7, 11.5 and 13.6 uA (the op-amp re-sized under hsa, 2026-12-24). Open: ds_bias, the fault tail_mirror_2x and spec:idd with ds_filter. |
+| DR3 | The supply-current row fails at the hot, fast corner | idd per corner from the bias spread (step 2); tail_mirror_2x in ds_fd_opamp, caught by spec:idd | partly done. `make size` prints idd of four op-amps and the reference at every corner from the reference sketch's spread (`make bias-spread`): 127.9 uA at tt and 180.2 uA at ff_hot_rclow, where four doubled tails would add 56.4 uA (docs/opamp.md, `make opamp-doc`, 2026-12-24). GBW and phase margin are sized at ss_cold_rchigh. The prediction check holds one op-amp's idd to ngspice within 2 % at every corner. tests/test_predict.py runs one op-amp with M0 at twice its width and fingers at ff_hot_rclow and holds the rise of idd to the tail current within 10 %. Open: ds_bias, the fault tail_mirror_2x and spec:idd with ds_filter. |
 | DR4 | z1's sign flip cannot break the prediction check near R_Z = 1/g_m2 | the zero coded as tau_z = C_C (1/g_m2 - R_Z); the prediction check on tests/cases/ op-amps at R_Z = 0 and 2/g_m2; fault z1_sign_flipped | done. designsizer/opamp.py codes tau_z, and tau_z = 0 gives no zero. `make predict` passes on the chosen op-amp at every corner and on tests/cases/opamp_rz_0.toml and opamp_rz_2.toml at tt (differential margin 35.0 and 103.6 degrees simulated, against 72.6 for the chosen op-amp, docs/opamp.md). The fault z1_sign_flipped is a [[fault]] with command `make predict`. On a patched copy the check predicted 105.9 degrees at R_Z = 0 against 35.0 simulated and failed (`make predict`, tt, the op-amp re-sized under hsa, 2026-12-24). |
 | DR5 | Searches that find no crossing void the run | may_fail on the search and fc measures; ripple over the reachable settings; bench tests with an unreachable setting; fault c2_halved caught by spec:ripple | open, ac and tune benches |
 | DR6 | Power-up is never tested | the thd bench from vdd = 0 with uic and a ramp; a copy without the start-up device that fails it | open, thd bench and ds_bias |
@@ -61,7 +62,12 @@ findings of the third round (DR20, DR21 and DR23 to DR28) are not in this table 
 | DR17 | A quad's gate voltages cannot come from a divider and a threshold replica | nothing while no quad is used | done, no quad is used |
 | DR18 | The plan's poly TC estimate dropped part of the kit's coefficient | study.poly_tc reads tc1 = -1.47e-3 - 5e-7 rs and tc2 from the kit's model file (tests/test_study.py) | done for the study, whose factors are 0.8615 at sf_hot and 1.1720 at fs_cold. Step 4 and the crossings must use the same routine. |
 | DR19 | One element measured alone misjudges the filter's THD by about 10 dB | step 4's map at filter level, with ideal op-amps first and then the step 2 op-amp | open, steps 3 and 4 |
+| DR20 | The op-amp's bandwidth raises the passband ripple to 1.8 to 2.1 dB | the integrator's phase error with and without the lead resistor at 8, 10 and 12 kHz at every corner (`make phase`); the lead resistor sized by step 3 with the filter's elements; ripple with the real op-amp at every corner and setting | partly done. `make phase` measured -0.71 to -1.37 degrees at 10 kHz without the lead, the op-amp's share, within 5 % of -f/(beta GBW) at tt, and -0.53 to -1.04 degrees with 220 ns in the lossy integrator of [opamp_load], where R_F takes back part of the lead's phase (docs/opamp.md, `make opamp-doc`, 2026-12-24). The prediction load carries the lead. Owed by step 3: the resistor sized with the filter's own elements, then the ripple at every corner. |
+| DR21 | The CMFB's sense pairs turn the output swing into HD3 | the output CM ripple at 2f under 0.6 Vpp and the THD of one lossy integrator of unit legs, against a bench copy with an ideal CM average, at every corner (`make linearity`, gated in `make test`) | done for the op-amp. Both CMFB loops sense the average at cms through 5 MOhm res_xhigh_po parts with 0.52 pF MiMs across them. The 2f ripple fell from 1.1 to 7.0 mVpp (the old op-amp in the same benches) to 1.1 to 5.1 uVpp, and the THD lies within 0.27 dB of the ideal average at every corner, 0.9 to 14.3 dB better than the old op-amp's (docs/opamp.md, `make opamp-doc`, 2026-12-24). Owed: the filter's THD at every corner (spec:thd). |
 | DR22 | ngspice picks the wrong model bin for every multi-finger device | ngbehavior=hsa in spice.run's run-folder .spiceinit and in signoff/filter.toml's [spice] init; tests/test_spice.py holds nfet_01v8 L 1 um W 5 um nf 3 to three single fingers within 1 %; tables at the finger widths drawn, with multi-finger points in `make gmid-report`; the op-amp re-sized and re-predicted | done. Without hsa that device stops ngspice, with it the two agree within 1 % (`make test`, 2026-12-24). `make tables` swept 84 tables, each device at 10 um and the narrower widths the op-amp, bias and tuning unit draw (docs/gmid.md), and sizing returns whole fingers of a tabled width. The multi-finger points of `make gmid-report` also found that the kit's process corners move the threshold in proportion to the instance's whole W and L: eight 0.5 um fingers missed ID by +9.5 % at ff_hot_rclow until `gmid.drawn` applied the kit's own delvto of the drawn device. With it every point passes (36 check points, 234 interpolation points, 2026-12-24). `make size` re-sized ds_fd_opamp on tabled fingers (PMOS mirror gm/ID 13, cascode 19), and `make predict` passes all 9 rows: GBW +10 to +14 %, PM diff within 4 %, PM cm within 8 % (19 % for the R_Z = 0 case), noise within 3 %, idd within 2 %, nodes within 11 mV (docs/opamp.md, 2026-12-24). |
+| DR25 | The CM return ratio starts negative at the top of the vcm band and at low supply | both loops and a CM step at every corner at vcm +-30 mV and vdd 1.62 and 1.98 V (`make cm-loop`, gated in `make test`); a negative return ratio reported as a right-half-plane open-loop pole and judged by the step | partly done. The tail cascode M3 went to L 2 um at gm/ID 16 with its body at its source, after the return ratio had started negative at tt with L 1 um. It is now positive at both ends of the vcm band at every corner, and at vdd 1.98 V. At vdd 1.62 V it starts negative at tt, ss_cold_rchigh, sf_hot, fs_cold and ff_cold_rclow, where the sense pairs' tails leave saturation, and the CM step settles in 5.0 to 8.4 us at each of them (docs/opamp.md, `make opamp-doc`, 2026-12-24). The case is listed. The specification's corners are at 1.8 V. |
+| DR26 | Large averaging resistors put a pole in the CM loop | PM_cm at every corner, at the band ends and the supply crossings with the network in place; the network's zero and pole in the model | done for the op-amp. A 0.52 pF MiM across each 5 MOhm part gives a zero at 61 kHz and a pole at 25 kHz with the sense gates. PM_cm is 64.5 to 71.0 degrees at the seven corners in `make predict` (the model within 1 %) and at least 60.3 degrees over the vcm band and the supply (`make cm-loop`, 2026-12-24). |
+| DR27 | The phase-lead resistor costs 8 to 17 degrees of differential margin | the prediction load with the lead resistor, C_F 13 pF and 2 pF at the virtual ground besides M1's gate; R_Z at 1.3/g_m2 | done for the op-amp, owed on the extracted filter. PM_diff is 65.0 to 75.8 degrees at the seven corners in `make predict` (the model within 1 %), and 64.6 to 77.4 degrees over the vcm band and the supply in `make cm-loop` (2026-12-24). |
 
 ## Second review of the plan
 
@@ -153,5 +159,5 @@ temperature. That is an estimate beside the simulated figure, never a replacemen
 
 ## Test misses
 
-None. Every test passes (`make test`, 786 tests, 2026-12-24), and no test is skipped or marked as
+None. Every test passes (`make test`, 1045 tests, 2026-12-24), and no test is skipped or marked as
 expected to fail.
