@@ -1,5 +1,3 @@
-# designsizer: every arrow of the flow is a target. `make` runs the main job: every layout and
-# netlist from source, then `signoff run signoff/filter.toml`. `make test` runs the tests.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/filter.toml
@@ -12,7 +10,7 @@ all: signoff
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# Step 1: gm/ID sweeps of every device at every corner, one gzip text table a device and corner.
+# Step 1: gm/ID sweeps of every device at every corner and finger width, one xz text table each.
 tables:
 	$(PYTHON) -m designsizer.cli tables
 
@@ -35,6 +33,11 @@ predict:
 # The op-amp's loops and CM step at both ends of the vcm band and of the supply, at every corner.
 cm-loop:
 	$(PYTHON) -m designsizer.cli cm-loop
+
+# Poles and zeros of a rational fit of the simulated op-amp, beside the model's (reference points).
+.PHONY: pole-fit
+pole-fit:
+	$(PYTHON) -m designsizer.cli pole-fit
 
 # The prediction, linearity, CM loop and phase checks, then docs/opamp.md from the sizing and their runs.
 opamp-doc:

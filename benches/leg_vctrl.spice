@@ -1,7 +1,4 @@
-* leg_vctrl: one unit leg ds_rmos_leg at corner @corner@, @dv_v@ V across it centred on vcm
-* (@vcm_v@ V), a on the high side, vctrl swept from @vctrl_start_v@ to @vctrl_stop_v@ V in
-* @vctrl_step_v@ V. A template: designsizer/linearity.py (make linearity) fills the @-marked fields.
-* leg.txt (wrdata pair): vctrl and R_leg = dv / I(a).
+* leg_vctrl: R_leg of one unit leg against vctrl at @corner@
 @corner_header@
 .include @leg@
 

@@ -1,10 +1,4 @@
-* opamp_cm_ripple: ds_fd_opamp in its integrator load at corner @corner@ (@case@), driven through
-* its input resistors by a @f_hz@ Hz sine about vcm, @side_v@ V peak on each side. A template:
-* designsizer/linearity.py (make linearity) fills the @-marked fields.
-* Each side: C_F in series with its lead resistor, and R_F, from the output to the opposite virtual
-* ground; R_in from the source of that side to the same virtual ground.
-* op.txt (wrdata pairs): idd, outp, outn at the operating point.
-* tran.txt (wrdata pairs): outp and outn on a fixed grid of @step_s@ s from 0 to @stop_s@ s.
+* opamp_cm_ripple: output CM of ds_fd_opamp under a sine in its integrator load at @corner@ (@case@)
 @corner_header@
 .include @netlist@
 
@@ -13,6 +7,7 @@ Vvcm vcm 0 @vcm_v@
 Ibias ibias 0 @ibias_a@
 Vsp sp 0 dc @vcm_v@ sin(@vcm_v@ @side_v@ @f_hz@)
 Vsn sn 0 dc @vcm_v@ sin(@vcm_v@ -@side_v@ @f_hz@)
+* integrator load: each output to the opposite virtual ground
 Cfp outp lfp @c_f@
 Rlfp lfp vgn @r_lead@
 Rfp outp vgn @r_f@
@@ -34,6 +29,7 @@ XA vgp vgn outp outn vcm ibias vdd 0 @subckt@
 .control
 op
 let idd_a = -i(vdd)
+* operating point (wrdata pairs)
 wrdata op.txt idd_a v(outp) v(outn)
 tran @step_s@ @stop_s@ 0 @step_s@
 linearize v(outp) v(outn)

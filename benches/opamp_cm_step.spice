@@ -1,19 +1,11 @@
-* opamp_cm_step: ds_fd_opamp in its integrator load at corner @corner@ (@condition@: vdd @vdd_v@ V,
-* vcm @vcm_v@ V), with a current step into both outputs. A template: designsizer/cmloop.py
-* (make cm-loop) fills the @-marked fields.
-* The op-amp is the CM-break netlist with both sense gates on cms through the source Vbreak, so the
-* loop is closed as in the cell, and Vbreak's AC voltage gives the CM return ratio near DC.
-* op.txt (wrdata pairs): idd, outp, outn, vgp, vgn, then the inner nodes o1p, tail, t0, xp, cmv,
-* vcb and ta at the operating point, as in the loop bench.
-* dc.txt (wrdata, complex): v(cms) and v(gs) with 1 V across Vbreak, at @dc_hz@ Hz and at the loop
-* bench's lowest frequency, @low_hz@ Hz.
-* step.txt (wrdata): time and the output CM.
+* opamp_cm_step: CM step of ds_fd_opamp in its integrator load at @corner@ (@condition@)
 @corner_header@
 .include @netlist@
 
 Vdd vdd 0 @vdd_v@
 Vvcm vcm 0 @vcm_v@
 Ibias ibias 0 @ibias_a@
+* integrator load: each output to the opposite virtual ground
 Cfp outp lfp @c_f@
 Rlfp lfp vgn @r_lead@
 Rfp outp vgn @r_f@
@@ -46,6 +38,7 @@ XA vgp vgn outp outn vcm ibias vdd 0 gs gs cms ds_fd_opamp_cmbreak
 .control
 op
 let idd_a = -i(vdd)
+* operating point (wrdata pairs)
 wrdata op.txt idd_a v(outp) v(outn) v(vgp) v(vgn) v(xa.o1p) v(xa.tail) v(xa.t0) v(xa.xp) v(xa.cmv) v(xa.vcb) v(xa.ta)
 alter @vbreak[acmag] = 1
 ac dec 1 @dc_hz@ @low_hz@

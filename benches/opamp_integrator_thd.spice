@@ -1,13 +1,4 @@
-* opamp_integrator_thd: one lossy integrator of ds_fd_opamp at corner @corner@ (@case@) whose input
-* and feedback resistors are unit legs ds_rmos_leg at vctrl @vctrl_v@ V, driven by a @f_hz@ Hz sine
-* about vcm, @side_v@ V peak on each side. A template: designsizer/linearity.py (make linearity)
-* fills the @-marked fields.
-* Each side: a leg from the output (poly end) to the opposite virtual ground (MOS end), C_F in series
-* with its lead resistor across it, and a leg from the source of that side to the same virtual
-* ground. The rest of the load is the integrator load of the loop bench.
-* A check leg at the same vctrl holds @dv_v@ V centred on vcm: R_leg = dv / I(Vka).
-* op.txt (wrdata pairs): idd, outp, outn and the check leg's current at the operating point.
-* tran.txt (wrdata pairs): outp and outn on a fixed grid of @step_s@ s from 0 to @stop_s@ s.
+* opamp_integrator_thd: THD of a lossy integrator of unit legs and ds_fd_opamp at @corner@ (@case@)
 @corner_header@
 .include @netlist@
 .include @leg@
@@ -18,6 +9,7 @@ Ibias ibias 0 @ibias_a@
 Vctrl vctrl 0 @vctrl_v@
 Vsp sp 0 dc @vcm_v@ sin(@vcm_v@ @side_v@ @f_hz@)
 Vsn sn 0 dc @vcm_v@ sin(@vcm_v@ -@side_v@ @f_hz@)
+* integrator load: each output to the opposite virtual ground
 Cfp outp lfp @c_f@
 Rlfp lfp vgn @r_lead@
 Xfp outp vgn vctrl 0 ds_rmos_leg
@@ -46,6 +38,7 @@ Xcheck ka kb vctrl 0 ds_rmos_leg
 op
 let idd_a = -i(vdd)
 let check_a = -i(vka)
+* operating point (wrdata pairs)
 wrdata op.txt idd_a v(outp) v(outn) check_a
 tran @step_s@ @stop_s@ 0 @step_s@
 linearize v(outp) v(outn)

@@ -1,18 +1,11 @@
-* opamp_loop: ds_fd_opamp in its integrator load at corner @corner@ (@case@), with Tian's double
-* injection where the @loop@ loop is broken. A template: designsizer/predict.py (make predict) fills
-* the @-marked fields.
-* Each side: C_F in series with its lead resistor, and R_F, from the output to the opposite virtual
-* ground; the input resistors to vcm.
-* op.txt (wrdata pairs): idd, outp, outn, vgp, vgn, then the inner nodes o1p, tail, t0, xp, cmv,
-* vcb and ta at the operating point.
-* vinj.txt, iinj.txt (wrdata, complex): vA, vB, iA and the output for the voltage injection, then
-* for the current injection.
+* opamp_loop: the @loop@ loop gain of ds_fd_opamp in its integrator load at @corner@ (@case@)
 @corner_header@
 .include @netlist@
 
 Vdd vdd 0 1.8
 Vvcm vcm 0 @vcm_v@
 Ibias ibias 0 @ibias_a@
+* integrator load: each output to the opposite virtual ground
 Cfp outp lfp @c_f@
 Rlfp lfp vgn @r_lead@ noisy=0
 Rfp outp vgn @r_f@ noisy=0
@@ -41,7 +34,9 @@ Ibn 0 @bn@ dc 0 ac 0 @phase@
 .control
 op
 let idd_a = -i(vdd)
+* operating point (wrdata pairs)
 wrdata op.txt idd_a v(outp) v(outn) v(vgp) v(vgn) v(xa.o1p) v(xa.tail) v(xa.t0) v(xa.xp) v(xa.cmv) v(xa.vcb) v(xa.ta)
+print @branches@ > branches.txt
 ac dec @points@ @f_start_hz@ @f_stop_hz@
 let va = v(@ap@) @combine@ v(@an@)
 let vb = v(@bp@) @combine@ v(@bn@)

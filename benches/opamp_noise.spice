@@ -1,14 +1,11 @@
-* opamp_noise: ds_fd_opamp in its integrator load at corner @corner@ (@case@), its input-referred
-* noise at the gate of M1 with the loop closed and the load's resistors noiseless. A template:
-* designsizer/predict.py (make predict) fills the @-marked fields.
-* op.txt (wrdata pairs): idd, outp and outn at the operating point.
-* noise.txt (wrdata): the input- and output-referred noise integrated over the band.
+* opamp_noise: input-referred noise of ds_fd_opamp in its integrator load at @corner@ (@case@)
 @corner_header@
 .include @netlist@
 
 Vdd vdd 0 1.8
 Vvcm vcm 0 @vcm_v@
 Ibias ibias 0 @ibias_a@
+* integrator load: each output to the opposite virtual ground
 Cfp outp lfp @c_f@
 Rlfp lfp vgn @r_lead@ noisy=0
 Rfp outp vgn @r_f@ noisy=0
@@ -32,9 +29,12 @@ XA gp vgn outp outn vcm ibias vdd 0 ds_fd_opamp
 .control
 op
 let idd_a = -i(vdd)
+* operating point (wrdata pairs)
 wrdata op.txt idd_a v(outp) v(outn)
-noise v(outp, outn) vs dec @points@ @f_start_hz@ @f_stop_hz@
+* a summary every point makes ngspice keep each device's integrated noise
+noise v(outp, outn) vs dec @points@ @f_start_hz@ @f_stop_hz@ 1
 setplot noise2
 wrdata noise.txt inoise_total onoise_total
+print @device_noise@ > devices.txt
 .endc
 .end

@@ -1,11 +1,4 @@
-* opamp_phase: ds_fd_opamp as the loaded integrator of the ladder at corner @corner@ (@variant@),
-* driven through R_in by a differential AC source. A template: designsizer/phase.py (make phase)
-* fills the @-marked fields.
-* Each side: C_F in series with its lead resistor, and R_F, from the output to the opposite virtual
-* ground, so the source sp that outp answers enters at vgn. The ideal variants replace the op-amp by
-* a VCVS pair, with ibias left out.
-* op.txt (wrdata pairs): idd, outp, outn, vgp and vgn at the operating point.
-* ac.txt (wrdata, complex): the differential input and output.
+* opamp_phase: phase of the loaded integrator of ds_fd_opamp at @corner@ (@variant@)
 @corner_header@
 .include @netlist@
 
@@ -15,6 +8,7 @@ Vsp sp vcm dc 0 ac 0.5
 Vsn sn vcm dc 0 ac 0.5 180
 Rip vgn sp @r_in@
 Rin vgp sn @r_in@
+* integrator load: each output to the opposite virtual ground
 Cfp outp lfp @c_f@
 Rlfp lfp vgn @r_lead@
 Rfp outp vgn @r_f@
@@ -36,6 +30,7 @@ Con outn 0 @c_out@
 .control
 op
 let idd_a = -i(vdd)
+* operating point (wrdata pairs)
 wrdata op.txt idd_a v(outp) v(outn) v(vgp) v(vgn)
 ac lin @points@ @f_start_hz@ @f_stop_hz@
 let vin = v(sp) - v(sn)

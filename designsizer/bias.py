@@ -15,6 +15,7 @@ GENERATOR = "designsizer/bias.py (make bias-spread)"
 SIZES = {"wp_um": 10, "lp_um": 2, "wn_um": 10, "wn4_um": 40, "ln_um": 2, "lr_um": 4.1}
 BRANCHES = 2                   # the reference's own branches, each at the output current
 START_UP_UA = 0.5              # allowance for a start-up device
+RECORD_KEYS = ("date", "iref_tt_ua", "reference_ua", "ratio")
 
 
 class BiasError(RuntimeError):
@@ -73,6 +74,25 @@ def record(currents: dict[str, float], path: Path = RECORD) -> Path:
     lines += [f"{name} = {value / tt:.4f}" for name, value in currents.items()]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
+
+
+def check_record(data: dict, path: Path = RECORD, error: type[Exception] = BiasError) -> dict:
+    """Refuses a key that record() does not write, and a [ratio] entry that is not a corner of the
+    project, so that a misspelled one fails instead of leaving a corner unscaled."""
+    pdk.check_keys(data, RECORD_KEYS, f"bias spread record {path} (top level)", error)
+    ratios = data.get("ratio")
+    if not isinstance(ratios, dict):
+        raise error(f"bias spread record {path} lacks its [ratio] table")
+    try:
+        names = [corner.name for corner, _ in pdk.all_corners()]
+    except pdk.PdkError as err:
+        raise error(f"bias spread record {path}: {err}") from None
+    pdk.check_keys(ratios, names, f"bias spread record {path}: [ratio]", error)
+    return data
+
+
+def read_record(path: Path = RECORD, error: type[Exception] = BiasError) -> dict:
+    return check_record(pdk.read_toml(path, "bias spread record", error), path, error)
 
 
 def main() -> int:

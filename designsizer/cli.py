@@ -1,16 +1,59 @@
 from __future__ import annotations
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
 from . import ROOT
 
+REFUSED = 2                    # the exit status of a run that could not start or finish
+DEPENDENCIES = ("numpy", "scipy", "matplotlib", "klayout")   # the packages of pyproject.toml
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="designsizer",
-                                     description="one sub-command a step of the flow, each a Make target")
-    sub = parser.add_subparsers(dest="cmd", required=True)
+
+# ERRORS THAT REFUSE A RUN
+
+def stops_run(err: BaseException) -> bool:
+    """A module's own error, a file that cannot be read or written, a missing tool or package."""
+    if isinstance(err, ModuleNotFoundError):
+        return (err.name or "").split(".")[0] in DEPENDENCIES
+    if isinstance(err, OSError):
+        return True
+    return isinstance(err, Exception) and any(
+        k.__module__.startswith("designsizer.") and k.__name__.endswith("Error") for k in type(err).__mro__)
+
+
+def describe(err: BaseException) -> str:
+    if isinstance(err, ModuleNotFoundError):
+        text = f"the Python package {err.name} is not installed"
+    elif isinstance(err, OSError) and err.strerror and err.filename is not None:
+        text = f"{err.filename}: {err.strerror}"
+        if err.filename2 is not None:
+            text += f" ({err.filename2})"
+    else:
+        text = str(err) or type(err).__name__
+    return " ".join(text.split())
+
+
+# CHECKS BEFORE A RUN
+
+def check_sweep_inputs() -> None:
+    """gmid.main deletes the committed tables before its sweep, so ngspice, the bench and the kit's
+    files at every corner are checked first."""
+    from . import gmid, spice
+    if shutil.which("ngspice") is None:
+        raise spice.SpiceError("ngspice is not on PATH")
+    device = next(iter(gmid.DEVICES))
+    for corner, _ in gmid.table_corners():
+        gmid.deck(device, corner, gmid.grid_for(device))
+
+
+# SUB-COMMANDS
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="designsizer",
+                                  description="one sub-command a step of the flow, each a Make target")
+    sub = top.add_subparsers(dest="cmd", required=True)
     sub.add_parser("tables", help="gm/ID tables of every device at every corner into tables/ (step 1)")
     sub.add_parser("gmid-report", help="second-simulation check, headroom and plots of the tables: docs/gmid.md")
     sub.add_parser("bias-spread", help="the reference sketch's current at every corner: designs/filter/bias_spread.toml")
@@ -31,9 +74,14 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("mim", help="extracted MiM unit and array against the hand value, as a markdown table")
     sub.add_parser("phase", help="the loaded integrator's phase error with and without the lead resistor")
     sub.add_parser("cm-loop", help="the op-amp's loops and CM step at the ends of the vcm band and of the supply")
-    args = parser.parse_args(argv)
+    sub.add_parser("pole-fit", help="poles and zeros of a fit of the simulated op-amp against the model")
+    return top
+
+
+def dispatch(args: argparse.Namespace) -> int:
     if args.cmd == "tables":
         from . import gmid
+        check_sweep_inputs()
         return gmid.main()
     if args.cmd == "gmid-report":
         from . import gmidreport
@@ -81,7 +129,23 @@ def main(argv: list[str] | None = None) -> int:
     elif args.cmd == "cm-loop":
         from . import cmloop
         return cmloop.main()
+    elif args.cmd == "pole-fit":
+        from . import polefit
+        return polefit.main([])
     return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    """Exit 0 for a run that passed, 1 for a check that ran and failed, and 2 with one line on stderr
+    for a run refused by a module's own error, a file, a missing tool or a missing package."""
+    args = parser().parse_args(argv)
+    try:
+        return dispatch(args)
+    except Exception as err:
+        if not stops_run(err):
+            raise
+        print(f"designsizer {args.cmd}: {describe(err)}", file=sys.stderr)
+    return REFUSED
 
 
 if __name__ == "__main__":

@@ -412,11 +412,7 @@ def table(points: list[Point]) -> str:
 
 def main(workers: int = WORKERS) -> int:
     start = time.monotonic()
-    try:
-        points = run(workers=workers)
-    except (CmLoopError, opamp.OpampError, predict.PredictError, design.DesignError, OSError) as err:
-        print(f"CM loop check failed: {err}")
-        return 1
+    points = run(workers=workers)
     elapsed = time.monotonic() - start
     print(f"PM in deg (limit {PM_LIMIT_DEG:g}); the CM return ratio T from the loop bench at {LOW_HZ:g} Hz and "
           f"from the step bench at {DC_HZ:g} Hz; step: {STEP_A * 1e6:g} uA into each output, settled within "

@@ -1,9 +1,9 @@
 from __future__ import annotations
 
-import tomllib
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, pdk
+from .pdk import read_toml  # opamp and predict still read their own files through design.read_toml
 
 DESIGN = ROOT / "designs" / "filter" / "design.toml"
 
@@ -14,6 +14,27 @@ MIM_DEVICES = ("sky130_fd_pr__cap_mim_m3_1",)
 MAX_COUNT = 16  # units a side of the MiM array, and dummy rings
 DV_MAX_MV = 50.0  # the leg test voltage stays small-signal up to here
 
+# KNOWN KEYS
+
+# The [opamp] sections are read by opamp.choices; their lists follow its ROLES, CURRENT_KEYS,
+# LOAD_KEYS and SENSE_KEYS, which a test holds them to.
+OPAMP_ROLES = ("input", "tail_cascode", "pmirror", "load", "cascode", "out", "sense")
+ROLE_KEYS = ("device", "gm_id", "l_um", "finger_w_um")
+SENSE_NETWORK_KEYS = ("r_kohm", "c_w_um", "c_l_um")
+OPAMP_KEYS = ("ibias_ua", "unit_ua", "tail_ua", "out_ua", "sense_ua", "cascode_bias_ua", "gbw_ratio", "rz_gm2",
+              "x_v", "margin_mv", "cm_excursion_mv") + OPAMP_ROLES + ("sense_network",)
+OPAMP_LOAD_KEYS = ("c_f_pf", "lead_ns", "r_f_kohm", "r_in_kohm", "r_out_kohm", "c_in_pf", "c_out_pf")
+SECTION_KEYS = {
+    "filter": ("fc_khz", "vcm_v"),
+    "leg": ("poly_device", "poly_w_um", "poly_l_um", "k", "mos_device", "mos_w_um", "mos_l_um", "guard_gap_um"),
+    "mim": ("device", "unit_w_um", "unit_l_um", "gap_um"),
+    "mim_array": ("cols", "rows", "dummy_rings"),
+    "leg_char": ("vctrl_start_v", "vctrl_stop_v", "vctrl_step_v", "dv_mv", "ratio_lo_v", "ratio_hi_v",
+                 "hand_check_vctrl_v"),
+    "opamp": OPAMP_KEYS,
+    "opamp_load": OPAMP_LOAD_KEYS,
+}
+
 
 class DesignError(ValueError):
     """A design file that is missing, garbled or out of the devices' range."""
@@ -21,25 +42,37 @@ class DesignError(ValueError):
 
 # READING
 
-def read_toml(path: Path, what: str, error: type[Exception]) -> dict:
-    """A TOML input of the project; a missing or garbled file raises `error`."""
-    path = Path(path)
-    if not path.is_file():
-        raise error(f"{what} {path} is missing")
-    try:
-        with open(path, "rb") as fh:
-            return tomllib.load(fh)
-    except tomllib.TOMLDecodeError as err:
-        raise error(f"{what} {path} is garbled: {err}") from None
-
-
 def load(path: Path = DESIGN) -> dict:
     data = read_toml(path, "design file", DesignError)
+    check_known_keys(data)
     check_filter(_section(data, "filter"))
     check_leg(_section(data, "leg"))
     check_mim(_section(data, "mim"), _section(data, "mim_array"))
     check_leg_char(_section(data, "leg_char"))
     return data
+
+
+def check_known_keys(data: dict) -> None:
+    """Refuses a key that no step reads, in every section and subsection, so that a misspelled key
+    fails instead of leaving its value unread."""
+    leg_char = data.get("leg_char")
+    if isinstance(leg_char, dict) and "extra_corners" in leg_char:
+        raise DesignError(f"design file: [leg_char] extra_corners is no longer read: the project's own corners "
+                          f"are [[corner]] entries of {pdk.CONFIG.relative_to(ROOT)}")
+    pdk.check_keys(data, SECTION_KEYS, "design file (top level)", DesignError)
+    for name, known in SECTION_KEYS.items():
+        if isinstance(data.get(name), dict):
+            pdk.check_keys(data[name], known, f"design file: [{name}]", DesignError)
+    amp = data.get("opamp")
+    if not isinstance(amp, dict):
+        return
+    for name in OPAMP_ROLES + ("sense_network",):
+        if name not in amp:
+            continue
+        if not isinstance(amp[name], dict):
+            raise DesignError(f"design file: opamp.{name} is not an [opamp.{name}] table")
+        known = SENSE_NETWORK_KEYS if name == "sense_network" else ROLE_KEYS
+        pdk.check_keys(amp[name], known, f"design file: [opamp.{name}]", DesignError)
 
 
 def _section(data: dict, name: str) -> dict:
@@ -69,7 +102,7 @@ def _count(section: dict, key: str, lo: int, hi: int) -> int:
 # SECTIONS OF THE DESIGN FILE
 
 def check_filter(filter_section: dict) -> None:
-    _num(filter_section, "fc_khz", 8, 12)  # the specification's tuning range
+    _num(filter_section, "fc_khz", 8, 12)  # the tuning range
     _num(filter_section, "vcm_v", 0.1, 1.0)  # an NMOS leg needs vctrl (at most 1.8 V) a threshold above vcm
 
 
@@ -109,11 +142,3 @@ def check_leg_char(leg_char: dict) -> None:
         _num(leg_char, key, 0, 1.8)
     _num(leg_char, "vctrl_step_v", 0.001, 1.8)
     _num(leg_char, "dv_mv", 0.1, DV_MAX_MV)
-
-    # The locked names are pdk.all_corners' check: it needs the limits file, which a design
-    # file does not.
-    from . import pdk
-    try:
-        pdk.extra_corners(leg_char.get("extra_corners", []))
-    except pdk.PdkError as err:
-        raise DesignError(f"[leg_char] extra_corners: {err}") from None

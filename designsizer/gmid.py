@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, pdk, spice
+from . import ROOT, pdk, spice
 
 BENCH = ROOT / "benches" / "gmid_sweep.spice"
 TABLES = ROOT / "tables"
@@ -133,10 +133,9 @@ def device_info(device: str) -> tuple[str, float]:
 
 
 def table_corners() -> list[tuple[pdk.Corner, bool]]:
-    """The locked corners, then the project's own from the design file."""
-    data = design.load()
+    """The locked corners, then the project's own, as pdk.all_corners reads them."""
     try:
-        return pdk.all_corners(data["leg_char"].get("extra_corners", []))
+        return pdk.all_corners()
     except pdk.PdkError as err:
         raise GmidError(f"corners: {err}") from None
 
@@ -708,18 +707,21 @@ def write_record(folder: Path, entries: list[dict[str, str]], summary: dict | No
 
 @lru_cache(maxsize=8)
 def _record(path: str, mtime_ns: int, size: int) -> dict[tuple[str, str, float], dict[str, str]]:
-    data = design.read_toml(Path(path), "sweep record", GmidError)
-    unknown = sorted(set(data) - set(SUMMARY_KEYS) - {"table"})
-    if unknown:
-        raise GmidError(f"sweep record {path} has unknown keys {unknown}")
+    data = pdk.read_toml(Path(path), "sweep record", GmidError)
+    pdk.check_keys(data, SUMMARY_KEYS + ("table",), f"sweep record {path} (top level)", GmidError)
     entries = data.get("table")
     if not isinstance(entries, list) or not entries:
         raise GmidError(f"sweep record {path} has no [[table]] entries")
     found = {}
     for n, entry in enumerate(entries, 1):
-        if not isinstance(entry, dict) or sorted(entry) != sorted(ENTRY_KEYS) \
-                or not all(isinstance(v, str) for v in entry.values()):
-            raise GmidError(f"sweep record {path}: entry {n} does not hold exactly {', '.join(ENTRY_KEYS)} as text")
+        where = f"sweep record {path}: [[table]] entry {n}"
+        if not isinstance(entry, dict):
+            raise GmidError(f"{where} is not a table")
+        pdk.check_keys(entry, ENTRY_KEYS, where, GmidError)
+        missing = [key for key in ENTRY_KEYS if key not in entry]
+        if missing or not all(isinstance(v, str) for v in entry.values()):
+            raise GmidError(f"{where} does not hold exactly {', '.join(ENTRY_KEYS)} as text"
+                            + (f" (it lacks {', '.join(missing)})" if missing else ""))
         try:
             w_um = float(entry["w_um"])
         except ValueError:
@@ -743,12 +745,12 @@ def read_record(folder: Path = TABLES) -> dict[tuple[str, str, float], dict[str,
 
 
 @lru_cache(maxsize=4)
-def _corners(design_key: tuple, limits_key: tuple) -> dict[str, pdk.Corner]:
+def _corners(config_key: tuple, limits_key: tuple) -> dict[str, pdk.Corner]:
     return {c.name: c for c, _ in table_corners()}
 
 
 def corner_definitions() -> dict[str, pdk.Corner]:
-    keys = [(str(p), p.stat().st_mtime_ns) if p.is_file() else (str(p), None) for p in (design.DESIGN, pdk.LIMITS)]
+    keys = [(str(p), p.stat().st_mtime_ns) if p.is_file() else (str(p), None) for p in (pdk.CONFIG, pdk.LIMITS)]
     return _corners(*keys)
 
 
@@ -984,8 +986,10 @@ def size(device: str, corner: str, l_um: float, gm_id: float, id_a: float, vds_v
         tabled = (float(finger_w_um),)
     wanted, refused = {}, []
     for finger in tabled:
+        # a table that cannot be loaded stops the sizing; only a bias the table cannot reach skips a width
+        table = load(device, corner, finger, folder=folder)
         try:
-            found = load(device, corner, finger, folder=folder).lookup_all(L=l_um, VDS=vds_v, VSB=vsb_v, GM_ID=gm_id)
+            found = table.lookup_all(L=l_um, VDS=vds_v, VSB=vsb_v, GM_ID=gm_id)
         except GmidError as err:
             refused.append(f"{finger:g} um: {err}")
             continue
@@ -1027,6 +1031,22 @@ def drawn(device: str, corner: str, l_um: float, finger_w_um: float, nf: int, id
                  values["id"], values["gm"], values["gds"], values["gmb"], values["vt"], values["vdsat"],
                  values["cgg"], values["cgs"], values["cgd"], values["cdd"], values["sth"], values["sfl"],
                  values["ef"])
+
+
+def current_at(device: str, corner: str, l_um: float, finger_w_um: float, nf: int, vgs_v: float, vds_v: float,
+               vsb_v: float = 0.0, folder: Path = TABLES) -> float:
+    """The drain current (A) of nf fingers of a tabled width at a given VGS, with the drawn device's
+    own corner shift taken off VGS before the lookup, as drawn() adds it."""
+    number("L", l_um, above=0.0)
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise GmidError(f"finger count {nf!r} is not a whole number of 1 or more")
+    table = load(device, corner, number("finger width", finger_w_um, above=0.0), folder=folder)
+    process = table.header["process"]
+    shift = corner_shift_v(device, process, nf * table.w_um, l_um) - corner_shift_v(device, process, table.w_um, l_um)
+    if table.header["polarity"] == "p":
+        shift = -shift
+    return nf * table.lookup("ID", L=l_um, VDS=number("VDS", vds_v), VSB=number("VSB", vsb_v),
+                             VGS=number("VGS", vgs_v) - shift)
 
 
 # MAKING THE TABLES

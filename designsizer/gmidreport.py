@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, gmid, pdk, spice
+from . import ROOT, gmid, pdk, spice
 
 POINT_BENCH = ROOT / "benches" / "gmid_point.spice"
 RUN_ROOT = ROOT / "build" / "gmid_check"
@@ -529,8 +529,9 @@ def lookup_seconds(table: gmid.Table, count: int = BENCH_POINTS) -> float:
 
 
 def read_sweep_record(path: Path = SWEEP_RECORD) -> dict:
-    data = design.read_toml(path, "sweep record", ReportError)
-    for key in ("date", "tables", "workers", "elapsed_s", "largest_kb", "total_kb"):
+    data = pdk.read_toml(path, "sweep record", ReportError)
+    pdk.check_keys(data, gmid.SUMMARY_KEYS + ("table",), f"sweep record {path} (top level)", ReportError)
+    for key in gmid.SUMMARY_KEYS:
         if key not in data:
             raise ReportError(f"sweep record {path} lacks {key}")
     return data
@@ -627,7 +628,7 @@ def document(checks: list[Comparison], accuracy: list[dict], corners: list[tuple
         "tables/sweep.toml records every table with its header values and the sha256 of its file. A table is "
         "refused at load when its hash differs from the record's (it was edited after the sweep), when its "
         "header disagrees with the record, or when the recorded process, temperature, supply and resistor and "
-        "capacitor levels differ from the corner's definition in the locked limits or design.toml.",
+        "capacitor levels differ from the corner's definition in the locked limits or signoff/filter.toml.",
         "",
         "The columns are ID, gm, gds, gmb, VT, VDSAT, cgg, cgs, cgd and cdd, then the drain-current noise. "
         "ngspice reports the gate charge derivatives without the overlap capacitances, so cgg, cgs, cgd "

@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
@@ -27,17 +26,6 @@ DC_COLUMNS = 10                # five wrdata pairs: r_leg r_poly r_mos i_a i_b
 AC_COLUMNS = 2
 FIRST_CUT = "## First cut"
 FIRST_CUT_PLACEHOLDER = "(written by the cell designer)"
-
-# sky130_fd_pr__res_xhigh_po in continuous/models_resistors.spice; the kit text is checked for them.
-KIT_RES_FILE = "models_resistors.spice"
-KIT_TERMS = ("leff = {l-0.0592}", "weff = {w-0.056+2*sw_polycd}",
-             "rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}",
-             "rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}",
-             ".model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25",
-             ".model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25")
-HEAD_TC1, HEAD_TC2 = -4.3e-4, -1.3e-5
-BODY_TC2 = 2.7e-6
-TNOM_C = 25.0
 
 
 class LegCharError(RuntimeError):
@@ -101,13 +89,10 @@ def settings(data: dict) -> Settings:
                     _number(leg_char, "leg_char", "hand_check_vctrl_v"))
 
 
-def all_corners(data: dict) -> list[tuple[pdk.Corner, bool]]:
+def all_corners(config: Path = pdk.CONFIG) -> list[tuple[pdk.Corner, bool]]:
     """(corner, locked): the locked corners in their order, then the project's own."""
-    leg_char = data.get("leg_char", {})
-    if not isinstance(leg_char, dict):
-        raise LegCharError("design file: [leg_char] is not a table")
     try:
-        found = pdk.all_corners(leg_char.get("extra_corners", []))
+        found = pdk.all_corners(config)
     except pdk.PdkError as err:
         raise LegCharError(f"corners: {err}") from None
     if "tt" not in [corner.name for corner, _ in found]:
@@ -255,100 +240,7 @@ def leakage_bound(sweep: Sweep, i: int) -> bool:
     return abs(1 - sweep.i_b_a[i] / sweep.i_a_a[i]) > LEAK_SHARE
 
 
-# HAND CALCULATION
-
-def kit_param(text: str, name: str, corner_factor: float) -> float:
-    """Nominal value of `.param name = {a+corner_factor*b} + ...` in a kit parameter file."""
-    m = re.search(rf"^\.param\s+{re.escape(name)}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*"
-                  rf"([-+0-9.eE]+)\s*\}}", text, re.M)
-    if not m:
-        raise LegCharError(f"parameter {name} not found in the form {{a+corner_factor*b}}")
-    return _kit_number(m.group(1), name) + corner_factor * _kit_number(m.group(2), name)
-
-
-def _kit_number(text: str, name: str) -> float:
-    try:
-        return float(text)
-    except ValueError:
-        raise LegCharError(f"kit parameter {name}: {text!r} is not a number") from None
-
-
-@dataclass(frozen=True)
-class HandPoly:
-    w_um: float
-    l_um: float
-    temp_c: float
-    rs_ohm_sq: float
-    polycd_um: float
-    head_mult: float
-    fet_file: str
-    res_file: str
-
-    @property
-    def leff_um(self) -> float:
-        return self.l_um - 0.0592
-
-    @property
-    def weff_um(self) -> float:
-        return self.w_um - 0.056 + 2 * self.polycd_um
-
-    @property
-    def wbody_um(self) -> float:
-        """Width the body current sees, less the kit's crowding term for w < 0.69 um."""
-        return self.weff_um - 0.0672 * max(0.69 - self.w_um, 0)
-
-    @property
-    def squares(self) -> float:
-        return self.leff_um / self.wbody_um
-
-    @property
-    def tc1_body(self) -> float:
-        return -1.47e-3 - 5e-7 * self.rs_ohm_sq
-
-    @property
-    def rbody_nom_ohm(self) -> float:
-        return self.rs_ohm_sq * self.squares
-
-    @property
-    def rhead_nom_ohm(self) -> float:
-        return 188.2 / (self.wbody_um + 1.41) * self.head_mult
-
-    @property
-    def rbody_ohm(self) -> float:
-        dt = self.temp_c - TNOM_C
-        return self.rbody_nom_ohm * (1 + self.tc1_body * dt + BODY_TC2 * dt * dt)
-
-    @property
-    def rheads_ohm(self) -> float:
-        dt = self.temp_c - TNOM_C
-        return 2 * self.rhead_nom_ohm * (1 + HEAD_TC1 * dt + HEAD_TC2 * dt * dt)
-
-    @property
-    def r_ohm(self) -> float:
-        return self.rbody_ohm + self.rheads_ohm
-
-
-def hand_poly(corner: pdk.Corner, w_um: float, l_um: float) -> HandPoly:
-    """The poly part from the kit's sheet resistance, squares, heads and TC at the corner's temperature."""
-    cont = pdk.kit_dir() / "libs.tech" / "combined" / "continuous"
-    models = cont / KIT_RES_FILE
-    fet, res = cont / f"parameters_fet_{corner.process}.spice", cont / f"parameters_res_{corner.res}.spice"
-    for path in (models, fet, res):
-        if not path.is_file():
-            raise LegCharError(f"kit file {path} is missing")
-    kit = re.sub(r"[ \t]+", " ", models.read_text())
-    for term in KIT_TERMS:
-        if re.sub(r"[ \t]+", " ", term) not in kit:
-            raise LegCharError(f"{KIT_RES_FILE} no longer holds {term!r}: the hand equations are stale")
-    m = re.search(r"^\.param\s+corner_factor\s*=\s*([-+0-9.eE]+)", pdk.corner_header(corner), re.M)
-    if not m:
-        raise LegCharError(f"corner {corner.name}: no corner_factor in the model header")
-    corner_factor = _kit_number(m.group(1), "corner_factor")
-    fet_text, res_text = fet.read_text(), res.read_text()
-    return HandPoly(w_um, l_um, corner.temp, kit_param(res_text, "sw_sky130_fd_pr__res_xhigh_po_rs", corner_factor),
-                    kit_param(fet_text, "sw_polycd", corner_factor),
-                    kit_param(res_text, "sw_poly_head_res", corner_factor), fet.name, res.name)
-
+# HAND CHECKS
 
 @dataclass(frozen=True)
 class Check:
@@ -371,7 +263,7 @@ class Check:
         return math.isfinite(self.rel_err) and abs(self.rel_err) <= self.tol
 
 
-def checks(ext_tt: Sweep, sch_tt: Sweep, hand: HandPoly, s: Settings) -> list[Check]:
+def checks(ext_tt: Sweep, sch_tt: Sweep, hand: pdk.HandPoly, s: Settings) -> list[Check]:
     v = s.hand_check_vctrl_v
     i = index_at(ext_tt.vctrl_v, v)
     j = index_at(sch_tt.vctrl_v, v)
@@ -463,7 +355,7 @@ def plot(sweeps: list[Sweep], path: Path, run_label: str) -> None:
     plt.close(fig)
 
 
-def document(sweeps: list[Sweep], sch: Sweep, hand_tt: HandPoly, hands: dict[str, HandPoly],
+def document(sweeps: list[Sweep], sch: Sweep, hand_tt: pdk.HandPoly, hands: dict[str, pdk.HandPoly],
              results: list[Check], s: Settings, netlist: Path, run_label: str, date: str, existing: str) -> str:
     locked = [w.corner.name for w in sweeps if w.locked]
     own = [w.corner.name for w in sweeps if not w.locked]
@@ -474,7 +366,7 @@ def document(sweeps: list[Sweep], sch: Sweep, hand_tt: HandPoly, hands: dict[str
         f"Generated by `make characterise` (python3 -m designsizer.cli characterise) on {date}, from "
         f"{rel(netlist)} with benches/rmos_leg_char.spice; run folders build/char/rmos_leg/CORNER/.",
         f"Corners: {', '.join(locked)} (locked, signoff/filter.limits.toml) and {', '.join(own) or 'none'} "
-        f"(the project's own, design.toml [leg_char].extra_corners; not locked).",
+        f"(the project's own, signoff/filter.toml; not locked).",
         "",
         FIRST_CUT,
         "",
@@ -516,7 +408,7 @@ def document(sweeps: list[Sweep], sch: Sweep, hand_tt: HandPoly, hands: dict[str
     h = hand_tt
     out += [
         "",
-        f"Poly part by hand, kit equations of sky130_fd_pr__res_xhigh_po ({KIT_RES_FILE}) at tt, "
+        f"Poly part by hand, kit equations of sky130_fd_pr__res_xhigh_po ({pdk.KIT_RES_FILE}) at tt, "
         f"{h.temp_c:g} C:",
         "",
         "| quantity | value |",
@@ -529,7 +421,7 @@ def document(sweeps: list[Sweep], sch: Sweep, hand_tt: HandPoly, hands: dict[str
         f"| squares | {h.squares:.3f} |",
         f"| rs (ohm/sq), {h.res_file} | {h.rs_ohm_sq:g} |",
         f"| body at 25 C (kOhm) | {h.rbody_nom_ohm / 1e3:.4f} |",
-        f"| body tc1 = -1.47e-3 - 5e-7 rs (1/K), tc2 {BODY_TC2:g} | {h.tc1_body:.4g} |",
+        f"| body tc1 = -1.47e-3 - 5e-7 rs (1/K), tc2 {pdk.BODY_TC2:g} | {h.tc1_body:.4g} |",
         f"| body at {h.temp_c:g} C (kOhm) | {h.rbody_ohm / 1e3:.4f} |",
         f"| two heads 188.2 / (body width + 1.41) each, at {h.temp_c:g} C (kOhm) | {h.rheads_ohm / 1e3:.4f} |",
         f"| poly part (kOhm) | {h.r_ohm / 1e3:.4f} |",
@@ -560,7 +452,7 @@ def document(sweeps: list[Sweep], sch: Sweep, hand_tt: HandPoly, hands: dict[str
     return "\n".join(out) + "\n"
 
 
-def notes(sweeps: list[Sweep], hands: dict[str, HandPoly], config: Settings) -> list[str]:
+def notes(sweeps: list[Sweep], hands: dict[str, pdk.HandPoly], config: Settings) -> list[str]:
     """Observations read off the results (each line is computed, none is typed in)."""
     found = []
     lo = config.ratio_lo_v
@@ -612,29 +504,25 @@ def notes(sweeps: list[Sweep], hands: dict[str, HandPoly], config: Settings) -> 
 # STEP
 
 def main(netlist: Path, docs_dir: Path, run_root: Path = RUN_ROOT) -> int:
-    try:
-        data = design.load()
-        s = settings(data)
-        corners = all_corners(data)
-        leg = data["leg"]
-        for x in (*TABLE_VCTRL_V, s.ratio_lo_v, s.ratio_hi_v, s.hand_check_vctrl_v):
-            index_at([s.start_v + n * s.step_v for n in range(s.count)], x)
-        sweeps, sch = characterise(corners, Path(netlist), s, run_root)
-        tt = next(w for w in sweeps if w.corner.name == "tt")
-        hands = {c.name: hand_poly(c, leg["poly_w_um"], leg["poly_l_um"]) for c, _ in corners}
-        results = checks(tt, sch, hands["tt"], s)
-        now = datetime.now(timezone.utc)
-        run_label = f"make characterise, {now:%Y-%m-%d %H:%M} UTC, {rel(Path(netlist))}"
-        docs_dir = Path(docs_dir)
-        docs_dir.mkdir(parents=True, exist_ok=True)
-        doc_path = docs_dir / DOC_NAME
-        existing = doc_path.read_text() if doc_path.is_file() else ""
-        plot(sweeps, docs_dir / PLOT_NAME, run_label)
-        doc_path.write_text(document(sweeps, sch, hands["tt"], hands, results, s, Path(netlist), run_label,
-                                     f"{now:%Y-%m-%d}", existing))
-    except (LegCharError, spice.SpiceError, pdk.PdkError, design.DesignError) as err:
-        print(f"characterise: FAIL: {err}", file=sys.stderr)
-        return 1
+    data = design.load()
+    s = settings(data)
+    corners = all_corners()
+    leg = data["leg"]
+    for x in (*TABLE_VCTRL_V, s.ratio_lo_v, s.ratio_hi_v, s.hand_check_vctrl_v):
+        index_at([s.start_v + n * s.step_v for n in range(s.count)], x)
+    sweeps, sch = characterise(corners, Path(netlist), s, run_root)
+    tt = next(w for w in sweeps if w.corner.name == "tt")
+    hands = {c.name: pdk.hand_poly(c, leg["poly_w_um"], leg["poly_l_um"]) for c, _ in corners}
+    results = checks(tt, sch, hands["tt"], s)
+    now = datetime.now(timezone.utc)
+    run_label = f"make characterise, {now:%Y-%m-%d %H:%M} UTC, {rel(Path(netlist))}"
+    docs_dir = Path(docs_dir)
+    docs_dir.mkdir(parents=True, exist_ok=True)
+    doc_path = docs_dir / DOC_NAME
+    existing = doc_path.read_text() if doc_path.is_file() else ""
+    plot(sweeps, docs_dir / PLOT_NAME, run_label)
+    doc_path.write_text(document(sweeps, sch, hands["tt"], hands, results, s, Path(netlist), run_label,
+                                 f"{now:%Y-%m-%d}", existing))
     print(f"wrote {doc_path} and {docs_dir / PLOT_NAME}")
     for w in sweeps:
         x = crossing_v(w.vctrl_v, w.r_leg_ohm)

@@ -474,18 +474,14 @@ def main(argv: list[str] | None = None) -> int:
     if (args.netlist is None) != (args.vcm is None):
         parser.error("--netlist and --vcm go together")
     start = time.monotonic()
-    try:
-        netlist = Path(args.netlist) if args.netlist else None
-        run_root = RUN_ROOT / f"netlist_{netlist.stem}" if netlist else RUN_ROOT
-        if args.run_root:
-            run_root = Path(args.run_root)
-        rows = run(run_root, args.workers, netlist, args.vcm)
-        print(table(rows))
-        widest = largest_excursion(rows)
-        worst_row = worst(rows) if any(r.reference for r in rows) else None
-    except (LinearityError, opamp.OpampError, pdk.PdkError, legchar.LegCharError, design.DesignError) as err:
-        print(f"linearity check failed: {err}")
-        return 1
+    netlist = Path(args.netlist) if args.netlist else None
+    run_root = RUN_ROOT / f"netlist_{netlist.stem}" if netlist else RUN_ROOT
+    if args.run_root:
+        run_root = Path(args.run_root)
+    rows = run(run_root, args.workers, netlist, args.vcm)
+    print(table(rows))
+    widest = largest_excursion(rows)
+    worst_row = worst(rows) if any(r.reference for r in rows) else None
     if worst_row:
         print(f"least THD margin {worst_row.margin_db:.2f} dB at {worst_row.corner}; ", end="")
     print(f"largest CM excursion {widest.ripple.excursion_mv:.3f} mV at {widest.corner} "

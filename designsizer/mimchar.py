@@ -100,26 +100,22 @@ def extracted(cell: str) -> Path:
 
 def main(run_root: Path = RUN_ROOT) -> int:
     """Extracted unit and array against the hand value at the table's corners, as a markdown table."""
-    try:
-        data = design.load()
-        mim, array = data["mim"], data["mim_array"]
-        count = array["cols"] * array["rows"]
-        by_name = {c.name: c for c in pdk.corners()}
-        missing = [name for name in TABLE_CORNERS if name not in by_name]
-        if missing:
-            raise MimError(f"corners {missing} are not in the limits file")
-        rows = []
-        for name in TABLE_CORNERS:
-            corner = by_name[name]
-            hand_pf = hand_unit_pf(mim["unit_w_um"], mim["unit_l_um"], corner.cap)
-            unit_pf = measure_pf("ds_mim_unit", ["top", "bot"], extracted("ds_mim_unit"), corner,
-                                 Path(run_root) / name / "unit")
-            array_pf = measure_pf("ds_mim_array", ["top", "bot", "vss"], extracted("ds_mim_array"), corner,
-                                  Path(run_root) / name / "array")
-            rows.append((name, hand_pf, unit_pf, array_pf))
-    except (MimError, spice.SpiceError, pdk.PdkError, design.DesignError) as err:
-        print(f"mim: FAIL: {err}", file=sys.stderr)
-        return 1
+    data = design.load()
+    mim, array = data["mim"], data["mim_array"]
+    count = array["cols"] * array["rows"]
+    by_name = {c.name: c for c, _ in pdk.all_corners()}
+    missing = [name for name in TABLE_CORNERS if name not in by_name]
+    if missing:
+        raise MimError(f"corners {missing} are not corners of the project")
+    rows = []
+    for name in TABLE_CORNERS:
+        corner = by_name[name]
+        hand_pf = hand_unit_pf(mim["unit_w_um"], mim["unit_l_um"], corner.cap)
+        unit_pf = measure_pf("ds_mim_unit", ["top", "bot"], extracted("ds_mim_unit"), corner,
+                             Path(run_root) / name / "unit")
+        array_pf = measure_pf("ds_mim_array", ["top", "bot", "vss"], extracted("ds_mim_array"), corner,
+                              Path(run_root) / name / "array")
+        rows.append((name, hand_pf, unit_pf, array_pf))
 
     print(f"| corner | hand unit (pF) | extracted unit (pF) | extracted array (pF) | unit vs hand "
           f"| array vs {count} x hand |")

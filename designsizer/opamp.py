@@ -8,15 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, gmid, legchar, mimchar, pdk
+from . import ROOT, bias, design, gmid, mimchar, pdk
 
 SIZES = ROOT / "designs" / "filter" / "sizes.toml"
 SPREAD = ROOT / "designs" / "filter" / "bias_spread.toml"
 GENERATOR = "designsizer/opamp.py (make size)"
 
 VDD_V = 1.8
-FC_TOP_KHZ = 12.0              # the specification's fc_hi
-IDD_MAX_UA = 200.0             # the specification's idd
+FC_TOP_KHZ = 12.0              # top of the tuning range
+IDD_MAX_UA = 200.0             # the filter's supply current at most
 AMPLIFIERS = 4                 # op-amps in the filter
 VCM_RANGE_V = (0.30, 0.45)
 VCM_STEP_V = 0.005
@@ -175,7 +175,7 @@ def _whole(ratio: float, what: str) -> int:
 
 def read_spread(path: Path = SPREAD) -> dict[str, float]:
     """Reference current at each corner over its value at tt (make bias-spread)."""
-    data = design.read_toml(path, "bias spread record", OpampError)
+    data = bias.read_record(path, OpampError)
     ratios = data.get("ratio")
     if not isinstance(ratios, dict) or not ratios:
         raise OpampError(f"{path} lacks its [ratio] table")
@@ -334,7 +334,7 @@ def poly_length(r_ohm: float) -> float | None:
         raise OpampError(f"R = {r_ohm} ohm is not a finite resistance")
     if r_ohm == 0:
         return None
-    hand = legchar.hand_poly(corner_by_name(SIZING_CORNER), POLY_W_UM, 1.0)
+    hand = pdk.hand_poly(corner_by_name(SIZING_CORNER), POLY_W_UM, 1.0)
     heads = 2 * hand.rhead_nom_ohm
     if r_ohm <= heads:
         raise OpampError(f"R = {r_ohm:.0f} ohm is below the contact heads' {heads:.0f} ohm")
@@ -346,7 +346,7 @@ def poly_ohm(l_um: float | None, corner: pdk.Corner) -> float:
     """A res_xhigh_po_0p35 part as ngspice gives it: the body without a TC (the combined models have none), heads with theirs."""
     if l_um is None:
         return 0.0
-    hand = legchar.hand_poly(corner, POLY_W_UM, l_um)
+    hand = pdk.hand_poly(corner, POLY_W_UM, l_um)
     return hand.rbody_nom_ohm + hand.rheads_ohm
 
 
@@ -630,6 +630,12 @@ def noise_psd(o: gmid.Sized, f_hz: np.ndarray) -> np.ndarray:
     return o.sth_a2hz + o.sfl_a2hz / f_hz ** o.ef
 
 
+# model's noise group: the instances whose noise it holds
+NOISE_DEVICES = {"input pair M1, M2": ("M1", "M2"), "loads M11, M12": ("M11", "M12"),
+                 "CM sense, vcm sides M15 to M18": ("M15", "M16", "M17", "M18"),
+                 "second stage M5 to M8": ("M5", "M6", "M7", "M8")}
+
+
 def noise_groups(o: dict[str, gmid.Sized], gm1: float, gm2: float, r1: float, c_c: float,
                  f_hz: np.ndarray) -> dict[str, np.ndarray]:
     """Differential input-referred noise (V^2/Hz) of each device group, both sides. A current into a
@@ -643,6 +649,12 @@ def noise_groups(o: dict[str, gmid.Sized], gm1: float, gm2: float, r1: float, c_
     return {k: 2 * v / gm1 ** 2 for k, v in groups.items()}
 
 
+def noise_parts(op: OperatingPoint, m: Model) -> dict[str, float]:
+    """Each group's input-referred noise over the noise band, uVrms."""
+    groups = noise_groups(op.op, m.gm1, m.gm2, m.r1, m.c_c, NOISE_HZ)
+    return {k: math.sqrt(float(np.trapezoid(v, NOISE_HZ))) * 1e6 for k, v in groups.items()}
+
+
 def model(c: Choices, s: Sizes, op: OperatingPoint) -> Model:
     corner = corner_by_name(op.corner)
     o = op.op
@@ -653,7 +665,7 @@ def model(c: Choices, s: Sizes, op: OperatingPoint) -> Model:
     # the averaging network: the sense node is a virtual ground for the differential signal
     r_avg, c_avg = poly_ohm(s.r_avg_l_um, corner), c_avg_farad(s, corner)
     gm1, gm2 = o["M1"].gm_s, o["M5"].gm_s
-    g_cas = o["M9"].gds_s * o["M11"].gds_s / (o["M9"].gm_s + o["M9"].gmb_s)
+    g_cas = o["M9"].gds_s * o["M11"].gds_s / (o["M9"].gm_s + o["M9"].gmb_s + o["M9"].gds_s)
     r1 = 1 / (o["M1"].gds_s + g_cas + 2 * o["M15"].gds_s)
     c1 = o["M5"].cgs_f + o["M1"].cdd_f + o["M9"].cdd_f + 2 * o["M15"].cdd_f
     c_in_all = c_in + o["M1"].cgg_f
@@ -691,28 +703,61 @@ def model(c: Choices, s: Sizes, op: OperatingPoint) -> Model:
     psd = sum(noise_groups(o, gm1, gm2, r1, c_c, fn).values())
     noise = math.sqrt(float(np.trapezoid(psd, fn)))
 
-    idd = op.scale * (c.ibias_ua + c.tail_ua + 2 * c.out_ua + 2 * c.sense_ua + c.cascode_bias_ua)
+    idd = idd_ua(c, s, op)
     return Model(op.corner, gm1, gm2, r1, r2, c1, c2, c_c, r_z, a, b, cc, d, tau_z, p1, p2, p3, z1, gbw,
                  pm_diff, pm_cm, ugf_cm, 20 * math.log10(a), noise * 1e6, idd)
 
 
 # CURRENT
 
-def idd_table(c: Choices, spread: dict[str, float]) -> dict[str, dict[str, float]]:
+# the supply's branches, every one a PMOS mirror of the diode MB1
+BRANCHES = ("MB1", "M0", "M7", "M8", "M19", "M20", "MB2")
+
+
+def branches(c: Choices, s: Sizes, op: OperatingPoint, folder: Path = gmid.TABLES) -> dict[str, float]:
+    """The supply current of each mirrored branch (uA) at the corner: the reference current times the
+    table's current of the branch's device at the diode's gate voltage and its own VDS, over the
+    diode's own at its VDS. That holds the mirror's VDS error (2 to 5 % at L 2 um) and each device's
+    own corner shift."""
+    diode = op.op["MB1"]
+
+    def current(name: str, vds_v: float) -> float:
+        d = s.devices[name]
+        try:
+            return gmid.current_at(d.device, op.corner, d.l_um, finger_width(d), d.nf, diode.vgs_v,
+                                   _lookup_vds(vds_v), 0.0, folder)
+        except gmid.GmidError as err:
+            raise OpampError(f"{name} at {op.corner}: {err}") from None
+
+    reference = current("MB1", diode.vds_v)
+    return {name: op.scale * c.ibias_ua * current(name, op.op[name].vds_v) / reference for name in BRANCHES}
+
+
+def idd_ua(c: Choices, s: Sizes, op: OperatingPoint, folder: Path = gmid.TABLES) -> float:
+    """One op-amp's supply current at the corner, the reference current included."""
+    return sum(branches(c, s, op, folder).values())
+
+
+def idd_table(c: Choices, s: Sizes, spread: dict[str, float], folder: Path = gmid.TABLES) -> dict[str, dict[str, float]]:
     """Supply current at each corner of four op-amps and the reference (DR3), and what four tails of
     twice their width add (the fault tail_mirror_2x)."""
-    per_amp = c.ibias_ua + c.tail_ua + 2 * c.out_ua + 2 * c.sense_ua + c.cascode_bias_ua
     rows = {}
     for name in corner_names(spread):
         k = spread[name]
-        total = k * (AMPLIFIERS * per_amp + spread["reference_ua"])
-        extra = k * AMPLIFIERS * c.tail_ua
+        op = operating_point(c, s, name, spread, folder)
+        total = AMPLIFIERS * idd_ua(c, s, op, folder) + k * spread["reference_ua"]
+        extra = AMPLIFIERS * branches(c, s, op, folder)["M0"]
         rows[name] = {"scale": k, "idd_ua": total, "margin_ua": IDD_MAX_UA - total, "tails_2x_ua": extra,
                       "fault_over_ua": total + extra - IDD_MAX_UA}
     return rows
 
 
 # RECORD
+
+SIZES_KEYS = ("vcm_v", "c_c_units", "mim_device", "mim_w_um", "mim_l_um", "r_z_device", "r_z_w_um", "r_z_l_um",
+              "r_b_l_um", "r_avg_l_um", "c_avg_w_um", "c_avg_l_um", "devices")
+DEVICE_KEYS = ("role", "device", "w_um", "l_um", "nf", "i_ua")
+
 
 def write_sizes(c: Choices, s: Sizes, path: Path = SIZES) -> Path:
     lines = [f"# Generated by {GENERATOR} from designs/filter/design.toml and tables/.",
@@ -736,11 +781,20 @@ def _positive(entry: dict, key: str, where: str, zero: bool = False) -> float:
     return float(value)
 
 
-def read_sizes(path: Path = SIZES) -> Sizes:
+def read_sizes(path: Path = SIZES, c: Choices | None = None) -> Sizes:
+    """The sizes record; each device must be its role's device and length in design.toml (c, read from
+    designs/filter/design.toml unless given)."""
+    c = c if c is not None else choices(design.load())
     data = design.read_toml(path, "sizes file", OpampError)
     amp = data.get("opamp")
     if not isinstance(amp, dict) or not isinstance(amp.get("devices"), dict):
         raise OpampError(f"{path} lacks [opamp] and its devices")
+    pdk.check_keys(data, ("opamp",), f"sizes file {path} (top level)", OpampError)
+    pdk.check_keys(amp, SIZES_KEYS, f"sizes file {path} [opamp]", OpampError)
+    pdk.check_keys(amp["devices"], INSTANCES, f"sizes file {path} [opamp.devices]", OpampError)
+    for name, entry in amp["devices"].items():
+        if isinstance(entry, dict):
+            pdk.check_keys(entry, DEVICE_KEYS, f"sizes file {path} [opamp.devices.{name}]", OpampError)
     devices = {}
     for name, role in INSTANCES.items():
         entry = amp["devices"].get(name)
@@ -754,6 +808,10 @@ def read_sizes(path: Path = SIZES) -> Sizes:
             raise OpampError(f"{where} (nf = {nf!r} is not a whole number of fingers)")
         devices[name] = Device(name, role, entry["device"], _positive(entry, "w_um", where),
                                _positive(entry, "l_um", where), nf, _positive(entry, "i_ua", where))
+        want = c.roles[role]
+        if (entry["device"], devices[name].l_um) != (want.device, want.l_um):
+            raise OpampError(f"{path}: device {name} is {entry['device']} of L {devices[name].l_um:g} um, but its role "
+                             f"[opamp.{role}] is {want.device} of L {want.l_um:g} um: run make size")
         finger_width(devices[name])
     where = f"{path}: [opamp] is garbled"
     units, vcm = amp.get("c_c_units"), amp.get("vcm_v")
@@ -793,7 +851,7 @@ def report(c: Choices, s: Sizes, spread: dict[str, float], folder: Path = gmid.T
                    f"(ugf {m.ugf_cm_hz / 1e6:.3f} MHz)  A0 {m.a0_db:.1f} dB  noise {m.noise_uvrms:.2f} uVrms  "
                    f"p1 {-m.p1 / 2 / math.pi:.3g} p2 {-m.p2 / 2 / math.pi:.3g} Hz  tau_z {m.tau_z:.3g} s")
     out.append("idd (uA), four op-amps and the reference:")
-    for k, row in idd_table(c, spread).items():
+    for k, row in idd_table(c, s, spread, folder).items():
         out.append(f"  {k:16s} x{row['scale']:.3f}  {row['idd_ua']:.1f}  margin {row['margin_ua']:.1f}  "
                    f"tails 2x add {row['tails_2x_ua']:.1f}  ({row['fault_over_ua']:+.1f} over the limit)")
     return "\n".join(out), {"ops": ops, "models": models, "vcm_table": vcm_table}

@@ -9,9 +9,8 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-import numpy as np
 
-from . import ROOT, cmloop, design, linearity, opamp, phase, predict
+from . import ROOT, cmloop, design, linearity, opamp, phase, polefit, predict
 
 DOC = ROOT / "docs" / "opamp.md"
 GENERATOR = "designsizer/opampdoc.py (make opamp-doc)"
@@ -55,15 +54,13 @@ def step2_seconds() -> float:
 
 def noise_parts(c: opamp.Choices, s: opamp.Sizes, op: opamp.OperatingPoint) -> dict[str, float]:
     """Each group's share of the model's input-referred noise over the band, uVrms."""
-    m = opamp.model(c, s, op)
-    fn = opamp.NOISE_HZ
-    groups = opamp.noise_groups(op.op, m.gm1, m.gm2, m.r1, m.c_c, fn)
-    return {k: math.sqrt(float(np.trapezoid(v, fn))) * 1e6 for k, v in groups.items()}
+    return opamp.noise_parts(op, opamp.model(c, s, op))
 
 
 @dataclass(frozen=True)
 class Runs:
     rows: list[predict.Row]
+    fits: list[polefit.Row]
     linearity: list[linearity.Row]
     loops: list[cmloop.Point]
     phase: phase.Result
@@ -75,13 +72,14 @@ def run_all(workers: int | None = None) -> Runs:
     workers = workers or os.cpu_count()
     seconds, found = {}, {}
     for name, call in (("predict", lambda: predict.run(workers=workers)),
+                       ("pole-fit", lambda: polefit.read_run(predict.RUN_ROOT, ("driven",))),
                        ("linearity", lambda: linearity.run(workers=workers)),
                        ("cm-loop", lambda: cmloop.run(workers=workers)),
                        ("phase", lambda: phase.run(workers=workers))):
         start = time.monotonic()
         found[name] = call()
         seconds[name] = time.monotonic() - start
-    return Runs(found["predict"], found["linearity"], found["cm-loop"], found["phase"], seconds)
+    return Runs(found["predict"], found["pole-fit"], found["linearity"], found["cm-loop"], found["phase"], seconds)
 
 
 def failures(runs: Runs) -> list[str]:
@@ -145,11 +143,24 @@ def write(runs: Runs, path: Path = DOC) -> Path:
     z_ratio = zero_row.model.z1 / (2 * math.pi) / zero_row.model.gbw_hz
     pm_drop = chosen_row.simulated["pm_diff_deg"] - zero_row.simulated["pm_diff_deg"]
     net = sense_network(c, s, tt)
+    chosen_fits = [f for f in runs.fits if f.case == predict.CHOSEN]
+    ratios = {name: [m.ratio for f in chosen_fits for m in f.pairing.matches if m.name == name]
+              for name in polefit.ROOTS}
+
+    def spread_of(name: str) -> str:
+        low, high = (min(ratios[name]) - 1) * 100, (max(ratios[name]) - 1) * 100
+        return f"{low:+.0f} to {high:+.0f} %"
+
+    zeros_hz = [abs(m.fitted) / (2 * math.pi) for f in chosen_fits for m in f.pairing.matches
+                if m.name == polefit.PAIR_ZERO]
+    gbw_by_corner = {r.corner: r.simulated["gbw_hz"] for r in rows if r.case == predict.CHOSEN}
+    zero_over_gbw = [abs(m.fitted) / (2 * math.pi) / gbw_by_corner[f.corner] for f in chosen_fits
+                     for m in f.pairing.matches if m.name == polefit.PAIR_ZERO]
     chosen = [r for r in rows if r.case == predict.CHOSEN]
     pm_diff = [r.simulated["pm_diff_deg"] for r in chosen]
     slowest = min(chosen, key=lambda r: r.simulated["gbw_hz"])
     cost = gbw_cost(c, spread, slowest.simulated["gbw_hz"])
-    idd = opamp.idd_table(c, spread)
+    idd = opamp.idd_table(c, s, spread)
     idd_top = max(idd.items(), key=lambda kv: kv[1]["idd_ua"])
     crossing_corners = [k for k, row in idd.items() if row["fault_over_ua"] > 0]
     rhp = [p for p in runs.loops if cmloop.complete(p) and p.cm.rhp]
@@ -290,8 +301,8 @@ def write(runs: Runs, path: Path = DOC) -> Path:
             "The model is the paper's eq. 3 to 7 as given: A(s) = a (1 - s tau_z) / (1 + b s + c s^2 + d s^3), "
             "with a = g_m1 g_m2 R_1 R_2, the zero coded as tau_z = C_C (1/g_m2 - R_Z) so that tau_z = 0 is no "
             "zero, p1 = -1/((1 + g_m2 R_2) R_1 C_C), p2 = -g_m2 C_C/(C_1 C_2 + C_C C_1 + C_C C_2), p3 = -1/(R_Z C_1) "
-            "and z1 = 1/tau_z. R_1 is the input pair's output resistance against the cascoded load and the "
-            "current CMFB devices. C_1 holds the second stage's gate and the drains at the first-stage output. "
+            "and z1 = 1/tau_z. R_1 is the input pair's output resistance in parallel with the cascoded load's, "
+            "g_ds9 g_ds11/(g_m9 + g_mb9 + g_ds9), and the current CMFB devices'. C_1 holds the second stage's gate and the drains at the first-stage output. "
             "R_2 and C_2 hold the second stage, the averaging network (its part and MiM to the sense node, a "
             "virtual ground for the differential signal), the output resistors and wiring, and C_F in series "
             "with the virtual ground's capacitance. The differential loop gain is A(s) times the integrator's "
@@ -301,8 +312,8 @@ def write(runs: Runs, path: Path = DOC) -> Path:
             "the load gates.",
             "",
             "Coefficients, poles and zero per corner, with ngspice's DC gain and -3 dB frequency of the same "
-            f"op-amp beside them (the first point of the sweep, 40 a decade, below -3 dB; {run}). ngspice's pz analysis gave up on this circuit (iteration limit), so "
-            "p2, p3 and z1 have no simulated counterpart. They are reference points, not pass marks.",
+            f"op-amp beside them (the first point of the sweep, 40 a decade, below -3 dB; {run}). The next "
+            "section holds p2, p3 and z1 against a fit of the simulated response.",
             "",
             "| corner | a (dB) | b (s) | c (s^2) | d (s^3) | tau_z (s) | p1 (Hz) | p2 (Hz) | p3 (Hz) | z1 (Hz) | "
             "ngspice DC gain (dB) | ngspice -3 dB (Hz) |",
@@ -319,6 +330,29 @@ def write(runs: Runs, path: Path = DOC) -> Path:
             "A z1 of either sign above 1 GHz is the zero nearly cancelled by R_Z. R_Z is poly and g_m2 moves with "
             "the corner, so tau_z is not 0 away from tt.",
             "",
+            "## Poles and zeros against a fit of the simulated response",
+            "",
+            "ngspice's pz analysis gives up on this circuit, so we fit a rational function to the op-amp's own "
+            "simulated gain from the prediction check's runs (vector fitting with pole relocation, "
+            "designsizer/polefit.py, weighted for relative error over "
+            f"{polefit.OPAMP_BAND_HZ[0]:g} Hz to {polefit.OPAMP_BAND_HZ[1] / 1e6:g} MHz). The degree is the least "
+            f"whose largest relative error falls under {polefit.OPAMP_ERROR_BOUND:g}, and each fitted root is "
+            "paired with the nearest of the model's. These are reference points, not pass marks. Each cell is "
+            f"fitted / model (ratio of magnitudes) in Hz, negative in the left half-plane ({run}):",
+            "",
+            polefit.table(runs.fits, "driven"),
+            "",
+            f"p1 lands within {spread_of('p1')} of the model and z1 within {spread_of('z1')}. p2 lies "
+            f"{spread_of('p2')} and p3 {spread_of('p3')} from it. The fit also finds a right-half-plane zero "
+            f"at {min(zeros_hz) / 1e6:.0f} to {max(zeros_hz) / 1e6:.0f} MHz that the model does not have. It "
+            "is the input pair's own transcapacitance: in saturation the kit's charge partition gives M1's drain "
+            "40 % of the channel charge, so the gate pushes a current s C_dg into the first-stage output that "
+            "opposes g_m1, and the two cancel at g_m1/C_dg. M1 is long and wide, so the zero sits only "
+            f"{min(zero_over_gbw):.0f} to {max(zero_over_gbw):.0f} times above the GBW. The table's hand column is "
+            "g_m1/(0.4 C_gs1) from the gm/ID tables. The "
+            "-5.6 MHz zero and the doublet near -20 kHz belong to the integrator load (where Z_F + Z_in = 0), "
+            "not to the op-amp.",
+            "",
             "## Prediction check",
             "",
             "`make predict` sizes nothing. It writes the op-amp of designs/filter/sizes.toml and the cases of "
@@ -334,8 +368,10 @@ def write(runs: Runs, path: Path = DOC) -> Path:
             "ss_cold_rchigh only after gmin stepping had failed on a singular matrix, which the run treats as an "
             "error, so the inner nodes start at the model's values.",
             "",
-            "- GBW is where |v(outp, outn) / v(gp, gn)| falls through 1 with the differential loop broken at the "
-            "input pair's gates.",
+            "- GBW is where the op-amp's own gain v(outp, outn)/v(gp, gn) falls through 1, with its gates driven "
+            "at the break and the integrator load at its output. It is formed from the two injection runs so "
+            "that no current crosses the break, because in the voltage run alone the feedback branch also "
+            "carries the injection to the output, which read the GBW 8 to 10 % low.",
             "- The phase margins come from Tian's double injection (a series voltage and a shunt current, "
             "differential at the input pair's gates, common-mode between the sense node cms and the sense "
             "gates), with "
@@ -344,13 +380,17 @@ def write(runs: Runs, path: Path = DOC) -> Path:
             "closed.",
             "- idd is the op-amp's own supply current, the reference current included.",
             "",
-            f"The check passes when GBW, both margins and noise are within 25 %, idd within 10 % and the seven node "
-            f"voltages within {predict.NODE_TOL_V * 1e3:.0f} mV. A nan, an inf or a missing figure fails it. "
+            f"The check passes when GBW, both margins and noise are within 25 %, idd and each of its "
+            f"{len(opamp.BRANCHES)} mirrored branches within {predict.BRANCH_TOL:.0%} of its device's simulated drain "
+            f"current, each noise group of the model above a tenth of the total within {predict.GROUP_TOL:.0%} of "
+            "ngspice's own noise of that group's devices, and the seven node voltages within "
+            f"{predict.NODE_TOL_V * 1e3:.0f} mV. A nan, an inf or a missing figure, branch or group fails it, and "
+            "the check refuses to run without the cases at R_Z = 0 and R_Z = 2/g_m2. "
             f"Results ({run}, predicted/simulated):",
             "",
             "| case | corner | GBW (MHz) | PM diff (deg) | PM CM (deg) | noise (uVrms) | idd (uA) | worst node (mV) | "
-            "output CM - vcm (mV) | result |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+            "worst branch | worst noise group | output CM - vcm (mV) | result |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         node = max(r.node_errors, key=lambda k: abs(r.node_errors[k]))
         cells = []
@@ -358,8 +398,11 @@ def write(runs: Runs, path: Path = DOC) -> Path:
                                    ("noise_uvrms", 1, 2), ("idd_ua", 1, 1)):
             cells.append(f"{r.predicted[key] * scale:.{digits}f} / {r.simulated[key] * scale:.{digits}f} "
                          f"({r.errors[key]:+.0%})")
+        branch = max(r.branch_errors, key=lambda k: abs(r.branch_errors[k]))
+        group = max(r.group_errors, key=lambda k: abs(r.group_errors[k]))
         out.append(f"| {r.case} | {r.corner} | " + " | ".join(cells)
-                   + f" | {node} {r.node_errors[node] * 1e3:+.0f} | {(r.sim.vocm_v - s.vcm_v) * 1e3:+.0f} | "
+                   + f" | {node} {r.node_errors[node] * 1e3:+.0f} | {branch} {r.branch_errors[branch]:+.1%} | "
+                   f"{group.split(' M')[0]} {r.group_errors[group]:+.0%} | {(r.sim.vocm_v - s.vcm_v) * 1e3:+.0f} | "
                    + ("pass" if not r.failed else "FAIL " + ", ".join(r.failed)) + " |")
     out += ["",
             f"At R_Z = 0 the zero sits in the right half-plane at {z_ratio:.1f} times the GBW and takes "
@@ -370,15 +413,18 @@ def write(runs: Runs, path: Path = DOC) -> Path:
             "",
             "## Noise",
             "",
-            "The input-referred noise over 100 Hz to 10 kHz, by device group in the model and in total in the model "
-            f"and ngspice's noise bench, per corner (uVrms, {run}). We aim at 4 uVrms at every corner.",
+            "The input-referred noise over 100 Hz to 10 kHz by device group, the model's against ngspice's own "
+            "integrated noise of the group's devices, and in total, per corner (uVrms, model / ngspice, "
+            f"{run}). We aim at 4 uVrms at every corner.",
             "",
-            "| corner | " + " | ".join(noise_parts(c, s, tt)) + " | model | ngspice |",
-            "|---|" + "---|" * (len(noise_parts(c, s, tt)) + 2)]
+            "| corner | " + " | ".join(opamp.NOISE_DEVICES) + " | total |",
+            "|---|" + "---|" * (len(opamp.NOISE_DEVICES) + 1)]
+    sims_by_corner = {r.corner: r.sim for r in chosen}
     for k in corners:
         parts = noise_parts(c, s, ops[k])
-        out.append(f"| {k} | " + " | ".join(f"{v:.2f}" for v in parts.values())
-                   + f" | {models[k].noise_uvrms:.2f} | {noise_sim[k]:.2f} |")
+        groups = sims_by_corner[k].groups_uvrms
+        out.append(f"| {k} | " + " | ".join(f"{parts[g]:.2f} / {groups[g]:.2f}" for g in opamp.NOISE_DEVICES)
+                   + f" | {models[k].noise_uvrms:.2f} / {noise_sim[k]:.2f} |")
     out += ["",
             "Flicker noise of the loads dominates. They are nfet_01v8_lvt at the longest length in the tables "
             f"(10 um), at gm/ID {c.roles['load'].gm_id:g}. At that length the kit's flicker noise, referred to the "
@@ -539,12 +585,7 @@ def write(runs: Runs, path: Path = DOC) -> Path:
 
 
 def main() -> int:
-    try:
-        runs = run_all()
-    except (predict.PredictError, opamp.OpampError, linearity.LinearityError, cmloop.CmLoopError,
-            phase.PhaseError, design.DesignError, OSError) as err:
-        print(f"opamp-doc failed: {err}")
-        return 1
+    runs = run_all()
     print(predict.table(runs.rows))
     print(linearity.table(runs.linearity))
     print(cmloop.table(runs.loops))

@@ -2,12 +2,14 @@ from __future__ import annotations
 
 import os
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, design
+from . import ROOT
 
 KIT = "sky130"
+CONFIG = ROOT / "signoff" / "filter.toml"
 LIMITS = ROOT / "signoff" / "filter.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RC_LEVELS = {"high": "high", "low": "low", None: "nom"}
@@ -15,6 +17,20 @@ RESCAP_NAME = {"high": "high", "low": "low", "nom": "typical"}
 CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 VDD_RANGE_V = (0.5, 5.5)  # a corner outside these is a typing error
 TEMP_RANGE_C = (-55.0, 150.0)
+# top-level keys of signoff's analog kind (signoff help settings)
+SIGNOFF_KEYS = ("include", "name", "vars", "kind", "kit", "limits", "patience", "library", "spice", "cell",
+                "rebuilt", "fault", "corner", "bench", "spec", "goal")
+
+# sky130_fd_pr__res_xhigh_po in continuous/models_resistors.spice; the kit text is checked for them.
+KIT_RES_FILE = "models_resistors.spice"
+KIT_TERMS = ("leff = {l-0.0592}", "weff = {w-0.056+2*sw_polycd}",
+             "rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}",
+             "rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}",
+             ".model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25",
+             ".model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25")
+HEAD_TC1, HEAD_TC2 = -4.3e-4, -1.3e-5
+BODY_TC2 = 2.7e-6
+TNOM_C = 25.0
 
 
 class PdkError(RuntimeError):
@@ -75,66 +91,86 @@ def magicrc(kit: str = KIT) -> Path:
     return rc
 
 
-def _corner_from(entry: dict) -> Corner:
-    if not isinstance(entry, dict):
-        raise PdkError(f"corner {entry!r} is not a table")
-    unknown = sorted(set(entry) - set(CORNER_KEYS))
+# TOML INPUTS
+
+def read_toml(path: Path, what: str, error: type[Exception]) -> dict:
+    """A TOML input of the project; a missing or garbled file raises `error`."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what} {path} is missing")
+    try:
+        with open(path, "rb") as fh:
+            return tomllib.load(fh)
+    except tomllib.TOMLDecodeError as err:
+        raise error(f"{what} {path} is garbled: {err}") from None
+
+
+def check_keys(table: dict, known, where: str, error: type[Exception]) -> None:
+    """Refuses every key of `table` outside `known`, naming the keys and `where` they stand."""
+    unknown = sorted(set(table) - set(known))
     if unknown:
-        raise PdkError(f"corner {entry.get('name')!r} has unknown keys {unknown}")
+        raise error(f"{where} has unknown {'key' if len(unknown) == 1 else 'keys'} {', '.join(unknown)}")
+
+
+# CORNERS
+
+def _corner_from(entry: dict, where: str) -> Corner:
+    if not isinstance(entry, dict):
+        raise PdkError(f"{where}: corner {entry!r} is not a table")
+    check_keys(entry, CORNER_KEYS, f"{where}: [[corner]] {entry.get('name')!r}", PdkError)
     missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
     if missing:
-        raise PdkError(f"corner {entry!r} lacks {missing}")
+        raise PdkError(f"{where}: corner {entry!r} lacks {missing}")
     levels = []
     for what in ("res", "cap"):
         value = entry.get(what)
         if not (value is None or isinstance(value, str)) or value not in RC_LEVELS:
-            raise PdkError(f"corner {entry['name']!r}: {what} = {value!r} is not high or low")
+            raise PdkError(f"{where}: corner {entry['name']!r}: {what} = {value!r} is not high or low")
         levels.append(RC_LEVELS[value])
     return Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"], *levels)
 
 
-def corners(limits: Path = LIMITS) -> list[Corner]:
-    """The locked corners, in the locked file's order."""
-    if not Path(limits).is_file():
-        raise PdkError(f"limits file {limits} is missing (run make lock)")
-    data = design.read_toml(limits, "limits file", PdkError)
-    if data.get("kit") != KIT:
-        raise PdkError(f"limits file {limits} names kit {data.get('kit')!r}, not {KIT}")
+def _corner_entries(data: dict, where: str) -> list[Corner]:
     entries = data.get("corner", [])
     if not isinstance(entries, list):
-        raise PdkError(f"limits file {limits}: corner is not a list of [[corner]] tables")
-    found = [_corner_from(c) for c in entries]
-    if not found:
+        raise PdkError(f"{where}: corner is not a list of [[corner]] tables")
+    found = [_corner_from(entry, where) for entry in entries]
+    names = [c.name for c in found]
+    repeated = sorted({n for n in names if names.count(n) > 1})
+    if repeated:
+        raise PdkError(f"{where} names corners {repeated} more than once")
+    return found
+
+
+def all_corners(config: Path = CONFIG) -> list[tuple[Corner, bool]]:
+    """(corner, locked) for every corner of the project: the locked ones of the limits file that the
+    sign-off configuration includes, in their order, then the configuration's own [[corner]] entries.
+    signoff holds every specification row at all of them."""
+    config = Path(config)
+    where = f"sign-off configuration {config}"
+    data = read_toml(config, "sign-off configuration", PdkError)
+    check_keys(data, SIGNOFF_KEYS, where, PdkError)
+    include = data.get("include")
+    if not isinstance(include, str) or not include.strip():
+        raise PdkError(f"{where} includes no limits file (include = {include!r})")
+    limits = ROOT / include
+    if not limits.is_file():
+        raise PdkError(f"limits file {limits} is missing (run make lock)")
+    locked_data = read_toml(limits, "limits file", PdkError)
+    check_keys(locked_data, SIGNOFF_KEYS, f"limits file {limits}", PdkError)
+    if locked_data.get("kit") != KIT:
+        raise PdkError(f"limits file {limits} names kit {locked_data.get('kit')!r}, not {KIT}")
+    locked = _corner_entries(locked_data, f"limits file {limits}")
+    if not locked:
         raise PdkError(f"limits file {limits} has no [[corner]]")
-    names = [c.name for c in found]
-    repeated = sorted({n for n in names if names.count(n) > 1})
-    if repeated:
-        raise PdkError(f"limits file {limits} names corners {repeated} more than once")
-    return found
-
-
-def extra_corners(entries: list[dict], locked_names: tuple[str, ...] = ()) -> list[Corner]:
-    """The project's own corners from a design file. A name may appear once, and never as a locked
-    corner's, so that a project corner can never stand in for a locked one."""
-    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
-        raise PdkError(f"extra corners {entries!r} are not a list of tables")
-    found = [_corner_from(e) for e in entries]
-    names = [c.name for c in found]
-    repeated = sorted({n for n in names if names.count(n) > 1})
-    if repeated:
-        raise PdkError(f"project corners {repeated} are named more than once")
-    taken = sorted(set(names) & set(locked_names))
+    own = _corner_entries(data, where)
+    taken = sorted({c.name for c in own} & {c.name for c in locked})
     if taken:
-        raise PdkError(f"project corners {taken} take the names of locked corners")
-    return found
-
-
-def all_corners(extra_entries: list[dict], limits: Path = LIMITS) -> list[tuple[Corner, bool]]:
-    """(corner, locked): the locked corners in their order, then the project's own."""
-    locked = corners(limits)
-    own = extra_corners(extra_entries, tuple(c.name for c in locked))
+        raise PdkError(f"{where}: project corners {taken} take the names of locked corners")
     return [(c, True) for c in locked] + [(c, False) for c in own]
 
+
+# MODELS
 
 def section(process: str, kit: str = KIT) -> str:
     """The body of the kit's library section for a process."""
@@ -190,3 +226,98 @@ def corner_header(corner: Corner, kit: str = KIT) -> str:
             raise PdkError(f"section {corner.process} of {lib} has no {original} to swap")
     lines.append(f".temp {corner.temp:g}")
     return "\n".join(lines) + "\n"
+
+
+# HAND VALUE OF THE POLY RESISTOR
+
+def kit_param(text: str, name: str, corner_factor: float) -> float:
+    """Nominal value of `.param name = {a+corner_factor*b} + ...` in a kit parameter file."""
+    m = re.search(rf"^\.param\s+{re.escape(name)}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*"
+                  rf"([-+0-9.eE]+)\s*\}}", text, re.M)
+    if not m:
+        raise PdkError(f"parameter {name} not found in the form {{a+corner_factor*b}}")
+    return _kit_number(m.group(1), name) + corner_factor * _kit_number(m.group(2), name)
+
+
+def _kit_number(text: str, name: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise PdkError(f"kit parameter {name}: {text!r} is not a number") from None
+
+
+@dataclass(frozen=True)
+class HandPoly:
+    w_um: float
+    l_um: float
+    temp_c: float
+    rs_ohm_sq: float
+    polycd_um: float
+    head_mult: float
+    fet_file: str
+    res_file: str
+
+    @property
+    def leff_um(self) -> float:
+        return self.l_um - 0.0592
+
+    @property
+    def weff_um(self) -> float:
+        return self.w_um - 0.056 + 2 * self.polycd_um
+
+    @property
+    def wbody_um(self) -> float:
+        """Width the body current sees, less the kit's crowding term for w < 0.69 um."""
+        return self.weff_um - 0.0672 * max(0.69 - self.w_um, 0)
+
+    @property
+    def squares(self) -> float:
+        return self.leff_um / self.wbody_um
+
+    @property
+    def tc1_body(self) -> float:
+        return -1.47e-3 - 5e-7 * self.rs_ohm_sq
+
+    @property
+    def rbody_nom_ohm(self) -> float:
+        return self.rs_ohm_sq * self.squares
+
+    @property
+    def rhead_nom_ohm(self) -> float:
+        return 188.2 / (self.wbody_um + 1.41) * self.head_mult
+
+    @property
+    def rbody_ohm(self) -> float:
+        dt = self.temp_c - TNOM_C
+        return self.rbody_nom_ohm * (1 + self.tc1_body * dt + BODY_TC2 * dt * dt)
+
+    @property
+    def rheads_ohm(self) -> float:
+        dt = self.temp_c - TNOM_C
+        return 2 * self.rhead_nom_ohm * (1 + HEAD_TC1 * dt + HEAD_TC2 * dt * dt)
+
+    @property
+    def r_ohm(self) -> float:
+        return self.rbody_ohm + self.rheads_ohm
+
+
+def hand_poly(corner: Corner, w_um: float, l_um: float, kit: str = KIT) -> HandPoly:
+    """The poly part from the kit's sheet resistance, squares, heads and TC at the corner's temperature."""
+    cont = model_library(kit).parent / "continuous"
+    models = cont / KIT_RES_FILE
+    fet, res = cont / f"parameters_fet_{corner.process}.spice", cont / f"parameters_res_{corner.res}.spice"
+    for path in (models, fet, res):
+        if not path.is_file():
+            raise PdkError(f"kit file {path} is missing")
+    text = re.sub(r"[ \t]+", " ", models.read_text())
+    for term in KIT_TERMS:
+        if re.sub(r"[ \t]+", " ", term) not in text:
+            raise PdkError(f"{KIT_RES_FILE} no longer holds {term!r}: the hand equations are stale")
+    m = re.search(r"^\.param\s+corner_factor\s*=\s*([-+0-9.eE]+)", corner_header(corner, kit), re.M)
+    if not m:
+        raise PdkError(f"corner {corner.name}: no corner_factor in the model header")
+    corner_factor = _kit_number(m.group(1), "corner_factor")
+    fet_text, res_text = fet.read_text(), res.read_text()
+    return HandPoly(w_um, l_um, corner.temp, kit_param(res_text, "sw_sky130_fd_pr__res_xhigh_po_rs", corner_factor),
+                    kit_param(fet_text, "sw_polycd", corner_factor),
+                    kit_param(res_text, "sw_poly_head_res", corner_factor), fet.name, res.name)

@@ -322,11 +322,7 @@ def failures(result: Result) -> list[str]:
 
 def main() -> int:
     began = time.monotonic()
-    try:
-        result = run(run_root=RUN_ROOT, workers=WORKERS)
-    except (PhaseError, predict.PredictError, opamp.OpampError, pdk.PdkError, design.DesignError) as err:
-        print(f"phase check failed: {err}")
-        return 1
+    result = run(run_root=RUN_ROOT, workers=WORKERS)
     print(table(result))
     bad = failures(result)
     print(f"{len(result.rows)} corners in {time.monotonic() - began:.0f} s on {WORKERS} workers")

@@ -4,7 +4,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +18,11 @@ CASE_GLOB = "opamp_*.toml"
 RUN_ROOT = ROOT / "build" / "predict"
 CHOSEN = "chosen"
 CHOSEN_CORNERS = ("tt", "ss_cold_rchigh", "ff_hot_rclow", "sf_hot", "fs_cold", "ss_hot_rchigh", "ff_cold_rclow")
-# the issue's 25 % on the loop figures and noise; the supply current is a sum of mirrored branches
-TOLERANCE = {"gbw_hz": 0.25, "pm_diff_deg": 0.25, "pm_cm_deg": 0.25, "noise_uvrms": 0.25, "idd_ua": 0.10}
+TOLERANCE = {"gbw_hz": 0.25, "pm_diff_deg": 0.25, "pm_cm_deg": 0.25, "noise_uvrms": 0.25, "idd_ua": 0.03}
+BRANCH_TOL = 0.03              # each mirrored branch against its device's simulated drain current
+GROUP_TOL = 0.25               # each noise group against ngspice's devices of that group
+GROUP_SHARE = 0.1              # groups below this share of the total noise (rms) are shown, not held
+REQUIRED_RZ_GM2 = (0.0, 2.0)   # the zero's cases: without them a flipped zero can pass
 FIGURES = tuple(TOLERANCE)
 # the model's node voltages (from vss) in the order of op.txt's inner nodes
 NODES = ("o1", "tail", "t0", "x", "cmv", "vcb", "ts")
@@ -45,8 +48,12 @@ class Case:
     corners: tuple[str, ...]
 
 
+CASE_KEYS = ("name", "rz_gm2", "corners")
+
+
 def read_case(path: Path) -> Case:
     data = design.read_toml(path, "prediction case", PredictError)
+    pdk.check_keys(data, CASE_KEYS, f"prediction case {path}", PredictError)
     name = data.get("name")
     if not isinstance(name, str) or not re.fullmatch(r"[a-z0-9_]+", name):
         raise PredictError(f"{path}: name {name!r} is not a lower-case word")
@@ -69,6 +76,10 @@ def cases(folder: Path = CASES) -> list[Case]:
     names = [c.name for c in found]
     if len(set(names)) != len(names):
         raise PredictError(f"two cases share a name: {names}")
+    for rz in REQUIRED_RZ_GM2:
+        if not any(c.rz_gm2 == rz for c in found):
+            raise PredictError(f"no case in {folder} has rz_gm2 = {rz:g}: the check needs the op-amp at R_Z = 0 and "
+                               "at R_Z = 2/g_m2, without which a zero of the wrong sign can pass")
     return found
 
 
@@ -120,10 +131,18 @@ def start(nodes: dict[str, float]) -> str:
     return " ".join(f"v(xa.{name})={nodes[k]:.4f}" for k, names in START_NODES.items() for name in names)
 
 
+def instance_vector(s: opamp.Sizes, name: str) -> str:
+    """ngspice's name of the op-amp's (instance XA) device inside its kit subcircuit."""
+    return f"m.xa.x{name.lower()}.m{s.devices[name].device}"
+
+
 def common(c: opamp.Choices, s: opamp.Sizes, corner: pdk.Corner, case: str, netlist: Path,
-            spread: dict[str, float], nodes: dict[str, float]) -> dict:
+           spread: dict[str, float], nodes: dict[str, float]) -> dict:
     load = c.load
-    return {"start": start(nodes),"corner": corner.name, "case": case, "corner_header": pdk.corner_header(corner).rstrip("\n"),
+    noisy = [name for names in opamp.NOISE_DEVICES.values() for name in names]
+    return {"start": start(nodes),
+            "branches": " ".join(f"@{instance_vector(s, name)}[id]" for name in opamp.BRANCHES),
+            "device_noise": " ".join(f"inoise_total.{instance_vector(s, name)}" for name in noisy),"corner": corner.name, "case": case, "corner_header": pdk.corner_header(corner).rstrip("\n"),
             "netlist": netlist.resolve(), "vcm_v": f"{s.vcm_v:g}",
             "ibias_a": f"{c.ibias_ua * spread[corner.name] * 1e-6:.6g}",
             "c_f": f"{load.c_f_pf:g}p", "r_lead": f"{load.r_lead_ohm:.6g}", "r_f": f"{load.r_f_kohm:g}k", "r_in": f"{load.r_in_kohm:g}k",
@@ -141,7 +160,8 @@ def loop_deck(common: dict, loop: str) -> str:
                  "amplifier": "XA vgp vgn outp outn vcm ibias vdd 0 gsp gsn cms ds_fd_opamp_cmbreak"}
     else:
         raise PredictError(f"unknown loop {loop!r}")
-    fields = dict(common, loop="differential" if loop == "diff" else "common-mode", points=LOOP_POINTS,
+    fields = dict({k: v for k, v in common.items() if k != "device_noise"},
+                  loop="differential" if loop == "diff" else "common-mode", points=LOOP_POINTS,
                   f_start_hz=f"{LOOP_BAND_HZ[0]:g}", f_stop_hz=f"{LOOP_BAND_HZ[1]:g}", **nodes)
     return spice.fill(LOOP_BENCH.read_text(), fields, PredictError)
 
@@ -149,7 +169,8 @@ def loop_deck(common: dict, loop: str) -> str:
 def noise_deck(common: dict) -> str:
     if not NOISE_BENCH.is_file():
         raise PredictError(f"bench template {NOISE_BENCH} is missing")
-    fields = dict(common, points=NOISE_POINTS, f_start_hz=f"{opamp.NOISE_BAND_HZ[0]:g}",
+    fields = dict({k: v for k, v in common.items() if k != "branches"}, points=NOISE_POINTS,
+                  f_start_hz=f"{opamp.NOISE_BAND_HZ[0]:g}",
                   f_stop_hz=f"{opamp.NOISE_BAND_HZ[1]:g}")
     return spice.fill(NOISE_BENCH.read_text(), fields, PredictError)
 
@@ -187,6 +208,38 @@ class Simulated:
     nodes: dict[str, float]
     a0_db: float               # reference points, no pass mark: |A| at the lowest frequency
     p1_hz: float               # and where it is 3 dB down
+    branches_ua: dict[str, float]      # each mirrored branch's drain current
+    groups_uvrms: dict[str, float]     # the model's noise groups from ngspice's own devices
+
+
+def read_printed(path: Path, names: list[str]) -> dict[str, float]:
+    """Values of an ngspice print of scalars ("name = value" a line); a line of another form, a
+    missing name or a value that is not finite raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictError(f"result file {path} is missing")
+    found = {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(m.group(2)) if m else math.nan
+        except ValueError:
+            value = math.nan
+        if not m or not math.isfinite(value):
+            raise PredictError(f"{path}:{n}: unparsed line {line!r}")
+        found[m.group(1).lower()] = value
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise PredictError(f"{path} lacks {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def noise_groups(devices_v: dict[str, float]) -> dict[str, float]:
+    """Each of the model's noise groups from ngspice's integrated input noise of its devices, uVrms."""
+    return {group: math.sqrt(sum(devices_v[name] ** 2 for name in names)) * 1e6
+            for group, names in opamp.NOISE_DEVICES.items()}
 
 
 def settled(path: Path, vcm_v: float, columns: int) -> list[float]:
@@ -206,13 +259,17 @@ def settled(path: Path, vcm_v: float, columns: int) -> list[float]:
     return op
 
 
-def simulated(run_dir: Path, vcm_v: float) -> Simulated:
+def simulated(run_dir: Path, vcm_v: float, s: opamp.Sizes) -> Simulated:
     f, v_diff = read_ac(run_dir / "diff" / "vinj.txt")
     _, i_diff = read_ac(run_dir / "diff" / "iinj.txt")
     f_cm, v_cm = read_ac(run_dir / "cm" / "vinj.txt")
     _, i_cm = read_ac(run_dir / "cm" / "iinj.txt")
+    # the op-amp's own gain with its gates driven: the two injection runs combined so that no current
+    # crosses the break, since in the voltage run the feedback branch also carries the injection to vo
+    driven = ((v_diff["vo"] * i_diff["ia"] - i_diff["vo"] * v_diff["ia"])
+              / (v_diff["vb"] * i_diff["ia"] - i_diff["vb"] * v_diff["ia"]))
     try:
-        gbw, _ = opamp.crossing(f, v_diff["vo"] / v_diff["vb"])
+        gbw, _ = opamp.crossing(f, driven)
         _, pm_diff = opamp.crossing(f, tian(v_diff, i_diff))
         _, pm_cm = opamp.crossing(f_cm, tian(v_cm, i_cm))
     except opamp.OpampError as err:
@@ -230,11 +287,19 @@ def simulated(run_dir: Path, vcm_v: float) -> Simulated:
     for name, v in (("noise", vn), ("idd", idd), ("output CM", vocm)):
         if not (math.isfinite(v) and v > 0):
             raise PredictError(f"{run_dir}: {name} = {v} is not a positive number")
-    gain = np.abs(v_diff["vo"] / v_diff["vb"])
+    gain = np.abs(driven)
     below = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
     p1 = float(f[below[0]]) if below.size else float("nan")
     inner = dict(zip(NODES, op[0][11::2]))
-    return Simulated(gbw, pm_diff, pm_cm, vn * 1e6, idd * 1e6, vocm, inner, 20 * math.log10(gain[0]), p1)
+    names = {name: f"@{instance_vector(s, name)}[id]" for name in opamp.BRANCHES}
+    drains = read_printed(run_dir / "diff" / "branches.txt", list(names.values()))
+    branches = {name: abs(drains[vector]) * 1e6 for name, vector in names.items()}
+    noisy = {name: f"inoise_total.{instance_vector(s, name)}" for group in opamp.NOISE_DEVICES.values()
+             for name in group}
+    device_noise = read_printed(run_dir / "noise" / "devices.txt", list(noisy.values()))
+    groups = noise_groups({name: device_noise[vector] for name, vector in noisy.items()})
+    return Simulated(gbw, pm_diff, pm_cm, vn * 1e6, idd * 1e6, vocm, inner, 20 * math.log10(gain[0]), p1,
+                     branches, groups)
 
 
 # CHECK
@@ -247,13 +312,17 @@ class Row:
     simulated: dict[str, float]
     errors: dict[str, float]             # predicted over simulated, less 1
     node_errors: dict[str, float]        # predicted less simulated, V
+    branch_errors: dict[str, float] = field(default_factory=dict)    # predicted over simulated, less 1
+    group_errors: dict[str, float] = field(default_factory=dict)     # held groups only
     model: opamp.Model | None = None
     sim: Simulated | None = None
 
     @property
     def failed(self) -> list[str]:
         bad = [k for k, e in self.errors.items() if not abs(e) <= TOLERANCE[k]]
-        return bad + [f"node {k}" for k, e in self.node_errors.items() if not abs(e) <= NODE_TOL_V]
+        bad += [f"node {k}" for k, e in self.node_errors.items() if not abs(e) <= NODE_TOL_V]
+        bad += [f"branch {k}" for k, e in self.branch_errors.items() if not abs(e) <= BRANCH_TOL]
+        return bad + [f"noise of {k}" for k, e in self.group_errors.items() if not abs(e) <= GROUP_TOL]
 
 
 def compare(case: str, corner: str, predicted: dict[str, float], sim: dict[str, float],
@@ -277,6 +346,38 @@ def compare(case: str, corner: str, predicted: dict[str, float], sim: dict[str, 
             raise PredictError(f"{case} at {corner}: node {name} predicted {p}, simulated {s}")
         node_errors[name] = p - s
     return Row(case, corner, dict(predicted), dict(sim), errors, node_errors)
+
+
+def compare_branches(case: str, corner: str, predicted: dict[str, float], sim: dict[str, float]) -> dict[str, float]:
+    """Each mirrored branch of the model over its device's simulated drain current, less 1."""
+    errors = {}
+    for name in opamp.BRANCHES:
+        if name not in predicted or name not in sim:
+            raise PredictError(f"{case} at {corner}: the branch of {name} is missing")
+        p, s = predicted[name], sim[name]
+        if not (math.isfinite(p) and math.isfinite(s)) or s <= 0:
+            raise PredictError(f"{case} at {corner}: the branch of {name} predicted {p}, simulated {s}")
+        errors[name] = p / s - 1
+    return errors
+
+
+def compare_groups(case: str, corner: str, predicted: dict[str, float], sim: dict[str, float],
+                   total_uvrms: float) -> dict[str, float]:
+    """Each noise group of the model over ngspice's own devices of that group, less 1, for the groups
+    above GROUP_SHARE of the simulated total. A group missing on either side raises."""
+    errors = {}
+    for name in opamp.NOISE_DEVICES:
+        if name not in predicted or name not in sim:
+            raise PredictError(f"{case} at {corner}: the noise group {name!r} is missing")
+        p, s = predicted[name], sim[name]
+        if not (math.isfinite(p) and math.isfinite(s)) or s <= 0 or p < 0:
+            raise PredictError(f"{case} at {corner}: the noise group {name!r} predicted {p}, simulated {s}")
+        if s > GROUP_SHARE * total_uvrms:
+            errors[name] = p / s - 1
+    unknown = [name for name in predicted if name not in opamp.NOISE_DEVICES]
+    if unknown:
+        raise PredictError(f"{case} at {corner}: the model's noise groups {unknown} have no devices to hold them to")
+    return errors
 
 
 def run(run_root: Path = RUN_ROOT, case_folder: Path = CASES, workers: int | None = None) -> list[Row]:
@@ -314,10 +415,12 @@ def run(run_root: Path = RUN_ROOT, case_folder: Path = CASES, workers: int | Non
     for case, name, s, run_dir in plan:
         op = opamp.operating_point(c, s, name, spread)
         m = opamp.model(c, s, op)
-        sim = simulated(run_dir, s.vcm_v)
+        sim = simulated(run_dir, s.vcm_v, s)
         row = compare(case.name, name, {k: getattr(m, k) for k in FIGURES}, {k: getattr(sim, k) for k in FIGURES},
                       op.nodes, sim.nodes)
-        rows.append(replace(row, model=m, sim=sim))
+        branches = compare_branches(case.name, name, opamp.branches(c, s, op), sim.branches_ua)
+        groups = compare_groups(case.name, name, opamp.noise_parts(op, m), sim.groups_uvrms, sim.noise_uvrms)
+        rows.append(replace(row, branch_errors=branches, group_errors=groups, model=m, sim=sim))
     return rows
 
 
@@ -326,23 +429,24 @@ def table(rows: list[Row]) -> str:
     names = {"gbw_hz": "GBW MHz", "pm_diff_deg": "PM diff deg", "pm_cm_deg": "PM cm deg",
              "noise_uvrms": "noise uVrms", "idd_ua": "idd uA"}
     lines = [f"{'case':8s} {'corner':15s} " + " ".join(f"{names[k]:>19s}" for k in FIGURES)
-             + "  worst node  result", "predicted/simulated (error); node: model less ngspice"]
+             + "  worst node  worst branch  worst noise group  result",
+             "predicted/simulated (error); node: model less ngspice; branch and noise group: model over ngspice"]
     for r in rows:
         cells = [f"{r.predicted[k] * scale[k]:.2f}/{r.simulated[k] * scale[k]:.2f} ({r.errors[k]:+.0%})"
                  for k in FIGURES]
         node = max(r.node_errors, key=lambda k: abs(r.node_errors[k]))
+        branch = max(r.branch_errors, key=lambda k: abs(r.branch_errors[k]), default=None)
+        group = max(r.group_errors, key=lambda k: abs(r.group_errors[k]), default=None)
+        branch_text = f"{branch} {r.branch_errors[branch]:+.1%}" if branch else "none"
+        group_text = f"{group.split()[0]} {r.group_errors[group]:+.0%}" if group else "none"
         verdict = "pass" if not r.failed else "FAIL " + ", ".join(r.failed)
         lines.append(f"{r.case:8s} {r.corner:15s} " + " ".join(f"{x:>19s}" for x in cells)
-                     + f"  {node} {r.node_errors[node] * 1e3:+4.0f} mV  {verdict}")
+                     + f"  {node} {r.node_errors[node] * 1e3:+4.0f} mV  {branch_text:>12s}  {group_text:>17s}  {verdict}")
     return "\n".join(lines)
 
 
 def main() -> int:
-    try:
-        rows = run(workers=os.cpu_count())
-    except (PredictError, opamp.OpampError) as err:
-        print(f"prediction check failed: {err}")
-        return 1
+    rows = run(workers=os.cpu_count())
     print(table(rows))
     bad = [r for r in rows if r.failed]
     if bad:

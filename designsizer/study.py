@@ -4,7 +4,6 @@ import argparse
 import datetime
 import json
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -136,7 +135,7 @@ def chebyshev_harmonics(v, i, amplitude: float, degree: int, hmax: int = 9) -> S
 
 def spec_limit(name: str, bound: str, limits: Path = pdk.LIMITS) -> float:
     """The bound ("min" or "max") of one row of the project's copy of the locked limits file."""
-    data = design_mod.read_toml(limits, "limits file", StudyError)
+    data = pdk.read_toml(limits, "limits file", StudyError)
     specs = data.get("spec")
     if not isinstance(specs, list):
         raise StudyError(f"limits file {limits} has no [[spec]] rows")
@@ -194,6 +193,16 @@ def setting_for(vctrl, r_ohm, target_ohm: float) -> float:
 # INPUTS
 
 VARIANT_KEYS = {"name", "about", "vcm_v", "k", "mos_l_um", "mos_w_um", "poly_l_um", "mos_device"}
+CASE_KEYS = {
+    "drive": ("f0_hz", "vd_pp_v", "settle_periods", "periods", "samples_per_period", "hmax", "residual_max_db"),
+    "setting": ("r_leg_ohm", "vctrl_start_v", "vctrl_stop_v", "vctrl_step_mv", "vctrl_reach_v"),
+    "cheb": ("points", "degree"),
+    "sim": ("options",),
+    "case1": ("corners", "reach_corners"),
+    "case2": ("reach_corners", "thd_corners"),
+    "case4": ("vcm_v", "corners"),
+}
+EQUIVALENCE_KEYS = ("a", "b")
 LEG_KEYS = ("k", "mos_l_um", "mos_w_um", "poly_l_um", "mos_device")  # vcm_v is the bench's
 TABLE_HMAX = 9  # the tables print harmonics up to 9
 
@@ -243,7 +252,13 @@ def _names(table: dict, section: str, key: str, what: str = "study input") -> li
 
 
 def check_cases(data: dict) -> dict:
-    """Every section and key that the study reads, with its type and range."""
+    """Every section and key that the study reads, with its type and range. A key that it does not
+    read is refused, so that a misspelled one fails."""
+    pdk.check_keys(data, tuple(CASE_KEYS) + ("variant", "equivalence"), "study input (top level)", StudyError)
+    for section, known in CASE_KEYS.items():
+        if isinstance(data.get(section), dict):
+            pdk.check_keys(data[section], known, f"study input: [{section}]", StudyError)
+
     drive = _table(data, "drive")
     for key in ("settle_periods", "periods", "samples_per_period"):
         _count(drive, "drive", key)
@@ -279,9 +294,7 @@ def check_cases(data: dict) -> dict:
         name = variant.get("name")
         if not isinstance(name, str) or not name or not isinstance(variant.get("about"), str):
             raise StudyError(f"variant {variant!r} lacks a name or an about text")
-        unknown = sorted(set(variant) - VARIANT_KEYS)
-        if unknown:
-            raise StudyError(f"variant {name} has unknown keys {unknown}")
+        pdk.check_keys(variant, VARIANT_KEYS, f"study input: [[variant]] {name}", StudyError)
         if "k" in variant:
             _count(variant, f"variant {name}", "k")
         for key in ("mos_l_um", "mos_w_um", "poly_l_um", "vcm_v"):
@@ -296,6 +309,7 @@ def check_cases(data: dict) -> dict:
     if not isinstance(pairs, list) or not all(isinstance(pair, dict) for pair in pairs):
         raise StudyError("study input lacks [[equivalence]] tables")
     for pair in pairs:
+        pdk.check_keys(pair, EQUIVALENCE_KEYS, f"study input: [[equivalence]] {pair}", StudyError)
         if pair.get("a") not in names or pair.get("b") not in names:
             raise StudyError(f"equivalence {pair} names an unknown variant")
 
@@ -317,7 +331,7 @@ def check_cases(data: dict) -> dict:
 
 
 def load_cases(path: Path = CASES) -> dict:
-    return check_cases(design_mod.read_toml(path, "study input", StudyError))
+    return check_cases(pdk.read_toml(path, "study input", StudyError))
 
 
 def design_inputs(design: dict) -> dict[str, float]:
@@ -342,13 +356,10 @@ def variant_leg(base: dict, variant: dict) -> dict:
     return leg
 
 
-def all_corners(design: dict) -> dict[str, pdk.Corner]:
-    """The locked corners, then the project's own from [leg_char].extra_corners, by name."""
-    leg_char = design.get("leg_char", {})
-    if not isinstance(leg_char, dict):
-        raise StudyError("design file: [leg_char] is not a table")
+def all_corners(config: Path = pdk.CONFIG) -> dict[str, pdk.Corner]:
+    """The locked corners, then the project's own, by name."""
     try:
-        found = pdk.all_corners(leg_char.get("extra_corners", []))
+        found = pdk.all_corners(config)
     except pdk.PdkError as err:
         raise StudyError(f"corners: {err}") from None
     return {corner.name: corner for corner, _ in found}
@@ -360,8 +371,8 @@ def check_corners(cases: dict, corners: dict[str, pdk.Corner]) -> None:
             if key.endswith("corners"):
                 for name in names:
                     if name not in corners:
-                        raise StudyError(f"[{section}].{key}: corner {name} is neither locked nor in "
-                                         f"design.toml's extra corners")
+                        raise StudyError(f"[{section}].{key}: corner {name} is neither locked nor one of the "
+                                         f"project's own corners in signoff/filter.toml")
 
 
 # DECKS
@@ -511,31 +522,19 @@ def read_pair_dc(run_dir: Path, drive: dict, cheb: dict) -> Spectrum:
 
 # POLY TEMPERATURE COEFFICIENT
 
+POLY_W_UM, POLY_L_UM = 0.35, 27.0  # any part: the TC does not depend on its size
+
 def poly_tc(corner: pdk.Corner, kit: str = pdk.KIT) -> tuple[float, float, float]:
-    """tc1, tc2 and tnom of res_xhigh_po's body at the corner's res level, read from the kit's files.
-    With the kit's combined models, which signoff and the project load, the body's r is an
-    expression, and ngspice drops a model's tc1 and tc2 on such a resistor, so the simulated poly is
-    flat over temperature. The kit's older ngspice library (libs.tech/ngspice) does move it."""
-    continuous = pdk.model_library(kit).parent / "continuous"
-    models_path, params_path = continuous / "models_resistors.spice", continuous / f"parameters_res_{corner.res}.spice"
-    for path in (models_path, params_path):
-        if not path.is_file():
-            raise StudyError(f"kit file {path} is missing")
-    models = models_path.read_text()
-    num = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
-    m = re.search(r"^\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?^\.ends", models, re.M | re.S)
-    tc = m and re.search(rf"\.model\s+resbody\s+r\s+tc1\s*=\s*\{{\s*{num}\s*{num}\s*\*\s*"
-                         rf"sw_sky130_fd_pr__res_xhigh_po_rs\s*\}}\s*tc2\s*=\s*{num}\s*tnom\s*=\s*{num}",
-                         m.group(0))
-    rs = re.search(rf"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{{\s*{num}\s*\+\s*corner_factor\s*\*\s*{num}\s*\}}",
-                   params_path.read_text())
-    if not (tc and rs):
-        raise StudyError("the kit's res_xhigh_po body model or sheet resistance is not in the expected form")
-    corner_factor = re.search(rf"^\.param\s+corner_factor\s*=\s*{num}\s*$", pdk.corner_header(corner, kit), re.M)
-    if not corner_factor:
-        raise StudyError(f"corner {corner.name}: no corner_factor in its section of the model library")
-    rsheet = float(rs.group(1)) + float(corner_factor.group(1)) * float(rs.group(2))
-    return float(tc.group(1)) + float(tc.group(2)) * rsheet, float(tc.group(3)), float(tc.group(4))
+    """tc1, tc2 and tnom of res_xhigh_po's body at the corner's res level, from the kit's equations
+    (pdk.hand_poly checks that its files still hold them). With the kit's combined models, which
+    signoff and the project load, the body's r is an expression, and ngspice drops a model's tc1 and
+    tc2 on such a resistor, so the simulated poly is flat over temperature. The kit's older ngspice
+    library (libs.tech/ngspice) does move it."""
+    try:
+        hand = pdk.hand_poly(corner, POLY_W_UM, POLY_L_UM, kit)
+    except pdk.PdkError as err:
+        raise StudyError(f"poly TC at {corner.name}: {err}") from None
+    return hand.tc1_body, pdk.BODY_TC2, pdk.TNOM_C
 
 
 def poly_tc_factor(corner: pdk.Corner, kit: str = pdk.KIT) -> float:
@@ -655,7 +654,7 @@ def run_study(build: Path = BUILD, cases_path: Path = CASES) -> dict:
     design = design_mod.load()
     inputs = design_inputs(design)
     the_study = Study(cases, design, Path(build))
-    the_study.corners = all_corners(design)
+    the_study.corners = all_corners()
     check_corners(cases, the_study.corners)
     for variant in cases["variant"]:
         variant_leg(design["leg"], variant)

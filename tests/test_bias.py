@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from designsizer import bias, design, gmid, opamp, spice
+from designsizer import bias, gmid, opamp, spice
 
 CURRENTS = {"tt": 1.682e-6, "ss_cold_rchigh": 1.16e-6, "ff_hot_rclow": 2.37e-6}
 
@@ -138,7 +138,7 @@ def test_record_without_tt_fails(tmp_path):
 
 
 def test_committed_record_covers_every_corner():
-    raw = design.read_toml(bias.RECORD, "bias spread record", bias.BiasError)
+    raw = bias.read_record()
     spread = opamp.read_spread(bias.RECORD)
     assert opamp.corner_names(spread) == list(raw["ratio"])
     assert spread["reference_ua"] == pytest.approx(2 * raw["iref_tt_ua"] + 0.5, abs=1e-3)
@@ -149,3 +149,20 @@ def test_committed_record_covers_every_corner():
 def test_record_of_a_current_that_is_not_positive_fails(tmp_path, value):
     with pytest.raises(bias.BiasError, match="is not a positive number"):
         bias.record(dict(CURRENTS, ss_cold_rchigh=value), tmp_path / "bias_spread.toml")
+
+
+def test_record_with_a_misspelled_key_or_corner_fails(tmp_path):
+    path = bias.record(CURRENTS, tmp_path / "bias_spread.toml")
+    assert bias.read_record(path)["ratio"]["tt"] == 1.0
+    text = path.read_text()
+    path.write_text(text.replace("reference_ua =", "reference_uA =", 1))
+    with pytest.raises(bias.BiasError, match="\\(top level\\) has unknown key reference_uA$"):
+        bias.read_record(path)
+    path.write_text(text.replace("ss_cold_rchigh =", "ss_cold_rchihg =", 1))
+    with pytest.raises(bias.BiasError, match="\\[ratio\\] has unknown key ss_cold_rchihg$"):
+        bias.read_record(path)
+    path.write_text(text[:text.index("[ratio]")])
+    with pytest.raises(bias.BiasError, match="lacks its \\[ratio\\] table"):
+        bias.read_record(path)
+    with pytest.raises(bias.BiasError, match="missing"):
+        bias.read_record(tmp_path / "none.toml")

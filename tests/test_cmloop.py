@@ -283,12 +283,12 @@ def test_main_returns_one_on_any_failure(monkeypatch, capsys, points, code):
     assert ("CM loop check passed" in capsys.readouterr().out) is (code == 0)
 
 
-def test_main_fails_when_the_run_cannot_start(monkeypatch, capsys):
+def test_main_refuses_a_run_that_cannot_start(monkeypatch):
     def broken(workers):
         raise cmloop.CmLoopError("bench template is missing")
     monkeypatch.setattr(cmloop, "run", broken)
-    assert cmloop.main() == 1
-    assert "bench template is missing" in capsys.readouterr().out
+    with pytest.raises(cmloop.CmLoopError, match="bench template is missing"):
+        cmloop.main()
 
 
 # DECKS

@@ -123,13 +123,72 @@ def test_missing_or_flat_section_fails(tmp_path, section):
         design.load(_write(tmp_path, data))
 
 
-def test_garbled_extra_corners_fail(tmp_path):
-    own = GOOD["leg_char"]["extra_corners"][0]
-    for value, message in ((3, "list of tables"), ([own, "x"], "list of tables"), ([own, own], "more than once"),
-                           ([dict(own, vdd="x")], "vdd"), ([dict(own, name=7)], "name"),
-                           ([dict(own, cap="mid")], "cap")):
-        with pytest.raises(design.DesignError, match=f"extra_corners: .*{message}"):
-            design.load(_write(tmp_path, _with("leg_char", "extra_corners", value)))
+def test_extra_corners_say_where_the_corners_live_now(tmp_path):
+    own = {"name": "ss_hot_rchigh", "process": "ss", "vdd": 1.8, "temp": 85, "res": "high", "cap": "high"}
+    with pytest.raises(design.DesignError, match="\\[leg_char\\] extra_corners .*\\[\\[corner\\]\\] entries "
+                                                 "of signoff/filter.toml"):
+        design.load(_write(tmp_path, _with("leg_char", "extra_corners", [own])))
+
+
+# UNKNOWN KEYS
+
+def _with_nested(section, key, value):
     data = copy.deepcopy(GOOD)
-    del data["leg_char"]["extra_corners"]
-    assert "extra_corners" not in design.load(_write(tmp_path, data))["leg_char"]
+    data["opamp"][section][key] = value
+    return data
+
+
+@pytest.mark.parametrize("section,key", [
+    ("filter", "fc_kHz"), ("leg", "poly_len_um"), ("mim", "unit_um"), ("mim_array", "col"),
+    ("leg_char", "extra_corner"), ("opamp", "gbw"), ("opamp_load", "c_f"),
+])
+def test_misspelled_key_fails_naming_it_and_its_section(tmp_path, section, key):
+    with pytest.raises(design.DesignError, match=f"\\[{section}\\] has unknown key {key}$"):
+        design.load(_write(tmp_path, _with(section, key, 1.0)))
+
+
+@pytest.mark.parametrize("section,key", [
+    ("input", "gm_idd"), ("pmirror", "finger_w"), ("sense", "length_um"), ("sense_network", "r_ohm"),
+])
+def test_misspelled_key_of_an_opamp_subsection_fails(tmp_path, section, key):
+    with pytest.raises(design.DesignError, match=f"\\[opamp.{section}\\] has unknown key {key}$"):
+        design.load(_write(tmp_path, _with_nested(section, key, 1.0)))
+
+
+def test_misspelled_section_fails(tmp_path):
+    data = copy.deepcopy(GOOD)
+    data["opamp_loads"] = data.pop("opamp_load")
+    with pytest.raises(design.DesignError, match="top level\\) has unknown key opamp_loads$"):
+        design.load(_write(tmp_path, data))
+    data = copy.deepcopy(GOOD)
+    data["opamp"]["inputs"] = data["opamp"].pop("input")
+    with pytest.raises(design.DesignError, match="\\[opamp\\] has unknown key inputs$"):
+        design.load(_write(tmp_path, data))
+    data = copy.deepcopy(GOOD)
+    data["opamp"]["sense_network"] = 3
+    with pytest.raises(design.DesignError, match="opamp.sense_network is not an \\[opamp.sense_network\\] table"):
+        design.load(_write(tmp_path, data))
+
+
+def test_known_keys_are_the_ones_that_opamp_reads():
+    from designsizer import opamp
+
+    assert design.OPAMP_ROLES == opamp.ROLES
+    assert design.OPAMP_LOAD_KEYS == opamp.LOAD_KEYS and design.SENSE_NETWORK_KEYS == opamp.SENSE_KEYS
+    assert set(opamp.CURRENT_KEYS) <= set(design.OPAMP_KEYS)
+    opamp.choices(GOOD)
+    # every required key is read: without it, the op-amp's choices fail and name it
+    scalars = [k for k in design.OPAMP_KEYS if not isinstance(GOOD["opamp"][k], dict)]
+    for where, keys in [((), scalars), (("opamp_load",), design.OPAMP_LOAD_KEYS),
+                        (("opamp", "sense_network"), design.SENSE_NETWORK_KEYS)] + \
+            [(("opamp", role), [k for k in design.ROLE_KEYS if k != "finger_w_um"]) for role in design.OPAMP_ROLES]:
+        for key in keys:
+            data = copy.deepcopy(GOOD)
+            table = data["opamp"] if not where else data[where[0]] if len(where) == 1 else data[where[0]][where[1]]
+            del table[key]
+            with pytest.raises(opamp.OpampError, match=key if key != "device" else "device None"):
+                opamp.choices(data)
+    # the optional finger width is read when given
+    data = _with_nested("input", "finger_w_um", 3.0)
+    with pytest.raises(opamp.OpampError, match="finger_w_um = 3"):
+        opamp.choices(data)

@@ -309,10 +309,12 @@ def test_width_or_corner_not_in_the_record_fails(copied):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda t: t.replace('w_um = "10"', 'w_um = "ten"'), "w_um = 'ten'"),
-    (lambda t: t.replace('sha256 =', 'digest ='), "does not hold exactly"),
+    (lambda t: t.replace('sha256 =', 'digest =', 1), "\\[\\[table\\]\\] entry 1 has unknown key digest$"),
+    (lambda t: t.replace('sha256 =', '# sha256 =', 1), "entry 1 does not hold exactly .* \\(it lacks sha256\\)"),
+    (lambda t: t.replace('nf = "1"', 'nf = 1', 1), "entry 1 does not hold exactly .* as text$"),
     (lambda t: t + t[t.index("[[table]]"):], "twice"),
     (lambda t: t.replace('file = "nfet_01v8__w10__tt', 'file = "nfet_01v8__tt'), "names file"),
-    (lambda t: t.replace("[[table]]", "spare = 1\n[[table]]", 1), "unknown keys"),
+    (lambda t: t.replace("[[table]]", "spare = 1\n[[table]]", 1), "\\(top level\\) has unknown key spare$"),
     (lambda t: t[:t.index("[[table]]")], "no \\[\\[table\\]\\]"),
     (lambda t: t.replace('corner = "tt"', 'corner = "tt'), "garbled"),
 ])

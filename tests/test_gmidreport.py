@@ -181,6 +181,13 @@ def test_sweep_record_without_a_key_fails(tmp_path, key):
         gmidreport.read_sweep_record(path)
 
 
+def test_sweep_record_with_a_misspelled_key_fails(tmp_path):
+    path = tmp_path / "sweep.toml"
+    path.write_text(gmidreport.SWEEP_RECORD.read_text().replace("workers =", "worker =", 1))
+    with pytest.raises(gmidreport.ReportError, match="\\(top level\\) has unknown key worker$"):
+        gmidreport.read_sweep_record(path)
+
+
 def test_missing_or_garbled_sweep_record_fails(tmp_path):
     with pytest.raises(gmidreport.ReportError, match="missing"):
         gmidreport.read_sweep_record(tmp_path / "sweep.toml")

@@ -6,7 +6,7 @@ import pytest
 from designsizer import ROOT, design, legchar, pdk, spice
 
 S = legchar.settings(design.load())
-TT = pdk.corners()[0]
+TT = pdk.all_corners()[0][0]
 
 
 def write_dc(path, points):
@@ -91,23 +91,28 @@ def test_settings_that_are_missing_raise():
         legchar.settings(data)
 
 
-def test_extra_corner_with_a_locked_name_is_refused():
-    data = with_leg_char()
-    data["leg_char"]["extra_corners"].append({"name": "tt", "process": "ss", "vdd": 1.8, "temp": 27})
+def _config(tmp_path, own: str):
+    config = tmp_path / "filter.toml"
+    config.write_text('include = "signoff/filter.limits.toml"\n' + own)
+    return config
+
+
+def test_project_corner_with_a_locked_name_is_refused(tmp_path):
+    own = '[[corner]]\nname = "NAME"\nprocess = "ss"\nvdd = 1.8\ntemp = 27\n'
     with pytest.raises(legchar.LegCharError, match="tt"):
-        legchar.all_corners(data)
-    data = with_leg_char()
-    data["leg_char"]["extra_corners"].append(dict(data["leg_char"]["extra_corners"][0]))
+        legchar.all_corners(_config(tmp_path, own.replace("NAME", "tt")))
     with pytest.raises(legchar.LegCharError, match="more than once"):
-        legchar.all_corners(data)
-    names = [c.name for c, locked in legchar.all_corners(design.load()) if locked]
-    assert names == [c.name for c in pdk.corners()]
+        legchar.all_corners(_config(tmp_path, own.replace("NAME", "own") * 2))
+    found = legchar.all_corners()
+    assert [c.name for c, locked in found if not locked] == ["ss_hot_rchigh", "ff_cold_rclow"]
+    assert [c.name for c, locked in found if locked] == ["tt", "ss_cold_rchigh", "ff_hot_rclow", "sf_hot", "fs_cold"]
 
 
 def test_corners_without_tt_are_refused(monkeypatch):
-    monkeypatch.setattr(pdk, "all_corners", lambda extra: [(c, True) for c in pdk.corners() if c.name != "tt"])
+    everything = pdk.all_corners()
+    monkeypatch.setattr(pdk, "all_corners", lambda config: [(c, locked) for c, locked in everything if c.name != "tt"])
     with pytest.raises(legchar.LegCharError, match="lack tt"):
-        legchar.all_corners(design.load())
+        legchar.all_corners()
 
 
 def test_ratio_and_crossing_on_known_numbers():
@@ -213,22 +218,10 @@ def test_hand_check_tolerance_edges():
     assert not legchar.Check("poly", 1.0, 0.0, 0.05).passed
 
 
-def test_hand_poly_at_tt():
-    h = legchar.hand_poly(TT, 0.35, 27.0)
-    assert (h.rs_ohm_sq, h.polycd_um, h.head_mult) == (2000.0, 0.0, 1.0)
-    # 2000 * 26.9408 / (0.294 - 0.0672 * 0.34) = 198.71 kOhm at 25 C; tc1 -2.47e-3 over 2 K; heads 2 x 112 ohm
-    assert h.rbody_nom_ohm == pytest.approx(198713.6, rel=1e-5)
-    assert h.r_ohm == pytest.approx(197958, rel=1e-4)
-    # a wrong width (the 0p69 device) is far outside the 5 % of the check
-    assert not legchar.Check("poly", legchar.hand_poly(TT, 0.69, 27.0).r_ohm, h.r_ohm, legchar.POLY_TOL).passed
-
-
-def test_kit_parameter_that_is_not_a_number_raises():
-    assert legchar.kit_param(".param sw_x = {2000+corner_factor*300}\n", "sw_x", -1.0) == 1700.0
-    with pytest.raises(legchar.LegCharError, match="not a number"):
-        legchar.kit_param(".param sw_x = {2000+corner_factor*e}\n", "sw_x", 1.0)
-    with pytest.raises(legchar.LegCharError, match="not found"):
-        legchar.kit_param(".param sw_y = 2000\n", "sw_y", 1.0)
+def test_poly_check_catches_a_wrong_width():
+    h = pdk.hand_poly(TT, 0.35, 27.0)
+    assert legchar.Check("poly", pdk.hand_poly(TT, 0.35, 27.0 * 1.04).r_ohm, h.r_ohm, legchar.POLY_TOL).passed
+    assert not legchar.Check("poly", pdk.hand_poly(TT, 0.69, 27.0).r_ohm, h.r_ohm, legchar.POLY_TOL).passed
 
 
 def test_first_cut_text_is_kept():
@@ -251,6 +244,6 @@ def test_real_tt_run_of_the_extracted_leg(tmp_path):
     ext, sch = legchar.characterise([(TT, True)], netlist, S, tmp_path)
     (tt,) = ext
     assert len(tt.vctrl_v) == 37 and sch is not None
-    results = legchar.checks(tt, sch, legchar.hand_poly(TT, 0.35, 27.0), S)
+    results = legchar.checks(tt, sch, pdk.hand_poly(TT, 0.35, 27.0), S)
     assert all(c.passed for c in results), [(c.name, c.rel_err) for c in results]
     assert legchar.ratio(tt.vctrl_v, tt.r_leg_ohm, S.ratio_lo_v, S.ratio_hi_v) > 1

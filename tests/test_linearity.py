@@ -350,12 +350,12 @@ def test_main_needs_vcm_with_a_netlist(capsys):
         L.main(["--netlist", "old.spice"])
 
 
-def test_main_fails_on_a_run_that_fails(monkeypatch, capsys):
+def test_main_refuses_a_run_that_fails(monkeypatch):
     def broken(*args, **kwargs):
         raise L.LinearityError("result file op.txt is missing")
     monkeypatch.setattr(L, "run", broken)
-    assert L.main([]) == 1
-    assert "linearity check failed: result file op.txt is missing" in capsys.readouterr().out
+    with pytest.raises(L.LinearityError, match="result file op.txt is missing"):
+        L.main([])
 
 
 @pytest.mark.parametrize("rows, code", [([row("tt"), row("sf_hot", 0.5)], 0),

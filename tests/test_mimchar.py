@@ -4,7 +4,7 @@ from designsizer import design, mimchar, pdk
 
 MIM = design.load()["mim"]
 ARR = design.load()["mim_array"]
-TT = pdk.corners()[0]
+TT = pdk.all_corners()[0][0]
 
 
 def test_hand_value_of_one_unit():
@@ -71,9 +71,8 @@ def test_table_fails_on_a_check_or_a_run(tmp_path, capsys, monkeypatch):
     captured = capsys.readouterr()
     assert "FAIL |" in captured.out and "off the hand value" in captured.err
     monkeypatch.setattr(mimchar, "extracted", lambda cell: tmp_path / f"{cell}.spice")
-    assert mimchar.main(tmp_path) == 1
-    captured = capsys.readouterr()
-    assert captured.out == "" and "mim: FAIL: extracted netlist" in captured.err
+    with pytest.raises(mimchar.MimError, match="extracted netlist"):
+        mimchar.main(tmp_path)
 
 
 def test_extracted_unit_and_array_against_hand(tmp_path):

@@ -217,7 +217,7 @@ def test_missing_spread_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("[ratio]\n", "[ratios]\n", "lacks its \\[ratio\\] table"),
+    ("[ratio]\n", "[ratios]\n", "has unknown key ratios"),
     ("ss_cold_rchigh = 0.6899", 'ss_cold_rchigh = "x"', "ratio at ss_cold_rchigh = 'x' is not a number"),
     ("ss_cold_rchigh = 0.6899", "ss_cold_rchigh = true", "ratio at ss_cold_rchigh = True"),
     ("ss_cold_rchigh = 0.6899", "ss_cold_rchigh = nan", "ratio at ss_cold_rchigh = nan"),
@@ -297,6 +297,33 @@ def test_written_sizes_read_back(chosen, tmp_path):
     assert opamp.read_sizes(path) == sizes
 
 
+@pytest.mark.parametrize("name, edit, message", [
+    ("M9", lambda t: edit_device(t, "M9", "device", 'device = "sky130_fd_pr__nfet_01v8_lvt"'),
+     "device M9 is sky130_fd_pr__nfet_01v8_lvt of L 1 um, but its role \\[opamp.cascode\\]"),
+    ("MB3", lambda t: edit_device(t, "MB3", "device", 'device = "sky130_fd_pr__nfet_01v8_lvt"'),
+     "device MB3 is sky130_fd_pr__nfet_01v8_lvt"),
+    ("M11", lambda t: edit_device(t, "M11", "l_um", "l_um = 6"), "device M11 is .* of L 6 um, but its role \\[opamp.load\\]"),
+])
+def test_device_not_of_its_role_fails(tmp_path, name, edit, message):
+    path = tmp_path / "sizes.toml"
+    path.write_text(edit(opamp.SIZES.read_text()))
+    with pytest.raises(opamp.OpampError, match=message):
+        opamp.read_sizes(path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("vcm_v = ", "vcm_volt = 1\nvcm_v = ", 1), "\\[opamp\\] has unknown key vcm_volt"),
+    (lambda t: edit_device(t, "M5", "nf", "nf = 3\nfingers = 3"), "\\[opamp.devices.M5\\] has unknown key fingers"),
+    (lambda t: t + "\n[opamp.devices.M99]\nrole = \"out\"\n", "\\[opamp.devices\\] has unknown key M99"),
+    (lambda t: t + "\n[extra]\nx = 1\n", "\\(top level\\) has unknown key extra"),
+])
+def test_sizes_with_an_unknown_key_fail(tmp_path, edit, message):
+    path = tmp_path / "sizes.toml"
+    path.write_text(edit(opamp.SIZES.read_text()))
+    with pytest.raises(opamp.OpampError, match=message):
+        opamp.read_sizes(path)
+
+
 def test_missing_sizes_fail(tmp_path):
     with pytest.raises(opamp.OpampError, match="sizes file .* is missing"):
         opamp.read_sizes(tmp_path / "sizes.toml")
@@ -329,11 +356,6 @@ def test_garbled_sizes_fail(tmp_path, edit, message):
         opamp.read_sizes(path)
 
 
-def silent(name, edit, reason):
-    """A garbled value that an earlier read_sizes let through; the reason says how."""
-    return pytest.param(edit, id=name)
-
-
 @pytest.mark.parametrize("edit, message", [
     (lambda t: edit_device(t, "M5", "device", 'device = "sky130_fd_pr__nfet_nokit"'), "device M5 is garbled"),
     (lambda t: edit_line(t, "mim_device", 'mim_device = "nokit_mim"'), "mim_device 'nokit_mim'"),
@@ -346,17 +368,16 @@ def test_sizes_of_unknown_devices_fail(tmp_path, edit, message):
 
 
 @pytest.mark.parametrize("edit", [
-    silent("w-inf", lambda t: edit_device(t, "M5", "w_um", "w_um = inf"), "an infinite w_um (it checks only w_um > 0)"),
-    silent("w-quoted", lambda t: edit_device(t, "M5", "w_um", 'w_um = "5.35"'), "a quoted w_um, which float() reads"),
-    silent("l-nan", lambda t: edit_device(t, "M5", "l_um", "l_um = nan"), "a nan l_um (l_um is not checked)"),
-    silent("l-zero", lambda t: edit_device(t, "M5", "l_um", "l_um = 0"), "an l_um of 0 (l_um is not checked)"),
-    silent("i-negative", lambda t: edit_device(t, "M5", "i_ua", "i_ua = -7"), "a negative i_ua (i_ua is not checked)"),
-    silent("nf-fraction", lambda t: edit_device(t, "M5", "nf", "nf = 2.5"), "nf = 2.5, which int() cuts to 2"),
-    silent("r_z-nan", lambda t: edit_line(t, "r_z_l_um", "r_z_l_um = nan"), "a nan r_z_l_um, read as no R_Z (a wire)"),
-    silent("r_z-negative", lambda t: edit_line(t, "r_z_l_um", "r_z_l_um = -1.24"),
-           "a negative r_z_l_um, read as no R_Z (a wire)"),
-    silent("r_b-nan", lambda t: edit_line(t, "r_b_l_um", "r_b_l_um = nan"), "a nan r_b_l_um (it is not checked)"),
-    silent("mim-inf", lambda t: edit_line(t, "mim_w_um", "mim_w_um = inf"), "an infinite mim_w_um (it is not checked)"),
+    pytest.param(lambda t: edit_device(t, "M5", "w_um", "w_um = inf"), id="w-inf"),
+    pytest.param(lambda t: edit_device(t, "M5", "w_um", 'w_um = "5.35"'), id="w-quoted"),
+    pytest.param(lambda t: edit_device(t, "M5", "l_um", "l_um = nan"), id="l-nan"),
+    pytest.param(lambda t: edit_device(t, "M5", "l_um", "l_um = 0"), id="l-zero"),
+    pytest.param(lambda t: edit_device(t, "M5", "i_ua", "i_ua = -7"), id="i-negative"),
+    pytest.param(lambda t: edit_device(t, "M5", "nf", "nf = 2.5"), id="nf-fraction"),
+    pytest.param(lambda t: edit_line(t, "r_z_l_um", "r_z_l_um = nan"), id="r_z-nan"),
+    pytest.param(lambda t: edit_line(t, "r_z_l_um", "r_z_l_um = -1.24"), id="r_z-negative"),
+    pytest.param(lambda t: edit_line(t, "r_b_l_um", "r_b_l_um = nan"), id="r_b-nan"),
+    pytest.param(lambda t: edit_line(t, "mim_w_um", "mim_w_um = inf"), id="mim-inf"),
 ])
 def test_sizes_not_finite_or_not_whole_fail(tmp_path, edit):
     path = tmp_path / "sizes.toml"
@@ -436,17 +457,12 @@ def test_coefficients_of_a_value_that_is_not_finite_fail(name, value):
         opamp.coefficients(**dict(ROUND, **{name: value}))
 
 
-def passes_poles(name, value):
-    """A value that poles_zero once passed, since it checked only what it returned."""
-    return pytest.param(name, value)
-
-
 @pytest.mark.parametrize("name, value", [
-    ("gm2", math.nan), ("gm2", math.inf), ("r1", math.nan), passes_poles("r1", math.inf),
-    ("r2", math.nan), passes_poles("r2", math.inf), ("c1", math.nan), passes_poles("c1", math.inf),
-    ("c2", math.nan), passes_poles("c2", math.inf), ("c_c", math.nan), ("c_c", math.inf),
-    passes_poles("r_z", math.nan), passes_poles("r_z", math.inf), ("tau_z", math.nan),
-    passes_poles("tau_z", math.inf),
+    ("gm2", math.nan), ("gm2", math.inf), ("r1", math.nan), ("r1", math.inf),
+    ("r2", math.nan), ("r2", math.inf), ("c1", math.nan), ("c1", math.inf),
+    ("c2", math.nan), ("c2", math.inf), ("c_c", math.nan), ("c_c", math.inf),
+    ("r_z", math.nan), ("r_z", math.inf), ("tau_z", math.nan),
+    ("tau_z", math.inf),
 ])
 def test_poles_of_a_value_that_is_not_finite_fail(name, value):
     values = {k: v for k, v in ROUND.items() if k != "gm1"} | {"tau_z": 1e-9}
@@ -599,16 +615,35 @@ def test_cm_excursion_raises_the_chosen_vcm(base, names, chosen, order):
 @pytest.mark.parametrize("corner", ["tt", "ss_cold_rchigh", "ff_hot_rclow"])
 def test_idd_by_hand(chosen, corner):
     spread = opamp.read_spread()
+    sizes = opamp.read_sizes()
     scale = spread[corner]
-    row = opamp.idd_table(chosen, spread)[corner]
-    # ibias, tail, two outputs, two sense tails and the cascode bias of each op-amp, then the reference
+    row = opamp.idd_table(chosen, sizes, spread)[corner]
+    op = opamp.operating_point(chosen, sizes, corner, spread)
+    # ibias, tail, two outputs, two sense tails and the cascode bias of each op-amp, each mirrored from
+    # the diode, then the reference; the mirrors' VDS moves each branch by a few percent at most
     per_amp = chosen.ibias_ua + chosen.tail_ua + 2 * chosen.out_ua + 2 * chosen.sense_ua + chosen.cascode_bias_ua
-    total = scale * (4 * per_amp + spread["reference_ua"])
+    branches = opamp.branches(chosen, sizes, op)
+    assert branches["MB1"] == pytest.approx(scale * chosen.ibias_ua, rel=1e-9)
+    assert sum(branches.values()) == pytest.approx(scale * per_amp, rel=0.05)
+    total = 4 * sum(branches.values()) + scale * spread["reference_ua"]
     assert row["scale"] == scale
     assert row["idd_ua"] == pytest.approx(total, rel=1e-12)
     assert row["margin_ua"] == pytest.approx(200 - total, rel=1e-12)
-    assert row["tails_2x_ua"] == pytest.approx(scale * 4 * chosen.tail_ua, rel=1e-12)
-    assert row["fault_over_ua"] == pytest.approx(total + scale * 4 * chosen.tail_ua - 200, rel=1e-12)
+    assert row["tails_2x_ua"] == pytest.approx(4 * branches["M0"], rel=1e-12)
+    assert row["fault_over_ua"] == pytest.approx(total + 4 * branches["M0"] - 200, rel=1e-12)
+    # one function gives the model's idd and the table's
+    assert opamp.model(chosen, sizes, op).idd_ua == pytest.approx(sum(branches.values()), rel=1e-12)
+
+
+@pytest.mark.parametrize("name, vds_v, sense", [("M0", 0.3, -1), ("M0", 1.6, 1), ("M7", 0.3, -1), ("M7", 1.6, 1)])
+def test_branch_follows_its_vds(chosen, name, vds_v, sense):
+    """A mirror output below the diode's VDS carries less than its ratio, above it more."""
+    spread = opamp.read_spread()
+    sizes = opamp.read_sizes()
+    op = opamp.operating_point(chosen, sizes, "tt", spread)
+    moved = dataclasses.replace(op, op=dict(op.op, **{name: dataclasses.replace(op.op[name], vds_v=vds_v)}))
+    ratio = opamp.branches(chosen, sizes, moved)[name] / (sizes.devices[name].i_ua * op.scale)
+    assert (ratio - 1) * sense > 0.005
 
 
 # REGRESSION

@@ -1,26 +1,47 @@
 import pytest
 
-from designsizer import design, pdk
+from designsizer import pdk
 
 CORNER = 'kit = "sky130"\n[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+OWN = '[[corner]]\nname = "own"\nprocess = "ff"\nvdd = 1.8\ntemp = 85\n'
+SEVEN = [("tt", True), ("ss_cold_rchigh", True), ("ff_hot_rclow", True), ("sf_hot", True), ("fs_cold", True),
+         ("ss_hot_rchigh", False), ("ff_cold_rclow", False)]
 
 
-def test_corners_come_from_the_locked_file():
-    names = [c.name for c in pdk.corners()]
-    assert names == ["tt", "ss_cold_rchigh", "ff_hot_rclow", "sf_hot", "fs_cold"]
-    ss = pdk.corners()[1]
+def _config(tmp_path, limits_text: str, own_text: str = "") -> object:
+    """A sign-off configuration that includes its own limits file, both in tmp_path."""
+    limits = tmp_path / "l.toml"
+    limits.write_text(limits_text)
+    config = tmp_path / "c.toml"
+    config.write_text(f'include = "{limits}"\n' + own_text)
+    return config
+
+
+def _locked(tmp_path, limits_text: str) -> list:
+    return [c for c, locked in pdk.all_corners(_config(tmp_path, limits_text)) if locked]
+
+
+# CORNERS
+
+def test_the_locked_corners_then_the_projects_own():
+    found = pdk.all_corners()
+    assert [(c.name, locked) for c, locked in found] == SEVEN
+    ss = found[1][0]
     assert (ss.process, ss.temp, ss.res, ss.cap, ss.vdd) == ("ss", -40.0, "high", "high", 1.8)
+    hot = found[5][0]
+    assert (hot.process, hot.temp, hot.res, hot.cap, hot.vdd) == ("ss", 85.0, "high", "high", 1.8)
 
 
 def test_header_swaps_res_and_cap_files():
-    ss, ff = pdk.corners()[1], pdk.corners()[2]
+    corners = [c for c, _ in pdk.all_corners()]
+    ss, ff = corners[1], corners[2]
     h = pdk.corner_header(ss)
     assert "parameters_fet_ss.spice" in h and "parameters_res_high.spice" in h
     assert "parameters_cap_high.spice" in h and "res_high__cap_high.spice" in h
     assert "parameters_res_nom.spice" not in h and ".temp -40" in h
     h = pdk.corner_header(ff)
     assert "parameters_res_low.spice" in h and "res_low__cap_low__lin.spice" in h and ".temp 85" in h
-    tt = pdk.corner_header(pdk.corners()[0])
+    tt = pdk.corner_header(corners[0])
     assert "parameters_res_nom.spice" in tt and "res_typical__cap_typical.spice" in tt
 
 
@@ -29,28 +50,48 @@ def test_unknown_kit_fails():
         pdk.kit_dir("nokit")
 
 
-def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(pdk.PdkError, match="missing"):
-        pdk.corners(tmp_path / "none.toml")
+def test_missing_or_garbled_configuration_or_limits_file_fails(tmp_path):
+    with pytest.raises(pdk.PdkError, match="sign-off configuration .* is missing"):
+        pdk.all_corners(tmp_path / "none.toml")
+    config = tmp_path / "c.toml"
+    config.write_text(f'include = "{tmp_path / "none.toml"}"\n')
+    with pytest.raises(pdk.PdkError, match="limits file .* is missing"):
+        pdk.all_corners(config)
+    config.write_text('include = "signoff/filter.limits.toml"\n[[corner]\n')
+    with pytest.raises(pdk.PdkError, match="garbled"):
+        pdk.all_corners(config)
+    for text in ("", "include = 3\n", 'include = ""\n', 'include = ["signoff/filter.limits.toml"]\n'):
+        config.write_text(text)
+        with pytest.raises(pdk.PdkError, match="includes no limits file"):
+            pdk.all_corners(config)
+
+
+def test_misspelled_configuration_key_fails(tmp_path):
+    config = _config(tmp_path, CORNER, OWN.replace("[[corner]]", "[[corners]]"))
+    with pytest.raises(pdk.PdkError, match="sign-off configuration .*c.toml has unknown key corners"):
+        pdk.all_corners(config)
+    config = _config(tmp_path, CORNER.replace("[[corner]]", "[[corners]]"))
+    with pytest.raises(pdk.PdkError, match="limits file .*l.toml has unknown key corners"):
+        pdk.all_corners(config)
 
 
 def test_garbled_corner_fails(tmp_path):
-    bad = tmp_path / "l.toml"
-    bad.write_text('kit = "sky130"\n[[corner]]\nname = "x"\nprocess = "qq"\nvdd = 1.8\ntemp = 27\n')
     with pytest.raises(pdk.PdkError, match="unknown process"):
-        pdk.corners(bad)
-    bad.write_text('kit = "sky130"\n[[corner]]\nname = "x"\nprocess = "tt"\ntemp = 27\n')
+        _locked(tmp_path, CORNER.replace('"tt"', '"qq"'))
     with pytest.raises(pdk.PdkError, match="lacks"):
-        pdk.corners(bad)
-    bad.write_text('kit = "sky130"\n[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\nres = "mid"\n')
+        _locked(tmp_path, CORNER.replace("vdd = 1.8\n", ""))
     with pytest.raises(pdk.PdkError, match="res"):
-        pdk.corners(bad)
-    bad.write_text('kit = "nokit"\n[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+        _locked(tmp_path, CORNER + 'res = "mid"\n')
     with pytest.raises(pdk.PdkError, match="nokit"):
-        pdk.corners(bad)
-    bad.write_text('kit = "sky130"\n')
+        _locked(tmp_path, CORNER.replace("sky130", "nokit"))
     with pytest.raises(pdk.PdkError, match="no \\[\\[corner\\]\\]"):
-        pdk.corners(bad)
+        _locked(tmp_path, 'kit = "sky130"\n')
+    with pytest.raises(pdk.PdkError, match="garbled"):
+        _locked(tmp_path, 'kit = "sky130"\n[[corner]\nname = ')
+    with pytest.raises(pdk.PdkError, match="not a list"):
+        _locked(tmp_path, 'kit = "sky130"\ncorner = 3\n')
+    with pytest.raises(pdk.PdkError, match="c.toml: corner 3 is not a table"):
+        pdk.all_corners(_config(tmp_path, CORNER, "corner = [3]\n"))
 
 
 def test_missing_pdk_root_fails(monkeypatch):
@@ -59,29 +100,21 @@ def test_missing_pdk_root_fails(monkeypatch):
         pdk.model_library()
 
 
-def test_garbled_limits_file_fails(tmp_path):
-    bad = tmp_path / "l.toml"
-    bad.write_text('kit = "sky130"\n[[corner]\nname = ')
-    with pytest.raises(pdk.PdkError, match="garbled"):
-        pdk.corners(bad)
-    bad.write_text('kit = "sky130"\ncorner = 3\n')
-    with pytest.raises(pdk.PdkError, match="not a list"):
-        pdk.corners(bad)
-
-
 @pytest.mark.parametrize("line,message", [
     ('vdd = "x"', "vdd"), ("vdd = [1.8]", "vdd"), ("vdd = true", "vdd"), ("vdd = 6.0", "vdd"),
     ('temp = "x"', "temp"), ("temp = [27]", "temp"), ("temp = nan", "temp"), ("temp = 151", "temp"),
     ("name = 3", "name"), ('name = ""', "name"), ('process = ["tt"]', "process"),
-    ('cap = "mid"', "cap"), ('cap = ["high"]', "cap"), ('res = 1', "res"), ('cap_level = "high"', "unknown keys"),
+    ('cap = "mid"', "cap"), ('cap = ["high"]', "cap"), ('res = 1', "res"),
+    ('cap_level = "high"', "\\[\\[corner\\]\\] 'x' has unknown key cap_level"),
 ])
 def test_corner_with_a_bad_field_fails(tmp_path, line, message):
     key = line.split()[0]
     lines = [entry for entry in CORNER.splitlines() if not entry.startswith(f"{key} ")]
-    bad = tmp_path / "l.toml"
-    bad.write_text("\n".join(lines) + f"\n{line}\n")
     with pytest.raises(pdk.PdkError, match=message):
-        pdk.corners(bad)
+        _locked(tmp_path, "\n".join(lines) + f"\n{line}\n")
+    own = [entry for entry in CORNER.splitlines()[1:] if not entry.startswith(f"{key} ")]
+    with pytest.raises(pdk.PdkError, match=message):
+        pdk.all_corners(_config(tmp_path, CORNER.replace('"x"', '"y"'), "\n".join(own) + f"\n{line}\n"))
 
 
 def test_corner_at_its_range_edges():
@@ -96,41 +129,49 @@ def test_corner_at_its_range_edges():
 
 
 def test_repeated_locked_corner_fails(tmp_path):
-    bad = tmp_path / "l.toml"
-    bad.write_text(CORNER + CORNER.replace('kit = "sky130"\n', ""))
-    with pytest.raises(pdk.PdkError, match="more than once"):
-        pdk.corners(bad)
+    with pytest.raises(pdk.PdkError, match="limits file .* names corners \\['x'\\] more than once"):
+        _locked(tmp_path, CORNER + CORNER.replace('kit = "sky130"\n', ""))
 
 
-OWN = {"name": "own", "process": "ff", "vdd": 1.8, "temp": 85}
-TT_AS_SS = {"name": "tt", "process": "ss", "vdd": 1.8, "temp": -40, "res": "high", "cap": "high"}
+def test_project_corner_never_takes_a_locked_name(tmp_path):
+    tt_as_ss = OWN.replace('"own"', '"x"').replace('"ff"', '"ss"')
+    for own in (tt_as_ss + OWN, OWN + tt_as_ss):
+        with pytest.raises(pdk.PdkError, match="\\['x'\\] take the names of locked corners"):
+            pdk.all_corners(_config(tmp_path, CORNER, own))
 
 
-def test_project_corner_never_takes_a_locked_name():
-    for entries in ([TT_AS_SS, OWN], [OWN, TT_AS_SS]):
-        with pytest.raises(pdk.PdkError, match="names of locked corners"):
-            pdk.all_corners(entries)
-        with pytest.raises(pdk.PdkError, match="names of locked corners"):
-            pdk.extra_corners(entries, ("tt", "ss_cold_rchigh"))
+def test_project_corner_named_twice_fails(tmp_path):
+    other = OWN.replace('"ff"', '"ss"').replace("85", "-40")
+    for own in (OWN + other, other + OWN, OWN + OWN.replace('"own"', '"x"') + OWN):
+        with pytest.raises(pdk.PdkError, match="c.toml names corners .* more than once"):
+            pdk.all_corners(_config(tmp_path, CORNER, own))
 
 
-def test_project_corner_named_twice_fails():
-    other = dict(OWN, process="ss", temp=-40)
-    for entries in ([OWN, other], [other, OWN], [OWN, TT_AS_SS, OWN]):
-        with pytest.raises(pdk.PdkError, match="more than once"):
-            pdk.extra_corners(entries)
-    for entries in ({"name": "own"}, [OWN, "own"], [[OWN]]):
-        with pytest.raises(pdk.PdkError, match="list of tables"):
-            pdk.extra_corners(entries)
+def test_project_corners_follow_the_locked_ones_in_file_order(tmp_path):
+    second = OWN.replace('"own"', '"second"')
+    found = pdk.all_corners(_config(tmp_path, CORNER, second + OWN))
+    assert [(c.name, locked) for c, locked in found] == [("x", True), ("second", False), ("own", False)]
+    assert pdk.all_corners(_config(tmp_path, CORNER)) == [(pdk.Corner("x", "tt", 1.8, 27), True)]
 
 
-def test_all_corners_puts_the_locked_ones_first():
-    extra = design.load()["leg_char"]["extra_corners"]
-    found = pdk.all_corners(extra)
-    assert [(c.name, locked) for c, locked in found] == [
-        ("tt", True), ("ss_cold_rchigh", True), ("ff_hot_rclow", True), ("sf_hot", True), ("fs_cold", True),
-        ("ss_hot_rchigh", False), ("ff_cold_rclow", False)]
-    assert pdk.all_corners([]) == [(c, True) for c in pdk.corners()]
+# TOML INPUTS
+
+def test_read_toml_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ValueError, match="input .* is missing"):
+        pdk.read_toml(tmp_path / "none.toml", "input", ValueError)
+    (tmp_path / "g.toml").write_text("a = \n")
+    with pytest.raises(ValueError, match="input .* is garbled"):
+        pdk.read_toml(tmp_path / "g.toml", "input", ValueError)
+    (tmp_path / "g.toml").write_text("a = 1\n")
+    assert pdk.read_toml(tmp_path / "g.toml", "input", ValueError) == {"a": 1}
+
+
+def test_check_keys_names_every_unknown_key_and_where():
+    pdk.check_keys({"a": 1}, ("a", "b"), "[x]", ValueError)
+    with pytest.raises(ValueError, match="^\\[x\\] has unknown key c$"):
+        pdk.check_keys({"a": 1, "c": 2}, ("a", "b"), "[x]", ValueError)
+    with pytest.raises(ValueError, match="^\\[x\\] has unknown keys c, d$"):
+        pdk.check_keys({"d": 1, "c": 2}, ("a", "b"), "[x]", ValueError)
 
 
 # A MADE-UP KIT UNDER A FAKE PDK_ROOT
@@ -206,3 +247,43 @@ def test_garbled_or_missing_section_param_fails(fake_kit):
         pdk.section_params("tt")
     with pytest.raises(pdk.PdkError, match="section ss not found"):
         pdk.section_params("ss")
+
+
+# HAND VALUE OF THE POLY RESISTOR
+
+def test_hand_poly_at_tt():
+    tt = pdk.all_corners()[0][0]
+    h = pdk.hand_poly(tt, 0.35, 27.0)
+    assert (h.rs_ohm_sq, h.polycd_um, h.head_mult) == (2000.0, 0.0, 1.0)
+    # 2000 * 26.9408 / (0.294 - 0.0672 * 0.34) = 198.71 kOhm at 25 C; tc1 -2.47e-3 over 2 K; heads 2 x 112 ohm
+    assert h.rbody_nom_ohm == pytest.approx(198713.6, rel=1e-5)
+    assert h.r_ohm == pytest.approx(197958, rel=1e-4)
+    with pytest.raises(pdk.PdkError, match="nokit"):
+        pdk.hand_poly(tt, 0.35, 27.0, "nokit")
+
+
+def test_kit_parameter_that_is_not_a_number_raises():
+    assert pdk.kit_param(".param sw_x = {2000+corner_factor*300}\n", "sw_x", -1.0) == 1700.0
+    with pytest.raises(pdk.PdkError, match="not a number"):
+        pdk.kit_param(".param sw_x = {2000+corner_factor*e}\n", "sw_x", 1.0)
+    with pytest.raises(pdk.PdkError, match="not found"):
+        pdk.kit_param(".param sw_y = 2000\n", "sw_y", 1.0)
+
+
+def test_hand_poly_refuses_a_kit_it_cannot_read(fake_kit):
+    tt = pdk.Corner("x", "tt", 1.8, 27)
+    with pytest.raises(pdk.PdkError, match="models_resistors.spice is missing"):
+        pdk.hand_poly(tt, 0.35, 27.0)
+    continuous = fake_kit / "continuous"
+    (continuous / "parameters_fet_tt.spice").write_text(".param sw_polycd = {0.0+corner_factor*0.01}\n")
+    (continuous / "parameters_res_nom.spice").write_text(
+        ".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000+corner_factor*300}\n"
+        ".param sw_poly_head_res = {1.0+corner_factor*0.1}\n")
+    (continuous / pdk.KIT_RES_FILE).write_text("\n".join(pdk.KIT_TERMS[1:]) + "\n")
+    with pytest.raises(pdk.PdkError, match="hand equations are stale"):
+        pdk.hand_poly(tt, 0.35, 27.0)
+    (continuous / pdk.KIT_RES_FILE).write_text("\n".join(pdk.KIT_TERMS) + "\n")
+    with pytest.raises(pdk.PdkError, match="no corner_factor"):
+        pdk.hand_poly(tt, 0.35, 27.0)
+    (fake_kit / "sky130.lib.spice").write_text(LIBRARY.replace(".lib tt\n", ".lib tt\n.param corner_factor=0.0\n"))
+    assert pdk.hand_poly(tt, 0.35, 27.0).rs_ohm_sq == 2000.0

@@ -126,19 +126,18 @@ def test_corners_without_tt_are_refused(tmp_path):
         phase.run(["ss_cold_rchigh"], tmp_path)
 
 
-def test_missing_bench_fails(tmp_path, monkeypatch, capsys):
+def test_missing_bench_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(phase, "BENCH", tmp_path / "opamp_phase.spice")
     monkeypatch.setattr(phase, "RUN_ROOT", tmp_path / "runs")
-    assert phase.main() == 1
-    assert "bench template" in capsys.readouterr().out
+    with pytest.raises(phase.PhaseError, match="bench template"):
+        phase.main()
 
 
-def test_runs_that_leave_no_results_fail(tmp_path, monkeypatch, capsys):
+def test_runs_that_leave_no_results_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(phase.spice, "run_many", lambda jobs, workers=None: ["" for _ in jobs])
     monkeypatch.setattr(phase, "RUN_ROOT", tmp_path / "runs")
-    assert phase.main() == 1
-    out = capsys.readouterr().out
-    assert "phase check failed" in out and "op.txt is missing" in out
+    with pytest.raises(phase.PhaseError, match="op.txt is missing"):
+        phase.main()
 
 
 # RESULTS

@@ -168,6 +168,36 @@ def test_committed_cases():
     assert (found[1].rz_gm2, found[2].rz_gm2) == (0.0, 2.0)
 
 
+RZ_0 = 'name = "rz_0"\nrz_gm2 = 0\ncorners = ["tt"]\n'
+RZ_2 = 'name = "rz_2"\nrz_gm2 = 2\ncorners = ["tt"]\n'
+
+
+@pytest.mark.parametrize("files, missing", [
+    ({}, "0"),
+    ({"opamp_rz_2.toml": RZ_2}, "0"),
+    ({"opamp_rz_0.toml": RZ_0}, "2"),
+    ({"rz_0.toml": RZ_0, "rz_2.toml": RZ_2}, "0"),          # renamed out of the glob
+    ({"opamp_rz_0.toml": RZ_0, "opamp_b.toml": CASE}, "2"),
+])
+def test_cases_without_the_zero_cases_fail(tmp_path, files, missing):
+    for name, text in files.items():
+        write_case(tmp_path, text, name)
+    with pytest.raises(predict.PredictError, match=f"no case in .* has rz_gm2 = {missing}:"):
+        predict.cases(tmp_path)
+
+
+def test_cases_with_both_zero_cases_read(tmp_path):
+    write_case(tmp_path, RZ_2, "opamp_b.toml")
+    write_case(tmp_path, RZ_0, "opamp_a.toml")
+    assert [c.rz_gm2 for c in predict.cases(tmp_path)] == [None, 0.0, 2.0]
+
+
+@pytest.mark.parametrize("text, key", [(CASE + "rz_gm = 2.0\n", "rz_gm"), ("corner = 1\n" + CASE, "corner")])
+def test_case_with_an_unknown_key_fails(tmp_path, text, key):
+    with pytest.raises(predict.PredictError, match=f"prediction case .* has unknown key {key}"):
+        predict.read_case(write_case(tmp_path, text))
+
+
 def test_missing_case_fails(tmp_path):
     with pytest.raises(predict.PredictError, match="prediction case .* is missing"):
         predict.read_case(tmp_path / "opamp_case.toml")
@@ -324,6 +354,102 @@ def test_every_row_passes(rows):
     assert [(r.case, r.corner) for r in rows] == \
         [("chosen", k) for k in predict.CHOSEN_CORNERS] + [("rz_0", "tt"), ("rz_2", "tt")]
     assert [(r.case, r.corner, r.failed) for r in rows if r.failed] == []
+
+
+def test_dc_gain_and_p1_against_ngspice(rows):
+    """R_1 from the cascode's own output resistance: the model's DC gain within 1.5 dB of ngspice and
+    p1 within 25 % of ngspice's -3 dB point (one step of the 40-a-decade sweep is 6 %), every corner."""
+    for r in rows:
+        if r.case != predict.CHOSEN:
+            continue
+        assert r.model.a0_db == pytest.approx(r.sim.a0_db, abs=1.5), r.corner
+        assert -r.model.p1 / (2 * math.pi) == pytest.approx(r.sim.p1_hz, rel=0.25), r.corner
+
+
+def model_and_sim(rows, corner="tt"):
+    chosen = opamp.choices(design.load())
+    sizes = opamp.read_sizes()
+    op = opamp.operating_point(chosen, sizes, corner, opamp.read_spread())
+    return chosen, sizes, op, opamp.model(chosen, sizes, op), row_of(rows, "chosen", corner).sim
+
+
+def test_branches_and_groups_pass_as_drawn(rows):
+    for r in rows:
+        assert set(r.branch_errors) == set(opamp.BRANCHES)
+        assert all(abs(e) <= predict.BRANCH_TOL for e in r.branch_errors.values()), r.branch_errors
+        held = {k for k, v in r.sim.groups_uvrms.items() if v > predict.GROUP_SHARE * r.sim.noise_uvrms}
+        assert set(r.group_errors) == held and "input pair M1, M2" in held
+
+
+@pytest.mark.parametrize("group", list(opamp.NOISE_DEVICES))
+def test_model_without_a_noise_group_fails(rows, group):
+    _, _, op, m, sim = model_and_sim(rows)
+    parts = opamp.noise_parts(op, m)
+    del parts[group]
+    with pytest.raises(predict.PredictError, match="noise group .* is missing"):
+        predict.compare_groups("chosen", "tt", parts, sim.groups_uvrms, sim.noise_uvrms)
+
+
+@pytest.mark.parametrize("scale, fails", [(1.24, False), (1.26, True), (0.76, False), (0.74, True), (0.0, True)])
+def test_noise_group_at_its_limit(rows, scale, fails):
+    _, _, op, m, sim = model_and_sim(rows)
+    parts = opamp.noise_parts(op, m)
+    parts["input pair M1, M2"] = sim.groups_uvrms["input pair M1, M2"] * scale
+    errors = predict.compare_groups("chosen", "tt", parts, sim.groups_uvrms, sim.noise_uvrms)
+    row = predict.Row("chosen", "tt", {}, {}, {}, {}, group_errors=errors)
+    assert ("noise of input pair M1, M2" in row.failed) == fails
+
+
+def test_small_noise_group_is_shown_not_held():
+    parts = {name: 1.0 for name in opamp.NOISE_DEVICES}
+    sim = dict(parts, **{"second stage M5 to M8": 0.05})
+    parts["second stage M5 to M8"] = 5.0
+    errors = predict.compare_groups("chosen", "tt", parts, sim, 2.0)
+    assert "second stage M5 to M8" not in errors and len(errors) == 3
+
+
+@pytest.mark.parametrize("branch", list(opamp.BRANCHES))
+def test_model_without_a_branch_fails(rows, branch):
+    chosen, sizes, op, _, sim = model_and_sim(rows)
+    found = opamp.branches(chosen, sizes, op)
+    del found[branch]
+    with pytest.raises(predict.PredictError, match=f"the branch of {branch} is missing"):
+        predict.compare_branches("chosen", "tt", found, sim.branches_ua)
+
+
+@pytest.mark.parametrize("scale, fails", [(1.029, False), (1.031, True), (0.971, False), (0.969, True)])
+def test_branch_at_its_limit(rows, scale, fails):
+    chosen, sizes, op, _, sim = model_and_sim(rows)
+    found = dict(sim.branches_ua)
+    found["MB2"] *= scale
+    errors = predict.compare_branches("chosen", "tt", found, sim.branches_ua)
+    assert ("branch MB2" in predict.Row("chosen", "tt", {}, {}, {}, {}, branch_errors=errors).failed) == fails
+
+
+def test_printed_values_read(tmp_path):
+    path = tmp_path / "branches.txt"
+    path.write_text("@m.xa.xm0.msky130_fd_pr__pfet_01v8[id] = 9.817192e-06\n\ninoise_total.m.xa.xm1.x = 1.4e-06\n")
+    assert predict.read_printed(path, ["@m.xa.xm0.msky130_fd_pr__pfet_01v8[id]", "inoise_total.m.xa.xm1.x"]) == \
+        {"@m.xa.xm0.msky130_fd_pr__pfet_01v8[id]": 9.817192e-06, "inoise_total.m.xa.xm1.x": 1.4e-06}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("a = 1e-6\n", "lacks b"),
+    ("a = 1e-6\nb = nan\n", "unparsed line"),
+    ("a = 1e-6\nb 2e-6\n", "unparsed line"),
+    ("a = 1e-6\nb = x\n", "unparsed line"),
+    ("a = 1e-6\nError: b not found\n", "unparsed line"),
+])
+def test_garbled_printed_values_fail(tmp_path, text, message):
+    path = tmp_path / "branches.txt"
+    path.write_text(text)
+    with pytest.raises(predict.PredictError, match=message):
+        predict.read_printed(path, ["a", "b"])
+
+
+def test_missing_printed_values_fail(tmp_path):
+    with pytest.raises(predict.PredictError, match="missing"):
+        predict.read_printed(tmp_path / "devices.txt", ["a"])
 
 
 def test_zero_moves_the_simulated_phase_margin(rows):

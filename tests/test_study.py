@@ -155,14 +155,14 @@ def test_study_input_has_fixed_counts_and_known_variants():
     base = design.load()["leg"]
     for v in cases["variant"]:
         study.variant_leg(base, v)               # every variant is a valid leg of design.py
-    corners = study.all_corners(design.load())
+    corners = study.all_corners()
     for key in ("case1", "case2", "case4"):
         for name in [c for k, cs in cases[key].items() if "corners" in k for c in cs]:
             assert name in corners
 
 
 def test_poly_tc_is_read_from_the_kit():
-    corners = study.all_corners(design.load())
+    corners = study.all_corners()
     tc1, tc2, tnom = study.poly_tc(corners["ss_cold_rchigh"])
     assert tc1 == pytest.approx(-1.47e-3 - 5e-7 * 2300) and tc2 == pytest.approx(2.7e-6) and tnom == 25
     assert study.poly_tc_factor(corners["tt"]) == pytest.approx(1 - 2.47e-3 * 2 + 2.7e-6 * 4)
@@ -197,12 +197,15 @@ def test_pair_bench_cubic_legs_give_the_hand_hd3(tmp_path):
     assert abs(sp.thd_db - hand) < 0.1
 
 
-def test_extra_corner_with_a_locked_name_is_refused():
-    data = copy.deepcopy(design.load())
-    data["leg_char"]["extra_corners"].append({"name": "tt", "process": "ss", "vdd": 1.8, "temp": 27})
+def test_project_corner_with_a_locked_name_is_refused(tmp_path):
+    config = tmp_path / "filter.toml"
+    config.write_text('include = "signoff/filter.limits.toml"\n'
+                      '[[corner]]\nname = "tt"\nprocess = "ss"\nvdd = 1.8\ntemp = 27\n')
     with pytest.raises(study.StudyError, match="tt"):
-        study.all_corners(data)
-    assert study.all_corners(design.load())["tt"].process == "tt"
+        study.all_corners(config)
+    assert study.all_corners()["tt"].process == "tt"
+    assert list(study.all_corners()) == ["tt", "ss_cold_rchigh", "ff_hot_rclow", "sf_hot", "fs_cold",
+                                         "ss_hot_rchigh", "ff_cold_rclow"]
 
 
 def test_limits_file_missing_garbled_or_without_a_number_raises(tmp_path):
@@ -267,6 +270,32 @@ def test_study_variants_and_pairs_are_checked():
         study.variant_leg(design.load()["leg"], {"name": "k1_l20", "k": 4})
 
 
+@pytest.mark.parametrize("section, key", [
+    ("drive", "f0_hzz"), ("setting", "vctrl_step_v"), ("cheb", "point"), ("sim", "option"),
+    ("case1", "corner"), ("case2", "thd_corner"), ("case4", "vcm"),
+])
+def test_study_input_with_a_misspelled_key_raises(section, key):
+    cases = copy.deepcopy(study.load_cases())
+    cases[section][key] = 1
+    with pytest.raises(study.StudyError, match=f"\\[{section}\\] has unknown key {key}$"):
+        study.check_cases(cases)
+
+
+def test_study_input_with_a_misspelled_section_or_entry_key_raises():
+    cases = copy.deepcopy(study.load_cases())
+    cases["case3"] = {"corners": ["tt"]}
+    with pytest.raises(study.StudyError, match="top level\\) has unknown key case3$"):
+        study.check_cases(cases)
+    cases = copy.deepcopy(study.load_cases())
+    cases["variant"][1]["mos_l"] = 20.0
+    with pytest.raises(study.StudyError, match="\\[\\[variant\\]\\] k1_l20 has unknown key mos_l$"):
+        study.check_cases(cases)
+    cases = copy.deepcopy(study.load_cases())
+    cases["equivalence"][0]["c"] = "k1_l10"
+    with pytest.raises(study.StudyError, match="\\[\\[equivalence\\]\\] .* has unknown key c$"):
+        study.check_cases(cases)
+
+
 def test_study_input_missing_or_garbled_file_raises(tmp_path):
     with pytest.raises(study.StudyError, match="missing"):
         study.load_cases(tmp_path / "none.toml")
@@ -280,7 +309,7 @@ def test_unknown_corner_and_design_fields_raise():
     cases = copy.deepcopy(study.load_cases())
     cases["case2"]["thd_corners"].append("nokit_corner")
     with pytest.raises(study.StudyError, match="nokit_corner"):
-        study.check_corners(cases, study.all_corners(design.load()))
+        study.check_corners(cases, study.all_corners())
     for section, key, value in (("filter", "vcm_v", "0.5"), ("filter", "fc_khz", 0.0), ("leg_char", "dv_mv", -10.0)):
         data = copy.deepcopy(design.load())
         data[section][key] = value
@@ -337,7 +366,7 @@ def idle_study(tmp_path, monkeypatch):
     monkeypatch.setattr(study.spice, "run_many", lambda jobs, workers=None: [])
     data = design.load()
     the_study = study.Study(study.load_cases(), data, tmp_path)
-    the_study.corners = study.all_corners(data)
+    the_study.corners = study.all_corners()
     return the_study
 
 

@@ -1,0 +1,334 @@
+import hashlib
+import importlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from designsizer import ROOT, cli
+
+COPIED = ("designsizer", "designs", "signoff", "benches", "cells", "tests/cases", "Makefile")
+PLAIN_PATH = "/usr/bin:/bin"   # no ngspice, magic or klayout
+FIRST_TABLE = "pfet_01v8__w10__tt.tsv.xz"   # the first table that step 2 reads
+NGSPICE_FOLDER = str(Path(shutil.which("ngspice") or "/nonexistent/ngspice").parent)
+
+
+# A COPY OF THE PROJECT
+
+@pytest.fixture
+def tree(tmp_path):
+    """The inputs of the quick sub-commands, copied; the tables are links to the committed ones."""
+    root = tmp_path / "project"
+    for name in COPIED:
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, root / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            (root / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, root / name)
+    (root / "tables").mkdir()
+    for table in (ROOT / "tables").iterdir():
+        if table.suffix == ".xz":
+            (root / "tables" / table.name).symlink_to(table)
+        else:
+            shutil.copy2(table, root / "tables" / table.name)
+    return root
+
+
+def environment(root: Path, **changes) -> dict:
+    env = dict(os.environ, PATH=PLAIN_PATH, PYTHONPATH=str(root), PYTHONDONTWRITEBYTECODE="1")
+    env.update(changes)
+    return env
+
+
+def run(root: Path, *args, env: dict | None = None, command: list | None = None):
+    command = command or [sys.executable, "-m", "designsizer.cli"]
+    return subprocess.run(command + list(args), cwd=root, env=env or environment(root), capture_output=True,
+                          text=True, timeout=120, stdin=subprocess.DEVNULL)
+
+
+def refused(result, command: str, *causes: str) -> str:
+    """Exit 2 and exactly one line on stderr, which names the sub-command and each cause."""
+    lines = result.stderr.splitlines()
+    assert result.returncode == 2, (result.returncode, result.stdout[-2000:], result.stderr[-2000:])
+    assert "Traceback" not in result.stderr + result.stdout
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith(f"designsizer {command}: "), lines[0]
+    for cause in causes:
+        assert cause in lines[0], lines[0]
+    return lines[0]
+
+
+def edit_section(path: Path, section: str, change) -> None:
+    """Applies change to the lines of one [section] of a TOML file, header included."""
+    lines = path.read_text().splitlines(keepends=True)
+    start = next(i for i, line in enumerate(lines) if line.startswith(f"[{section}]"))
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].startswith("[")), len(lines))
+    path.write_text("".join(lines[:start] + change(lines[start:end]) + lines[end:]))
+
+
+def set_key(key: str, text: str):
+    def change(lines):
+        found = [i for i, line in enumerate(lines) if re.match(rf"{key}\s*=", line)]
+        assert len(found) == 1, lines
+        lines[found[0]] = f"{key} = {text}\n"
+        return lines
+    return change
+
+
+def design_file(root: Path) -> Path:
+    return root / "designs" / "filter" / "design.toml"
+
+
+# GARBLED NUMBER
+
+def test_number_that_toml_rejects_refuses_size(tree):
+    edit_section(design_file(tree), "opamp.load", set_key("gm_id", "1x5"))
+    refused(run(tree, "size"), "size", "design.toml", "garbled")
+
+
+def test_number_given_as_text_refuses_size(tree):
+    edit_section(design_file(tree), "opamp.load", set_key("gm_id", '"x"'))
+    refused(run(tree, "size"), "size", "gm_id", "'x'")
+
+
+def test_number_just_past_its_limit_refuses_size(tree):
+    edit_section(design_file(tree), "opamp.load", set_key("gm_id", "30.001"))
+    refused(run(tree, "size"), "size", "gm_id", "30.001")
+
+
+# MISSING SECTION
+
+def test_missing_section_refuses_size(tree):
+    edit_section(design_file(tree), "opamp.load", lambda lines: [])
+    refused(run(tree, "size"), "size", "opamp.load")
+
+
+# Their own mains print an error of the run as a failed check, which would be exit 1.
+@pytest.mark.parametrize("command", ["predict", "phase", "cm-loop", "linearity", "opamp-doc"])
+def test_missing_section_refuses_every_opamp_check(tree, command):
+    edit_section(design_file(tree), "opamp.load", lambda lines: [])
+    result = run(tree, command)
+    refused(result, command, "opamp.load")
+    assert "failed" not in result.stdout
+
+
+@pytest.mark.parametrize("command", ["characterise", "mim"])
+def test_garbled_design_refuses_the_extracted_checks(tree, command):
+    edit_section(design_file(tree), "leg", set_key("k", "2x"))
+    result = run(tree, command)
+    refused(result, command, "design.toml")
+    assert "FAIL" not in result.stdout
+
+
+# KIT
+
+def test_empty_kit_folder_refuses_size(tree, tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    refused(run(tree, "size", env=environment(tree, PDK_ROOT=str(empty))), "size", str(empty))
+
+
+def test_empty_kit_folder_refuses_tables_and_keeps_them(tree, tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    before = sorted(p.name for p in (tree / "tables").iterdir())
+    result = run(tree, "tables", env=environment(tree, PDK_ROOT=str(empty), PATH=f"{NGSPICE_FOLDER}:{PLAIN_PATH}"))
+    refused(result, "tables", str(empty))
+    assert sorted(p.name for p in (tree / "tables").iterdir()) == before
+
+
+def test_missing_ngspice_refuses_tables_and_keeps_them(tree):
+    before = sorted(p.name for p in (tree / "tables").iterdir())
+    refused(run(tree, "tables"), "tables", "ngspice")
+    assert sorted(p.name for p in (tree / "tables").iterdir()) == before
+
+
+def test_missing_ngspice_refuses_bias_spread(tree):
+    refused(run(tree, "bias-spread"), "bias-spread", "ngspice")
+
+
+def test_unset_kit_refuses_bias_spread(tree):
+    env = environment(tree)
+    env.pop("PDK_ROOT", None)
+    refused(run(tree, "bias-spread", env=env), "bias-spread", "PDK_ROOT")
+
+
+# TRUNCATED TABLE
+
+def truncate(root: Path, name: str, record: bool) -> Path:
+    """Cuts a table to half its length; with record, the sweep record takes the cut file's hash."""
+    path = root / "tables" / name
+    data = path.read_bytes()
+    path.unlink()
+    path.write_bytes(data[:len(data) // 2])
+    if record:
+        sweep = root / "tables" / "sweep.toml"
+        old, new = hashlib.sha256(data).hexdigest(), hashlib.sha256(path.read_bytes()).hexdigest()
+        assert old in sweep.read_text()
+        sweep.write_text(sweep.read_text().replace(old, new))
+    return path
+
+
+def test_truncated_table_refuses_predict(tree):
+    truncate(tree, FIRST_TABLE, record=False)
+    refused(run(tree, "predict"), "predict", FIRST_TABLE)
+
+
+def test_truncated_table_with_its_hash_recorded_refuses_predict(tree):
+    truncate(tree, FIRST_TABLE, record=True)
+    refused(run(tree, "predict"), "predict", FIRST_TABLE, "garbled")
+
+
+# gmid.size once took a table that could not be loaded for a width that does not fit, and step 2 drew M3
+# at 26 x 4 um in place of 10 x 10 um.
+def test_truncated_table_stops_sizing(tree):
+    from designsizer import gmid
+    device, args = "sky130_fd_pr__pfet_01v8", ("tt", 2.0, 16.0, 10e-6, 0.3)
+    assert gmid.size(device, *args, folder=tree / "tables").finger_w_um == 10.0
+    truncate(tree, FIRST_TABLE, record=True)
+    with pytest.raises(gmid.GmidError, match=FIRST_TABLE):
+        gmid.size(device, *args, folder=tree / "tables")
+
+
+# UNWRITABLE BUILD FOLDER
+
+def unwritable_folder(tmp_path: Path) -> Path:
+    """A read-only folder. Root ignores file modes, so under root the folder is placed under a
+    regular file instead, which no user can create."""
+    if os.geteuid() == 0:
+        blocker = tmp_path / "blocker"
+        blocker.write_text("a regular file\n")
+        return blocker / "cells"
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    folder.chmod(0o555)
+    return folder
+
+
+def test_unwritable_out_folder_refuses_netlists(tree, tmp_path):
+    out = unwritable_folder(tmp_path)
+    refused(run(tree, "netlists", "--out", str(out)), "netlists", str(out))
+
+
+def test_netlists_write_into_a_writable_folder(tree, tmp_path):
+    result = run(tree, "netlists", "--out", str(tmp_path / "cells"))
+    assert result.returncode == 0, result.stderr
+    assert sorted(p.name for p in (tmp_path / "cells").iterdir()) == sorted(
+        p.name for p in (tree / "cells").glob("*.spice"))
+
+
+# MISSING TOOL OR PACKAGE
+
+def test_missing_magic_refuses_layout(tree):
+    refused(run(tree, "layout"), "layout", "magic")
+
+
+def test_missing_klayout_package_refuses_layout(tree, tmp_path):
+    fake = tmp_path / "fake" / "klayout"
+    fake.mkdir(parents=True)
+    (fake / "__init__.py").write_text("")
+    env = environment(tree, PYTHONPATH=f"{tree}:{fake.parent}")
+    refused(run(tree, "layout", env=env), "layout", "klayout")
+
+
+# ENTRY POINT AND MAKE
+
+def test_entry_point_refuses_a_garbled_design(tree):
+    entry = shutil.which("designsizer")
+    assert entry, "the designsizer entry point is not on PATH (pip install -e .)"
+    edit_section(design_file(tree), "opamp.load", set_key("gm_id", "1x5"))
+    env = environment(tree, PATH=f"{Path(entry).parent}:{PLAIN_PATH}")
+    refused(run(tree, "size", env=env, command=[entry]), "size", str(design_file(tree)))
+
+
+def test_make_target_shows_the_one_line(tree):
+    edit_section(design_file(tree), "opamp.load", set_key("gm_id", "1x5"))
+    result = subprocess.run(["make", "size", f"PYTHON={sys.executable}"], cwd=tree, env=environment(tree),
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    ours = [line for line in result.stderr.splitlines() if not line.startswith("make")]
+    assert len(ours) == 1 and ours[0].startswith("designsizer size: ") and str(design_file(tree)) in ours[0], \
+        result.stderr
+
+
+# IN-PROCESS CASES
+
+def test_check_that_ran_and_failed_stays_exit_1(monkeypatch):
+    from designsizer import predict
+    monkeypatch.setattr(predict, "main", lambda: 1)
+    assert cli.main(["predict"]) == 1
+
+
+def test_error_of_a_check_run_refuses_past_its_handler(monkeypatch, capsys):
+    from designsizer import predict
+
+    def broken(*args, **kwargs):
+        raise predict.PredictError("result file build/predict/x.txt: unparsed line 'nan?'")
+
+    monkeypatch.setattr(predict, "run", broken)
+    assert cli.main(["predict"]) == 2
+    out, err = capsys.readouterr()
+    assert "prediction check failed" not in out
+    assert err == "designsizer predict: result file build/predict/x.txt: unparsed line 'nan?'\n"
+    assert predict.run is broken
+
+
+@pytest.mark.parametrize("error", [KeyError("vdd"), ZeroDivisionError("float division by zero"),
+                                   ModuleNotFoundError("No module named 'nopackage'", name="nopackage")])
+def test_real_bug_still_raises(monkeypatch, error):
+    from designsizer import opamp
+
+    def broken():
+        raise error
+
+    monkeypatch.setattr(opamp, "main", broken)
+    with pytest.raises(type(error)):
+        cli.main(["size"])
+
+
+def own_errors() -> list[type]:
+    found = []
+    for path in sorted((ROOT / "designsizer").rglob("*.py")):
+        names = re.findall(r"^class (\w+Error)\(", path.read_text(), re.M)
+        if names:
+            module = importlib.import_module(".".join(path.relative_to(ROOT).with_suffix("").parts))
+            found += [getattr(module, name) for name in names]
+    return found
+
+
+def test_every_module_error_refuses():
+    errors = own_errors()
+    assert len(errors) >= 15
+    for error in errors:
+        assert cli.stops_run(error("x")), error
+
+
+@pytest.mark.parametrize("error,expected", [
+    (FileNotFoundError(2, "No such file or directory", "magic"), True),
+    (PermissionError(13, "Permission denied", "build/cells/a.spice"), True),
+    (ModuleNotFoundError("No module named 'klayout'", name="klayout"), True),
+    (ModuleNotFoundError("No module named 'klayout.db'", name="klayout.db"), True),
+    (ModuleNotFoundError("No module named 'numpyx'", name="numpyx"), False),
+    (ValueError("x"), False), (RuntimeError("x"), False),
+])
+def test_which_errors_refuse(error, expected):
+    assert cli.stops_run(error) is expected
+
+
+def test_description_is_one_line():
+    from designsizer import spice
+    assert cli.describe(spice.SpiceError("ngspice printed an error:\n  Error: no such vector\n")) == \
+        "ngspice printed an error: Error: no such vector"
+    assert cli.describe(NotADirectoryError(20, "Not a directory", "out/cells")) == "out/cells: Not a directory"
+    assert cli.describe(FileNotFoundError("layout build/gds/x.gds is missing (make layout)")) == \
+        "layout build/gds/x.gds is missing (make layout)"
+
+
+def test_sweep_inputs_of_the_committed_project_pass():
+    cli.check_sweep_inputs()

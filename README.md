@@ -28,11 +28,12 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | `make gmid-report` | the tables' gate: the second-simulation check at multi-finger points, the interpolation error at every width and the kit's Vth method, then headroom tables and plots in docs/gmid.md; it fails when any point lies outside its tolerance |
 | `make bias-spread` | the reference sketch's current at every corner (benches/bias_spread.spice) into designs/filter/bias_spread.toml |
 | `make size` | step 2: the op-amp sized from the tables, its vcm from the headroom check and its equation model, into designs/filter/sizes.toml |
-| `make predict` | the prediction check: the op-amp model's GBW, phase margins, noise, idd and node voltages against ngspice, for the chosen op-amp at every corner and the cases tests/cases/opamp_*.toml |
+| `make predict` | the prediction check: the op-amp model's GBW, phase margins, noise and its device groups, idd and its mirrored branches, and node voltages against ngspice, for the chosen op-amp at every corner and the cases tests/cases/opamp_*.toml (it refuses to run without the cases at R_Z = 0 and 2/g_m2) |
 | `make linearity` | the op-amp's output CM ripple at 2f and CM excursion under a 0.6 Vpp swing, and the THD of an integrator of unit legs against a bench copy with an ideal CM average, at every corner; it fails a corner more than 1 dB from that reference or past the excursion allowance |
 | `make cm-loop` | both loops and a CM step at every corner, at the two ends of the vcm band and at vdd 1.62 and 1.98 V; a negative CM return ratio (a right-half-plane open-loop pole) is reported and judged by the step |
 | `make phase` | the loaded integrator's phase error at 8, 10 and 12 kHz at every corner, with and without the lead resistor |
-| `make opamp-doc` | the prediction, linearity, CM loop and phase checks, then docs/opamp.md |
+| `make pole-fit` | poles and zeros of a rational fit of the simulated op-amp beside the model's (reference points, no pass mark) |
+| `make opamp-doc` | the prediction, linearity, CM loop and phase checks and the pole fit, then docs/opamp.md |
 | `make netlists` | step 5: the cells' SPICE schematics from designs/filter/design.toml and sizes.toml into build/cells |
 | `make layout` | step 6: Magic writes each device with the kit's generators (layout/devices.tcl); KLayout Python (designsizer/layout/place.py) places, wires and labels them: build/gds/CELL.gds |
 | `make extract` | `signoff extract`: flat extracted netlists in build/extracted |
@@ -42,6 +43,13 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | `make layout-views` | PNG views of the layouts: docs/layout/CELL.png |
 | `make signoff` | `signoff run signoff/filter.toml` (DRC, LVS, PEX, specification, rebuilt views) |
 | `make test` | pytest |
+
+Every target runs `python3 -m designsizer.cli`. It exits 0 when the step passed, 1 when a check ran and
+failed, and 2 with one line on stderr naming the cause when the run could not start or finish (a
+garbled or missing input, a missing tool, a file that cannot be written). The project's corners are
+the locked ones of signoff/filter.limits.toml and its own [[corner]] entries in signoff/filter.toml
+(ss_hot_rchigh and ff_cold_rclow), read in one place, and every TOML input refuses a key it does not
+know.
 
 ## What is built
 

@@ -22,7 +22,7 @@ A table holds exactly only at its own finger width. The kit bins its models by w
 | VDS (V) | 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.8 | the same |
 | VSB (V) | 0, 0.3, 0.6, 0.9 | 0, 0.45, 0.9 |
 
-tables/sweep.toml records every table with its header values and the sha256 of its file. A table is refused at load when its hash differs from the record's (it was edited after the sweep), when its header disagrees with the record, or when the recorded process, temperature, supply and resistor and capacitor levels differ from the corner's definition in the locked limits or design.toml.
+tables/sweep.toml records every table with its header values and the sha256 of its file. A table is refused at load when its hash differs from the record's (it was edited after the sweep), when its header disagrees with the record, or when the recorded process, temperature, supply and resistor and capacitor levels differ from the corner's definition in the locked limits or signoff/filter.toml.
 
 The columns are ID, gm, gds, gmb, VT, VDSAT, cgg, cgs, cgd and cdd, then the drain-current noise. ngspice reports the gate charge derivatives without the overlap capacitances, so cgg, cgs, cgd and cdd add the instance's overlap values, and cdd adds the drain junction. sth is the white noise (the channel, the series and body resistors and the gate currents) and sfl the flicker part, both at 1 Hz, and ef is the flicker slope between 1 and 10 Hz.
 
@@ -297,7 +297,7 @@ gm/ID against ID/W and the intrinsic gain gm/gds against gm/ID at L 1 um, |VDS| 
 
 ## Budget
 
-`make tables` made 84 tables in 183 s on 8 workers on 2026-12-24, against a budget of 15 minutes on 8 cores. They take 29.6 MB in all, against 40 MB, and the largest file is 653 kB, against 1 MB. A lookup of 1000 points (ID/W at a given gm/ID, random L, VDS and VSB, seed 1, nfet_01v8 at 10 um and tt) took 321 ms in `make gmid-report` on 2026-12-24, against 1 s.
+`make tables` made 84 tables in 183 s on 8 workers on 2026-12-24, against a budget of 15 minutes on 8 cores. They take 29.6 MB in all, against 40 MB, and the largest file is 653 kB, against 1 MB. A lookup of 1000 points (ID/W at a given gm/ID, random L, VDS and VSB, seed 1, nfet_01v8 at 10 um and tt) took 330 ms in `make gmid-report` on 2026-12-24, against 1 s.
 
 ## Verdict
 

@@ -93,9 +93,9 @@ The worst margin over devices and corners against vcm:
 
 ## Equation model
 
-The model is the paper's eq. 3 to 7 as given: A(s) = a (1 - s tau_z) / (1 + b s + c s^2 + d s^3), with a = g_m1 g_m2 R_1 R_2, the zero coded as tau_z = C_C (1/g_m2 - R_Z) so that tau_z = 0 is no zero, p1 = -1/((1 + g_m2 R_2) R_1 C_C), p2 = -g_m2 C_C/(C_1 C_2 + C_C C_1 + C_C C_2), p3 = -1/(R_Z C_1) and z1 = 1/tau_z. R_1 is the input pair's output resistance against the cascoded load and the current CMFB devices. C_1 holds the second stage's gate and the drains at the first-stage output. R_2 and C_2 hold the second stage, the averaging network (its part and MiM to the sense node, a virtual ground for the differential signal), the output resistors and wiring, and C_F in series with the virtual ground's capacitance. The differential loop gain is A(s) times the integrator's feedback factor, whose feedback branch is C_F in series with the lead resistor, across R_F. The CM loop gain runs through the averaging network's zero and pole with the sense gates, then through the same two stages from the sense pairs' transconductance, with the pole of the CMFB diode and the load gates.
+The model is the paper's eq. 3 to 7 as given: A(s) = a (1 - s tau_z) / (1 + b s + c s^2 + d s^3), with a = g_m1 g_m2 R_1 R_2, the zero coded as tau_z = C_C (1/g_m2 - R_Z) so that tau_z = 0 is no zero, p1 = -1/((1 + g_m2 R_2) R_1 C_C), p2 = -g_m2 C_C/(C_1 C_2 + C_C C_1 + C_C C_2), p3 = -1/(R_Z C_1) and z1 = 1/tau_z. R_1 is the input pair's output resistance in parallel with the cascoded load's, g_ds9 g_ds11/(g_m9 + g_mb9 + g_ds9), and the current CMFB devices'. C_1 holds the second stage's gate and the drains at the first-stage output. R_2 and C_2 hold the second stage, the averaging network (its part and MiM to the sense node, a virtual ground for the differential signal), the output resistors and wiring, and C_F in series with the virtual ground's capacitance. The differential loop gain is A(s) times the integrator's feedback factor, whose feedback branch is C_F in series with the lead resistor, across R_F. The CM loop gain runs through the averaging network's zero and pole with the sense gates, then through the same two stages from the sense pairs' transconductance, with the pole of the CMFB diode and the load gates.
 
-Coefficients, poles and zero per corner, with ngspice's DC gain and -3 dB frequency of the same op-amp beside them (the first point of the sweep, 40 a decade, below -3 dB; `make opamp-doc`, 2026-12-24). ngspice's pz analysis gave up on this circuit (iteration limit), so p2, p3 and z1 have no simulated counterpart. They are reference points, not pass marks.
+Coefficients, poles and zero per corner, with ngspice's DC gain and -3 dB frequency of the same op-amp beside them (the first point of the sweep, 40 a decade, below -3 dB; `make opamp-doc`, 2026-12-24). The next section holds p2, p3 and z1 against a fit of the simulated response.
 
 | corner | a (dB) | b (s) | c (s^2) | d (s^3) | tau_z (s) | p1 (Hz) | p2 (Hz) | p3 (Hz) | z1 (Hz) | ngspice DC gain (dB) | ngspice -3 dB (Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -103,11 +103,29 @@ Coefficients, poles and zero per corner, with ngspice's DC gain and -3 dB freque
 | ss_cold_rchigh | 78.0 | 0.00172 | 1.22e-10 | 2e-19 | -4.39e-08 | 92.9 | 2.17e+06 | 9.41e+07 | -3.63e+06 | 77.8 | 94 |
 | ff_hot_rclow | 60.3 | 0.000141 | 7.79e-12 | 1.01e-20 | -2.49e-08 | 1.17e+03 | 2.75e+06 | 1.16e+08 | -6.38e+06 | 60.2 | 1189 |
 | sf_hot | 77.3 | 0.00119 | 7.52e-11 | 1.13e-19 | -3.62e-08 | 134 | 2.43e+06 | 1.02e+08 | -4.4e+06 | 76.7 | 150 |
-| fs_cold | 73.4 | 0.00082 | 5.11e-11 | 6.79e-20 | -3.31e-08 | 196 | 2.46e+06 | 1.16e+08 | -4.81e+06 | 73.4 | 200 |
+| fs_cold | 73.4 | 0.00082 | 5.11e-11 | 6.79e-20 | -3.31e-08 | 195 | 2.46e+06 | 1.16e+08 | -4.81e+06 | 73.4 | 200 |
 | ss_hot_rchigh | 74.0 | 0.00104 | 7.3e-11 | 1.29e-19 | -5.13e-08 | 155 | 2.17e+06 | 8.73e+07 | -3.1e+06 | 72.7 | 178 |
 | ff_cold_rclow | 78.2 | 0.00108 | 5.88e-11 | 6.55e-20 | -2.2e-08 | 149 | 2.82e+06 | 1.39e+08 | -7.25e+06 | 78.1 | 150 |
 
 A z1 of either sign above 1 GHz is the zero nearly cancelled by R_Z. R_Z is poly and g_m2 moves with the corner, so tau_z is not 0 away from tt.
+
+## Poles and zeros against a fit of the simulated response
+
+ngspice's pz analysis gives up on this circuit, so we fit a rational function to the op-amp's own simulated gain from the prediction check's runs (vector fitting with pole relocation, designsizer/polefit.py, weighted for relative error over 1 Hz to 300 MHz). The degree is the least whose largest relative error falls under 0.0001, and each fitted root is paired with the nearest of the model's. These are reference points, not pass marks. Each cell is fitted / model (ratio of magnitudes) in Hz, negative in the left half-plane (`make opamp-doc`, 2026-12-24):
+
+| case | corner | degree | largest error | rms error | p1 (Hz) | p2 (Hz) | p3 (Hz) | z1 (Hz) | input pair's zero, fitted / hand (Hz) | fitted, no counterpart (Hz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| chosen | tt | 7/7 | 3.9e-07 | 4.1e-08 | -157 / -151 (1.04) | -2.68e+06 / -2.44e+06 (1.10) | -1.35e+08 / -1.08e+08 (1.24) | -4.51e+06 / -4.59e+06 (0.98) | 2.19e+07 / 2.16e+07 (1.02) | poles -1.08e+07, -1.96e+08; zeros -5.56e+06, -1.88e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | ss_cold_rchigh | 7/7 | 2.9e-07 | 3.0e-08 | -94 / -92.9 (1.01) | -2.41e+06 / -2.17e+06 (1.11) | -1.11e+08 / -9.41e+07 (1.17) | -3.52e+06 / -3.63e+06 (0.97) | 3.35e+07 / 3.35e+07 (1.00) | poles -1.02e+07, -1.38e+08; zeros -5.56e+06, -1.24e+08; doublets at -2.06e+04; 3 above the band |
+| chosen | ff_hot_rclow | 7/7 | 4.0e-07 | 4.3e-08 | -1.13e+03 / -1.17e+03 (0.96) | -2.98e+06 / -2.75e+06 (1.08) | -1.42e+08 / -1.16e+08 (1.23) | -6.29e+06 / -6.38e+06 (0.99) | 1.73e+07 / 1.7e+07 (1.02) | poles -1.15e+07, -2.68e+08; zeros -5.56e+06, -2.59e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | sf_hot | 7/7 | 3.8e-07 | 4.0e-08 | -143 / -134 (1.06) | -2.72e+06 / -2.43e+06 (1.12) | -1.3e+08 / -1.02e+08 (1.27) | -4.26e+06 / -4.4e+06 (0.97) | 2e+07 / 1.91e+07 (1.05) | poles -1.08e+07, -2.31e+08; zeros -5.56e+06, -2.22e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | fs_cold | 7/7 | 3.9e-07 | 4.1e-08 | -190 / -195 (0.97) | -2.64e+06 / -2.46e+06 (1.07) | -1.33e+08 / -1.16e+08 (1.15) | -4.84e+06 / -4.81e+06 (1.01) | 2.65e+07 / 2.7e+07 (0.98) | poles -1.07e+07, -1.66e+08; zeros -5.56e+06, -1.49e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | ss_hot_rchigh | 7/7 | 4.5e-07 | 4.7e-08 | -176 / -155 (1.14) | -2.51e+06 / -2.17e+06 (1.15) | -1.11e+08 / -8.73e+07 (1.27) | -3.05e+06 / -3.1e+06 (0.98) | 1.81e+07 / 1.75e+07 (1.04) | poles -1.04e+07, -2.05e+08; zeros -5.56e+06, -1.99e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | ff_cold_rclow | 7/7 | 3.3e-07 | 3.5e-08 | -146 / -149 (0.99) | -2.9e+06 / -2.82e+06 (1.03) | -1.48e+08 / -1.39e+08 (1.07) | -7.09e+06 / -7.25e+06 (0.98) | 3.04e+07 / 3.06e+07 (0.99) | poles -1.13e+07, -1.9e+08; zeros -5.56e+06, -1.59e+08; doublets at -2.07e+04; 3 above the band |
+| rz_0 | tt | 6/6 | 2.9e-06 | 2.9e-07 | -157 / -151 (1.04) | -2.66e+06 / -2.44e+06 (1.09) | none | 1.38e+06 / 1.38e+06 (1.00) | 2.19e+07 / 2.16e+07 (1.02) | poles -1.05e+07; zeros -5.56e+06; doublets at -2.07e+04, -1.78e+08; 2 above the band |
+| rz_2 | tt | 7/7 | 2.4e-07 | 2.5e-08 | -157 / -151 (1.04) | -2.7e+06 / -2.44e+06 (1.11) | -8.79e+07 / -7.05e+07 (1.25) | -1.38e+06 / -1.38e+06 (1.00) | 2.19e+07 / 2.16e+07 (1.02) | poles -1.09e+07, -1.92e+08; zeros -5.56e+06, -1.88e+08; doublets at -2.07e+04; 3 above the band |
+
+p1 lands within -4 to +14 % of the model and z1 within -3 to +1 %. p2 lies +3 to +15 % and p3 +7 to +27 % from it. The fit also finds a right-half-plane zero at 17 to 34 MHz that the model does not have. It is the input pair's own transcapacitance: in saturation the kit's charge partition gives M1's drain 40 % of the channel charge, so the gate pushes a current s C_dg into the first-stage output that opposes g_m1, and the two cancel at g_m1/C_dg. M1 is long and wide, so the zero sits only 15 to 47 times above the GBW. The table's hand column is g_m1/(0.4 C_gs1) from the gm/ID tables. The -5.6 MHz zero and the doublet near -20 kHz belong to the integrator load (where Z_F + Z_in = 0), not to the op-amp.
 
 ## Prediction check
 
@@ -115,40 +133,40 @@ A z1 of either sign above 1 GHz is the zero nearly cancelled by R_Z. R_Z is poly
 
 Each run starts from nodesets at vcm and at the model's inner node voltages, and its operating point is refused unless the supply current is positive and the output CM lies within 50 mV of vcm. Without the nodesets at vcm the R_Z = 2/g_m2 case once settled with both outputs at 4 mV and a supply current of -4.2 mA, which the check had read as a loop gain of 1e-7 (`make predict`, tt, 2026-12-24). With the averaging network and nodesets at vcm alone, ngspice reached the operating point at ss_cold_rchigh only after gmin stepping had failed on a singular matrix, which the run treats as an error, so the inner nodes start at the model's values.
 
-- GBW is where |v(outp, outn) / v(gp, gn)| falls through 1 with the differential loop broken at the input pair's gates.
+- GBW is where the op-amp's own gain v(outp, outn)/v(gp, gn) falls through 1, with its gates driven at the break and the integrator load at its output. It is formed from the two injection runs so that no current crosses the break, because in the voltage run alone the feedback branch also carries the injection to the output, which read the GBW 8 to 10 % low.
 - The phase margins come from Tian's double injection (a series voltage and a shunt current, differential at the input pair's gates, common-mode between the sense node cms and the sense gates), with T = (Tv Ti - 1)/(Tv + Ti + 2). The break leaves the operating point alone.
 - Noise is the input-referred noise at the gate of M1, integrated over 100 Hz to 10 kHz, with the loop closed.
 - idd is the op-amp's own supply current, the reference current included.
 
-The check passes when GBW, both margins and noise are within 25 %, idd within 10 % and the seven node voltages within 50 mV. A nan, an inf or a missing figure fails it. Results (`make opamp-doc`, 2026-12-24, predicted/simulated):
+The check passes when GBW, both margins and noise are within 25 %, idd and each of its 7 mirrored branches within 3% of its device's simulated drain current, each noise group of the model above a tenth of the total within 25% of ngspice's own noise of that group's devices, and the seven node voltages within 50 mV. A nan, an inf or a missing figure, branch or group fails it, and the check refuses to run without the cases at R_Z = 0 and R_Z = 2/g_m2. Results (`make opamp-doc`, 2026-12-24, predicted/simulated):
 
-| case | corner | GBW (MHz) | PM diff (deg) | PM CM (deg) | noise (uVrms) | idd (uA) | worst node (mV) | output CM - vcm (mV) | result |
-|---|---|---|---|---|---|---|---|---|---|
-| chosen | tt | 0.895 / 0.819 (+9%) | 70.9 / 70.8 (+0%) | 67.5 / 67.9 (-1%) | 4.12 / 4.16 (-1%) | 31.0 / 30.8 (+1%) | ts +4 | -4 | pass |
-| chosen | ss_cold_rchigh | 0.717 / 0.665 (+8%) | 75.4 / 75.8 (-0%) | 69.1 / 69.4 (-0%) | 3.62 / 3.64 (-1%) | 21.4 / 21.2 (+1%) | ts +5 | -6 | pass |
-| chosen | ff_hot_rclow | 1.111 / 1.007 (+10%) | 65.4 / 65.0 (+1%) | 65.2 / 65.8 (-1%) | 4.55 / 4.61 (-1%) | 43.7 / 43.4 (+1%) | x +4 | -3 | pass |
-| chosen | sf_hot | 0.938 / 0.862 (+9%) | 70.1 / 70.0 (+0%) | 67.9 / 68.6 (-1%) | 4.44 / 4.47 (-1%) | 36.5 / 36.5 (-0%) | x +12 | -4 | pass |
-| chosen | fs_cold | 0.879 / 0.797 (+10%) | 71.3 / 71.3 (-0%) | 66.9 / 67.1 (-0%) | 3.57 / 3.63 (-2%) | 25.1 / 24.6 (+2%) | x -6 | -4 | pass |
-| chosen | ss_hot_rchigh | 0.753 / 0.692 (+9%) | 75.6 / 75.2 (+1%) | 70.6 / 71.0 (-1%) | 4.65 / 4.70 (-1%) | 31.9 / 31.8 (+0%) | x +4 | -3 | pass |
-| chosen | ff_cold_rclow | 1.139 / 1.032 (+10%) | 64.8 / 65.6 (-1%) | 63.9 / 64.5 (-1%) | 3.37 / 3.41 (-1%) | 29.3 / 28.9 (+1%) | ts +5 | -5 | pass |
-| rz_0 | tt | 1.088 / 0.965 (+13%) | 32.9 / 34.3 (-4%) | 56.0 / 55.0 (+2%) | 4.12 / 4.16 (-1%) | 31.0 / 30.8 (+1%) | ts +4 | -4 | pass |
-| rz_2 | tt | 1.094 / 0.989 (+11%) | 87.5 / 87.0 (+1%) | 73.5 / 74.6 (-1%) | 4.12 / 4.16 (-1%) | 31.0 / 30.8 (+1%) | ts +4 | -4 | pass |
+| case | corner | GBW (MHz) | PM diff (deg) | PM CM (deg) | noise (uVrms) | idd (uA) | worst node (mV) | worst branch | worst noise group | output CM - vcm (mV) | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| chosen | tt | 0.895 / 0.895 (-0%) | 70.9 / 70.8 (+0%) | 67.5 / 67.9 (-1%) | 4.12 / 4.16 (-1%) | 30.8 / 30.8 (+0%) | ts +4 | M19 +0.1% | input pair -2% | -4 | pass |
+| chosen | ss_cold_rchigh | 0.717 / 0.714 (+1%) | 75.4 / 75.8 (-0%) | 69.1 / 69.4 (-0%) | 3.62 / 3.64 (-1%) | 21.2 / 21.2 (+0%) | ts +5 | M0 +0.2% | CM sense, vcm sides +2% | -6 | pass |
+| chosen | ff_hot_rclow | 1.111 / 1.120 (-1%) | 65.4 / 65.0 (+1%) | 65.2 / 65.8 (-1%) | 4.55 / 4.61 (-1%) | 43.4 / 43.4 (-0%) | x +4 | M7 -0.0% | input pair -2% | -3 | pass |
+| chosen | sf_hot | 0.938 / 0.951 (-1%) | 70.1 / 70.0 (+0%) | 67.9 / 68.6 (-1%) | 4.44 / 4.47 (-1%) | 36.5 / 36.5 (-0%) | x +12 | M7 -0.0% | input pair -1% | -4 | pass |
+| chosen | fs_cold | 0.879 / 0.863 (+2%) | 71.3 / 71.3 (-0%) | 66.9 / 67.1 (-0%) | 3.57 / 3.63 (-2%) | 24.6 / 24.6 (+0%) | x -6 | M19 +0.3% | input pair -2% | -4 | pass |
+| chosen | ss_hot_rchigh | 0.753 / 0.756 (-1%) | 75.6 / 75.2 (+1%) | 70.6 / 71.0 (-1%) | 4.65 / 4.70 (-1%) | 31.8 / 31.8 (-0%) | x +4 | M7 -0.0% | input pair -1% | -3 | pass |
+| chosen | ff_cold_rclow | 1.139 / 1.126 (+1%) | 64.8 / 65.6 (-1%) | 63.9 / 64.5 (-1%) | 3.37 / 3.41 (-1%) | 28.9 / 28.9 (+0%) | ts +5 | M0 +0.2% | input pair -2% | -5 | pass |
+| rz_0 | tt | 1.088 / 1.098 (-1%) | 32.9 / 34.3 (-4%) | 56.0 / 55.0 (+2%) | 4.12 / 4.16 (-1%) | 30.8 / 30.8 (+0%) | ts +4 | M19 +0.1% | input pair -2% | -4 | pass |
+| rz_2 | tt | 1.094 / 1.104 (-1%) | 87.5 / 87.0 (+1%) | 73.5 / 74.6 (-1%) | 4.12 / 4.16 (-1%) | 30.8 / 30.8 (+0%) | ts +4 | M19 +0.1% | input pair -2% | -4 | pass |
 
 At R_Z = 0 the zero sits in the right half-plane at 1.3 times the GBW and takes 36 degrees off the simulated margin. The fault z1_sign_flipped (tests/faults/z1_sign_flipped.patch, a [[fault]] of signoff/filter.toml with command `make predict`) flips the zero's sign in the model, which then predicts the R_Z = 0 op-amp about as the R_Z = 2/g_m2 row and the other way round, and the check fails on both rows.
 
 ## Noise
 
-The input-referred noise over 100 Hz to 10 kHz, by device group in the model and in total in the model and ngspice's noise bench, per corner (uVrms, `make opamp-doc`, 2026-12-24). We aim at 4 uVrms at every corner.
+The input-referred noise over 100 Hz to 10 kHz by device group, the model's against ngspice's own integrated noise of the group's devices, and in total, per corner (uVrms, model / ngspice, `make opamp-doc`, 2026-12-24). We aim at 4 uVrms at every corner.
 
-| corner | input pair M1, M2 | loads M11, M12 | CM sense, vcm sides M15 to M18 | second stage M5 to M8 | model | ngspice |
-|---|---|---|---|---|---|---|
-| tt | 1.94 | 3.50 | 0.95 | 0.22 | 4.12 | 4.16 |
-| ss_cold_rchigh | 1.75 | 3.04 | 0.88 | 0.21 | 3.62 | 3.64 |
-| ff_hot_rclow | 2.01 | 3.83 | 1.00 | 1.00 | 4.55 | 4.61 |
-| sf_hot | 2.11 | 3.77 | 0.99 | 0.19 | 4.44 | 4.47 |
-| fs_cold | 1.69 | 3.01 | 0.86 | 0.25 | 3.57 | 3.63 |
-| ss_hot_rchigh | 2.19 | 3.96 | 1.04 | 0.26 | 4.65 | 4.70 |
-| ff_cold_rclow | 1.62 | 2.83 | 0.80 | 0.17 | 3.37 | 3.41 |
+| corner | input pair M1, M2 | loads M11, M12 | CM sense, vcm sides M15 to M18 | second stage M5 to M8 | total |
+|---|---|---|---|---|---|
+| tt | 1.94 / 1.97 | 3.50 / 3.52 | 0.95 / 0.95 | 0.22 / 0.23 | 4.12 / 4.16 |
+| ss_cold_rchigh | 1.75 / 1.78 | 3.04 / 3.04 | 0.88 / 0.87 | 0.21 / 0.22 | 3.62 / 3.64 |
+| ff_hot_rclow | 2.01 / 2.06 | 3.83 / 3.87 | 1.00 / 1.01 | 1.00 / 1.01 | 4.55 / 4.61 |
+| sf_hot | 2.11 / 2.14 | 3.77 / 3.79 | 0.99 / 0.98 | 0.19 / 0.21 | 4.44 / 4.47 |
+| fs_cold | 1.69 / 1.73 | 3.01 / 3.05 | 0.86 / 0.87 | 0.25 / 0.26 | 3.57 / 3.63 |
+| ss_hot_rchigh | 2.19 / 2.22 | 3.96 / 3.99 | 1.04 / 1.05 | 0.26 / 0.29 | 4.65 / 4.70 |
+| ff_cold_rclow | 1.62 / 1.66 | 2.83 / 2.86 | 0.80 / 0.80 | 0.17 / 0.18 | 3.37 / 3.41 |
 
 Flicker noise of the loads dominates. They are nfet_01v8_lvt at the longest length in the tables (10 um), at gm/ID 15. At that length the kit's flicker noise, referred to the input, falls as the loads widen, but each step costs CM phase through the larger gates at the CMFB diode, so we stopped there. The sense pairs are at L 10 um, which lowers the flicker noise that their vcm sides inject into the first-stage outputs. The aim is missed at tt, ff_hot_rclow, sf_hot, ss_hot_rchigh, by at most 0.70 uVrms. The thermal noise of the pair and the loads alone comes to about 2.5 uVrms at the hot corners (a hand estimate from 4 kT gamma/g_m), and a longer load needs tables past L 10 um.
 
@@ -227,28 +245,28 @@ The CM return ratio starts negative at vdd 1.62 V and vcm 0.375 V at tt, ss_cold
 
 ## Bandwidth and its cost
 
-The slowest corner's GBW is 0.665 MHz (ss_cold_rchigh). Without the lead resistor the ladder's ripple would need about 5 MHz. C_C is already near the least that keeps the second pole past the crossover, so g_m1 and g_m2 would have to grow together by 7.5 times at their gm/ID. That is 156 uA more per op-amp at tt in the tail and the two output branches, and 882 uA more for four op-amps at the highest-current corner, against the 200 uA of the whole filter. The lead resistor costs no current.
+The slowest corner's GBW is 0.714 MHz (ss_cold_rchigh). Without the lead resistor the ladder's ripple would need about 5 MHz. C_C is already near the least that keeps the second pole past the crossover, so g_m1 and g_m2 would have to grow together by 7.0 times at their gm/ID. That is 144 uA more per op-amp at tt in the tail and the two output branches, and 813 uA more for four op-amps at the highest-current corner, against the 200 uA of the whole filter. The lead resistor costs no current.
 
 ## Supply current (DR3)
 
-Every branch is a mirror of the reference current, so the supply current follows the reference over the corners. The reference is not drawn yet (ds_bias, step 6). Its spread comes from a sketch of a resistor-set reference in weak inversion (benches/bias_spread.spice, `make bias-spread`, designs/filter/bias_spread.toml), whose current runs as T/R. The table gives four op-amps and the reference's own 3.86 uA at tt, each scaled by the spread (`make opamp-doc`, 2026-12-24). The prediction check holds one op-amp's idd to ngspice within 2 % in every row.
+Every branch is a mirror of the reference current, so the supply current follows the reference over the corners. The reference is not drawn yet (ds_bias, step 6). Its spread comes from a sketch of a resistor-set reference in weak inversion (benches/bias_spread.spice, `make bias-spread`, designs/filter/bias_spread.toml), whose current runs as T/R. The table gives four op-amps and the reference's own 3.86 uA at tt, each scaled by the spread (`make opamp-doc`, 2026-12-24). The prediction check holds one op-amp's idd to ngspice within 0 % in every row.
 
 | corner | reference over tt | idd (uA) | margin to 200 uA | four doubled tails add (uA) | with them, over 200 uA by |
 |---|---|---|---|---|---|
-| tt | 1.000 | 127.9 | 72.1 | 40.0 | -32.1 |
-| ss_cold_rchigh | 0.690 | 88.2 | 111.8 | 27.6 | -84.2 |
-| ff_hot_rclow | 1.410 | 180.2 | 19.8 | 56.4 | +36.6 |
-| sf_hot | 1.177 | 150.5 | 49.5 | 47.1 | -2.4 |
-| fs_cold | 0.810 | 103.5 | 96.5 | 32.4 | -64.1 |
-| ss_hot_rchigh | 1.029 | 131.5 | 68.5 | 41.2 | -27.3 |
-| ff_cold_rclow | 0.946 | 121.0 | 79.0 | 37.8 | -41.2 |
+| tt | 1.000 | 127.0 | 73.0 | 39.3 | -33.7 |
+| ss_cold_rchigh | 0.690 | 87.6 | 112.4 | 27.1 | -85.4 |
+| ff_hot_rclow | 1.410 | 179.1 | 20.9 | 55.4 | +34.5 |
+| sf_hot | 1.177 | 150.5 | 49.5 | 46.8 | -2.7 |
+| fs_cold | 0.810 | 101.7 | 98.3 | 31.2 | -67.1 |
+| ss_hot_rchigh | 1.029 | 131.2 | 68.8 | 40.7 | -28.1 |
+| ff_cold_rclow | 0.946 | 119.4 | 80.6 | 36.8 | -43.7 |
 
-idd is at most 180.2 uA (ff_hot_rclow). GBW and the phase margins are sized at the lowest-current corner, ss_cold_rchigh. The fault tail_mirror_2x (four tails of twice the width, in the shared cell) crosses 200 uA at ff_hot_rclow by the last column. Its current flows: a test runs one op-amp with M0 at twice its width and fingers at ff_hot_rclow and finds idd raised by the tail current within 10 %. The faulty op-amp's output CM then sits near 0.2 V, because the CMFB diode cannot sink the extra current. The fault itself is built with ds_filter and spec:idd.
+idd is at most 179.1 uA (ff_hot_rclow). GBW and the phase margins are sized at the lowest-current corner, ss_cold_rchigh. The fault tail_mirror_2x (four tails of twice the width, in the shared cell) crosses 200 uA at ff_hot_rclow by the last column. Its current flows: a test runs one op-amp with M0 at twice its width and fingers at ff_hot_rclow and finds idd raised by the tail current within 10 %. The faulty op-amp's output CM then sits near 0.2 V, because the CMFB diode cannot sink the extra current. The fault itself is built with ds_filter and spec:idd.
 
 ## Budget
 
-- The step 2 part of `make size` took 7.3 s (`make opamp-doc`, 2026-12-24, measured as `python3 -m designsizer.cli size` from the committed tables on this machine).
-- In the same run on 8 workers: the prediction check took 7.5 s (9 rows, three ngspice runs each), the linearity check 4.1 s, the CM loop check 12.2 s and the phase check 0.9 s.
+- The step 2 part of `make size` took 6.0 s (`make opamp-doc`, 2026-12-24, measured as `python3 -m designsizer.cli size` from the committed tables on this machine).
+- In the same run on 8 workers: the prediction check took 6.7 s (9 rows, three ngspice runs each), the linearity check 3.2 s, the CM loop check 9.0 s and the phase check 0.8 s.
 
 ## Not covered yet
 

@@ -55,7 +55,7 @@ step 4 and are not in this table yet.
 | DR10 | The noise estimate is wrong, which pushes R low, C high and area over 0.3 mm2 | step 3's noise from the scaled graph; the noise prediction against the noise bench | open, step 3 |
 | DR11 | The cross-coupled quad buys THD with noise, and with the op-amps' noise too | step 3's noise table with each op-amp's noise injected through the admittance its input node sees; step 4's record of that admittance times R for every candidate | open, steps 3 and 4. No quad is used. The leg is the balanced single element. |
 | DR12 | k same-gate devices in series are one device of length kL | the study's case 1 (Tables 1 and 3) | done. R(vctrl) of 2 x L 10 and 1 x L 20 agree within 0.41 % at 1.8 V and 5.86 % over the sweep. Step 4 models k devices as one of length kL. |
-| DR13 | The slowest tuning corner, ss at 85 C, was never run | ss_hot_rchigh and ff_cold_rclow in signoff/filter.toml once the tune and thd benches exist; `make crossings` | open, tune and thd benches, step 4. Both corners are in design.toml and run in `make characterise` and the study (Table 5). |
+| DR13 | The slowest tuning corner, ss at 85 C, was never run | ss_hot_rchigh and ff_cold_rclow in signoff/filter.toml, which holds every specification row at them once the tune and thd benches exist; `make crossings` | open, tune and thd benches, step 4. Both corners are [[corner]] entries of signoff/filter.toml and run in `make characterise` and the study (Table 5). |
 | DR14 | A supply ramp is the only start-up test, and it can start a faulty bias | the bias cell's own start-up bench at every corner, vdd steady and a 100 ms ramp; a copy without the start-up device that fails both | open, ds_bias (the rule stands in the pending row of ds_bias) |
 | DR15 | The filter is signed off at a VCM that release 2's reference will not hold | the crossings table at both ends of the +-30 mV band; release 2's reference bench | open, `make crossings` and release 2. The study measured -15.8 % of fc_hi at ss_cold_rchigh for vcm 0.63 V (Table 7). |
 | DR16 | The simulated poly has no temperature coefficient | the poly TC estimate beside every simulated figure of step 4 and the crossings | partly done. The study carries it in every table. Step 4 and the crossings owe it. |
@@ -159,5 +159,5 @@ temperature. That is an estimate beside the simulated figure, never a replacemen
 
 ## Test misses
 
-None. Every test passes (`make test`, 1045 tests, 2026-12-24), and no test is skipped or marked as
+None. Every test passes (`make test`, 1250 tests, 2026-12-24), and no test is skipped or marked as
 expected to fail.
