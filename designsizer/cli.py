@@ -57,7 +57,7 @@ def parser() -> argparse.ArgumentParser:
     sub.add_parser("tables", help="gm/ID tables of every device at every corner into tables/ (step 1)")
     sub.add_parser("gmid-report", help="second-simulation check, headroom and plots of the tables: docs/gmid.md")
     sub.add_parser("bias-spread", help="the reference sketch's current at every corner: designs/filter/bias_spread.toml")
-    sub.add_parser("size", help="step 2: the op-amp from the tables, its vcm and model: designs/filter/sizes.toml")
+    sub.add_parser("size", help="steps 2 and 3: the op-amp (designs/filter/sizes.toml), then the filter's synthesis")
     sub.add_parser("predict", help="the prediction check of the op-amp model against ngspice")
     sub.add_parser("opamp-doc", help="the op-amp's checks, then docs/opamp.md")
     q = sub.add_parser("linearity", help="the op-amp's output CM ripple and integrator THD at every corner")
@@ -90,8 +90,8 @@ def dispatch(args: argparse.Namespace) -> int:
         from . import bias
         return bias.main()
     if args.cmd == "size":
-        from . import opamp
-        return opamp.main()
+        from . import opamp, synthesis
+        return opamp.main() or synthesis.main()
     if args.cmd == "predict":
         from . import predict
         return predict.main()
