@@ -15,6 +15,7 @@ LOADS = ("conductance", "resistance")
 GRID_POINTS = 2001             # log grid of the checks, a decade either side of the edge
 GRID_DECADES = (-2.0, 1.0)     # in units of the ripple edge
 CHEBY1_TOL = 1e-6              # the synthesis against cheby1, relative error of the complex response
+SHAPE_TOL_DB = 0.05            # the whole-unit realisation against cheby1, gain shape about its peak
 
 
 class LadderError(RuntimeError):
@@ -139,6 +140,19 @@ def check_cheby1(p: Prototype, tol: float = CHEBY1_TOL) -> float:
     return error
 
 
+def shape_error_db(a: np.ndarray, b: np.ndarray, c: np.ndarray, order: int, ripple_db: float,
+                   w: np.ndarray | None = None) -> float:
+    """The largest difference in dB between the graph's gain and cheby1's, each taken about its own
+    passband peak, over the grid (edge at 1 rad/s)."""
+    from scipy import signal
+    w = grid() if w is None else w
+    h = 20 * np.log10(np.abs(response(a, b, c, w)))
+    z, poles, k = signal.cheby1(order, ripple_db, 1.0, analog=True, output="zpk")
+    _, ref = signal.freqs_zpk(z, poles, k, worN=w)
+    ref = 20 * np.log10(np.abs(ref))
+    return float(np.max(np.abs((h - np.max(h)) - (ref - np.max(ref)))))
+
+
 def node_peaks(a: np.ndarray, b: np.ndarray, c: np.ndarray, w: np.ndarray | None = None) -> np.ndarray:
     """Each state's peak gain over the output's, over the grid."""
     w = grid() if w is None else w
@@ -247,7 +261,8 @@ def _row_pairs(ideal: float, count_max: int, reduced: bool) -> list[tuple[int, i
 def realise(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = None) -> Realisation:
     """The counts of least total capacitance whose states never swing past the output (DR2), among
     those whose loop products hold the load ratio within TERMINATION_TOL and whose input count puts
-    the passband peak within GAIN_TOL_DB of 0 dB; fewer units break a tie. Each row's two counts are
+    the passband peak within GAIN_TOL_DB of 0 dB and whose gain holds cheby1's shape within
+    SHAPE_TOL_DB; fewer units break a tie. Each row's two counts are
     searched near the ratio of the ideally scaled graph, since exact scaling would need fractional
     units."""
     n = p.order
@@ -259,14 +274,16 @@ def realise(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = Non
     ideal.append(abs(a_ideal[n - 1, n - 1] / a_ideal[n - 1, n - 2]))
     rows = [_row_pairs(r, count_max, k > 0) for k, r in enumerate(ideal)]
     alpha_first, alpha_last, products = _invariants(p)
-    # the n + 1 invariants over-determine n capacitors by one ratio, the load's
-    target = math.log(alpha_first) + math.log(alpha_last) + sum(math.log(x) for x in products[1::2]) \
+    # the n + 1 invariants over-determine n capacitors by one ratio, the load's; the last loss enters
+    # it with the sign that cancels the last capacitor, which alternates with the order
+    last_sign = 1 if n % 2 == 0 else -1
+    target = math.log(alpha_first) + last_sign * math.log(alpha_last) + sum(math.log(x) for x in products[1::2]) \
         - sum(math.log(x) for x in products[0::2])
     best = None
     for choice in itertools.product(*rows):
         loss = (choice[0][0], choice[-1][1])
         couplings = [(choice[k][1], choice[k + 1][0]) for k in range(n - 1)]
-        found = math.log(loss[0]) + math.log(loss[1]) + sum(math.log(u * d) for d, u in couplings[1::2]) \
+        found = math.log(loss[0]) + last_sign * math.log(loss[1]) + sum(math.log(u * d) for d, u in couplings[1::2]) \
             - sum(math.log(u * d) for d, u in couplings[0::2])
         if abs(found - target) > math.log(1 + TERMINATION_TOL):
             continue
@@ -282,10 +299,13 @@ def realise(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = Non
         trial = _assemble(p, loss, couplings, c, count_in)
         key = (round(float(np.sum(c)), 6), trial.units)
         if best is None or key < best[0]:
+            if shape_error_db(*trial.matrices(), p.order, p.ripple_db, w) > SHAPE_TOL_DB:
+                continue
             best = (key, trial)
     if best is None:
         raise LadderError(f"no counts up to {count_max} hold the load ratio within {TERMINATION_TOL:.1%}, the "
-                          f"peak within {GAIN_TOL_DB:g} dB of 0 dB and every state under the output")
+                          f"peak within {GAIN_TOL_DB:g} dB of 0 dB, the shape within {SHAPE_TOL_DB:g} dB and "
+                          f"every state under the output")
     return best[1]
 
 

@@ -106,6 +106,13 @@ def swing_table(node_swings_v: tuple[float, ...], windows_v: dict[str, float]) -
     return [SwingRow(k, v, tuple(node_swings_v)) for k, v in windows_v.items()]
 
 
+def least_room(rows: list[SwingRow]) -> SwingRow:
+    """The corner whose worst node has the least room; a tie goes to the first."""
+    if not rows:
+        raise SynthesisError("no corners to pick the least room from")
+    return min(rows, key=lambda r: r.worst[1])
+
+
 # PAPER
 
 def paper_beside_ours(s: Settings) -> list[tuple[str, float, float, float]]:
@@ -160,7 +167,9 @@ def report(data: dict | None = None) -> tuple[str, bool]:
         k, room = row.worst
         out.append(f"  {row.corner:16s} window {row.window_v:.3f} V  least room {room * 1e3:+.0f} mV (y{k + 1})"
                    + ("  FAIL" if row.failed else ""))
-    out.append(f"the reference paper's 138 kHz, 100 kOhm set beside ours (pF, for comparison only):")
+    tight = least_room(rows)
+    out.append(f"  least room of all: {tight.worst[1] * 1e3:+.0f} mV at {tight.corner} (y{tight.worst[0] + 1})")
+    out.append("the reference paper's 138 kHz, 100 kOhm set beside ours (pF, for comparison only):")
     for name, paper, plain, ours in paper_beside_ours(s):
         out.append(f"  {name}: paper {paper:.3f}, plain prototype {plain:.2f}, ours {ours:.2f}")
     return "\n".join(out), any(row.failed for row in rows)

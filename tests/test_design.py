@@ -140,7 +140,7 @@ def _with_nested(section, key, value):
 
 @pytest.mark.parametrize("section,key", [
     ("filter", "fc_kHz"), ("leg", "poly_len_um"), ("mim", "unit_um"), ("mim_array", "col"),
-    ("leg_char", "extra_corner"), ("opamp", "gbw"), ("opamp_load", "c_f"),
+    ("leg_char", "extra_corner"), ("opamp", "gbw"), ("opamp_load", "c_f"), ("synthesis", "r0_ohm"),
 ])
 def test_misspelled_key_fails_naming_it_and_its_section(tmp_path, section, key):
     with pytest.raises(design.DesignError, match=f"\\[{section}\\] has unknown key {key}$"):
