@@ -33,7 +33,7 @@ SECTION_KEYS = {
                  "hand_check_vctrl_v"),
     "opamp": OPAMP_KEYS,
     "opamp_load": OPAMP_LOAD_KEYS,
-    "synthesis": ("order", "ripple_db", "r0_kohm", "noise_margin"),
+    "synthesis": ("order", "ripple_db", "r0_max_kohm", "noise_margin"),
 }
 
 

@@ -258,12 +258,11 @@ def _row_pairs(ideal: float, count_max: int, reduced: bool) -> list[tuple[int, i
     return found
 
 
-def realise(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = None) -> Realisation:
-    """The counts of least total capacitance whose states never swing past the output (DR2), among
-    those whose loop products hold the load ratio within TERMINATION_TOL and whose input count puts
-    the passband peak within GAIN_TOL_DB of 0 dB and whose gain holds cheby1's shape within
-    SHAPE_TOL_DB; fewer units break a tie. Each row's two counts are
-    searched near the ratio of the ideally scaled graph, since exact scaling would need fractional
+def candidates(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = None) -> list[Realisation]:
+    """Every set of whole counts whose states never swing past the output (DR2), whose loop products
+    hold the load ratio within TERMINATION_TOL, whose input count puts the passband peak within
+    GAIN_TOL_DB of 0 dB and whose gain holds cheby1's shape within SHAPE_TOL_DB. Each row's two counts
+    are searched near the ratio of the ideally scaled graph, since exact scaling would need fractional
     units."""
     n = p.order
     w = grid(401) if w is None else w
@@ -279,13 +278,13 @@ def realise(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = Non
     last_sign = 1 if n % 2 == 0 else -1
     target = math.log(alpha_first) + last_sign * math.log(alpha_last) + sum(math.log(x) for x in products[1::2]) \
         - sum(math.log(x) for x in products[0::2])
-    best = None
+    found = []
     for choice in itertools.product(*rows):
         loss = (choice[0][0], choice[-1][1])
         couplings = [(choice[k][1], choice[k + 1][0]) for k in range(n - 1)]
-        found = math.log(loss[0]) + last_sign * math.log(loss[1]) + sum(math.log(u * d) for d, u in couplings[1::2]) \
+        held = math.log(loss[0]) + last_sign * math.log(loss[1]) + sum(math.log(u * d) for d, u in couplings[1::2]) \
             - sum(math.log(u * d) for d, u in couplings[0::2])
-        if abs(found - target) > math.log(1 + TERMINATION_TOL):
+        if abs(held - target) > math.log(1 + TERMINATION_TOL):
             continue
         c, _ = capacitors(p, loss, couplings)
         a, b, out = _assemble(p, loss, couplings, c, 1).matrices()
@@ -297,16 +296,19 @@ def realise(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = Non
         if np.max(np.abs(x)) / peak > PEAK_MAX * (1 + 1e-9):
             continue
         trial = _assemble(p, loss, couplings, c, count_in)
-        key = (round(float(np.sum(c)), 6), trial.units)
-        if best is None or key < best[0]:
-            if shape_error_db(*trial.matrices(), p.order, p.ripple_db, w) > SHAPE_TOL_DB:
-                continue
-            best = (key, trial)
-    if best is None:
+        if shape_error_db(*trial.matrices(), p.order, p.ripple_db, w) > SHAPE_TOL_DB:
+            continue
+        found.append(trial)
+    if not found:
         raise LadderError(f"no counts up to {count_max} hold the load ratio within {TERMINATION_TOL:.1%}, the "
                           f"peak within {GAIN_TOL_DB:g} dB of 0 dB, the shape within {SHAPE_TOL_DB:g} dB and "
                           f"every state under the output")
-    return best[1]
+    return found
+
+
+def realise(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = None) -> Realisation:
+    """The candidate of least total capacitance at a given unit level; fewer units break a tie."""
+    return min(candidates(p, count_max, w), key=lambda r: (round(sum(r.c), 6), r.units))
 
 
 def _assemble(p: Prototype, loss: tuple[int, int], couplings: list[tuple[int, int]], c: np.ndarray,

@@ -34,9 +34,9 @@ def test_design_settings():
     ("ripple_db", "1 dB", "ripple_db = '1 dB'"),
     ("ripple_db", 3.01, "ripple_db = 3.01"),
     ("ripple_db", math.nan, "ripple_db = nan"),
-    ("r0_kohm", None, "r0_kohm = None"),
-    ("r0_kohm", 9.99, "r0_kohm = 9.99"),
-    ("r0_kohm", 10001, "r0_kohm = 10001"),
+    ("r0_max_kohm", None, "r0_max_kohm = None"),
+    ("r0_max_kohm", 99.9, "r0_max_kohm = 99.9"),
+    ("r0_max_kohm", 10001, "r0_max_kohm = 10001"),
     ("noise_margin", -0.01, "noise_margin = -0.01"),
     ("noise_margin", 0.51, "noise_margin = 0.51"),
     ("noise_margin", False, "noise_margin = False"),
@@ -56,21 +56,149 @@ def test_missing_section_and_cutoff_fail():
 
 
 def test_fields_at_their_range_ends_pass():
-    for key, value in (("r0_kohm", 10), ("r0_kohm", 1e4), ("noise_margin", 0), ("ripple_db", 0.1)):
+    for key, value in (("r0_max_kohm", 100), ("r0_max_kohm", 1e4), ("noise_margin", 0), ("ripple_db", 0.1)):
         S.settings(_with(key, value))
 
 
 def test_unrealisable_design_fails_as_a_synthesis_error():
     s = S.settings(_with("ripple_db", 3.0))
     with pytest.raises(S.SynthesisError, match="no counts"):
-        S.build(s)
+        S.candidates(s)
+
+
+@pytest.fixture(scope="module")
+def synthesised():
+    return S.synthesise(DATA)
+
+
+@pytest.fixture(scope="module")
+def design_filter(synthesised):
+    return synthesised.filter
+
+
+# CHOICE
+
+def test_unit_level_is_the_least_bound_capped_and_rounded_down():
+    assert S.unit_level({"a": 1.6789e6, "b": 2.5e6}, 2e6) == pytest.approx(1.67e6)
+    assert S.unit_level({"b": 2.5e6, "a": 1.6789e6}, 2e6) == pytest.approx(1.67e6)
+    assert S.unit_level({"a": 2.5e6, "b": 3e6}, 2e6) == pytest.approx(2e6)
+    assert S.unit_level({"a": 1.67e6 - 1.0}, 2e6) == pytest.approx(1.66e6)
+    assert S.unit_level({"a": 1.67e6}, 2e6) == pytest.approx(1.67e6)
+    assert S.unit_level({"a": None, "b": 2e6}, 2e6) is None
+    assert S.unit_level({"a": 5e3}, 2e6) is None
+    assert S.unit_level({}, 2e6) is None
+
+
+def _candidate(capacitance_pf, units):
+    r = ladder.Realisation(ladder.prototype(4, 1.0), tuple({-1: (units, 1)} for _ in range(4)), (1.0,) * 4)
+    return S.Candidate(r, {"tt": 1e6}, 1e6, None if capacitance_pf is None else capacitance_pf * 1e-12)
+
+
+def test_best_candidate_in_both_orders():
+    small, large = _candidate(400.0, 40), _candidate(450.0, 30)
+    assert S.best([small, large]) is small
+    assert S.best([large, small]) is small
+    fewer, more = _candidate(400.0, 30), _candidate(400.0, 40)
+    assert S.best([more, fewer]) is fewer
+    assert S.best([_candidate(None, 10), large]) is large
+    with pytest.raises(S.SynthesisError, match="no realisation holds the noise limit"):
+        S.best([_candidate(None, 10)])
+
+
+def test_chosen_candidate_holds_the_limit_at_every_corner(synthesised):
+    x = synthesised
+    assert x.filter.r0_ohm == x.chosen.r0_ohm <= x.settings.r0_max_ohm
+    for corner in x.corners.values():
+        assert corner.noise(x.filter).total_uvrms <= x.limit_uvrms
+    # a step of R0 more breaks the limit at the setting corner, or R0 is capped
+    if x.chosen.setting is not None:
+        up = ladder.Filter(x.filter.realisation, x.filter.r0_ohm + 2 * S.R0_STEP_OHM, x.settings.fc_hz)
+        assert x.corners[x.chosen.setting].noise(up).total_uvrms > x.limit_uvrms
+    for c in x.candidates:
+        if c.capacitance_f is not None:
+            assert c.capacitance_f >= x.chosen.capacitance_f
+
+
+def test_noise_of_the_chosen_filter_against_the_hand_form(synthesised):
+    """The graph's unit noise with op-amps left out against filterbench's closed form at tt."""
+    import numpy as np
+    from designsizer import filterbench, graphnoise
+    x = synthesised
+    tt = x.corners["tt"]
+    f_hz = tt.f_hz
+    hand = filterbench.integrate_uvrms(f_hz, filterbench.hand_noise_psd(x.filter, f_hz, 27.0))
+    quiet = graphnoise.Corner("tt", 27.0, 1.0, np.zeros_like(f_hz), tt.c_in_f, f_hz)
+    assert quiet.noise(x.filter).total_uvrms == pytest.approx(hand, rel=1e-9)
+
+
+def test_noise_limit_is_the_row_less_the_margin():
+    s = S.settings(DATA)
+    assert S.noise_limit_uvrms(s) == pytest.approx(60 * (1 - s.noise_margin))
+
+
+# MIM UNIT
+
+def test_filter_unit_is_the_smallest_that_holds_200_units(design_filter):
+    side, plan = S.mim_unit(design_filter, DATA["mim"])
+    assert plan.units <= S.MIM_UNITS_MAX
+    assert S.MIM_UNIT_PF[0] <= plan.unit_pf <= S.MIM_UNIT_PF[1]
+    with pytest.raises(ladder.LadderError, match="past the 200"):
+        ladder.mim_plan(design_filter, side - 1, side - 1)
+
+
+def test_no_unit_holds_a_filter_too_large(design_filter):
+    big = ladder.Filter(design_filter.realisation, design_filter.r0_ohm / 10, design_filter.fc_hz)
+    with pytest.raises(S.SynthesisError, match="no MiM unit of 1 to 4 pF"):
+        S.mim_unit(big, DATA["mim"])
+
+
+# RECORD
+
+def test_record_reads_back_the_same_filter(tmp_path, design_filter):
+    path = S.write_filter(design_filter, tmp_path / "filter.toml")
+    back = S.read_filter(path)
+    assert back.realisation.counts == design_filter.realisation.counts
+    assert back.realisation.c == design_filter.realisation.c
+    assert (back.r0_ohm, back.fc_hz) == (design_filter.r0_ohm, design_filter.fc_hz)
+
+
+def test_committed_record_is_current():
+    assert S.filter_current(), "designs/filter/filter.toml is stale: run make size"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("order = 4", "order = 5", "order 5 with 4 integrators"),
+    ("r0_ohm = ", "r0_ohm = -", "r0_ohm = -"),
+    ('source = "y2"', 'source = "y9"', "garbled source"),
+    ("sign = -1", "sign = 2", "garbled source"),
+    ("units = 4", "units = 0", "garbled source"),
+    ("[filter]", "[filters]", "unknown key filters"),
+    ("c = ", "cap = ", "unknown key cap"),
+    ("fc_hz = ", "fc_hz = 'x' #", "fc_hz = 'x'"),
+    ("ripple_db = 1.0", "ripple_db = 5.0", "ripple 5.0"),
+])
+def test_garbled_record_fails(tmp_path, design_filter, old, new, message):
+    text = S.filter_text(design_filter)
+    assert old in text
+    path = tmp_path / "filter.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(S.SynthesisError, match=message):
+        S.read_filter(path)
+
+
+def test_missing_or_unparsed_record_fails(tmp_path):
+    with pytest.raises(S.SynthesisError, match="missing|not found|No such"):
+        S.read_filter(tmp_path / "none.toml")
+    path = tmp_path / "bad.toml"
+    path.write_text("[filter\norder = 4\n")
+    with pytest.raises(S.SynthesisError):
+        S.read_filter(path)
+    path.write_text("[filter]\norder = 4\nripple_db = 1.0\nfc_hz = 1e4\nr0_ohm = 1e6\n")
+    with pytest.raises(S.SynthesisError, match="lacks"):
+        S.read_filter(path)
 
 
 # NODE SWINGS
-
-@pytest.fixture(scope="module")
-def design_filter():
-    return S.build(S.settings(DATA))
 
 
 def test_output_swings_the_full_swing_and_no_node_more(design_filter):
@@ -130,15 +258,15 @@ def test_plain_prototype_capacitor_by_hand():
     # C1 = g1 / (omega_edge R) with the 138 kHz cutoff on the ripple edge's scale
     g1 = ladder.g_values(4, 1.0)[0]
     c1_pf = g1 / (2 * math.pi * 138e3 / ladder.edge_ratio(4, 1.0) * 100e3) * 1e12
-    rows = S.paper_beside_ours(S.settings(DATA))
+    rows = S.paper_beside_ours(S.read_filter())
     assert [r[0] for r in rows] == ["C1", "C2", "C3", "C4"]
     assert rows[0][2] == pytest.approx(c1_pf, rel=1e-9)
     assert rows[0][1] == S.PAPER_C_PF[0]
 
 
 def test_ours_at_the_paper_point_scale_from_the_design(design_filter):
-    rows = S.paper_beside_ours(S.settings(DATA))
-    scale = (10e3 * 1e6) / (138e3 * 100e3)
+    rows = S.paper_beside_ours(design_filter)
+    scale = (10e3 * design_filter.r0_ohm) / (138e3 * 100e3)
     for (_, _, _, ours), c in zip(rows, design_filter.capacitors_f):
         assert ours == pytest.approx(c * 1e12 * scale, rel=1e-9)
 
@@ -146,7 +274,7 @@ def test_ours_at_the_paper_point_scale_from_the_design(design_filter):
 # REPORT
 
 def test_report_of_the_design_passes():
-    text, failed = S.report(DATA)
+    text, failed, _ = S.report(DATA)
     assert not failed
     assert "g5 a load conductance, R_L = 0.3760 R_S" in text
     assert "fc over the ripple edge: 1.0530" in text
