@@ -147,8 +147,8 @@ def filter_text(f: ladder.Filter) -> str:
              "[filter]", f"order = {p.order}", f"ripple_db = {p.ripple_db!r}", f"fc_hz = {f.fc_hz!r}",
              f"r0_ohm = {f.r0_ohm!r}", ""]
     for k, row in enumerate(r.counts):
-        lines += ["[[integrator]]", f"c = {r.c[k]!r}              # capacitor over 1/(omega_edge R0)",
-                  f"capacitor_pf = {f.capacitors_f[k] * 1e12:.4f}   # a side, for reading",
+        lines += ["[[integrator]]", f"c = {r.c[k]!r}  # the capacitor over 1/(omega_edge R0)",
+                  f"capacitor_pf = {f.capacitors_f[k] * 1e12:.4f}  # a side, for reading",
                   "sources = [" + ", ".join(f'{{ source = "{_name(j)}", units = {u}, sign = {sg} }}'
                                             for j, (u, sg) in sorted(row.items())) + "]", ""]
     return "\n".join(lines)
