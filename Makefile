@@ -26,6 +26,22 @@ bias-spread:
 size:
 	$(PYTHON) -m designsizer.cli size
 
+# Step 3 alone: the realisation of least capacitance at its noise bound, into designs/filter/filter.toml.
+.PHONY: synthesis
+synthesis:
+	$(PYTHON) -m designsizer.cli synthesis
+
+# The filter with ideal op-amps and unit legs at every corner: AC against the synthesis, vctrl for
+# 10 kHz, THD at 2 kHz and noise (benches/filter_ideal_opamp.spice is written by its generator).
+.PHONY: filter-bench
+filter-bench:
+	$(PYTHON) -m designsizer.cli filter-bench ss_cold_rchigh ff_hot_rclow sf_hot fs_cold ss_hot_rchigh ff_cold_rclow
+
+# The unit leg's noise in ngspice at the noise corners, and the filter's noise with it.
+.PHONY: filter-noise
+filter-noise:
+	$(PYTHON) -m designsizer.cli filter-noise
+
 # The prediction check: the op-amp model against ngspice (the chosen op-amp and tests/cases/opamp_*).
 predict:
 	$(PYTHON) -m designsizer.cli predict

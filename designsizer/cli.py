@@ -58,6 +58,10 @@ def parser() -> argparse.ArgumentParser:
     sub.add_parser("gmid-report", help="second-simulation check, headroom and plots of the tables: docs/gmid.md")
     sub.add_parser("bias-spread", help="the reference sketch's current at every corner: designs/filter/bias_spread.toml")
     sub.add_parser("size", help="steps 2 and 3: the op-amp (designs/filter/sizes.toml), then the filter's synthesis")
+    sub.add_parser("synthesis", help="step 3 alone: the filter's realisation and unit level (designs/filter/filter.toml)")
+    b = sub.add_parser("filter-bench", help="the filter with ideal op-amps: AC against the synthesis, vctrl for fc, THD, noise")
+    b.add_argument("corners", nargs="*", help="corners besides tt")
+    sub.add_parser("filter-noise", help="the unit leg's noise in ngspice at the noise corners, and the filter's noise with it")
     sub.add_parser("predict", help="the prediction check of the op-amp model against ngspice")
     sub.add_parser("opamp-doc", help="the op-amp's checks, then docs/opamp.md")
     q = sub.add_parser("linearity", help="the op-amp's output CM ripple and integrator THD at every corner")
@@ -92,6 +96,15 @@ def dispatch(args: argparse.Namespace) -> int:
     if args.cmd == "size":
         from . import opamp, synthesis
         return opamp.main() or synthesis.main()
+    if args.cmd == "synthesis":
+        from . import synthesis
+        return synthesis.main()
+    if args.cmd == "filter-bench":
+        from . import filterbench
+        return filterbench.main(list(args.corners))
+    if args.cmd == "filter-noise":
+        from . import filternoise
+        return filternoise.main()
     if args.cmd == "predict":
         from . import predict
         return predict.main()

@@ -13,6 +13,7 @@ from . import ROOT, design, graphnoise, ladder, mimchar, opamp, pdk
 
 FILTER = ROOT / "designs" / "filter" / "filter.toml"
 GENERATOR = "designsizer/synthesis.py (make size)"
+FC_HZ = (8e3, 12e3)            # the cutoff a design may ask for
 R0_STEP_OHM = 10e3             # the chosen unit level is rounded down to this step
 MIM_UNIT_PF = (1.0, 4.0)       # the filter's MiM unit (DR9)
 MIM_UNITS_MAX = ladder.UNITS_MAX
@@ -56,8 +57,8 @@ def settings(data: dict) -> Settings:
         raise SynthesisError(f"[synthesis] order = {order!r} is not a whole number in {ladder.ORDERS[0]} to "
                              f"{ladder.ORDERS[1]}")
     fc_khz = data.get("filter", {}).get("fc_khz")
-    if isinstance(fc_khz, bool) or not isinstance(fc_khz, (int, float)) or not 8 <= fc_khz <= 12:
-        raise SynthesisError(f"[filter] fc_khz = {fc_khz!r} is not a number in 8 to 12")
+    if isinstance(fc_khz, bool) or not isinstance(fc_khz, (int, float)) or not FC_HZ[0] <= fc_khz * 1e3 <= FC_HZ[1]:
+        raise SynthesisError(f"[filter] fc_khz = {fc_khz!r} is not a number in {FC_HZ[0] / 1e3:g} to {FC_HZ[1] / 1e3:g}")
     return Settings(order, number("ripple_db", *ladder.RIPPLE_DB), float(fc_khz) * 1e3,
                     number("r0_max_kohm", 100, 1e4) * 1e3, number("noise_margin", 0, 0.5))
 
@@ -190,21 +191,32 @@ def read_filter(path: Path = FILTER) -> ladder.Filter:
         pdk.check_keys(entry, ("c", "capacitor_pf", "sources"), f"filter record {path} {where}", SynthesisError)
         cs.append(number(entry, "c", where))
         row = {}
-        for source in entry.get("sources") or []:
+        sources = entry.get("sources")
+        if not isinstance(sources, list) or not sources:
+            raise SynthesisError(f"filter record {path}: {where} has no list of sources")
+        for source in sources:
             if not isinstance(source, dict) or set(source) != {"source", "units", "sign"} \
                     or source["source"] not in names or source["sign"] not in (1, -1) \
                     or isinstance(source["units"], bool) or not isinstance(source["units"], int) or source["units"] < 1:
                 raise SynthesisError(f"filter record {path}: {where} has a garbled source {source!r}")
+            if names[source["source"]] in row:
+                raise SynthesisError(f"filter record {path}: {where} lists source {source['source']} twice")
             row[names[source["source"]]] = (source["units"], source["sign"])
-        if not row:
-            raise SynthesisError(f"filter record {path}: {where} has no sources")
         counts.append(row)
     try:
         p = ladder.prototype(order, number(head, "ripple_db", "[filter]"))
     except ladder.LadderError as err:
         raise SynthesisError(f"filter record {path}: {err}") from None
-    return ladder.Filter(ladder.Realisation(p, tuple(counts), tuple(cs)), number(head, "r0_ohm", "[filter]"),
-                         number(head, "fc_hz", "[filter]"))
+    fc_hz = number(head, "fc_hz", "[filter]")
+    if not FC_HZ[0] <= fc_hz <= FC_HZ[1]:
+        raise SynthesisError(f"filter record {path}: fc_hz = {fc_hz!r} is not in {FC_HZ[0]:g} to {FC_HZ[1]:g}")
+    f = ladder.Filter(ladder.Realisation(p, tuple(counts), tuple(cs)), number(head, "r0_ohm", "[filter]"), fc_hz)
+    for k, entry in enumerate(rows):
+        shown = number(entry, "capacitor_pf", f"integrator {k + 1}")
+        if abs(shown / (f.capacitors_f[k] * 1e12) - 1) > 1e-4:
+            raise SynthesisError(f"filter record {path}: integrator {k + 1} capacitor_pf = {shown!r} is not its c "
+                                 f"at R0 ({f.capacitors_f[k] * 1e12:.4f} pF)")
+    return f
 
 
 def filter_current(path: Path = FILTER) -> bool:
@@ -353,8 +365,8 @@ def report(data: dict | None = None) -> tuple[str, bool, Synthesis]:
                    + ("  <- chosen" if c is x.chosen else ""))
     least_c = min(x.candidates, key=lambda c: (round(sum(c.realisation.c), 6), c.realisation.units))
     if least_c.capacitance_f is not None:
-        out.append(f"  (least capacitance at one R0 for all: {least_c.capacitance_f * 1e12:.1f} pF at R0 "
-                   f"{least_c.r0_ohm / 1e3:.0f} kOhm, {least_c.realisation.units} units a side)")
+        out.append(f"  (the realisation of least capacitance at equal R0 needs {least_c.capacitance_f * 1e12:.1f} pF at "
+                   f"its own bound, R0 {least_c.r0_ohm / 1e3:.0f} kOhm, {least_c.realisation.units} units a side)")
     out.append("largest R0 that holds the limit, chosen realisation: " + ", ".join(
         f"{k} {v / 1e3:.1f} kOhm" for k, v in x.chosen.bounds_ohm.items()))
     out.append(f"integrators (unit R0 {f.r0_ohm / 1e3:g} kOhm, {r.units} units a side, "

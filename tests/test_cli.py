@@ -125,6 +125,20 @@ def test_garbled_design_refuses_the_extracted_checks(tree, command):
     assert "FAIL" not in result.stdout
 
 
+def test_garbled_synthesis_field_refuses_step_3(tree):
+    edit_section(design_file(tree), "synthesis", set_key("ripple_db", '"1 dB"'))
+    result = run(tree, "synthesis")
+    refused(result, "synthesis", "ripple_db", "'1 dB'")
+
+
+@pytest.mark.parametrize("command", ["filter-bench", "filter-noise"])
+def test_missing_filter_record_refuses_the_filter_checks(tree, command):
+    (tree / "designs" / "filter" / "filter.toml").unlink()
+    result = run(tree, command)
+    refused(result, command, "filter.toml")
+    assert "failed" not in result.stdout
+
+
 # KIT
 
 def test_empty_kit_folder_refuses_size(tree, tmp_path):

@@ -193,13 +193,13 @@ def test_order_4_at_3_db_needs_more_than_8_units_a_resistor():
 
 def test_capacitors_scale_as_one_over_r0_and_fc(design_filter):
     other = L.Filter(design_filter.realisation, 2e6, 20e3)
-    assert np.array(other.capacitors_f) * 4 == pytest.approx(design_filter.capacitors_f, rel=1e-12)
+    assert np.array(other.capacitors_f) * 4 == pytest.approx(design_filter.capacitors_f, rel=1e-12, abs=0)
 
 
 def test_first_capacitor_by_hand(design_filter):
     # C1 = c_1 / (omega_edge R0), omega_edge = 2 pi 10 kHz / 1.0530
     c1 = design_filter.realisation.c[0] / (2 * math.pi * 10e3 / L.edge_ratio(4, 1.0) * 1e6)
-    assert design_filter.capacitors_f[0] == pytest.approx(c1, rel=1e-12)
+    assert design_filter.capacitors_f[0] == pytest.approx(c1, rel=1e-12, abs=0)
     assert design_filter.capacitors_f[0] * 1e12 == pytest.approx(140.79, abs=0.01)
 
 

@@ -176,6 +176,11 @@ def test_committed_record_is_current():
     ("c = ", "cap = ", "unknown key cap"),
     ("fc_hz = ", "fc_hz = 'x' #", "fc_hz = 'x'"),
     ("ripple_db = 1.0", "ripple_db = 5.0", "ripple 5.0"),
+    ("fc_hz = 10000.0", "fc_hz = 12000.1", "fc_hz = 12000.1"),
+    ("capacitor_pf = 63.2272", "capacitor_pf = 126.4544", "capacitor_pf = 126.4544"),
+    ("capacitor_pf = 63.2272", 'capacitor_pf = "63"', "capacitor_pf = '63'"),
+    ('sources = [{ source = "in"', 'sources = 5 #', "no list of sources"),
+    ('{ source = "y1", units = 3, sign = -1 }', '{ source = "in", units = 3, sign = -1 }', "source in twice"),
 ])
 def test_garbled_record_fails(tmp_path, design_filter, old, new, message):
     text = S.filter_text(design_filter)

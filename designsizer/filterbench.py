@@ -1,0 +1,740 @@
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT, design, ladder, legchar, linearity, opamp, pdk, spice, synthesis
+
+BENCH = ROOT / "benches" / "filter_ideal_opamp.spice"
+LEG = ROOT / "cells" / "ds_rmos_leg.spice"
+LEG_SUBCKT = "ds_rmos_leg"
+LEG_PORTS = ("a", "b", "vctrl", "vss")
+RUN_ROOT = ROOT / "build" / "filterbench"
+WRITE_COMMAND = "python3 -m designsizer.filterbench --write"
+GENERATOR = f"designsizer/filterbench.py ({WRITE_COMMAND})"
+SOURCE = synthesis.FILTER.relative_to(ROOT).as_posix()
+WORKERS = 3
+GAIN = 1e6                     # each ideal op-amp, differential
+ANALYSES = ("points", "sweep", "tran", "noise")
+
+# AC COMPARE
+COMPARE_HZ = (1e3, 5e3, 9.5e3, 10e3, 15e3)
+STATE_HZ = 5e3                 # one of COMPARE_HZ
+# The gain of 1e6 alone leaves 1.4e-5 at 9.5 and 10 kHz, which a nodal solution of the bench
+# reproduces to 1e-8, so the limit is about seven times what an exact bench shows.
+COMPARE_TOL = 1e-4             # |simulated - synthesis| over |synthesis|, complex
+
+# CUTOFF
+SWEEP_HZ = (100.0, 100e3)
+SWEEP_POINTS = 50              # a decade
+DROP_DB = 3.0
+FC_FLOOR_HZ = 1e3              # a decade above the sweep's start
+VCTRL_RANGE_V = (0.0, 1.8)
+BRACKET_V = 0.1                # either side of the leg search's vctrl
+BISECTIONS = 10
+FC_TOL = 0.005                 # a measured cutoff against its target or its synthesis value
+
+# THD
+FREQUENCY_HZ = 2e3
+OUTPUT_PEAK_V = 0.3            # differential, 0.6 Vpp
+STEP_S = 1e-6                  # the solver's largest step and the resampled grid
+SAMPLES = round(1 / (FREQUENCY_HZ * STEP_S))    # a period on the grid
+SETTLE_PERIODS = 3             # the slowest pole decays in about 120 us at a 10 kHz cutoff
+PERIODS = 2                    # analysed, after the settling
+HIGHEST_HARMONIC = 9
+AMPLITUDE_TOL = 0.10           # the output's peak against OUTPUT_PEAK_V
+THD_FLOOR_DB = -90.0           # the ideal-resistor bench, which is linear
+OP_CM_TOL_V = 0.05             # each output CM against vcm at the operating point
+START_TOL_V = 1e-3             # the transient's first point against the operating point
+GRID_TOL_S = 1e-10             # wrdata prints 9 digits
+
+# NOISE
+NOISE_BAND_HZ = opamp.NOISE_BAND_HZ
+NOISE_POINTS = 50              # a decade
+NOISE_TOTAL_TOL = 0.01         # our integral of the PSD against ngspice's own
+HAND_TOL = 0.01                # the ideal-resistor noise against the closed form
+BOLTZMANN_J_K = 1.380649e-23
+
+
+class FilterBenchError(RuntimeError):
+    """A bench that cannot be written or did not run, a result that is missing or garbled, or a
+    cutoff that no vctrl reaches."""
+
+
+# BENCH
+
+@dataclass(frozen=True)
+class Leg:
+    """A unit leg cell: a netlist that defines ds_rmos_leg with ports a (poly end), b (MOS end, placed
+    at the virtual ground), vctrl and vss (the body, tied to `body` in the bench)."""
+    netlist: Path = LEG
+    body: str = "0"
+
+
+def check_leg(leg: Leg) -> None:
+    path = Path(leg.netlist)
+    if not path.is_file():
+        raise FilterBenchError(f"leg netlist {path} is missing")
+    heads = [line.split() for line in path.read_text().splitlines() if line.split()[:1] == [".subckt"]]
+    if [h[1:] for h in heads if len(h) > 1 and h[1] == LEG_SUBCKT] != [[LEG_SUBCKT, *LEG_PORTS]]:
+        raise FilterBenchError(f"leg netlist {path} does not define exactly one .subckt {LEG_SUBCKT} "
+                               f"{' '.join(LEG_PORTS)}")
+    if leg.body not in ("0", "vcm"):
+        raise FilterBenchError(f"leg body {leg.body!r} is not 0 or vcm")
+
+
+def node(k: int, order: int, side: str) -> str:
+    """The input (k = -1), an integrator's output, or the filter's output for the last."""
+    if k < 0:
+        return f"in{side}"
+    return f"out{side}" if k == order - 1 else f"y{k + 1}{side}"
+
+
+def _source_name(k: int, order: int) -> str:
+    return "in" if k < 0 else f"y{k + 1}"
+
+
+def bench(f: ladder.Filter, leg: Leg | None = None, analyses: tuple[str, ...] = ("sweep",)) -> str:
+    """The filter as a bench template: one VCVS pair an integrator, each resistor as whole unit
+    instances (ideal resistors of f.r0_ohm with leg None, else kit legs), and a control section of
+    the analyses named, in the order of ANALYSES. The marks left are the corner, its model lines,
+    vcm, and for legs the leg netlist and vctrl, and for a transient the source's peak a side."""
+    bad = [a for a in analyses if a not in ANALYSES]
+    if bad or not analyses or len(set(analyses)) != len(analyses):
+        raise FilterBenchError(f"analyses {analyses!r} are not distinct names among {', '.join(ANALYSES)}")
+    r = f.realisation
+    p = r.prototype
+    n = p.order
+    kind = "unit legs" if leg else f"ideal {f.r0_ohm / 1e3:g} kOhm units"
+    lines = [f"* filter_ideal_opamp: leapfrog low-pass with ideal op-amps and {kind} at @corner@",
+             f"* Generated by {GENERATOR} from {SOURCE}.",
+             f"* order {n}, {p.ripple_db:g} dB ripple, fc {f.fc_hz / 1e3:g} kHz, R0 {f.r0_ohm / 1e3:g} kOhm, "
+             f"{r.units} units a side",
+             "@corner_header@"]
+    if leg:
+        lines.append(".include @leg@")
+    lines += ["", "Vvcm vcm 0 @vcm_v@"]
+    if leg:
+        lines.append("Vctrl vctrl 0 @vctrl_v@")
+    sine = "tran" in analyses
+    lines.append("Vinp inp 0 dc @vcm_v@ ac 0.5" + (f" sin(@vcm_v@ @side_v@ {FREQUENCY_HZ:g})" if sine else ""))
+    lines.append("Vinn inn 0 dc @vcm_v@ ac 0.5 180" + (f" sin(@vcm_v@ -@side_v@ {FREQUENCY_HZ:g})" if sine else ""))
+
+    for k, row in enumerate(r.counts):
+        out_p, out_n = node(k, n, "p"), node(k, n, "n")
+        vg_p, vg_n = f"vg{k + 1}p", f"vg{k + 1}n"
+        parts = [f"{'+' if sign > 0 else '-'}{units} from {_source_name(j, n)}" for j, (units, sign) in sorted(row.items())]
+        lines += ["", f"* y{k + 1}{' (output)' if k == n - 1 else ''}: " + ", ".join(parts),
+                  f"E{k + 1}p {out_p} vcm {vg_p} {vg_n} {GAIN / 2:g}",
+                  f"E{k + 1}n {out_n} vcm {vg_n} {vg_p} {GAIN / 2:g}",
+                  f"C{k + 1}p {out_p} {vg_n} {f.capacitors_f[k] * 1e12:.9g}p",
+                  f"C{k + 1}n {out_n} {vg_p} {f.capacitors_f[k] * 1e12:.9g}p"]
+        for j, (units, sign) in sorted(row.items()):
+            # each side's capacitor faces the opposite virtual ground, so a straight pair adds and a
+            # crossed pair subtracts
+            source_p, source_n = node(j, n, "p"), node(j, n, "n")
+            if sign < 0:
+                source_p, source_n = source_n, source_p
+            for side, source, vg in (("p", source_p, vg_p), ("n", source_n, vg_n)):
+                for u in range(1, units + 1):
+                    name = f"{k + 1}_{_source_name(j, n)}{side}_{u}"
+                    if leg:
+                        lines.append(f"X{name} {source} {vg} vctrl {leg.body} {LEG_SUBCKT}")
+                    else:
+                        lines.append(f"R{name} {source} {vg} {f.r0_ohm:.9g}")
+
+    lines += [""] + _control(n, analyses) + [".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _control(n: int, analyses: tuple[str, ...]) -> list[str]:
+    outputs = " ".join(f"v({node(k, n, side)})" for k in range(n) for side in "pn")
+    states = [f"d{k + 1}" for k in range(n)]
+    lines = [".control", "op", "* operating point (wrdata pairs)", f"wrdata op.txt {outputs}"]
+    if "points" in analyses:
+        lines += ["set appendwrite",
+                  "foreach f_hz " + " ".join(f"{x:g}" for x in COMPARE_HZ),
+                  "ac lin 1 $f_hz $f_hz",
+                  "let vin = v(inp) - v(inn)"]
+        lines += [f"let d{k + 1} = v({node(k, n, 'p')}) - v({node(k, n, 'n')})" for k in range(n)]
+        lines += ["wrdata points.txt vin " + " ".join(states), "end", "unset appendwrite"]
+    if "sweep" in analyses:
+        lines += [f"ac dec {SWEEP_POINTS} {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g}",
+                  "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+                  "wrdata sweep.txt h"]
+    if "tran" in analyses:
+        lines += [f"tran {STEP_S:g} {stop_s():.6g} 0 {STEP_S:g}",
+                  "linearize v(outp) v(outn)",
+                  "wrdata tran.txt v(outp) v(outn)"]
+    if "noise" in analyses:
+        lines += [f"noise v(outp, outn) Vinp dec {NOISE_POINTS} {NOISE_BAND_HZ[0]:g} {NOISE_BAND_HZ[1]:g}",
+                  "wrdata noise_total.txt onoise_total",
+                  "* the spectrum is the plot before the integral",
+                  "setplot previous",
+                  "wrdata noise.txt onoise_spectrum"]
+    return lines + [".endc"]
+
+
+def stop_s() -> float:
+    return (SETTLE_PERIODS + PERIODS) / FREQUENCY_HZ
+
+
+def deck(f: ladder.Filter, corner: pdk.Corner, vcm_v: float, analyses: tuple[str, ...], leg: Leg | None = None,
+         vctrl_v: float | None = None, side_v: float | None = None) -> str:
+    fields = {"corner": corner.name, "corner_header": pdk.corner_header(corner).rstrip("\n"), "vcm_v": f"{vcm_v:g}"}
+    if leg:
+        check_leg(leg)
+        if vctrl_v is None or not VCTRL_RANGE_V[0] <= vctrl_v <= VCTRL_RANGE_V[1]:
+            raise FilterBenchError(f"vctrl {vctrl_v!r} V is not inside {VCTRL_RANGE_V[0]:g} to {VCTRL_RANGE_V[1]:g} V")
+        fields.update(leg=Path(leg.netlist).resolve(), vctrl_v=f"{vctrl_v:.6g}")
+    if "tran" in analyses:
+        if side_v is None or not 0 < side_v < vcm_v:
+            raise FilterBenchError(f"source peak {side_v!r} V a side is not between 0 and vcm")
+        fields["side_v"] = f"{side_v:.6g}"
+    return spice.fill(bench(f, leg, analyses), fields, FilterBenchError)
+
+
+def design_filter(path: Path | None = None) -> ladder.Filter:
+    """The filter record that make size writes (synthesis.FILTER unless given)."""
+    try:
+        return synthesis.read_filter(synthesis.FILTER if path is None else Path(path))
+    except synthesis.SynthesisError as err:
+        raise FilterBenchError(str(err)) from None
+
+
+def bench_text() -> str:
+    """The committed bench: the design's filter with unit legs and the cutoff sweep."""
+    return bench(design_filter(), Leg(), ("sweep",))
+
+
+def write_bench(path: Path = BENCH) -> Path:
+    Path(path).write_text(bench_text())
+    return Path(path)
+
+
+def bench_current(path: Path = BENCH) -> bool:
+    return Path(path).is_file() and Path(path).read_text() == bench_text()
+
+
+# RESULTS
+
+def _table(path: Path, columns: int) -> np.ndarray:
+    try:
+        rows = np.array(spice.read_table(path, columns))
+    except spice.SpiceError as err:
+        raise FilterBenchError(str(err)) from None
+    if not np.all(np.isfinite(rows)):
+        raise FilterBenchError(f"{path}: a value is not finite")
+    return rows
+
+
+def read_op(path: Path, order: int) -> np.ndarray:
+    """Every integrator's outp and outn at the operating point, in order."""
+    rows = _table(path, 4 * order)
+    if len(rows) != 1:
+        raise FilterBenchError(f"{path}: {len(rows)} lines, the operating point has one")
+    return rows[0, 1::2]
+
+
+def op_offset_v(values: np.ndarray, vcm_v: float) -> float:
+    """The output CM furthest from vcm, less vcm, over every integrator."""
+    cm = (np.asarray(values[0::2]) + np.asarray(values[1::2])) / 2 - vcm_v
+    return float(cm[np.argmax(np.abs(cm))])
+
+
+def settled(values: np.ndarray, vcm_v: float, where: Path) -> None:
+    offset = op_offset_v(values, vcm_v)
+    if not abs(offset) <= OP_CM_TOL_V:
+        raise FilterBenchError(f"{where}: the run settled at a false operating point (output CM {offset * 1e3:+.1f} mV "
+                               f"from vcm)")
+
+
+def _grid(path: Path, f_hz: np.ndarray, expected: np.ndarray) -> None:
+    if len(f_hz) != len(expected):
+        raise FilterBenchError(f"{path}: {len(f_hz)} points, the sweep has {len(expected)}")
+    if np.max(np.abs(f_hz / expected - 1)) > 1e-6:
+        raise FilterBenchError(f"{path}: the frequencies are not the sweep's")
+
+
+def sweep_grid(band_hz: tuple[float, float] = SWEEP_HZ, points: int = SWEEP_POINTS) -> np.ndarray:
+    decades = math.log10(band_hz[1] / band_hz[0])
+    return band_hz[0] * 10 ** (np.arange(round(decades * points) + 1) / points)
+
+
+def read_points(path: Path, order: int) -> np.ndarray:
+    """Each integrator's output over v_in at COMPARE_HZ, one row a frequency."""
+    rows = _table(path, 3 * (order + 1))
+    for column in range(0, 3 * (order + 1), 3):
+        _grid(path, rows[:, column], np.array(COMPARE_HZ))
+    values = rows[:, 1::3] + 1j * rows[:, 2::3]
+    if np.any(values[:, 0] == 0):
+        raise FilterBenchError(f"{path}: the input is zero")
+    return values[:, 1:] / values[:, :1]
+
+
+def read_sweep(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    rows = _table(path, 3)
+    grid = sweep_grid()
+    _grid(path, rows[:, 0], grid)
+    return grid, rows[:, 1] + 1j * rows[:, 2]
+
+
+def read_window(path: Path, outputs_v: tuple[float, float]) -> tuple[np.ndarray, np.ndarray]:
+    """outp and outn over the analysed periods. The grid must be the fixed one from 0 to the stop
+    time, and its first point the operating point, or the run is refused."""
+    rows = _table(path, 4)
+    count = round(stop_s() / STEP_S) + 1
+    if rows.shape[0] != count:
+        raise FilterBenchError(f"{path}: {rows.shape[0]} points, the fixed grid has {count}")
+    grid = np.arange(count) * STEP_S
+    if np.max(np.abs(rows[:, 0] - grid)) > GRID_TOL_S or np.max(np.abs(rows[:, 2] - grid)) > GRID_TOL_S:
+        raise FilterBenchError(f"{path}: the time points are not the fixed grid of {STEP_S:g} s")
+    start = rows[0, [1, 3]]
+    if np.max(np.abs(start - np.array(outputs_v))) > START_TOL_V:
+        raise FilterBenchError(f"{path}: the transient starts at {start} V, not at the operating point {outputs_v} V")
+    first = SETTLE_PERIODS * SAMPLES
+    window = rows[first:first + PERIODS * SAMPLES]
+    return window[:, 1], window[:, 3]
+
+
+@dataclass(frozen=True)
+class Thd:
+    amplitude_v: float         # differential peak at the signal frequency
+    thd_db: float
+
+
+def read_thd(path: Path, outputs_v: tuple[float, float]) -> Thd:
+    outp, outn = read_window(path, outputs_v)
+    try:
+        h = linearity.harmonics(outp - outn, PERIODS, HIGHEST_HARMONIC)
+        return Thd(float(abs(h[1])), linearity.thd_db(outp - outn, PERIODS, HIGHEST_HARMONIC))
+    except linearity.LinearityError as err:
+        raise FilterBenchError(f"{path}: {err}") from None
+
+
+@dataclass(frozen=True)
+class Noise:
+    f_hz: np.ndarray
+    psd_v2_hz: np.ndarray      # differential output
+    vn_uvrms: float            # the PSD integrated over NOISE_BAND_HZ
+    total_uvrms: float         # ngspice's own integral
+
+    @property
+    def total_error(self) -> float:
+        return self.vn_uvrms / self.total_uvrms - 1
+
+
+def integrate_uvrms(f_hz: np.ndarray, psd_v2_hz: np.ndarray) -> float:
+    return math.sqrt(float(np.trapezoid(psd_v2_hz, f_hz))) * 1e6
+
+
+def read_noise(run_dir: Path) -> Noise:
+    rows = _table(Path(run_dir) / "noise.txt", 2)
+    grid = sweep_grid(NOISE_BAND_HZ, NOISE_POINTS)
+    _grid(Path(run_dir) / "noise.txt", rows[:, 0], grid)
+    total = _table(Path(run_dir) / "noise_total.txt", 2)
+    if len(total) != 1 or not total[0, 1] > 0:
+        raise FilterBenchError(f"{Path(run_dir) / 'noise_total.txt'}: not one positive integral")
+    psd = rows[:, 1] ** 2
+    return Noise(grid, psd, integrate_uvrms(grid, psd), float(total[0, 1]) * 1e6)
+
+
+# CUTOFF
+
+def cutoff_hz(f_hz, gain) -> float | None:
+    """The highest frequency below which the gain stays within DROP_DB of its peak over the sweep,
+    interpolated in dB against log f. None where the filter has no passband in the sweep: the gain
+    rises by more than DROP_DB from the sweep's start, or the crossing lies below FC_FLOOR_HZ, where
+    a passband below the sweep shows a false one just above the start."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    g = np.abs(np.asarray(gain))
+    if f_hz.ndim != 1 or f_hz.size < 2 or g.shape != f_hz.shape or not np.all(np.diff(f_hz) > 0):
+        raise FilterBenchError("a sweep needs two or more rising frequencies and a gain at each")
+    if not (np.all(np.isfinite(g)) and np.all(np.isfinite(f_hz)) and np.all(g > 0) and f_hz[0] > 0):
+        raise FilterBenchError("the sweep holds a gain or frequency that is not a finite positive number")
+    db = 20 * np.log10(g)
+    level = float(np.max(db)) - DROP_DB
+    below = np.flatnonzero(db < level)
+    if below.size == 0:
+        raise FilterBenchError(f"the gain stays within {DROP_DB:g} dB of its peak up to {f_hz[-1]:g} Hz")
+    i = int(below[0])
+    if i == 0:
+        return None
+    x0, x1 = math.log10(f_hz[i - 1]), math.log10(f_hz[i])
+    found = 10 ** (x0 + (x1 - x0) * (db[i - 1] - level) / (db[i - 1] - db[i]))
+    return found if found >= FC_FLOOR_HZ else None
+
+
+@dataclass(frozen=True)
+class Search:
+    start_v: float | None      # the leg search's vctrl, None where no vctrl sets the leg to R0
+    vctrl_v: float
+    steps: tuple[tuple[float, float | None], ...]   # (vctrl, cutoff) of every sweep, in order
+
+
+def bisect_vctrl(measure, fc_hz: float, start_v: float | None) -> Search:
+    """The vctrl at which measure(vctrl), the cutoff or None, equals fc_hz. The bracket is BRACKET_V
+    either side of start_v, each end moved out to the range's end where the cutoff is not on its
+    side; then BISECTIONS halvings and a log-linear step between the last two ends. The cutoff
+    must rise with vctrl, and None counts as below every target."""
+    low_v, high_v = VCTRL_RANGE_V
+    if start_v is not None:
+        low_v, high_v = max(low_v, start_v - BRACKET_V), min(high_v, start_v + BRACKET_V)
+    steps = []
+
+    def cutoff(v: float) -> float | None:
+        found = measure(v)
+        if found is not None and not (math.isfinite(found) and found > 0):
+            raise FilterBenchError(f"cutoff {found!r} Hz at vctrl {v:.4f} V is not a positive number")
+        steps.append((v, found))
+        return found
+
+    def below(fc: float | None) -> bool:
+        return fc is None or fc < fc_hz
+
+    fc_low, fc_high = cutoff(low_v), cutoff(high_v)
+    if not below(fc_low) and low_v > VCTRL_RANGE_V[0]:
+        low_v = VCTRL_RANGE_V[0]
+        fc_low = cutoff(low_v)
+    if below(fc_high) and high_v < VCTRL_RANGE_V[1]:
+        high_v = VCTRL_RANGE_V[1]
+        fc_high = cutoff(high_v)
+    if not below(fc_low) or below(fc_high):
+        shown = ", ".join(f"{'none' if c is None else f'{c / 1e3:.3f} kHz'} at {v:.3f} V" for v, c in steps)
+        raise FilterBenchError(f"no vctrl in {VCTRL_RANGE_V[0]:g} to {VCTRL_RANGE_V[1]:g} V gives a cutoff of "
+                               f"{fc_hz / 1e3:g} kHz (cutoff {shown})")
+    for _ in range(BISECTIONS):
+        mid_v = (low_v + high_v) / 2
+        fc_mid = cutoff(mid_v)
+        if below(fc_mid):
+            low_v, fc_low = mid_v, fc_mid
+        else:
+            high_v, fc_high = mid_v, fc_mid
+    if fc_low is None:
+        found_v = high_v
+    else:
+        found_v = low_v + (high_v - low_v) * math.log(fc_hz / fc_low) / math.log(fc_high / fc_low)
+    return Search(start_v, found_v, tuple(steps))
+
+
+# HAND CALCULATION
+
+def hand_noise_psd(f: ladder.Filter, f_hz, temp_c: float) -> np.ndarray:
+    """The differential output PSD (V^2/Hz) of the filter with ideal op-amps and noisy ideal units.
+    Every unit feeds its virtual ground 4kT/R0, which integrator k's capacitor turns into a rate
+    (i_p - i_n)/C_k at state k, so the output sees |G_out,k|^2 2 N_k 4kT/R0 / C_k^2, N_k being
+    integrator k's units a side and G = (j omega - A)^-1."""
+    a, _, _ = f.realisation.matrices()
+    n = len(a)
+    omega_edge = 2 * math.pi * f.f_edge_hz
+    a_real = a * omega_edge
+    kt = BOLTZMANN_J_K * (temp_c + 273.15)
+    units = [sum(u for u, _ in row.values()) for row in f.realisation.counts]
+    out = []
+    for x in np.atleast_1d(np.asarray(f_hz, dtype=float)):
+        g = np.linalg.inv(2j * math.pi * x * np.eye(n) - a_real)[n - 1]
+        out.append(sum(abs(g[k]) ** 2 * 2 * units[k] * 4 * kt / f.r0_ohm / f.capacitors_f[k] ** 2 for k in range(n)))
+    return np.array(out)
+
+
+def side_amplitude_v(f: ladder.Filter, output_peak_v: float = OUTPUT_PEAK_V) -> float:
+    """Each input source's peak, so that the synthesis gives output_peak_v differential at FREQUENCY_HZ."""
+    gain = float(abs(f.response(np.array([FREQUENCY_HZ]))[0]))
+    return output_peak_v / gain / 2
+
+
+def relative_errors(simulated, reference) -> np.ndarray:
+    simulated, reference = np.asarray(simulated), np.asarray(reference)
+    return np.abs(simulated - reference) / np.abs(reference)
+
+
+def worst(errors: dict[float, float]) -> tuple[float, float]:
+    """The key of the largest error and that error; a tie goes to the first, and nan is the worst."""
+    if not errors:
+        raise FilterBenchError("no errors to pick the worst from")
+    for key, value in errors.items():
+        if not math.isfinite(value):
+            return key, math.nan
+    key = max(errors, key=lambda k: errors[k])
+    return key, errors[key]
+
+
+# RUNS
+
+def _run(text: str, folder: Path, name: str) -> None:
+    """One run in a folder of its own; old results go first, since the compare appends."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
+    try:
+        spice.run(text, folder, name)
+    except spice.SpiceError as err:
+        raise FilterBenchError(str(err)) from None
+
+
+@dataclass(frozen=True)
+class IdealRun:
+    response_errors: dict[float, float]   # v_out/v_in against the synthesis, at each COMPARE_HZ
+    state_errors: dict[int, float]        # each integrator at STATE_HZ, by integrator number
+    fc_hz: float | None
+    fc_synthesis_hz: float | None         # the synthesis's response on the same sweep
+    thd_floor_db: float
+    amplitude_v: float
+    offset_mv: float
+    noise: Noise
+    hand_uvrms: float
+
+    @property
+    def hand_error(self) -> float:
+        return self.noise.vn_uvrms / self.hand_uvrms - 1
+
+    @property
+    def failed(self) -> list[str]:
+        bad = []
+        if not worst(self.response_errors)[1] <= COMPARE_TOL:
+            bad.append("AC against the synthesis")
+        if not worst(self.state_errors)[1] <= COMPARE_TOL:
+            bad.append("states against the synthesis")
+        if self.fc_hz is None or self.fc_synthesis_hz is None \
+                or not abs(self.fc_hz / self.fc_synthesis_hz - 1) <= FC_TOL:
+            bad.append("cutoff against the synthesis")
+        if not self.thd_floor_db <= THD_FLOOR_DB:
+            bad.append("THD floor")
+        if not abs(self.amplitude_v / OUTPUT_PEAK_V - 1) <= AMPLITUDE_TOL:
+            bad.append("output amplitude")
+        if not abs(self.offset_mv) <= OP_CM_TOL_V * 1e3:
+            bad.append("operating point")
+        if not abs(self.noise.total_error) <= NOISE_TOTAL_TOL:
+            bad.append("noise integral")
+        if not abs(self.hand_error) <= HAND_TOL:
+            bad.append("noise against the hand value")
+        return bad
+
+
+def ideal_run(f: ladder.Filter, corner: pdk.Corner, vcm_v: float, run_dir: Path,
+              reference: ladder.Filter | None = None) -> IdealRun:
+    """The bench of ideal units, from f, against the synthesis of reference (f itself unless given)."""
+    reference = reference or f
+    n = f.realisation.prototype.order
+    run_dir = Path(run_dir)
+    _run(deck(f, corner, vcm_v, ANALYSES, side_v=side_amplitude_v(reference)), run_dir, "ideal")
+    op = read_op(run_dir / "op.txt", n)
+    settled(op, vcm_v, run_dir / "op.txt")
+    states = read_points(run_dir / "points.txt", n)
+    response = relative_errors(states[:, n - 1], reference.response(np.array(COMPARE_HZ)))
+    row = COMPARE_HZ.index(STATE_HZ)
+    state_ref = reference.state_responses(np.array([STATE_HZ]))[:, 0]
+    grid, h = read_sweep(run_dir / "sweep.txt")
+    thd = read_thd(run_dir / "tran.txt", (op[-2], op[-1]))
+    noise = read_noise(run_dir)
+    hand = integrate_uvrms(noise.f_hz, hand_noise_psd(reference, noise.f_hz, corner.temp))
+    return IdealRun(dict(zip(COMPARE_HZ, map(float, response))),
+                    {k + 1: float(e) for k, e in enumerate(relative_errors(states[row], state_ref))},
+                    cutoff_hz(grid, h), cutoff_hz(grid, reference.response(grid)), thd.thd_db, thd.amplitude_v,
+                    op_offset_v(op, vcm_v) * 1e3, noise, hand)
+
+
+def leg_start(f: ladder.Filter, leg: Leg, corner: pdk.Corner, vcm_v: float, dv_v: float,
+              run_dir: Path) -> float | None:
+    """The vctrl at which one leg alone is R0 (linearity's leg bench), or None where none is."""
+    check_leg(leg)
+    setting = linearity.Setting(corner, "filterbench", vcm_v, 0.0, None, {}, dv_v)
+    try:
+        text = linearity.leg_deck(setting, Path(leg.netlist))
+    except linearity.LinearityError as err:
+        raise FilterBenchError(str(err)) from None
+    _run(text, run_dir, "leg")
+    path = Path(run_dir) / "leg.txt"
+    rows = _table(path, 2)
+    low, high = linearity.VCTRL_RANGE_V
+    count = round((high - low) / linearity.VCTRL_STEP_V) + 1
+    if len(rows) != count:
+        raise FilterBenchError(f"{path}: {len(rows)} points, the sweep has {count}")
+    if np.max(np.abs(rows[:, 0] - (low + np.arange(count) * linearity.VCTRL_STEP_V))) > 1e-6:
+        raise FilterBenchError(f"{path}: the vctrl points are not the sweep's")
+    try:
+        return legchar.crossing_v(list(rows[:, 0]), list(rows[:, 1]), f.r0_ohm)
+    except legchar.LegCharError as err:
+        raise FilterBenchError(f"{path}: {err}") from None
+
+
+def sweep_cutoff(f: ladder.Filter, leg: Leg, corner: pdk.Corner, vcm_v: float, vctrl_v: float,
+                 run_dir: Path) -> float | None:
+    _run(deck(f, corner, vcm_v, ("sweep",), leg, vctrl_v), run_dir, "sweep")
+    settled(read_op(Path(run_dir) / "op.txt", f.realisation.prototype.order), vcm_v, Path(run_dir) / "op.txt")
+    return cutoff_hz(*read_sweep(Path(run_dir) / "sweep.txt"))
+
+
+def find_vctrl(f: ladder.Filter, leg: Leg, corner: pdk.Corner, vcm_v: float, dv_v: float, fc_hz: float,
+               run_dir: Path) -> Search:
+    """The vctrl that gives the filter of legs a cutoff of fc_hz at a corner, from the leg search."""
+    run_dir = Path(run_dir)
+    start = leg_start(f, leg, corner, vcm_v, dv_v, run_dir / "leg")
+    count = iter(range(1000))
+    return bisect_vctrl(lambda v: sweep_cutoff(f, leg, corner, vcm_v, v, run_dir / "search" / f"{next(count):02d}"),
+                        fc_hz, start)
+
+
+@dataclass(frozen=True)
+class LegRun:
+    search: Search
+    target_hz: float
+    fc_hz: float | None        # at the vctrl found
+    thd: Thd
+    offset_mv: float           # the output CM furthest from vcm at the operating point
+    noise: Noise
+
+    @property
+    def failed(self) -> list[str]:
+        bad = []
+        if self.fc_hz is None or not abs(self.fc_hz / self.target_hz - 1) <= FC_TOL:
+            bad.append("cutoff at the vctrl found")
+        if not abs(self.thd.amplitude_v / OUTPUT_PEAK_V - 1) <= AMPLITUDE_TOL:
+            bad.append("output amplitude")
+        if not abs(self.offset_mv) <= OP_CM_TOL_V * 1e3:
+            bad.append("operating point")
+        if not math.isfinite(self.thd.thd_db):
+            bad.append("THD")
+        if not abs(self.noise.total_error) <= NOISE_TOTAL_TOL:
+            bad.append("noise integral")
+        return bad
+
+
+def leg_run(f: ladder.Filter, leg: Leg, corner: pdk.Corner, vcm_v: float, dv_v: float, run_dir: Path,
+            fc_hz: float | None = None) -> LegRun:
+    """The vctrl search for fc_hz (the filter's own unless given), then one run at the vctrl found:
+    the cutoff again, the THD at FREQUENCY_HZ and the output noise."""
+    fc_hz = f.fc_hz if fc_hz is None else fc_hz
+    run_dir = Path(run_dir)
+    search = find_vctrl(f, leg, corner, vcm_v, dv_v, fc_hz, run_dir)
+    folder = run_dir / "legs"
+    _run(deck(f, corner, vcm_v, ("sweep", "tran", "noise"), leg, search.vctrl_v, side_amplitude_v(f)), folder, "legs")
+    op = read_op(folder / "op.txt", f.realisation.prototype.order)
+    return LegRun(search, fc_hz, cutoff_hz(*read_sweep(folder / "sweep.txt")), read_thd(folder / "tran.txt", (op[-2], op[-1])),
+                  op_offset_v(op, vcm_v) * 1e3, read_noise(folder))
+
+
+# CHECK
+
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    ideal: IdealRun
+    legs: LegRun
+
+    @property
+    def failed(self) -> list[str]:
+        return [f"ideal: {x}" for x in self.ideal.failed] + [f"legs: {x}" for x in self.legs.failed]
+
+
+def corner_row(f: ladder.Filter, corner: pdk.Corner, vcm_v: float, dv_v: float, run_root: Path,
+               leg: Leg | None = None) -> Row:
+    folder = Path(run_root) / corner.name
+    return Row(corner.name, ideal_run(f, corner, vcm_v, folder / "ideal"),
+               leg_run(f, leg or Leg(), corner, vcm_v, dv_v, folder))
+
+
+def corners(names: list[str]) -> list[pdk.Corner]:
+    try:
+        known = {c.name: c for c, _ in pdk.all_corners()}
+    except pdk.PdkError as err:
+        raise FilterBenchError(str(err)) from None
+    unknown = [n for n in names if n not in known]
+    if unknown:
+        raise FilterBenchError(f"corners {', '.join(unknown)} are not among {', '.join(known)}")
+    return [known[n] for n in dict.fromkeys(names)]
+
+
+def run(names: list[str], run_root: Path = RUN_ROOT, workers: int = WORKERS) -> list[Row]:
+    """tt and the corners named, one thread a corner, each running its own benches in turn."""
+    chosen = corners(["tt"] + list(names))
+    data = design.load()
+    f = design_filter()
+    vcm_v = opamp.read_sizes(c=opamp.choices(data)).vcm_v
+    try:
+        dv_v = legchar.settings(data).dv_v
+    except legchar.LegCharError as err:
+        raise FilterBenchError(str(err)) from None
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, WORKERS))) as pool:
+        return list(pool.map(lambda c: corner_row(f, c, vcm_v, dv_v, run_root), chosen))
+
+
+# REPORT
+
+def _fc(x: float | None) -> str:
+    return "none" if x is None else f"{x / 1e3:.3f}"
+
+
+def table(rows: list[Row]) -> str:
+    lines = [f"ideal units: v_out/v_in against the synthesis at {', '.join(f'{x / 1e3:g}' for x in COMPARE_HZ)} kHz "
+             f"and each integrator at {STATE_HZ / 1e3:g} kHz (limit {COMPARE_TOL:.2%}); noise {NOISE_BAND_HZ[0]:g} Hz "
+             f"to {NOISE_BAND_HZ[1] / 1e3:g} kHz against the closed form",
+             f"{'corner':15s} {'AC err':>8s} {'at kHz':>6s} {'states':>8s} {'fc kHz':>7s} {'synth':>7s} "
+             f"{'floor dB':>8s} {'vn uV':>6s} {'hand uV':>7s}  result"]
+    for r in rows:
+        i = r.ideal
+        at, error = worst(i.response_errors)
+        verdict = "pass" if not i.failed else "FAIL " + ", ".join(i.failed)
+        lines.append(f"{r.corner:15s} {error:8.1e} {at / 1e3:6g} {worst(i.state_errors)[1]:8.1e} {_fc(i.fc_hz):>7s} "
+                     f"{_fc(i.fc_synthesis_hz):>7s} {i.thd_floor_db:8.1f} {i.noise.vn_uvrms:6.2f} {i.hand_uvrms:7.2f}"
+                     f"  {verdict}")
+    lines += ["",
+              f"unit legs: vctrl for fc {_fc(rows[0].legs.target_hz if rows else None)} kHz from the leg search, "
+              f"{BISECTIONS} bisections; THD at {FREQUENCY_HZ / 1e3:g} kHz, harmonics 2 to {HIGHEST_HARMONIC}, "
+              f"{OUTPUT_PEAK_V:g} V peak differential aimed at; vn is ngspice's own, which leaves out the thermal "
+              f"noise of every poly body (the kit gives it as an expression of its own voltage)",
+              f"{'corner':15s} {'leg V':>7s} {'vctrl V':>8s} {'sweeps':>6s} {'fc kHz':>7s} {'out V':>6s} {'CM mV':>6s} "
+              f"{'THD dB':>7s} {'vn uV':>6s}  result"]
+    for r in rows:
+        g = r.legs
+        start = "none" if g.search.start_v is None else f"{g.search.start_v:.4f}"
+        verdict = "pass" if not g.failed else "FAIL " + ", ".join(g.failed)
+        lines.append(f"{r.corner:15s} {start:>7s} {g.search.vctrl_v:8.4f} {len(g.search.steps):6d} {_fc(g.fc_hz):>7s} "
+                     f"{g.thd.amplitude_v:6.4f} {g.offset_mv:+6.2f} {g.thd.thd_db:7.2f} {g.noise.vn_uvrms:6.2f}  {verdict}")
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m designsizer.filterbench",
+                                     description="the filter with ideal op-amps: AC against the synthesis, the vctrl "
+                                                 "for the cutoff, THD and noise, at tt and the corners named")
+    parser.add_argument("corners", nargs="*", help="corners besides tt")
+    parser.add_argument("--write", action="store_true", help=f"write {BENCH.relative_to(ROOT)} and stop")
+    parser.add_argument("--run-root", help=f"run folders (default {RUN_ROOT.relative_to(ROOT)})")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+    # Errors are left uncaught so that the command line refuses the run in its own one-line form.
+    if args.write:
+        print(f"wrote {write_bench().relative_to(ROOT)}")
+        return 0
+    current = bench_current()
+    rows = run(args.corners, Path(args.run_root) if args.run_root else RUN_ROOT)
+    print(table(rows))
+    print(f"bench {BENCH.relative_to(ROOT)}: " + ("current" if current else f"STALE (run {WRITE_COMMAND})"))
+    bad = [r for r in rows if r.failed]
+    print(f"{len(rows)} corners in {time.monotonic() - start:.0f} s")
+    if bad or not current:
+        print(f"filter bench check failed: {len(bad)} of {len(rows)} corners" + ("" if current else ", stale bench"))
+        return 1
+    print(f"filter bench check passed: {len(rows)} corners")
+    return 0
+
+
+if __name__ == "__main__":
+    from . import cli
+    try:
+        sys.exit(main())
+    except Exception as err:
+        # Run as a script, this module is __main__, so cli.stops_run does not know its own error.
+        if not (isinstance(err, FilterBenchError) or cli.stops_run(err)):
+            raise
+        print(f"filterbench: {cli.describe(err)}", file=sys.stderr)
+        sys.exit(cli.REFUSED)

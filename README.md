@@ -27,7 +27,10 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | `make tables` | step 1: gm/ID sweeps of nfet_01v8, pfet_01v8 and their lvt forms at every corner and at each finger width the designs draw into tables/ (one xz text file a device, width and corner, recorded with its sha256 in tables/sweep.toml; 84 tables in 183 s on 8 cores in `make tables` on 2026-12-24) |
 | `make gmid-report` | the tables' gate: the second-simulation check at multi-finger points, the interpolation error at every width and the kit's Vth method, then headroom tables and plots in docs/gmid.md; it fails when any point lies outside its tolerance |
 | `make bias-spread` | the reference sketch's current at every corner (benches/bias_spread.spice) into designs/filter/bias_spread.toml |
-| `make size` | step 2: the op-amp sized from the tables, its vcm from the headroom check and its equation model, into designs/filter/sizes.toml |
+| `make size` | step 2: the op-amp sized from the tables, its vcm from the headroom check and its equation model, into designs/filter/sizes.toml; then step 3 (below) |
+| `make synthesis` | step 3 alone: the 1 dB Chebyshev ladder's leapfrog graph, scaled and realised in whole unit legs, checked against scipy.signal.cheby1; the realisation of least capacitance at its own noise bound, its unit level R0 and MiM unit, into designs/filter/filter.toml (docs/synthesis.md) |
+| `make filter-bench` | the filter with ideal op-amps at every corner (benches/filter_ideal_opamp.spice, written by `python3 -m designsizer.filterbench --write`): AC against the synthesis, then kit legs in every unit with the vctrl for 10 kHz, THD at 2 kHz and noise |
+| `make filter-noise` | the unit leg's .noise at the five noise corners against 4kT/R, and the filter's noise with it |
 | `make predict` | the prediction check: the op-amp model's GBW, phase margins, noise and its device groups, idd and its mirrored branches, and node voltages against ngspice, for the chosen op-amp at every corner and the cases tests/cases/opamp_*.toml (it refuses to run without the cases at R_Z = 0 and 2/g_m2) |
 | `make linearity` | the op-amp's output CM ripple at 2f and CM excursion under a 0.6 Vpp swing, and the THD of an integrator of unit legs against a bench copy with an ideal CM average, at every corner; it fails a corner more than 1 dB from that reference or past the excursion allowance |
 | `make cm-loop` | both loops and a CM step at every corner, at the two ends of the vcm band and at vdd 1.62 and 1.98 V; a negative CM return ratio (a right-half-plane open-loop pole) is reported and judged by the step |
@@ -78,6 +81,10 @@ noise and current, and `make predict` holds the prediction to ngspice. `make lin
 and `make phase` measure the op-amp in its integrator load: CM ripple and THD, the loops over the vcm
 band and the supply, and the integrator's phase error (docs/opamp.md). `make test` runs all four checks
 at every corner.
+Step 3 is built: designsizer/ladder.py computes the prototype and its leapfrog graph, and
+designsizer/synthesis.py chooses the whole-unit realisation and the unit level R0 from the graph's
+noise at five corners (designsizer/graphnoise.py), with the op-amp's noise from step 2. The filter
+bench and the leg's noise run check it in ngspice (docs/synthesis.md).
 
 No row of the specification is met yet: signoff/pending lists every row, cell and fault not yet
 built or met.

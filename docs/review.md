@@ -44,16 +44,16 @@ step 4 and are not in this table yet.
 | finding | name | answered by | state |
 |---|---|---|---|
 | DR1 | One triode device per leg cannot give both 12 kHz reach and -60 dB THD | R(vctrl) of the extracted leg at every corner; the leg pair's THD; step 4's search at filter level; spec:thd | open, step 4. R(vctrl) is in docs/rmos_leg.md and the pair's THD in the study (Tables 1, 2, 6). Its fix by k devices in series is withdrawn by DR12 and its element judgement by DR19. |
-| DR2 | No dynamic-range scaling: inner integrators swing 2.5 times the output | a synthesis test on node peak gains; a case with 2.6599 taken as a load resistance that must fail the cheby1 check | open, step 3 |
+| DR2 | No dynamic-range scaling: inner integrators swing 2.5 times the output | a synthesis test on node peak gains; a case with 2.6599 taken as a load resistance that must fail the cheby1 check | done in step 3. Every state is scaled so that its peak gain equals the output's, and no realisation whose state swings past the output is kept. The chosen filter's nodes swing 0.142, 0.146, 0.110 and 0.150 V a side at 0.3 V peak differential out, inside the op-amp's window at every corner with 4 mV of room at least (the output, ff_hot_rclow). tests/test_ladder.py holds the peaks, and g5 taken as a resistance fails the cheby1 check at 1.58 against 1e-6 (docs/synthesis.md, `make synthesis`, 2026-12-24). |
 | DR3 | The supply-current row fails at the hot, fast corner | idd per corner from the bias spread (step 2); tail_mirror_2x in ds_fd_opamp, caught by spec:idd | partly done. `make size` prints idd of four op-amps and the reference at every corner from the reference sketch's spread (`make bias-spread`): 127.9 uA at tt and 180.2 uA at ff_hot_rclow, where four doubled tails would add 56.4 uA (docs/opamp.md, `make opamp-doc`, 2026-12-24). GBW and phase margin are sized at ss_cold_rchigh. The prediction check holds one op-amp's idd to ngspice within 2 % at every corner. tests/test_predict.py runs one op-amp with M0 at twice its width and fingers at ff_hot_rclow and holds the rise of idd to the tail current within 10 %. Open: ds_bias, the fault tail_mirror_2x and spec:idd with ds_filter. |
 | DR4 | z1's sign flip cannot break the prediction check near R_Z = 1/g_m2 | the zero coded as tau_z = C_C (1/g_m2 - R_Z); the prediction check on tests/cases/ op-amps at R_Z = 0 and 2/g_m2; fault z1_sign_flipped | done. designsizer/opamp.py codes tau_z, and tau_z = 0 gives no zero. `make predict` passes on the chosen op-amp at every corner and on tests/cases/opamp_rz_0.toml and opamp_rz_2.toml at tt (differential margin 35.0 and 103.6 degrees simulated, against 72.6 for the chosen op-amp, docs/opamp.md). The fault z1_sign_flipped is a [[fault]] with command `make predict`. On a patched copy the check predicted 105.9 degrees at R_Z = 0 against 35.0 simulated and failed (`make predict`, tt, the op-amp re-sized under hsa, 2026-12-24). |
 | DR5 | Searches that find no crossing void the run | may_fail on the search and fc measures; ripple over the reachable settings; bench tests with an unreachable setting; fault c2_halved caught by spec:ripple | open, ac and tune benches |
 | DR6 | Power-up is never tested | the thd bench from vdd = 0 with uic and a ramp; a copy without the start-up device that fails it | open, thd bench and ds_bias |
 | DR7 | The loop-gain bench cannot insert a probe into the extracted ds_filter | loop as a command bench on a copy of $SIGNOFF_NETLIST, broken at gate terminals; one comparison with a schematic-level loop run at tt | open, ds_filter |
 | DR8 | The CI budget contradicts itself and the bench counts do not fit | budgets in core-minutes; a coarse tune grid with bisection; seconds per AC point measured on the first extracted netlist; a test of the planned runs and points against the budget | open, benches |
-| DR9 | Magic RC extraction of many MiM units is not in the budget | units of 1 to 4 pF, at most about 200 in the filter; extraction time per run in the budget table | partly done. The 1.818 pF unit and a 2 x 2 array pass drc, lvs and pex. The filter's unit count and extraction time wait for step 3 and ds_filter. |
-| DR10 | The noise estimate is wrong, which pushes R low, C high and area over 0.3 mm2 | step 3's noise from the scaled graph; the noise prediction against the noise bench | open, step 3 |
-| DR11 | The cross-coupled quad buys THD with noise, and with the op-amps' noise too | step 3's noise table with each op-amp's noise injected through the admittance its input node sees; step 4's record of that admittance times R for every candidate | open, steps 3 and 4. No quad is used. The leg is the balanced single element. |
+| DR9 | Magic RC extraction of many MiM units is not in the budget | units of 1 to 4 pF, at most about 200 in the filter; extraction time per run in the budget table | partly done. The 1.818 pF unit and a 2 x 2 array pass drc, lvs and pex. Step 3's filter needs 438.9 pF both sides, 246 units of the drawn 1.818 pF unit, so it chooses the smallest unit that holds 200: 34 x 34 um, 2.332 pF, 194 units and 0.251 mm2 (docs/synthesis.md, 2026-12-24). Owed: the unit cells redrawn at that size and the extraction time, with ds_filter. |
+| DR10 | The noise estimate is wrong, which pushes R low, C high and area over 0.3 mm2 | step 3's noise from the scaled graph; the noise prediction against the noise bench | done in step 3, owed on the extracted filter. The output noise is integrated from the scaled graph with units at 4kT/R and step 2's op-amp noise, at tt, ff_hot_rclow, sf_hot, ss_hot_rchigh and ff_cold_rclow. Noise squared times capacitance differs by a factor of two among the 35 realisations, so step 3 keeps the one of least capacitance at its own noise bound: R0 1670 kOhm, set by ff_hot_rclow at 50.99 uVrms against 51.0 (60 less a 15 % margin), 438.9 pF both sides. The graph's sum agrees with ngspice's .noise of the filter bench with ideal resistors within 0.15 % at tt. ngspice reads the kit's legs 9 to 15 % under 4kT/R (a noiseless poly body and BSIM4's channel noise at V_DS = 0), so the sizing uses 4kT/R, and a simulated noise row will read about 12 % low (docs/synthesis.md, `make filter-noise`, 2026-12-24). |
+| DR11 | The cross-coupled quad buys THD with noise, and with the op-amps' noise too | step 3's noise table with each op-amp's noise injected through the admittance its input node sees; step 4's record of that admittance times R for every candidate | partly done. No quad is used. The leg is the balanced single element. Step 3's table injects each op-amp's e_n through its node's unit conductances, capacitor and 2 pF of input capacitance: 16.6 to 23.2 uVrms of the total at the five noise corners (docs/synthesis.md, 2026-12-24). Owed: step 4's record for every candidate element. |
 | DR12 | k same-gate devices in series are one device of length kL | the study's case 1 (Tables 1 and 3) | done. R(vctrl) of 2 x L 10 and 1 x L 20 agree within 0.41 % at 1.8 V and 5.86 % over the sweep. Step 4 models k devices as one of length kL. |
 | DR13 | The slowest tuning corner, ss at 85 C, was never run | ss_hot_rchigh and ff_cold_rclow in signoff/filter.toml, which holds every specification row at them once the tune and thd benches exist; `make crossings` | open, tune and thd benches, step 4. Both corners are [[corner]] entries of signoff/filter.toml and run in `make characterise` and the study (Table 5). |
 | DR14 | A supply ramp is the only start-up test, and it can start a faulty bias | the bias cell's own start-up bench at every corner, vdd steady and a 100 ms ramp; a copy without the start-up device that fails both | open, ds_bias (the rule stands in the pending row of ds_bias) |
@@ -61,7 +61,7 @@ step 4 and are not in this table yet.
 | DR16 | The simulated poly has no temperature coefficient | the poly TC estimate beside every simulated figure of step 4 and the crossings | partly done. The study carries it in every table. Step 4 and the crossings owe it. |
 | DR17 | A quad's gate voltages cannot come from a divider and a threshold replica | nothing while no quad is used | done, no quad is used |
 | DR18 | The plan's poly TC estimate dropped part of the kit's coefficient | study.poly_tc reads tc1 = -1.47e-3 - 5e-7 rs and tc2 from the kit's model file (tests/test_study.py) | done for the study, whose factors are 0.8615 at sf_hot and 1.1720 at fs_cold. Step 4 and the crossings must use the same routine. |
-| DR19 | One element measured alone misjudges the filter's THD by about 10 dB | step 4's map at filter level, with ideal op-amps first and then the step 2 op-amp | open, steps 3 and 4 |
+| DR19 | One element measured alone misjudges the filter's THD by about 10 dB | step 4's map at filter level, with ideal op-amps first and then the step 2 op-amp | open, step 4. Step 3's filter bench (benches/filter_ideal_opamp.spice, ideal op-amps, kit legs in every unit) finds the vctrl for 10 kHz and runs a coherent THD at 2 kHz at every corner. With the first-cut leg at the chosen 1670 kOhm it gives -35.3 dB (ff_cold_rclow) to -46.5 dB (ss_hot_rchigh) (`make filter-bench`, 2026-12-24), so step 4 must choose the element for this unit level or move R0. |
 | DR20 | The op-amp's bandwidth raises the passband ripple to 1.8 to 2.1 dB | the integrator's phase error with and without the lead resistor at 8, 10 and 12 kHz at every corner (`make phase`); the lead resistor sized by step 3 with the filter's elements; ripple with the real op-amp at every corner and setting | partly done. `make phase` measured -0.71 to -1.37 degrees at 10 kHz without the lead, the op-amp's share, within 5 % of -f/(beta GBW) at tt, and -0.53 to -1.04 degrees with 220 ns in the lossy integrator of [opamp_load], where R_F takes back part of the lead's phase (docs/opamp.md, `make opamp-doc`, 2026-12-24). The prediction load carries the lead. Owed by step 3: the resistor sized with the filter's own elements, then the ripple at every corner. |
 | DR21 | The CMFB's sense pairs turn the output swing into HD3 | the output CM ripple at 2f under 0.6 Vpp and the THD of one lossy integrator of unit legs, against a bench copy with an ideal CM average, at every corner (`make linearity`, gated in `make test`) | done for the op-amp. Both CMFB loops sense the average at cms through 5 MOhm res_xhigh_po parts with 0.52 pF MiMs across them. The 2f ripple fell from 1.1 to 7.0 mVpp (the old op-amp in the same benches) to 1.1 to 5.1 uVpp, and the THD lies within 0.27 dB of the ideal average at every corner, 0.9 to 14.3 dB better than the old op-amp's (docs/opamp.md, `make opamp-doc`, 2026-12-24). Owed: the filter's THD at every corner (spec:thd). |
 | DR22 | ngspice picks the wrong model bin for every multi-finger device | ngbehavior=hsa in spice.run's run-folder .spiceinit and in signoff/filter.toml's [spice] init; tests/test_spice.py holds nfet_01v8 L 1 um W 5 um nf 3 to three single fingers within 1 %; tables at the finger widths drawn, with multi-finger points in `make gmid-report`; the op-amp re-sized and re-predicted | done. Without hsa that device stops ngspice, with it the two agree within 1 % (`make test`, 2026-12-24). `make tables` swept 84 tables, each device at 10 um and the narrower widths the op-amp, bias and tuning unit draw (docs/gmid.md), and sizing returns whole fingers of a tabled width. The multi-finger points of `make gmid-report` also found that the kit's process corners move the threshold in proportion to the instance's whole W and L: eight 0.5 um fingers missed ID by +9.5 % at ff_hot_rclow until `gmid.drawn` applied the kit's own delvto of the drawn device. With it every point passes (36 check points, 234 interpolation points, 2026-12-24). `make size` re-sized ds_fd_opamp on tabled fingers (PMOS mirror gm/ID 13, cascode 19), and `make predict` passes all 9 rows: GBW +10 to +14 %, PM diff within 4 %, PM cm within 8 % (19 % for the R_Z = 0 case), noise within 3 %, idd within 2 %, nodes within 11 mV (docs/opamp.md, 2026-12-24). |
@@ -159,5 +159,9 @@ temperature. That is an estimate beside the simulated figure, never a replacemen
 
 ## Test misses
 
-None. Every test passes (`make test`, 1250 tests, 2026-12-24), and no test is skipped or marked as
-expected to fail.
+One test is marked as expected to fail, strictly, as a listed miss of the simulator rather than of
+the project: tests/test_filternoise.py::test_tt_leg_total_is_4kt_over_r. ngspice reads the unit
+leg's short-circuit noise 11.4 % under 4kT/R at tt (9.2 to 15.0 % over the noise corners), because
+the kit's poly body is a noiseless behavioural source and BSIM4's channel noise (tnoimod 1) reads
+each nfet_01v8 at 0.84 to 0.89 of 4kT g_ds at V_DS = 0. Step 3 sizes with 4kT/R. Every other test
+passes (`python3 -m pytest -q`, 2026-12-24), and none is skipped.
