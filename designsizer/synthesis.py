@@ -4,10 +4,9 @@ import math
 import sys
 import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
-
-from pathlib import Path
 
 from . import ROOT, design, graphnoise, ladder, mimchar, opamp, pdk
 
@@ -321,6 +320,15 @@ def _counts_text(r: ladder.Realisation) -> str:
                      for k, row in enumerate(r.counts))
 
 
+def ladder_peak_db(p: ladder.Prototype) -> float:
+    a, b, c = ladder.state_space(p)
+    return 20 * math.log10(float(np.max(np.abs(ladder.response(a, b, c, ladder.grid())))))
+
+
+def realised_peak_db(f: ladder.Filter) -> float:
+    return 20 * math.log10(float(np.max(np.abs(f.response(ladder.grid() * f.f_edge_hz)))))
+
+
 def noise_lines(x: Synthesis) -> list[str]:
     f = x.filter
     out = [f"noise at R0 {f.r0_ohm / 1e3:g} kOhm, {graphnoise.BAND_HZ[0]:g} Hz to {graphnoise.BAND_HZ[1] / 1e3:g} kHz "
@@ -354,6 +362,8 @@ def report(data: dict | None = None) -> tuple[str, bool, Synthesis]:
            f"fc {s.fc_hz / 1e3:g} kHz",
            f"cheby1 check: {error:.2e} (tolerance {ladder.CHEBY1_TOL:g}); with g{s.order + 1} taken as a resistance "
            f"{wrong:.3g}",
+           f"the ladder's peak gain is {ladder_peak_db(proto):+.2f} dB; the input resistor makes it up, and the "
+           f"realised peak is {realised_peak_db(f):+.3f} dB",
            f"realisations that hold the swing, load, gain and shape checks: {len(x.candidates)}; the least "
            f"capacitance at each one's noise bound (limit {x.limit_uvrms:.1f} uVrms, R0 at most "
            f"{s.r0_max_ohm / 1e3:g} kOhm, in steps of {R0_STEP_OHM / 1e3:g} kOhm):"]

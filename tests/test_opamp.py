@@ -390,14 +390,14 @@ def test_sizes_not_finite_or_not_whole_fail(tmp_path, edit):
 
 def test_coefficients_by_hand():
     a, b, c, d, tau_z = opamp.coefficients(**ROUND)
-    assert a == pytest.approx(1e-4 * 1e-3 * 1e6 * 1e5, rel=1e-12)
+    assert a == pytest.approx(1e-4 * 1e-3 * 1e6 * 1e5, rel=1e-12, abs=0)
     assert b == pytest.approx((5e-12 + 2e-12) * 1e5 + (1e-12 + 2e-12) * 1e6 + 1e-3 * 1e6 * 1e5 * 2e-12
-                              + 500 * 2e-12, rel=1e-12)
+                              + 500 * 2e-12, rel=1e-12, abs=0)
     assert c == pytest.approx(1e6 * 1e5 * (1e-12 * 5e-12 + 2e-12 * 1e-12 + 2e-12 * 5e-12)
-                              + 500 * 2e-12 * (1e6 * 1e-12 + 1e5 * 5e-12), rel=1e-12)
-    assert d == pytest.approx(1e6 * 1e5 * 500 * 1e-12 * 5e-12 * 2e-12, rel=1e-12)
-    assert tau_z == pytest.approx(2e-12 * (1 / 1e-3 - 500), rel=1e-12)
-    assert (a, b, c, d, tau_z) == pytest.approx((1e4, 2.03701e-4, 1.7015e-12, 5e-22, 1e-9), rel=1e-12)
+                              + 500 * 2e-12 * (1e6 * 1e-12 + 1e5 * 5e-12), rel=1e-12, abs=0)
+    assert d == pytest.approx(1e6 * 1e5 * 500 * 1e-12 * 5e-12 * 2e-12, rel=1e-12, abs=0)
+    assert tau_z == pytest.approx(2e-12 * (1 / 1e-3 - 500), rel=1e-12, abs=0)
+    assert (a, b, c, d, tau_z) == pytest.approx((1e4, 2.03701e-4, 1.7015e-12, 5e-22, 1e-9), rel=1e-12, abs=0)
 
 
 def test_poles_and_zero_by_hand():

@@ -136,6 +136,14 @@ def test_noise_limit_is_the_row_less_the_margin():
     assert S.noise_limit_uvrms(s) == pytest.approx(60 * (1 - s.noise_margin))
 
 
+def test_ladder_peak_by_hand_and_the_realised_peak(design_filter):
+    # a doubly terminated ladder passes at most the available power: |v_out/v_s| = sqrt(R_L/R_S)/2
+    p = ladder.prototype(4, 1.0)
+    assert S.ladder_peak_db(p) == pytest.approx(20 * math.log10(math.sqrt(p.r_load) / 2), abs=1e-3)
+    assert S.ladder_peak_db(p) == pytest.approx(-10.27, abs=0.005)
+    assert abs(S.realised_peak_db(design_filter)) <= ladder.GAIN_TOL_DB
+
+
 # MIM UNIT
 
 def test_filter_unit_is_the_smallest_that_holds_200_units(design_filter):

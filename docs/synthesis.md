@@ -27,12 +27,13 @@ its edge at 9496.7 Hz.
 | the ladder's graph with ideal integrators against cheby1, complex response over its DC value | 2001 log points, 0.01 to 10 times the edge | 1e-6 relative | 1.7e-15 (7.3e-15 at most over orders 3 to 7 and ripples 0.1 to 3 dB) |
 | the same with g5 taken as a resistance | same | must fail | 1.58 |
 | the whole-unit realisation's gain against cheby1's, each about its own peak | 401 log points | 0.05 dB | 0.0051 dB |
-| the realisation's passband peak against 0 dB | 401 log points | 0.25 dB | within |
+| the realisation's passband peak against 0 dB | 2001 log points | 0.25 dB | -0.177 dB |
 
 ## Scaling and whole units
 
 Every state is scaled so that its peak gain equals the output's (DR2), and the gain that a 0 dB
-peak needs goes into the input resistor. Exact scaling would need fractional units, so each row of
+peak needs goes into the input resistor. The ladder's own peak is -10.27 dB, which is
+sqrt(R_L/R_S)/2 for a doubly terminated ladder. Exact scaling would need fractional units, so each row of
 the graph is searched in whole counts of 1 to 8 units near the ideally scaled ratio. The
 capacitors then take the rest: log C holds the ladder's n + 1 invariants (the two end losses and
 the loop products of neighbouring integrators) in the least-squares sense. A set of counts is kept
@@ -171,5 +172,5 @@ and nothing here is tuned to it.
 ## Timing
 
 Step 3 takes 7.9 s (`python3 -m designsizer.cli synthesis`), most of it the op-amp model at the
-corners and the noise bounds of 35 sets. `make filter-bench` runs seven corners in 29 s on three
+corners and the noise bounds of 35 sets. `make filter-bench` runs seven corners in 29 to 37 s on three
 ngspice processes, and `make filter-noise` five corners in 5 s on two.
