@@ -42,18 +42,16 @@ BISECTIONS = 10
 FC_TOL = 0.005                 # a measured cutoff against its target or its synthesis value
 
 # THD
-FREQUENCY_HZ = 2e3
-OUTPUT_PEAK_V = 0.3            # differential, 0.6 Vpp
-STEP_S = 1e-6                  # the solver's largest step and the resampled grid
-SAMPLES = round(1 / (FREQUENCY_HZ * STEP_S))    # a period on the grid
+FREQUENCY_HZ = linearity.FREQUENCY_HZ
+OUTPUT_PEAK_V = linearity.OUTPUT_PEAK_V
+STEP_S = linearity.STEP_S
+SAMPLES = linearity.SAMPLES
 SETTLE_PERIODS = 3             # the slowest pole decays in about 120 us at a 10 kHz cutoff
-PERIODS = 2                    # analysed, after the settling
-HIGHEST_HARMONIC = 9
+PERIODS = linearity.PERIODS
+HIGHEST_HARMONIC = linearity.HIGHEST_HARMONIC
 AMPLITUDE_TOL = 0.10           # the output's peak against OUTPUT_PEAK_V
 THD_FLOOR_DB = -90.0           # the ideal-resistor bench, which is linear
 OP_CM_TOL_V = 0.05             # each output CM against vcm at the operating point
-START_TOL_V = 1e-3             # the transient's first point against the operating point
-GRID_TOL_S = 1e-10             # wrdata prints 9 digits
 
 # NOISE
 NOISE_BAND_HZ = opamp.NOISE_BAND_HZ
@@ -183,7 +181,7 @@ def _control(n: int, analyses: tuple[str, ...]) -> list[str]:
 
 
 def stop_s() -> float:
-    return (SETTLE_PERIODS + PERIODS) / FREQUENCY_HZ
+    return linearity.stop_s(SETTLE_PERIODS)
 
 
 def deck(f: ladder.Filter, corner: pdk.Corner, vcm_v: float, analyses: tuple[str, ...], leg: Leg | None = None,
@@ -287,21 +285,10 @@ def read_sweep(path: Path) -> tuple[np.ndarray, np.ndarray]:
 
 
 def read_window(path: Path, outputs_v: tuple[float, float]) -> tuple[np.ndarray, np.ndarray]:
-    """outp and outn over the analysed periods. The grid must be the fixed one from 0 to the stop
-    time, and its first point the operating point, or the run is refused."""
-    rows = _table(path, 4)
-    count = round(stop_s() / STEP_S) + 1
-    if rows.shape[0] != count:
-        raise FilterBenchError(f"{path}: {rows.shape[0]} points, the fixed grid has {count}")
-    grid = np.arange(count) * STEP_S
-    if np.max(np.abs(rows[:, 0] - grid)) > GRID_TOL_S or np.max(np.abs(rows[:, 2] - grid)) > GRID_TOL_S:
-        raise FilterBenchError(f"{path}: the time points are not the fixed grid of {STEP_S:g} s")
-    start = rows[0, [1, 3]]
-    if np.max(np.abs(start - np.array(outputs_v))) > START_TOL_V:
-        raise FilterBenchError(f"{path}: the transient starts at {start} V, not at the operating point {outputs_v} V")
-    first = SETTLE_PERIODS * SAMPLES
-    window = rows[first:first + PERIODS * SAMPLES]
-    return window[:, 1], window[:, 3]
+    try:
+        return linearity.read_window(path, outputs_v, SETTLE_PERIODS)
+    except linearity.LinearityError as err:
+        raise FilterBenchError(str(err)) from None
 
 
 @dataclass(frozen=True)

@@ -136,7 +136,7 @@ class LegNoise:
 
     @property
     def reading_a2hz(self) -> np.ndarray:
-        """ngspice's reading of the leg, with the poly body that it leaves out added by hand."""
+        """ngspice's reading of the leg, with the poly body that it leaves out added as 4kT R_poly/R_leg^2."""
         return self.poly_a2hz + self.mos_a2hz
 
     @property
@@ -187,7 +187,7 @@ class LegNoise:
         if not abs(self.poly_error) <= POLY_TOL:
             bad.append("poly against the hand value")
         if not self.simulated_poly_share <= BODY_GUARD:
-            bad.append("ngspice now gives the poly body's noise, which is also added by hand")
+            bad.append("ngspice now gives the poly body's noise, which is also added as 4kT R_poly/R_leg^2")
         return bad
 
     def scaled(self, r_ohm: float, f_hz: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
@@ -377,8 +377,8 @@ def leg_table(legs: list[LegNoise]) -> str:
     lines = [f"unit leg at each corner's 10 kHz setting, short-circuit noise current from {BAND_HZ[0]:g} Hz to "
              f"{BAND_HZ[1] / 1e3:g} kHz ({LEG_POINTS} points a decade)",
              "figure used: 4kT/R_leg plus ngspice's flicker. reading: ngspice's MOS and heads with the poly body "
-             "added by hand. shortfall: 1 less the reading over the figure where that ratio is greatest, which "
-             f"fails below {-THERMAL_TOL:.0%}",
+             "added as 4kT R_poly/R_leg^2. shortfall: 1 less the reading over the figure where that ratio is "
+             f"greatest, which fails below {-THERMAL_TOL:.0%}",
              f"{'corner':15s} {'target kOhm':>11s} {'vctrl V':>8s} {'R_leg kOhm':>10s} {'R_poly kOhm':>11s} "
              f"{'reading fA/rtHz':>15s} {'figure fA/rtHz':>14s} {'flicker':>8s} {'shortfall':>9s} {'poly':>7s} "
              f"{'ngspice poly':>12s}  result"]

@@ -227,14 +227,10 @@ def least(values: dict[str, float]) -> tuple[str, float]:
 
 
 def spec_limit_uvrms(path: Path = pdk.LIMITS) -> float:
-    data = pdk.read_toml(path, "limits file", GraphNoiseError)
-    rows = [r for r in data.get("spec", []) if isinstance(r, dict) and r.get("name") == SPEC_ROW]
-    if len(rows) != 1:
-        raise GraphNoiseError(f"limits file {path} holds {len(rows)} [[spec]] rows named {SPEC_ROW!r}, not one")
-    value = rows[0].get("max")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+    value = pdk.spec_limit(SPEC_ROW, "max", GraphNoiseError, path)
+    if not value > 0:
         raise GraphNoiseError(f"limits file {path}: the {SPEC_ROW} row's max {value!r} is not a positive number")
-    return float(value)
+    return value
 
 
 def bound(f: ladder.Filter, found: dict[str, Corner], limit_uvrms: float, unit=None) -> dict[str, float | None]:

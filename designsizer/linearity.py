@@ -208,8 +208,8 @@ def thd_deck(s: Setting, netlist: Path, text: str, side_v: float, vctrl_v: float
     return spice.fill(_template(THD_BENCH), fields, LinearityError)
 
 
-def stop_s() -> float:
-    return (SETTLE_PERIODS + PERIODS) / FREQUENCY_HZ
+def stop_s(settle_periods: int = SETTLE_PERIODS) -> float:
+    return (settle_periods + PERIODS) / FREQUENCY_HZ
 
 
 # RESULTS
@@ -253,11 +253,12 @@ def read_operating_point(path: Path, vcm_v: float, columns: int) -> list[float]:
         raise LinearityError(str(err)) from None
 
 
-def read_window(path: Path, outputs_v: tuple[float, float]) -> tuple[np.ndarray, np.ndarray]:
+def read_window(path: Path, outputs_v: tuple[float, float],
+                settle_periods: int = SETTLE_PERIODS) -> tuple[np.ndarray, np.ndarray]:
     """outp and outn over the analysed periods. The grid must be the fixed one from 0 to the stop
     time, and its first point the operating point, or the run is refused."""
     rows = np.array(_table(path, TRAN_COLUMNS))
-    count = round(stop_s() / STEP_S) + 1
+    count = round(stop_s(settle_periods) / STEP_S) + 1
     if rows.shape[0] != count:
         raise LinearityError(f"{path}: {rows.shape[0]} points, the fixed grid has {count}")
     grid = np.arange(count) * STEP_S
@@ -266,7 +267,7 @@ def read_window(path: Path, outputs_v: tuple[float, float]) -> tuple[np.ndarray,
     start = rows[0, [1, 3]]
     if np.max(np.abs(start - np.array(outputs_v))) > START_TOL_V:
         raise LinearityError(f"{path}: the transient starts at {start} V, not at the operating point {outputs_v} V")
-    first = SETTLE_PERIODS * SAMPLES
+    first = settle_periods * SAMPLES
     window = rows[first:first + PERIODS * SAMPLES]
     return window[:, 1], window[:, 3]
 

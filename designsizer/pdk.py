@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 import os
 import re
 import tomllib
@@ -103,6 +104,21 @@ def read_toml(path: Path, what: str, error: type[Exception]) -> dict:
             return tomllib.load(fh)
     except tomllib.TOMLDecodeError as err:
         raise error(f"{what} {path} is garbled: {err}") from None
+
+
+def spec_limit(name: str, bound: str, error: type[Exception], limits: Path = LIMITS) -> float:
+    """The bound ("min" or "max") of one row of the project's copy of the locked limits file."""
+    data = read_toml(limits, "limits file", error)
+    specs = data.get("spec")
+    if not isinstance(specs, list):
+        raise error(f"limits file {limits} has no [[spec]] rows")
+    rows = [row for row in specs if isinstance(row, dict) and row.get("name") == name]
+    if len(rows) != 1 or bound not in rows[0]:
+        raise error(f"limits file {limits} holds {len(rows)} {name} rows, not one with a {bound}")
+    value = rows[0][bound]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"limits file {limits}: {name} {bound} = {value!r} is not a number")
+    return float(value)
 
 
 def check_keys(table: dict, known, where: str, error: type[Exception]) -> None:

@@ -135,17 +135,7 @@ def chebyshev_harmonics(v, i, amplitude: float, degree: int, hmax: int = 9) -> S
 
 def spec_limit(name: str, bound: str, limits: Path = pdk.LIMITS) -> float:
     """The bound ("min" or "max") of one row of the project's copy of the locked limits file."""
-    data = pdk.read_toml(limits, "limits file", StudyError)
-    specs = data.get("spec")
-    if not isinstance(specs, list):
-        raise StudyError(f"limits file {limits} has no [[spec]] rows")
-    rows = [row for row in specs if isinstance(row, dict) and row.get("name") == name]
-    if len(rows) != 1 or bound not in rows[0]:
-        raise StudyError(f"limits file {limits} has no single {name} row with a {bound}")
-    value = rows[0][bound]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise StudyError(f"limits file {limits}: {name} {bound} = {value!r} is not a number")
-    return float(value)
+    return pdk.spec_limit(name, bound, StudyError, limits)
 
 
 def thd_limit_db(limits: Path = pdk.LIMITS) -> float:

@@ -363,7 +363,8 @@ def report(data: dict | None = None) -> tuple[str, bool, Synthesis]:
            f"cheby1 check: {error:.2e} (tolerance {ladder.CHEBY1_TOL:g}); with g{s.order + 1} taken as a resistance "
            f"{wrong:.3g}",
            f"the ladder's peak gain is {ladder_peak_db(proto):+.2f} dB; the input resistor makes it up, and the "
-           f"realised peak is {realised_peak_db(f):+.3f} dB",
+           f"realised peak is {realised_peak_db(f):+.3f} dB; its gain against cheby1's, each about its own peak, "
+           f"{ladder.shape_error_db(*r.matrices(), s.order, s.ripple_db):.4f} dB (tolerance {ladder.SHAPE_TOL_DB:g})",
            f"realisations that hold the swing, load, gain and shape checks: {len(x.candidates)}; the least "
            f"capacitance at each one's noise bound (limit {x.limit_uvrms:.1f} uVrms, R0 at most "
            f"{s.r0_max_ohm / 1e3:g} kOhm, in steps of {R0_STEP_OHM / 1e3:g} kOhm):"]

@@ -97,7 +97,7 @@ def test_greatest_excess_over_the_band_in_both_orders():
 def test_body_guard_just_inside_and_just_past():
     assert legnoise(share=N.BODY_GUARD * 0.99).failed == []
     assert legnoise(share=N.BODY_GUARD * 1.01).failed == [
-        "ngspice now gives the poly body's noise, which is also added by hand"]
+        "ngspice now gives the poly body's noise, which is also added as 4kT R_poly/R_leg^2"]
 
 
 def test_leg_scaled_as_one_over_r_from_the_figure_used():
@@ -393,9 +393,8 @@ def test_tt_leg_holds_its_value_and_the_poly_split(tt_leg):
 
 
 @pytest.mark.xfail(strict=True, reason="ngspice's tnoimod 1 subtracts the kit's induced-gate term (rnoib 0.26) "
-                   "from the channel noise and adds no gate-side source, so at vds 0 each nfet_01v8 reads 0.84 to "
-                   "0.89 of 4kT gds at the design's unit levels and the leg's total 9 to 15 % under 4kT/R "
-                   "(11.4 % at tt)")
+                   "from the channel noise and adds no gate-side source, so at vds 0 the leg's total reads 9 to 15 % "
+                   "under 4kT/R at the design's unit levels (11.4 % at tt, make filter-noise)")
 def test_tt_leg_total_is_4kt_over_r(tt_leg):
     g = tt_leg
     k = int(np.argmin(np.abs(g.f_hz - 1e3)))

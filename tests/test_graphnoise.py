@@ -229,11 +229,12 @@ def test_spec_limit_of_the_project():
 @pytest.mark.parametrize("rows, message", [
     ([("thd", "max = -60")], "holds 0"),
     ([("noise", "max = 60"), ("noise", "max = 50")], "holds 2"),
-    ([("noise", 'max = "sixty"')], "not a positive number"),
+    ([("noise", 'max = "sixty"')], "noise max = 'sixty' is not a number"),
     ([("noise", "max = -60")], "not a positive number"),
-    ([("noise", "max = true")], "not a positive number"),
-    ([("noise", "max = inf")], "not a positive number"),
-    ([("noise", "min = 10")], "not a positive number"),
+    ([("noise", "max = 0")], "not a positive number"),
+    ([("noise", "max = true")], "noise max = True is not a number"),
+    ([("noise", "max = inf")], "noise max = inf is not a number"),
+    ([("noise", "min = 10")], "holds 1 noise rows, not one with a max"),
 ])
 def test_spec_limit_refuses_a_bad_file(tmp_path, rows, message):
     with pytest.raises(G.GraphNoiseError, match=message):

@@ -7,8 +7,9 @@ inversion is a crossing of the differential wires. `make size` runs step 3 after
 sizing (`make synthesis` runs it alone). It chooses the realisation and the unit level R0 and
 writes the record designs/filter/filter.toml, which the benches read.
 
-Figures below come from `python3 -m designsizer.cli synthesis`, `make filter-bench` and
-`make filter-noise` at the corners named, run on 2026-12-24.
+Figures below come from `python3 -m designsizer.cli synthesis` (the same as `make synthesis`),
+`make filter-bench` and `make filter-noise` at the corners named, and from the tests that `make test`
+runs where a test is named, all run on 2026-12-24.
 
 ## Prototype
 
@@ -24,9 +25,9 @@ its edge at 9496.7 Hz.
 
 | check | grid | tolerance | result |
 |---|---|---|---|
-| the ladder's graph with ideal integrators against cheby1, complex response over its DC value | 2001 log points, 0.01 to 10 times the edge | 1e-6 relative | 1.7e-15 (7.3e-15 at most over orders 3 to 7 and ripples 0.1 to 3 dB) |
+| the ladder's graph with ideal integrators against cheby1, complex response over its DC value | 2001 log points, 0.01 to 10 times the edge | 1e-6 relative | 1.7e-15, and within the tolerance at every order from 3 to 7 with 0.1, 0.5, 1, 2 and 3 dB (tests/test_ladder.py) |
 | the same with g5 taken as a resistance | same | must fail | 1.58 |
-| the whole-unit realisation's gain against cheby1's, each about its own peak | 401 log points | 0.05 dB | 0.0051 dB |
+| the whole-unit realisation's gain against cheby1's, each about its own peak | 2001 log points | 0.05 dB | 0.0051 dB |
 | the realisation's passband peak against 0 dB | 2001 log points | 0.25 dB | -0.177 dB |
 
 ## Scaling and whole units
@@ -43,7 +44,8 @@ the design 35 sets pass.
 
 The unit level and the choice among them follow from noise (DR10). The output noise of units of R0
 grows as R0 at a fixed cutoff, while the capacitance falls as 1/R0, so noise squared times
-capacitance is a property of the realisation. The 35 sets differ by a factor of two in it. Step 3
+capacitance is a property of the realisation, and it differs among the 35 sets: at the noise bound
+the chosen set needs 438.9 pF, the set of least capacitance at equal R0 823.8 pF. Step 3
 therefore finds each set's largest R0 that holds the noise limit at the five noise corners, and
 keeps the set of least capacitance at that R0. R0 is rounded down to 10 kOhm and capped at
 r0_max_kohm (2 MOhm), the highest level the tuning leg is drawn for.
@@ -106,22 +108,23 @@ The largest R0 that holds the limit is 2342.4 kOhm at tt, 1671.0 at ff_hot_rclow
 The unit's noise is taken as 4kT/R, the figure of a passive resistance in equilibrium, which a leg
 with no DC voltage across its triode devices is. ngspice reads less, for two reasons found in
 `make filter-noise`. It turns the kit's poly body, whose value is an expression of its own
-voltage, into a noiseless behavioural source, and its BSIM4 channel noise (tnoimod 1) reads each
-nfet_01v8 at 0.84 to 0.89 of 4kT g_ds at V_DS = 0. `make filter-noise` searches the leg's vctrl for
+voltage, into a noiseless behavioural source, and its BSIM4 channel noise (tnoimod 1) reads the
+triode devices under 4kT g_ds at V_DS = 0. `make filter-noise` searches the leg's vctrl for
 each corner's unit and runs its .noise. Its reading falls 9.2 % (ss_hot_rchigh) to 15.0 %
 (ff_cold_rclow) short of 4kT/R, 11.4 % at tt, and it gives no flicker noise at V_DS = 0. The check
 fails only where ngspice reads more than the figure used, which would make the sizing optimistic.
-A .noise run of the whole filter of legs with ideal op-amps at tt gave 34.76 uVrms against 39.42
-for the figure used. So a noise row simulated by ngspice, signoff's included, will read about 12 %
+In `make filter-bench` at tt the whole filter of legs reads 34.66 uVrms in ngspice, against 39.42
+for ideal resistors of the same value, which give exactly 4kT/R. So a noise row simulated by ngspice, signoff's included, will read about 12 %
 low for these legs. We size with 4kT/R.
 
-Two second computations hold the noise sum. The filter bench with ideal 1670 kOhm resistors gives
-39.389 uVrms in ngspice's .noise at tt against 39.450 from the graph (0.15 %), and the closed form of
-filterbench.hand_noise_psd matches the graph's PSD to 1e-9.
+Two second computations hold the noise sum, both in `make test`. The filter bench with ideal
+1670 kOhm resistors gives 39.389 uVrms in ngspice's own .noise integral at tt against 39.450 from the
+graph (0.15 %, tests/test_filterbench.py), and the closed form of filterbench.hand_noise_psd matches
+the graph's PSD to 1e-9 (tests/test_synthesis.py).
 
 ## MiM units
 
-The drawn unit ds_mim_unit (30 x 30 um, 1.818 pF) would need 246 units for the filter, past the
+`make synthesis` plans the capacitors in MiM units. The drawn unit ds_mim_unit (30 x 30 um, 1.818 pF) would need 246 units for the filter, past the
 200 that DR9 allows for extraction. The smallest square unit in whole microns that holds the filter
 in 200 units is 34 x 34 um (2.332 pF): 27, 30, 27 and 9 whole units a side plus one fractional
 unit each (0.251, 1.166, 1.049 and 0.084 pF), 194 units in all and 0.251 mm2 drawn at a 2 um gap.
@@ -154,9 +157,10 @@ docs/rmos_leg.md (res_xhigh_po 27 um and nfet_01v8 2 x L 10 um, W 0.5 um).
 | ff_cold_rclow | 1.1132 | 10.000 | -35.28 | 30.35 |
 
 At 1670 kOhm the first-cut leg sits 0.1 to 0.2 V lower in vctrl than at 1 MOhm, and the filter's
-THD is 35 to 46 dB down, far from the specification's -60 dB. A first run of the bench at 1 MOhm, with the
-realisation of least capacitance at equal R0 (33 units a side), gave -61.2 dB at tt and -54.4 dB at
-ff_cold_rclow. Noise and capacitance push R0 up, and this leg's linearity
+THD is 35 to 46 dB down, far from the specification's -60 dB. Before step 3 chose R0 by noise, the same bench at 1 MOhm with
+the realisation of least capacitance at equal R0 (33 units a side) gave -61.2 dB at tt and -54.4 dB
+at ff_cold_rclow (`python3 -m designsizer.filterbench ss_hot_rchigh ff_cold_rclow fs_cold`, an earlier
+commit of this issue, 2026-12-24). Noise and capacitance push R0 up, and this leg's linearity
 pushes it down. Step 4 chooses the element for this unit level or moves R0, with the whole filter
 judged at every corner (DR19).
 
@@ -171,6 +175,6 @@ and nothing here is tuned to it.
 
 ## Timing
 
-Step 3 takes 7.9 s (`python3 -m designsizer.cli synthesis`), most of it the op-amp model at the
+Step 3 takes 7.6 to 7.9 s (`python3 -m designsizer.cli synthesis`), most of it the op-amp model at the
 corners and the noise bounds of 35 sets. `make filter-bench` runs seven corners in 29 to 37 s on three
 ngspice processes, and `make filter-noise` five corners in 5 s on two.
