@@ -371,6 +371,7 @@ class MimPlan:
     fraction_pf: tuple[float, ...]   # the one fractional unit of each, 0 for none
     unit_w_um: float
     unit_l_um: float
+    plates: int = 1            # MiM devices stacked in one unit's footprint, in parallel
 
     @property
     def units(self) -> int:
@@ -382,11 +383,14 @@ class MimPlan:
         return self.units * (self.unit_w_um + gap_um) * (self.unit_l_um + gap_um)
 
 
-def mim_plan(f: Filter, unit_w_um: float, unit_l_um: float, cap: str = "nom") -> MimPlan:
+def mim_plan(f: Filter, unit_w_um: float, unit_l_um: float, cap: str = "nom", plates: int = 1) -> MimPlan:
     """Each capacitor as whole MiM units plus at most one fractional unit, from the kit's hand value
-    of one unit (mimchar.hand_unit_pf)."""
+    of one device (mimchar.hand_unit_pf) times the devices stacked in a unit: 1 for cap_mim_m3_1
+    alone, 2 for cap_mim_m3_2 stacked over it, whose model gives the same value at every corner."""
     from . import mimchar
-    unit_pf = mimchar.hand_unit_pf(unit_w_um, unit_l_um, cap)
+    if plates not in (1, 2):
+        raise LadderError(f"a MiM unit stacks 1 or 2 devices, not {plates!r}")
+    unit_pf = plates * mimchar.hand_unit_pf(unit_w_um, unit_l_um, cap)
     whole, fraction = [], []
     for c in f.capacitors_f:
         pf = c * 1e12
@@ -394,7 +398,7 @@ def mim_plan(f: Filter, unit_w_um: float, unit_l_um: float, cap: str = "nom") ->
         rest = pf - n * unit_pf
         whole.append(n)
         fraction.append(rest if rest > 1e-3 * unit_pf else 0.0)
-    plan = MimPlan(unit_pf, tuple(whole), tuple(fraction), unit_w_um, unit_l_um)
+    plan = MimPlan(unit_pf, tuple(whole), tuple(fraction), unit_w_um, unit_l_um, plates)
     if plan.units > UNITS_MAX:
         raise LadderError(f"{plan.units} MiM units of {unit_pf:.3f} pF, past the {UNITS_MAX} the extraction budget allows")
     return plan

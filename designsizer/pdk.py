@@ -92,6 +92,32 @@ def magicrc(kit: str = KIT) -> Path:
     return rc
 
 
+def mim_side_max_um(device: str, kit: str = KIT) -> float:
+    """The largest side the kit's Magic device generator draws for a MiM device: the lesser of wmax
+    and lmax in its defaults procedure of libs.tech/magic/<kit>.tcl."""
+    kit_path = kit_dir(kit)
+    tcl = kit_path / "libs.tech" / "magic" / f"{kit_path.name}.tcl"
+    if not tcl.is_file():
+        raise PdkError(f"Magic device file {tcl} is missing")
+    body = re.search(r"proc sky130::" + re.escape(device) + r"_defaults \{\} \{\s*return \{([^}]*)\}",
+                     tcl.read_text(errors="replace"))
+    if not body:
+        raise PdkError(f"{tcl.name} has no defaults procedure for {device}")
+    words = body.group(1).split()
+    sizes = {}
+    for key in ("wmax", "lmax"):
+        if key not in words[:-1:2]:
+            raise PdkError(f"{tcl.name}: the defaults of {device} give no {key}")
+        text = words[words.index(key) + 1]
+        try:
+            sizes[key] = float(text)
+        except ValueError:
+            raise PdkError(f"{tcl.name}: {device} {key} {text!r} is not a number") from None
+        if not 0 < sizes[key] < math.inf:
+            raise PdkError(f"{tcl.name}: {device} {key} {text!r} is not a positive size")
+    return min(sizes.values())
+
+
 # TOML INPUTS
 
 def read_toml(path: Path, what: str, error: type[Exception]) -> dict:

@@ -16,6 +16,7 @@ FC_HZ = (8e3, 12e3)            # the cutoff a design may ask for
 R0_STEP_OHM = 10e3             # the chosen unit level is rounded down to this step
 MIM_UNIT_PF = (1.0, 4.0)       # the filter's MiM unit (DR9)
 MIM_UNITS_MAX = ladder.UNITS_MAX
+MIM_STACK = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")   # bottom device, stacked one
 CANDIDATES_SHOWN = 6
 SWING_V = opamp.SWING_V        # each output's peak about vcm at 0.6 Vpp differential
 # The reference paper's section 5: its 138 kHz design at 100 kOhm, C1 to C4 in pF
@@ -124,21 +125,42 @@ def noise_limit_uvrms(s: Settings) -> float:
 # MIM UNIT
 
 def mim_unit(f: ladder.Filter, drawn: dict) -> tuple[float, ladder.MimPlan]:
-    """The smallest square unit, in whole um, inside MIM_UNIT_PF whose plan needs at most
-    MIM_UNITS_MAX units; a smaller unit sets the ratios more finely."""
-    side = 1.0
-    while mimchar.hand_unit_pf(side, side) < MIM_UNIT_PF[0]:
-        side += 1
-    while mimchar.hand_unit_pf(side, side) <= MIM_UNIT_PF[1]:
-        try:
-            return side, ladder.mim_plan(f, side, side)
-        except ladder.LadderError:
-            side += 1
-    raise SynthesisError(f"no MiM unit of {MIM_UNIT_PF[0]:g} to {MIM_UNIT_PF[1]:g} pF holds the filter in "
-                         f"{MIM_UNITS_MAX} units")
+    """The square unit of least drawn area that holds the filter in MIM_UNITS_MAX units: a whole-um
+    side up to what the kit's generator draws, cap_mim_m3_1 alone or with cap_mim_m3_2 stacked over
+    it (design review DR10's second lever), one unit inside MIM_UNIT_PF. Equal areas go to the
+    plan of fewer units."""
+    device = drawn.get("device")
+    if device not in design.MIM_DEVICES:
+        raise SynthesisError(f"[mim] device {device!r} is not one of {', '.join(design.MIM_DEVICES)}")
+    try:
+        side_max = min(pdk.mim_side_max_um(name) for name in MIM_STACK)
+    except pdk.PdkError as err:
+        raise SynthesisError(str(err)) from None
+    plans = []
+    for plates in (1, 2):
+        for side in range(1, int(side_max) + 1):
+            if not MIM_UNIT_PF[0] <= plates * mimchar.hand_unit_pf(side, side) <= MIM_UNIT_PF[1]:
+                continue
+            try:
+                plans.append(ladder.mim_plan(f, side, side, plates=plates))
+            except ladder.LadderError:
+                continue
+    if not plans:
+        raise SynthesisError(f"no MiM unit of {MIM_UNIT_PF[0]:g} to {MIM_UNIT_PF[1]:g} pF and at most "
+                             f"{side_max:g} um a side holds the filter in {MIM_UNITS_MAX} units")
+    gap_um = drawn.get("gap_um")
+    if isinstance(gap_um, bool) or not isinstance(gap_um, (int, float)) or not 0 <= gap_um < math.inf:
+        raise SynthesisError(f"[mim] gap_um = {drawn.get('gap_um')!r} is not a spacing")
+    plan = least_area(plans, gap_um)
+    return plan.unit_w_um, plan
 
 
-# RECORD
+def least_area(plans: list[ladder.MimPlan], gap_um: float) -> ladder.MimPlan:
+    """The plan of least drawn area, then of fewest units."""
+    if not plans:
+        raise SynthesisError("no MiM plan to choose from")
+    return min(plans, key=lambda p: (round(p.area_um2(gap_um), 3), p.units))
+
 
 def filter_text(f: ladder.Filter) -> str:
     r = f.realisation
@@ -394,7 +416,8 @@ def report(data: dict | None = None) -> tuple[str, bool, Synthesis]:
     except ladder.LadderError as err:
         out.append(f"MiM, drawn unit {mim['unit_w_um']:g} x {mim['unit_l_um']:g} um: {err}")
     side, plan = mim_unit(f, mim)
-    out.append(f"MiM, the filter's unit {side:g} x {side:g} um: {plan.units} units of {plan.unit_pf:.3f} pF "
+    kind = "cap_mim_m3_2 stacked over cap_mim_m3_1" if plan.plates == 2 else "cap_mim_m3_1"
+    out.append(f"MiM, the filter's unit {side:g} x {side:g} um, {kind}: {plan.units} units of {plan.unit_pf:.3f} pF "
                f"(whole units a side {', '.join(map(str, plan.whole))}, fractions "
                f"{', '.join(f'{x:.3f}' for x in plan.fraction_pf)} pF), {plan.area_um2(mim['gap_um']) / 1e6:.3f} mm2 drawn")
     out.append(f"node swings a side at {2 * SWING_V:g} V peak differential out (V): "

@@ -287,3 +287,41 @@ def test_hand_poly_refuses_a_kit_it_cannot_read(fake_kit):
         pdk.hand_poly(tt, 0.35, 27.0)
     (fake_kit / "sky130.lib.spice").write_text(LIBRARY.replace(".lib tt\n", ".lib tt\n.param corner_factor=0.0\n"))
     assert pdk.hand_poly(tt, 0.35, 27.0).rs_ohm_sq == 2000.0
+
+
+# MIM SIDE FROM THE KIT'S MAGIC GENERATOR
+
+MIM_DEFAULTS = ("proc sky130::{device}_defaults {{}} {{\n    return {{w 2.00 l 2.00 val 8.0 \\\n"
+                "\t\tlmin 2.00 wmin 2.00 \\\n\t\t{sizes} dc 0 bconnect 1}}\n}}\n")
+
+
+def _magic_tcl(fake_kit, text):
+    magic = fake_kit.parent / "magic"
+    magic.mkdir(exist_ok=True)
+    (magic / "sky130A.tcl").write_text(text)
+
+
+def test_kit_mim_side_is_30_um():
+    for device in ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2"):
+        assert pdk.mim_side_max_um(device) == 30.0
+
+
+@pytest.mark.parametrize("sizes, side", [("lmax 30.0 wmax 28.0", 28.0), ("lmax 28.0 wmax 30.0", 28.0),
+                                         ("lmax 30.5 wmax 30.5", 30.5)])
+def test_mim_side_is_the_lesser_of_wmax_and_lmax(fake_kit, sizes, side):
+    _magic_tcl(fake_kit, MIM_DEFAULTS.format(device="sky130_fd_pr__cap_mim_m3_1", sizes=sizes))
+    assert pdk.mim_side_max_um("sky130_fd_pr__cap_mim_m3_1") == side
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "Magic device file .* is missing"),
+    (MIM_DEFAULTS.format(device="sky130_fd_pr__cap_mim_m3_2", sizes="lmax 30 wmax 30"), "no defaults procedure"),
+    (MIM_DEFAULTS.format(device="sky130_fd_pr__cap_mim_m3_1", sizes="lmax 30"), "give no wmax"),
+    (MIM_DEFAULTS.format(device="sky130_fd_pr__cap_mim_m3_1", sizes="lmax 3O wmax 30"), "lmax '3O' is not a number"),
+    (MIM_DEFAULTS.format(device="sky130_fd_pr__cap_mim_m3_1", sizes="lmax 0 wmax 30"), "not a positive size"),
+])
+def test_mim_side_refuses_a_missing_or_garbled_generator(fake_kit, text, message):
+    if text is not None:
+        _magic_tcl(fake_kit, text)
+    with pytest.raises(pdk.PdkError, match=message):
+        pdk.mim_side_max_um("sky130_fd_pr__cap_mim_m3_1")

@@ -146,18 +146,81 @@ def test_ladder_peak_by_hand_and_the_realised_peak(design_filter):
 
 # MIM UNIT
 
-def test_filter_unit_is_the_smallest_that_holds_200_units(design_filter):
+def test_filter_unit_is_the_least_area_that_holds_200_units(design_filter):
     side, plan = S.mim_unit(design_filter, DATA["mim"])
     assert plan.units <= S.MIM_UNITS_MAX
     assert S.MIM_UNIT_PF[0] <= plan.unit_pf <= S.MIM_UNIT_PF[1]
+    assert side == plan.unit_w_um == plan.unit_l_um <= 30
+    # the largest single device the kit draws is past the budget, so the unit stacks two
     with pytest.raises(ladder.LadderError, match="past the 200"):
-        ladder.mim_plan(design_filter, side - 1, side - 1)
+        ladder.mim_plan(design_filter, 30, 30)
+    assert plan.plates == 2
+    # by hand: two devices of 2.0 fF/um2 over (side + 0.15 um) squared
+    assert plan.unit_pf == pytest.approx(2 * 2.0 * (side + 0.15) ** 2 * 1e-3, rel=1e-9, abs=0)
+    gap = DATA["mim"]["gap_um"]
+    for plates in (1, 2):
+        for other in range(1, 31):
+            try:
+                rival = ladder.mim_plan(design_filter, other, other, plates=plates)
+            except ladder.LadderError:
+                continue
+            if S.MIM_UNIT_PF[0] <= rival.unit_pf <= S.MIM_UNIT_PF[1]:
+                assert plan.area_um2(gap) <= rival.area_um2(gap) + 1e-3
+
+
+def test_filter_unit_keeps_to_the_kit_side(design_filter, monkeypatch):
+    monkeypatch.setattr(S.pdk, "mim_side_max_um", lambda device: 28.0)
+    side, plan = S.mim_unit(design_filter, DATA["mim"])
+    assert side <= 28
 
 
 def test_no_unit_holds_a_filter_too_large(design_filter):
     big = ladder.Filter(design_filter.realisation, design_filter.r0_ohm / 10, design_filter.fc_hz)
-    with pytest.raises(S.SynthesisError, match="no MiM unit of 1 to 4 pF"):
+    with pytest.raises(S.SynthesisError, match="no MiM unit of 1 to 4 pF and at most 30 um"):
         S.mim_unit(big, DATA["mim"])
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("device", "sky130_fd_pr__cap_mim_m3_9", "device .* is not one of"),
+    ("gap_um", None, "gap_um = None"),
+    ("gap_um", "2", "gap_um = '2'"),
+    ("gap_um", -1.0, "gap_um = -1.0"),
+])
+def test_filter_unit_refuses_a_garbled_mim_field(design_filter, key, value, message):
+    mim = dict(DATA["mim"])
+    if value is None:
+        del mim[key]
+    else:
+        mim[key] = value
+    with pytest.raises(S.SynthesisError, match=message):
+        S.mim_unit(design_filter, mim)
+
+
+def _plan(side_um, units):
+    return ladder.MimPlan(1.0, (units // 2,), (0.0,), side_um, side_um)
+
+
+def test_least_area_in_both_orders():
+    small, large = _plan(10, 100), _plan(11, 100)
+    assert S.least_area([small, large], 2.0) is small
+    assert S.least_area([large, small], 2.0) is small
+    # equal areas, 100 units at a 14 um pitch and 64 at 17.5 um: the plan of fewer units
+    many, few = _plan(12, 100), _plan(15.5, 64)
+    assert many.area_um2(2.0) == few.area_um2(2.0) == 19600
+    assert S.least_area([many, few], 2.0) is few
+    assert S.least_area([few, many], 2.0) is few
+    with pytest.raises(S.SynthesisError, match="no MiM plan"):
+        S.least_area([], 2.0)
+
+
+def test_mim_plan_stacks_one_or_two_devices(design_filter):
+    small = ladder.Filter(design_filter.realisation, 2 * design_filter.r0_ohm, design_filter.fc_hz)
+    one = ladder.mim_plan(small, 24, 24)
+    two = ladder.mim_plan(small, 24, 24, plates=2)
+    assert two.unit_pf == pytest.approx(2 * one.unit_pf, rel=1e-12, abs=0)
+    assert two.area_um2(2.0) < one.area_um2(2.0)
+    with pytest.raises(ladder.LadderError, match="stacks 1 or 2 devices, not 3"):
+        ladder.mim_plan(small, 24, 24, plates=3)
 
 
 # RECORD

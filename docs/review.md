@@ -51,7 +51,7 @@ step 4 and are not in this table yet.
 | DR6 | Power-up is never tested | the thd bench from vdd = 0 with uic and a ramp; a copy without the start-up device that fails it | open, thd bench and ds_bias |
 | DR7 | The loop-gain bench cannot insert a probe into the extracted ds_filter | loop as a command bench on a copy of $SIGNOFF_NETLIST, broken at gate terminals; one comparison with a schematic-level loop run at tt | open, ds_filter |
 | DR8 | The CI budget contradicts itself and the bench counts do not fit | budgets in core-minutes; a coarse tune grid with bisection; seconds per AC point measured on the first extracted netlist; a test of the planned runs and points against the budget | open, benches |
-| DR9 | Magic RC extraction of many MiM units is not in the budget | units of 1 to 4 pF, at most about 200 in the filter; extraction time per run in the budget table | partly done. The 1.818 pF unit and a 2 x 2 array pass drc, lvs and pex. Step 3's filter needs 438.9 pF both sides, 246 units of the drawn 1.818 pF unit, so it chooses the smallest unit that holds 200: 34 x 34 um, 2.332 pF, 194 units and 0.251 mm2 (docs/synthesis.md, `make synthesis`, 2026-12-24). Owed: the unit cells redrawn at that size and the extraction time, with ds_filter. |
+| DR9 | Magic RC extraction of many MiM units is not in the budget | units of 1 to 4 pF, at most about 200 in the filter; extraction time per run in the budget table | partly done. The 1.818 pF unit and a 2 x 2 array pass drc, lvs and pex. Step 3's filter needs 438.9 pF both sides, 246 units of the drawn 1.818 pF unit, and the kit's generator draws no MiM device over 30 um a side, so step 3 stacks cap_mim_m3_2 over cap_mim_m3_1 and keeps the unit of least area that holds 200: 29 x 29 um stacked, 3.399 pF, 132 units and 0.127 mm2 (docs/synthesis.md, `make synthesis`, 2026-12-24). Owed: the stacked unit cell and its array drawn, and the extraction time, with ds_filter. |
 | DR10 | The noise estimate is wrong, which pushes R low, C high and area over 0.3 mm2 | step 3's noise from the scaled graph; the noise prediction against the noise bench | done in step 3, owed on the extracted filter. The output noise is integrated from the scaled graph with units at 4kT/R and step 2's op-amp noise, at tt, ff_hot_rclow, sf_hot, ss_hot_rchigh and ff_cold_rclow. Noise squared times capacitance differs by a factor of two among the 35 realisations, so step 3 keeps the one of least capacitance at its own noise bound: R0 1670 kOhm, set by ff_hot_rclow at 50.99 uVrms against 51.0 (60 less a 15 % margin), 438.9 pF both sides. The graph's sum agrees with ngspice's .noise of the filter bench with ideal resistors within 0.15 % at tt (tests/test_filterbench.py in `make test`). ngspice reads the kit's legs 9 to 15 % under 4kT/R (a noiseless poly body and BSIM4's channel noise at V_DS = 0), so the sizing uses 4kT/R, and a simulated noise row will read about 12 % low (docs/synthesis.md, `make filter-noise`, 2026-12-24). |
 | DR11 | The cross-coupled quad buys THD with noise, and with the op-amps' noise too | step 3's noise table with each op-amp's noise injected through the admittance its input node sees; step 4's record of that admittance times R for every candidate | partly done. No quad is used. The leg is the balanced single element. Step 3's table injects each op-amp's e_n through its node's unit conductances, capacitor and 2 pF of input capacitance: 16.6 to 23.2 uVrms of the total at the five noise corners (docs/synthesis.md, `make synthesis`, 2026-12-24). Owed: step 4's record for every candidate element. |
 | DR12 | k same-gate devices in series are one device of length kL | the study's case 1 (Tables 1 and 3) | done. R(vctrl) of 2 x L 10 and 1 x L 20 agree within 0.41 % at 1.8 V and 5.86 % over the sweep. Step 4 models k devices as one of length kL. |

@@ -124,11 +124,19 @@ the graph's PSD to 1e-9 (tests/test_synthesis.py).
 
 ## MiM units
 
-`make synthesis` plans the capacitors in MiM units. The drawn unit ds_mim_unit (30 x 30 um, 1.818 pF) would need 246 units for the filter, past the
-200 that DR9 allows for extraction. The smallest square unit in whole microns that holds the filter
-in 200 units is 34 x 34 um (2.332 pF): 27, 30, 27 and 9 whole units a side plus one fractional
-unit each (0.251, 1.166, 1.049 and 0.084 pF), 194 units in all and 0.251 mm2 drawn at a 2 um gap.
-The unit cells are redrawn at that size with the filter's layout.
+`make synthesis` plans the capacitors in MiM units (2026-12-24, nominal cap level). The kit's Magic
+generator draws cap_mim_m3_1 and cap_mim_m3_2 at most 30 um a side (wmax and lmax of their defaults
+in the kit's sky130A.tcl, read by pdk.mim_side_max_um), and the drawn unit ds_mim_unit, one
+cap_mim_m3_1 of 30 x 30 um (1.818 pF), would need 246 units for the filter, past the 200 that DR9
+allows for extraction. No single device the kit draws holds the filter in 200 units, so step 3 takes
+the plan's second lever (DR10): a unit of cap_mim_m3_2 stacked over cap_mim_m3_1 in one footprint,
+the two in parallel. The kit's models give the two devices the same value at every cap level, so a
+stacked unit is twice the hand value of one. Among square units of whole microns up to 30 um, single
+or stacked, of 1 to 4 pF and at most 200 units, step 3 keeps the one of least drawn area at a 2 um
+gap: 29 x 29 um stacked (3.399 pF), 18, 20, 18 and 6 whole units a side plus one fractional unit each
+(2.047, 3.162, 2.845 and 0.682 pF), 132 units in all and 0.127 mm2 drawn. The stacked units between
+24 and 30 um lie within 3 % of that area (24 um: 194 units, 0.131 mm2). The unit cells are redrawn
+as that stack with the filter's layout, whose two contacts must not cross (the kit's rule cap2m.8).
 
 ## The filter bench
 
@@ -175,6 +183,8 @@ and nothing here is tuned to it.
 
 ## Timing
 
-Step 3 takes 7.6 to 7.9 s (`python3 -m designsizer.cli synthesis`), most of it the op-amp model at the
-corners and the noise bounds of 35 sets. `make filter-bench` runs seven corners in 29 to 37 s on three
+Step 3 takes 10.4 to 11.1 s (`make synthesis`, two runs on 2026-12-24; the same command took 7.6 to
+7.9 s on an earlier machine the same day, and the code before the stacked MiM unit also took 10.5 to
+11.1 s on this one), most of it the op-amp model at the corners and the noise bounds of 35 sets. It is
+over the 5 s budget. `make filter-bench` runs seven corners in 29 to 37 s on three
 ngspice processes, and `make filter-noise` five corners in 5 s on two.
