@@ -31,8 +31,13 @@ size:
 synthesis:
 	$(PYTHON) -m designsizer.cli synthesis
 
+# The filter bench, benches/filter_ideal_opamp.spice, from designs/filter/filter.toml.
+.PHONY: filter-bench-deck
+filter-bench-deck:
+	$(PYTHON) -m designsizer.cli filter-bench --write
+
 # The filter with ideal op-amps and unit legs at every corner: AC against the synthesis, vctrl for
-# 10 kHz, THD at 2 kHz and noise (benches/filter_ideal_opamp.spice is written by its generator).
+# 10 kHz, THD at 2 kHz and noise.
 .PHONY: filter-bench
 filter-bench:
 	$(PYTHON) -m designsizer.cli filter-bench ss_cold_rchigh ff_hot_rclow sf_hot fs_cold ss_hot_rchigh ff_cold_rclow

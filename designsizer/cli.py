@@ -61,6 +61,7 @@ def parser() -> argparse.ArgumentParser:
     sub.add_parser("synthesis", help="step 3 alone: the filter's realisation and unit level (designs/filter/filter.toml)")
     b = sub.add_parser("filter-bench", help="the filter with ideal op-amps: AC against the synthesis, vctrl for fc, THD, noise")
     b.add_argument("corners", nargs="*", help="corners besides tt")
+    b.add_argument("--write", action="store_true", help="write benches/filter_ideal_opamp.spice and stop")
     sub.add_parser("filter-noise", help="the unit leg's noise in ngspice at the noise corners, and the filter's noise with it")
     sub.add_parser("predict", help="the prediction check of the op-amp model against ngspice")
     sub.add_parser("opamp-doc", help="the op-amp's checks, then docs/opamp.md")
@@ -101,7 +102,7 @@ def dispatch(args: argparse.Namespace) -> int:
         return synthesis.main()
     if args.cmd == "filter-bench":
         from . import filterbench
-        return filterbench.main(list(args.corners))
+        return filterbench.main(list(args.corners) + (["--write"] if args.write else []))
     if args.cmd == "filter-noise":
         from . import filternoise
         return filternoise.main()

@@ -17,7 +17,7 @@ LEG = ROOT / "cells" / "ds_rmos_leg.spice"
 LEG_SUBCKT = "ds_rmos_leg"
 LEG_PORTS = ("a", "b", "vctrl", "vss")
 RUN_ROOT = ROOT / "build" / "filterbench"
-WRITE_COMMAND = "python3 -m designsizer.filterbench --write"
+WRITE_COMMAND = "make filter-bench-deck"
 GENERATOR = f"designsizer/filterbench.py ({WRITE_COMMAND})"
 SOURCE = synthesis.FILTER.relative_to(ROOT).as_posix()
 WORKERS = 3
@@ -690,7 +690,7 @@ def table(rows: list[Row]) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m designsizer.filterbench",
+    parser = argparse.ArgumentParser(prog="python3 -m designsizer.cli filter-bench",
                                      description="the filter with ideal op-amps: AC against the synthesis, the vctrl "
                                                  "for the cutoff, THD and noise, at tt and the corners named")
     parser.add_argument("corners", nargs="*", help="corners besides tt")
@@ -716,12 +716,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    from . import cli
-    try:
-        sys.exit(main())
-    except Exception as err:
-        # Run as a script, this module is __main__, so cli.stops_run does not know its own error.
-        if not (isinstance(err, FilterBenchError) or cli.stops_run(err)):
-            raise
-        print(f"filterbench: {cli.describe(err)}", file=sys.stderr)
-        sys.exit(cli.REFUSED)
+    sys.exit(main())

@@ -457,12 +457,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    from . import cli
-    try:
-        sys.exit(main())
-    except Exception as err:
-        # Run as a script, this module is __main__, so cli.stops_run does not know its own error.
-        if not (isinstance(err, FilterNoiseError) or cli.stops_run(err)):
-            raise
-        print(f"filternoise: {cli.describe(err)}", file=sys.stderr)
-        sys.exit(cli.REFUSED)
+    sys.exit(main())

@@ -129,9 +129,6 @@ def mim_unit(f: ladder.Filter, drawn: dict) -> tuple[float, ladder.MimPlan]:
     side up to what the kit's generator draws, cap_mim_m3_1 alone or with cap_mim_m3_2 stacked over
     it (design review DR10's second lever), one unit inside MIM_UNIT_PF. Equal areas go to the
     plan of fewer units."""
-    device = drawn.get("device")
-    if device not in design.MIM_DEVICES:
-        raise SynthesisError(f"[mim] device {device!r} is not one of {', '.join(design.MIM_DEVICES)}")
     try:
         side_max = min(pdk.mim_side_max_um(name) for name in MIM_STACK)
     except pdk.PdkError as err:

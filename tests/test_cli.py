@@ -346,3 +346,12 @@ def test_description_is_one_line():
 
 def test_sweep_inputs_of_the_committed_project_pass():
     cli.check_sweep_inputs()
+
+
+def test_filter_bench_write_goes_through_the_command_line(monkeypatch, capsys, tmp_path):
+    from designsizer import filterbench
+    out = tmp_path / "bench.spice"
+    monkeypatch.setattr(filterbench, "write_bench", lambda: out.write_text(filterbench.bench_text()) and filterbench.BENCH)
+    assert cli.main(["filter-bench", "--write"]) == 0
+    assert out.read_text() == filterbench.bench_text()
+    assert "wrote benches/filter_ideal_opamp.spice" in capsys.readouterr().out

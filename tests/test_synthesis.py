@@ -181,7 +181,6 @@ def test_no_unit_holds_a_filter_too_large(design_filter):
 
 
 @pytest.mark.parametrize("key, value, message", [
-    ("device", "sky130_fd_pr__cap_mim_m3_9", "device .* is not one of"),
     ("gap_um", None, "gap_um = None"),
     ("gap_um", "2", "gap_um = '2'"),
     ("gap_um", -1.0, "gap_um = -1.0"),

@@ -29,7 +29,8 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | `make bias-spread` | the reference sketch's current at every corner (benches/bias_spread.spice) into designs/filter/bias_spread.toml |
 | `make size` | step 2: the op-amp sized from the tables, its vcm from the headroom check and its equation model, into designs/filter/sizes.toml; then step 3 (below) |
 | `make synthesis` | step 3 alone: the 1 dB Chebyshev ladder's leapfrog graph, scaled and realised in whole unit legs, checked against scipy.signal.cheby1; the realisation of least capacitance at its own noise bound, its unit level R0 and MiM unit, into designs/filter/filter.toml (docs/synthesis.md) |
-| `make filter-bench` | the filter with ideal op-amps at every corner (benches/filter_ideal_opamp.spice, written by `python3 -m designsizer.filterbench --write`): AC against the synthesis, then kit legs in every unit with the vctrl for 10 kHz, THD at 2 kHz and noise |
+| `make filter-bench-deck` | benches/filter_ideal_opamp.spice from designs/filter/filter.toml |
+| `make filter-bench` | the filter with ideal op-amps at every corner (benches/filter_ideal_opamp.spice, written by `make filter-bench-deck`): AC against the synthesis, then kit legs in every unit with the vctrl for 10 kHz, THD at 2 kHz and noise |
 | `make filter-noise` | the unit leg's .noise at the five noise corners against 4kT/R, and the filter's noise with it |
 | `make predict` | the prediction check: the op-amp model's GBW, phase margins, noise and its device groups, idd and its mirrored branches, and node voltages against ngspice, for the chosen op-amp at every corner and the cases tests/cases/opamp_*.toml (it refuses to run without the cases at R_Z = 0 and 2/g_m2) |
 | `make linearity` | the op-amp's output CM ripple at 2f and CM excursion under a 0.6 Vpp swing, and the THD of an integrator of unit legs against a bench copy with an ideal CM average, at every corner; it fails a corner more than 1 dB from that reference or past the excursion allowance |

@@ -140,7 +140,7 @@ as that stack with the filter's layout, whose two contacts must not cross (the k
 
 ## The filter bench
 
-benches/filter_ideal_opamp.spice is written by `python3 -m designsizer.filterbench --write` from the
+benches/filter_ideal_opamp.spice is written by `make filter-bench-deck` from the
 record. Each op-amp is a pair of ideal VCVS of gain 1e6, every resistor is its units repeated (no
 multiplier), and the bench runs either with ideal resistors of R0 or with the kit's leg in every
 unit. Step 4 searches with it.
