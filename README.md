@@ -13,9 +13,11 @@ On a fresh machine, from a clone of this repository (as root, with PDK_ROOT nami
     bash .ci/setup && make         # the main job: every layout and netlist from source, then signoff run signoff/filter.toml
     bash .ci/setup && make test    # the tests
 
-`.ci/setup` installs the Debian packages and the Python packages of pyproject.toml, and checks that
-the tools the project needs are on PATH: Magic, Netgen, KLayout, ngspice, the sky130A kit under
-PDK_ROOT, and `signoff`, the project's sign-off tool. `signoff run signoff/filter.toml` prints a
+`.ci/setup` installs the Debian packages and the Python packages of pyproject.toml with its test
+group (pytest), and checks that the tools the project needs are on PATH: Magic, Netgen, KLayout,
+ngspice, the sky130A kit under PDK_ROOT, and `signoff`, the project's sign-off tool. A Python that
+refuses `pip install` (an externally managed one) stops the set-up with one line, and a virtual
+environment's python3 first on PATH avoids it. `signoff run signoff/filter.toml` prints a
 verdict as its last line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending, which CI prints: it is not a sign-off.
 

@@ -68,6 +68,7 @@ step 4 and are not in this table yet.
 | DR25 | The CM return ratio starts negative at the top of the vcm band and at low supply | both loops and a CM step at every corner at vcm +-30 mV and vdd 1.62 and 1.98 V (`make cm-loop`, gated in `make test`); a negative return ratio reported as a right-half-plane open-loop pole and judged by the step | partly done. The tail cascode M3 went to L 2 um at gm/ID 16 with its body at its source, after the return ratio had started negative at tt with L 1 um. It is now positive at both ends of the vcm band at every corner, and at vdd 1.98 V. At vdd 1.62 V it starts negative at tt, ss_cold_rchigh, sf_hot, fs_cold and ff_cold_rclow, where the sense pairs' tails leave saturation, and the CM step settles in 5.0 to 8.4 us at each of them (docs/opamp.md, `make opamp-doc`, 2026-12-24). The case is listed. The specification's corners are at 1.8 V. |
 | DR26 | Large averaging resistors put a pole in the CM loop | PM_cm at every corner, at the band ends and the supply crossings with the network in place; the network's zero and pole in the model | done for the op-amp. A 0.52 pF MiM across each 5 MOhm part gives a zero at 61 kHz and a pole at 25 kHz with the sense gates. PM_cm is 64.5 to 71.0 degrees at the seven corners in `make predict` (the model within 1 %) and at least 60.3 degrees over the vcm band and the supply (`make cm-loop`, 2026-12-24). |
 | DR27 | The phase-lead resistor costs 8 to 17 degrees of differential margin | the prediction load with the lead resistor, C_F 13 pF and 2 pF at the virtual ground besides M1's gate; R_Z at 1.3/g_m2 | done for the op-amp, owed on the extracted filter. PM_diff is 65.0 to 75.8 degrees at the seven corners in `make predict` (the model within 1 %), and 64.6 to 77.4 degrees over the vcm band and the supply in `make cm-loop` (2026-12-24). |
+| DR31 | A failed set-up skips every test, and CI passes | .ci/run runs the README's test command as one command (`bash -c 'bash .ci/setup && make test'`), so that either part's failure ends CI. tests/test_ci.py runs .ci/run's own lines up to its main job in a copy of the set-up files, with fake make, apt-get and python3 first on PATH | done. With a set-up that exits 1, and with .ci/setup whose pip refuses the install (externally-managed-environment), the test step exits non-zero and make test does not run. A set-up and make test that pass give exit 0, and a make test that fails gives a non-zero exit. The same lines with the bare && list go on past a failed set-up and exit 0, as the review found. .ci/setup ends a refused pip in one line on stderr, and pytest is in the test group of pyproject.toml, no longer a run-time dependency (`python3 -m pytest -q tests/test_ci.py`, 10 passed, 2026-12-24). A copy of .ci/run with the machine's Debian python3 3.13, which refuses pip install, exited 1 before make test (2026-12-24). |
 
 ## Second review of the plan
 
