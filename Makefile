@@ -96,7 +96,7 @@ mim: extract
 
 # The second review's shortest simulations: docs/study_second_review.md (schematic-level legs).
 study:
-	$(PYTHON) -m designsizer.study
+	$(PYTHON) -m designsizer.studies.study
 
 # The loaded integrator's phase error at 8, 10 and 12 kHz at every corner, with and without the lead.
 .PHONY: phase

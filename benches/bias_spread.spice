@@ -1,6 +1,6 @@
 * bias_spread: a resistor-set reference sketch (PMOS mirror over an NMOS pair of ratio 4, weak
 * inversion, res_xhigh_po in the source of the wide device) at corner @corner@.
-* A template: designsizer/bias.py (make bias-spread) fills the @-marked fields.
+* A template: designsizer/opamp/bias.py (make bias-spread) fills the @-marked fields.
 * iref.txt (one wrdata pair): the mirrored output current.
 @corner_header@
 

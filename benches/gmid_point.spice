@@ -1,5 +1,5 @@
 * gmid_point: one @device@ (@polarity@) at corner @corner@, sized and biased from the gm/ID tables.
-* A template: designsizer/gmidreport.py fills the @-marked fields for the second-simulation check.
+* A template: designsizer/kit/gmidreport.py fills the @-marked fields for the second-simulation check.
 * point.txt (wrdata pairs): id gm gds at the operating point, as magnitudes.
 @corner_header@
 

@@ -1,5 +1,5 @@
 * gmid_sweep: gm/ID sweep of @device@ at corner @corner@, one @w_um@ um finger a length, all drains at vd.
-* A template: designsizer/gmid.py (make tables) fills the @-marked fields and writes one deck a device,
+* A template: designsizer/kit/gmid.py (make tables) fills the @-marked fields and writes one deck a device,
 * finger width and corner into build/tables/DEVICE__wWIDTH__CORNER/.
 * Source at 0; gate, drain and body sources carry the polarity (@polarity@), so a pfet sees negative vg and vd.
 * dc_K.txt: vg then @dc_count@ operating-point values a row, one row a grid vgs, for block K (one vds, vsb).

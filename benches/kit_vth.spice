@@ -1,5 +1,5 @@
 * kit_vth: extrapolated threshold of one @device@ (@polarity@) at corner @corner@, W @w_um@ um, L @l_um@ um, supply @supply_v@ V.
-* A template: designsizer/gmidreport.py fills the @-marked fields for the kit threshold comparison.
+* A template: designsizer/kit/gmidreport.py fills the @-marked fields for the kit threshold comparison.
 * Source and body at 0; supply and gate sources carry the polarity, so a pfet sees negative vg and vd.
 * sweep.txt (wrdata pairs): |VGS| at the device gate and |ID|, one row a gate step.
 @corner_header@

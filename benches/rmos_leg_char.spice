@@ -1,5 +1,5 @@
 * rmos_leg_char: DC and AC bench of one tuning leg ds_rmos_leg (ports a b vctrl vss).
-* A template: designsizer/legchar.py (make characterise) fills the @-marked fields from designs/filter/design.toml
+* A template: designsizer/filter/legchar.py (make characterise) fills the @-marked fields from designs/filter/design.toml
 * and writes one deck a corner into build/char/rmos_leg/CORNER/.
 * a at vcm + dv/2, b at vcm - dv/2, vss at 0; vctrl swept over @vctrl_count@ fixed points.
 * R_leg = dv / I(a); poly part (v(a) - v(xleg.n1)) / I(a); MOS part (v(xleg.n1) - v(b)) / I(a).

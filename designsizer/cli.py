@@ -40,7 +40,7 @@ def describe(err: BaseException) -> str:
 def check_sweep_inputs() -> None:
     """gmid.main deletes the committed tables before its sweep, so ngspice, the bench and the kit's
     files at every corner are checked first."""
-    from . import gmid, spice
+    from .kit import gmid, spice
     if shutil.which("ngspice") is None:
         raise spice.SpiceError("ngspice is not on PATH")
     device = next(iter(gmid.DEVICES))
@@ -85,42 +85,43 @@ def parser() -> argparse.ArgumentParser:
 
 def dispatch(args: argparse.Namespace) -> int:
     if args.cmd == "tables":
-        from . import gmid
+        from .kit import gmid
         check_sweep_inputs()
         return gmid.main()
     if args.cmd == "gmid-report":
-        from . import gmidreport
+        from .kit import gmidreport
         return gmidreport.main()
     if args.cmd == "bias-spread":
-        from . import bias
+        from .opamp import bias
         return bias.main()
     if args.cmd == "size":
-        from . import opamp, synthesis
+        from .opamp import opamp
+        from .filter import synthesis
         return opamp.main() or synthesis.main()
     if args.cmd == "synthesis":
-        from . import synthesis
+        from .filter import synthesis
         return synthesis.main()
     if args.cmd == "filter-bench":
-        from . import filterbench
+        from .filter import filterbench
         return filterbench.main(list(args.corners) + (["--write"] if args.write else []))
     if args.cmd == "filter-noise":
-        from . import filternoise
+        from .filter import filternoise
         return filternoise.main()
     if args.cmd == "predict":
-        from . import predict
+        from .opamp import predict
         return predict.main()
     if args.cmd == "opamp-doc":
-        from . import opampdoc
+        from .opamp import opampdoc
         return opampdoc.main()
     if args.cmd == "linearity":
-        from . import linearity
+        from .opamp import linearity
         options = []
         for flag, value in (("--netlist", args.netlist), ("--vcm", args.vcm)):
             if value is not None:
                 options += [flag, value]
         return linearity.main(options)
     if args.cmd == "netlists":
-        from . import schematic
+        from .filter import schematic
         for p in schematic.write_all(Path(args.out)):
             print(f"wrote {p}")
     elif args.cmd == "layout":
@@ -132,19 +133,19 @@ def dispatch(args: argparse.Namespace) -> int:
         for cell in cells.CELLS:
             print(f"wrote {view.png(ROOT / 'build' / 'gds' / f'{cell}.gds', Path(args.out) / f'{cell}.png')}")
     elif args.cmd == "characterise":
-        from . import legchar
+        from .filter import legchar
         return legchar.main(Path(args.netlist), Path(args.docs))
     elif args.cmd == "mim":
-        from . import mimchar
+        from .filter import mimchar
         return mimchar.main()
     elif args.cmd == "phase":
-        from . import phase
+        from .opamp import phase
         return phase.main()
     elif args.cmd == "cm-loop":
-        from . import cmloop
+        from .opamp import cmloop
         return cmloop.main()
     elif args.cmd == "pole-fit":
-        from . import polefit
+        from .opamp import polefit
         return polefit.main([])
     return 0
 

@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from designsizer import bias, gmid, opamp, spice
+from designsizer.kit import gmid, spice
+from designsizer.opamp import bias, opamp
 
 CURRENTS = {"tt": 1.682e-6, "ss_cold_rchigh": 1.16e-6, "ff_hot_rclow": 2.37e-6}
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from designsizer import ROOT, cli
+from designsizer import cli, ROOT
 
 COPIED = ("designsizer", "designs", "signoff", "benches", "cells", "tests/cases", "Makefile")
 PLAIN_PATH = "/usr/bin:/bin"   # no ngspice, magic or klayout
@@ -201,7 +201,7 @@ def test_truncated_table_with_its_hash_recorded_refuses_predict(tree):
 # gmid.size once took a table that could not be loaded for a width that does not fit, and step 2 drew M3
 # at 26 x 4 um in place of 10 x 10 um.
 def test_truncated_table_stops_sizing(tree):
-    from designsizer import gmid
+    from designsizer.kit import gmid
     device, args = "sky130_fd_pr__pfet_01v8", ("tt", 2.0, 16.0, 10e-6, 0.3)
     assert gmid.size(device, *args, folder=tree / "tables").finger_w_um == 10.0
     truncate(tree, FIRST_TABLE, record=True)
@@ -274,13 +274,13 @@ def test_make_target_shows_the_one_line(tree):
 # IN-PROCESS CASES
 
 def test_check_that_ran_and_failed_stays_exit_1(monkeypatch):
-    from designsizer import predict
+    from designsizer.opamp import predict
     monkeypatch.setattr(predict, "main", lambda: 1)
     assert cli.main(["predict"]) == 1
 
 
 def test_error_of_a_check_run_refuses_past_its_handler(monkeypatch, capsys):
-    from designsizer import predict
+    from designsizer.opamp import predict
 
     def broken(*args, **kwargs):
         raise predict.PredictError("result file build/predict/x.txt: unparsed line 'nan?'")
@@ -296,7 +296,7 @@ def test_error_of_a_check_run_refuses_past_its_handler(monkeypatch, capsys):
 @pytest.mark.parametrize("error", [KeyError("vdd"), ZeroDivisionError("float division by zero"),
                                    ModuleNotFoundError("No module named 'nopackage'", name="nopackage")])
 def test_real_bug_still_raises(monkeypatch, error):
-    from designsizer import opamp
+    from designsizer.opamp import opamp
 
     def broken():
         raise error
@@ -336,7 +336,7 @@ def test_which_errors_refuse(error, expected):
 
 
 def test_description_is_one_line():
-    from designsizer import spice
+    from designsizer.kit import spice
     assert cli.describe(spice.SpiceError("ngspice printed an error:\n  Error: no such vector\n")) == \
         "ngspice printed an error: Error: no such vector"
     assert cli.describe(NotADirectoryError(20, "Not a directory", "out/cells")) == "out/cells: Not a directory"
@@ -349,7 +349,7 @@ def test_sweep_inputs_of_the_committed_project_pass():
 
 
 def test_filter_bench_write_goes_through_the_command_line(monkeypatch, capsys, tmp_path):
-    from designsizer import filterbench
+    from designsizer.filter import filterbench
     out = tmp_path / "bench.spice"
     monkeypatch.setattr(filterbench, "write_bench", lambda: out.write_text(filterbench.bench_text()) and filterbench.BENCH)
     assert cli.main(["filter-bench", "--write"]) == 0

@@ -5,7 +5,8 @@ import shutil
 import numpy as np
 import pytest
 
-from designsizer import cmloop, design, opamp, predict, spice
+from designsizer.kit import design, pdk, spice
+from designsizer.opamp import cmloop, opamp, predict
 
 F_HZ = np.logspace(0, 9, 9 * 200 + 1)
 P1_HZ, P2_HZ, FC_HZ = 1e3, 1e5, 1e5
@@ -333,7 +334,7 @@ def real(every):
 
 def test_every_point_passes(every):
     _, points = every
-    assert len(points) == len(opamp.corner_list()) * len(cmloop.CONDITIONS)
+    assert len(points) == len(pdk.corner_list()) * len(cmloop.CONDITIONS)
     assert [(p.corner, p.condition.name, cmloop.failures(p)) for p in points if cmloop.failures(p)] == []
 
 
@@ -364,7 +365,7 @@ def test_step_at_half_the_time_step_agrees(real):
     root, points = real
     p = points[0]
     c, sizes, spread = opamp.choices(design.load()), opamp.read_sizes(), opamp.read_spread()
-    fine = cmloop.decks(c, sizes, spread, opamp.corner_by_name("tt"), p.condition, root / "ds_fd_opamp.spice",
+    fine = cmloop.decks(c, sizes, spread, pdk.corner_by_name("tt"), p.condition, root / "ds_fd_opamp.spice",
                         root / "ds_fd_opamp_cmbreak.spice", cmloop.TIME_STEP_S / 2)["step"]
     spice.run(fine, root / "fine", "step")
     s = cmloop.settling(*cmloop.read_step(root / "fine" / "step.txt"))

@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from designsizer import design
+from designsizer.kit import design
 
 GOOD = design.load()
 
@@ -171,7 +171,7 @@ def test_misspelled_section_fails(tmp_path):
 
 
 def test_known_keys_are_the_ones_that_opamp_reads():
-    from designsizer import opamp
+    from designsizer.opamp import opamp
 
     assert design.OPAMP_ROLES == opamp.ROLES
     assert design.OPAMP_LOAD_KEYS == opamp.LOAD_KEYS and design.SENSE_NETWORK_KEYS == opamp.SENSE_KEYS

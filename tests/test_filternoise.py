@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from designsizer import design, filternoise, graphnoise, legchar, opamp, pdk, spice, synthesis
+from designsizer.kit import design, pdk, spice, tuning
+from designsizer.opamp import opamp
+from designsizer.filter import filternoise, graphnoise, synthesis
 
 N = filternoise
 G = graphnoise
@@ -234,7 +236,7 @@ def test_read_vctrl_finds_the_small_signal_crossing(tmp_path):
     assert N.read_vctrl(forward, reverse, 1e6) == pytest.approx(1.2, abs=1e-6)
     assert N.read_vctrl(forward, reverse, 2e6) == pytest.approx(1.2 - math.log(2) / 8, abs=1e-6)
     rows = np.array(spice.read_table(forward, 2))
-    alone = legchar.crossing_v(list(rows[:, 0]), list(rows[:, 1]), 1e6)
+    alone = tuning.crossing_v(list(rows[:, 0]), list(rows[:, 1]), 1e6)
     assert alone == pytest.approx(1.2 - math.log(1.01) / 8, abs=1e-6)
 
 
@@ -293,7 +295,7 @@ def test_leg_devices_refuses_a_bad_netlist(edit, message):
 
 
 def test_noise_deck_marks_all_filled():
-    text = N.noise_deck(opamp.corner_by_name("tt"), 1.2345, 0.375, 0.01)
+    text = N.noise_deck(pdk.corner_by_name("tt"), 1.2345, 0.375, 0.01)
     assert "@" not in text
     assert "Xpoly pa pb 0 sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=27" in text
     assert "noise v(out) Va dec 20 100 10000 1" in text
@@ -374,7 +376,7 @@ def test_assess_refuses_legs_that_do_not_match_the_corners():
 def tt_leg(tmp_path_factory):
     """The leg at tt's own unit resistance, which is R0 at nominal MiM."""
     root = tmp_path_factory.mktemp("filternoise")
-    target = FILTER.r0_ohm / G.cap_factor(opamp.corner_by_name("tt"), design.load()["mim"])
+    target = FILTER.r0_ohm / G.cap_factor(pdk.corner_by_name("tt"), design.load()["mim"])
     return N.measure_legs({"tt": target}, root, 1)["tt"]
 
 

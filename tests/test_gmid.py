@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from designsizer import gmid
+from designsizer.kit import gmid
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"

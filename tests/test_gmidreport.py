@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from designsizer import gmid, gmidreport, spice
+from designsizer.kit import gmid, gmidreport, spice
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"

@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from designsizer import design, filterbench, graphnoise, opamp, pdk, synthesis
+from designsizer.kit import design, pdk
+from designsizer.opamp import opamp
+from designsizer.filter import filterbench, graphnoise, synthesis
 
 G = graphnoise
 FILTER = synthesis.read_filter()

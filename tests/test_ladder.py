@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from designsizer import ladder
+from designsizer.filter import ladder
 
 L = ladder
 

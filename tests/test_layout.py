@@ -3,7 +3,7 @@ import copy
 import klayout.db as db
 import pytest
 
-from designsizer import design
+from designsizer.kit import design
 from designsizer.layout import cells, magic, place
 
 DATA = design.load()

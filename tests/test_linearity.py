@@ -5,7 +5,8 @@ import re
 import numpy as np
 import pytest
 
-from designsizer import design, linearity, opamp, schematic, spice
+from designsizer.kit import design, pdk, spice
+from designsizer.opamp import linearity, opamp, schematic
 
 L = linearity
 VCM_V = 0.375
@@ -388,7 +389,7 @@ def tt(every):
 
 def test_every_corner_passes(every):
     rows, _ = every
-    assert [r.corner for r in rows] == [c.name for c in opamp.corner_list()]
+    assert [r.corner for r in rows] == [c.name for c in pdk.corner_list()]
     assert [(r.corner, r.failed) for r in rows if r.failed] == []
 
 

@@ -1,25 +1,11 @@
 import pytest
 
-from designsizer import design, mimchar, pdk
+from designsizer.kit import design, pdk
+from designsizer.filter import mimchar
 
 MIM = design.load()["mim"]
 ARR = design.load()["mim_array"]
 TT = pdk.all_corners()[0][0]
-
-
-def test_hand_value_of_one_unit():
-    # 2.0 fF/um2 x 30.15 um x 30.15 um = 1.818 pF
-    assert mimchar.hand_unit_pf(30, 30) == pytest.approx(1.81804, rel=1e-4)
-    assert mimchar.hand_unit_pf(30, 30, "high") > mimchar.hand_unit_pf(30, 30) > mimchar.hand_unit_pf(30, 30, "low")
-
-
-def test_unknown_cap_level_or_size_fails():
-    for cap in ("mid", None, ["nom"]):
-        with pytest.raises(mimchar.MimError, match="cap level"):
-            mimchar.hand_unit_pf(30, 30, cap)
-    for w_um in (0, -1.0, float("nan"), "30", True):
-        with pytest.raises(mimchar.MimError, match="unit w"):
-            mimchar.hand_unit_pf(w_um, 30)
 
 
 def test_check_limits():
@@ -65,8 +51,8 @@ def test_table_at_three_corners(tmp_path, capsys):
 
 
 def test_table_fails_on_a_check_or_a_run(tmp_path, capsys, monkeypatch):
-    hand = mimchar.hand_unit_pf
-    monkeypatch.setattr(mimchar, "hand_unit_pf", lambda w_um, l_um, cap: 2 * hand(w_um, l_um, cap))
+    hand = pdk.hand_mim_pf
+    monkeypatch.setattr(pdk, "hand_mim_pf", lambda w_um, l_um, cap: 2 * hand(w_um, l_um, cap))
     assert mimchar.main(tmp_path) == 1
     captured = capsys.readouterr()
     assert "FAIL |" in captured.out and "off the hand value" in captured.err
@@ -76,7 +62,7 @@ def test_table_fails_on_a_check_or_a_run(tmp_path, capsys, monkeypatch):
 
 
 def test_extracted_unit_and_array_against_hand(tmp_path):
-    unit_hand = mimchar.hand_unit_pf(MIM["unit_w_um"], MIM["unit_l_um"])
+    unit_hand = pdk.hand_mim_pf(MIM["unit_w_um"], MIM["unit_l_um"])
     unit = mimchar.measure_pf("ds_mim_unit", ["top", "bot"], mimchar.extracted("ds_mim_unit"), TT,
                               tmp_path / "unit")
     mimchar.check(unit, unit_hand)

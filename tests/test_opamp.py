@@ -6,7 +6,8 @@ import re
 import numpy as np
 import pytest
 
-from designsizer import design, gmid, opamp
+from designsizer.kit import design, gmid
+from designsizer.opamp import opamp
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"

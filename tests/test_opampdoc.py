@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from designsizer import opampdoc
+from designsizer.opamp import opampdoc
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,6 @@
 import pytest
 
-from designsizer import pdk
+from designsizer.kit import pdk
 
 CORNER = 'kit = "sky130"\n[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
 OWN = '[[corner]]\nname = "own"\nprocess = "ff"\nvdd = 1.8\ntemp = 85\n'
@@ -325,3 +325,18 @@ def test_mim_side_refuses_a_missing_or_garbled_generator(fake_kit, text, message
         _magic_tcl(fake_kit, text)
     with pytest.raises(pdk.PdkError, match=message):
         pdk.mim_side_max_um("sky130_fd_pr__cap_mim_m3_1")
+
+
+def test_hand_value_of_one_unit():
+    # 2.0 fF/um2 x 30.15 um x 30.15 um = 1.818 pF
+    assert pdk.hand_mim_pf(30, 30) == pytest.approx(1.81804, rel=1e-4)
+    assert pdk.hand_mim_pf(30, 30, "high") > pdk.hand_mim_pf(30, 30) > pdk.hand_mim_pf(30, 30, "low")
+
+
+def test_unknown_cap_level_or_size_fails():
+    for cap in ("mid", None, ["nom"]):
+        with pytest.raises(pdk.PdkError, match="cap level"):
+            pdk.hand_mim_pf(30, 30, cap)
+    for w_um in (0, -1.0, float("nan"), "30", True):
+        with pytest.raises(pdk.PdkError, match="unit w"):
+            pdk.hand_mim_pf(w_um, 30)

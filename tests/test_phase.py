@@ -6,7 +6,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from designsizer import design, opamp, phase
+from designsizer.kit import design, pdk
+from designsizer.opamp import opamp, phase
 
 LOAD = opamp.Load(c_f_pf=13.0, lead_ns=220.0, r_f_kohm=1000.0, r_in_kohm=1000.0, r_out_kohm=500.0,
                   c_in_pf=2.0, c_out_pf=3.0)
@@ -84,7 +85,7 @@ def result(tmp_path_factory):
 
 def test_every_corner_passes(result):
     _, found = result
-    assert [r.corner for r in found.rows] == [c.name for c in opamp.corner_list()]
+    assert [r.corner for r in found.rows] == [c.name for c in pdk.corner_list()]
     assert phase.failures(found) == []
 
 
@@ -296,7 +297,7 @@ def test_table_names_the_worst_corner():
 
 def test_decks_fill_and_differ_only_where_they_should(tmp_path):
     load = LOAD
-    corner = opamp.corner_by_name("tt")
+    corner = pdk.corner_by_name("tt")
     nodes = {"o1": 0.65, "tail": 1.2, "t0": 1.5, "x": 0.3, "cmv": 0.65, "vcb": 1.0, "ts": 1.1}
     real = phase.deck(corner, "no_lead", tmp_path / "n.spice", load, 0.375, 2e-6, nodes)
     lead = phase.deck(corner, "lead", tmp_path / "n.spice", load, 0.375, 2e-6, nodes)

@@ -5,7 +5,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from designsizer import polefit, predict, spice
+from designsizer.kit import spice
+from designsizer.opamp import polefit, predict
 
 TWO_PI = 2 * math.pi
 F_HZ = np.logspace(0, 9, 361)                     # the loop bench's grid, 40 a decade

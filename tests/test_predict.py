@@ -4,7 +4,8 @@ import os
 import numpy as np
 import pytest
 
-from designsizer import design, opamp, predict, schematic, spice
+from designsizer.kit import design, pdk, spice
+from designsizer.opamp import opamp, predict, schematic
 
 PREDICTED = {"gbw_hz": 8e5, "pm_diff_deg": 75.0, "pm_cm_deg": 69.0, "noise_uvrms": 5.2, "idd_ua": 32.0}
 NODES = {"o1": 0.65, "tail": 1.2, "t0": 1.5, "x": 0.3, "cmv": 0.65, "vcb": 1.0, "ts": 1.1}
@@ -555,7 +556,7 @@ def test_doubled_tail_raises_the_supply_current(tmp_path, corner):
         run_dir.mkdir()
         path = run_dir / "ds_fd_opamp.spice"
         path.write_text(netlist)
-        common = predict.common(chosen, sizes, opamp.corner_by_name(corner), name, path, spread, nodes)
+        common = predict.common(chosen, sizes, pdk.corner_by_name(corner), name, path, spread, nodes)
         spice.run(predict.noise_deck(common), run_dir, "noise")
         idd[name] = spice.read_table(run_dir / "op.txt", 6)[0][1] * 1e6
     tail_ua = chosen.tail_ua * spread[corner]

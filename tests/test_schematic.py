@@ -2,7 +2,10 @@
 
 import copy
 
-from designsizer import ROOT, design, schematic
+from designsizer import ROOT
+from designsizer.kit import design
+from designsizer.opamp import schematic as opamp_schematic
+from designsizer.filter import schematic
 
 DATA = design.load()
 
@@ -35,9 +38,9 @@ def test_array_counts_active_and_dummy_units():
 
 
 def test_opamp_senses_a_linear_average():
-    from designsizer import opamp
+    from designsizer.opamp import opamp
     sizes = opamp.read_sizes()
-    lines = schematic.fd_opamp(sizes).splitlines()
+    lines = opamp_schematic.fd_opamp(sizes).splitlines()
     words = {line.split()[0]: line.split() for line in lines if line.startswith("X")}
     # no sense gate sees an output; each output reaches cms through a poly part with a MiM across it
     assert words["XM22"][2] == words["XM23"][2] == "cms"

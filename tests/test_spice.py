@@ -1,6 +1,6 @@
 import pytest
 
-from designsizer import spice
+from designsizer.kit import spice
 
 CIRCUIT = "* designsizer test deck\nv1 a 0 dc 1\nr1 a 0 1k\n"
 
@@ -70,7 +70,7 @@ def test_missing_empty_or_garbled_table_fails(tmp_path):
 
 def test_fingers_are_binned_by_their_own_width(tmp_path):
     """nfet_01v8 W 5 um in three fingers carries what three single fingers of 5/3 um do."""
-    from designsizer import pdk
+    from designsizer.kit import pdk
     corner = pdk.Corner("tt", "tt", 1.8, 27.0)
     deck = (f"* three fingers against three devices\n{pdk.corner_header(corner)}"
             "Vg g 0 0.9\nVd d 0 0.9\nVs d1 0 0.9\n"

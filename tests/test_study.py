@@ -4,7 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from designsizer import design, schematic, spice, study
+from designsizer.kit import design, spice
+from designsizer.filter import schematic
+from designsizer.studies import study
 
 P, N = 8, 2048  # periods and samples of a coherent window
 

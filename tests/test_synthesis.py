@@ -3,7 +3,9 @@ import math
 
 import pytest
 
-from designsizer import design, ladder, opamp, synthesis
+from designsizer.kit import design
+from designsizer.opamp import opamp
+from designsizer.filter import ladder, synthesis
 
 S = synthesis
 DATA = design.load()
@@ -122,7 +124,7 @@ def test_chosen_candidate_holds_the_limit_at_every_corner(synthesised):
 def test_noise_of_the_chosen_filter_against_the_hand_form(synthesised):
     """The graph's unit noise with op-amps left out against filterbench's closed form at tt."""
     import numpy as np
-    from designsizer import filterbench, graphnoise
+    from designsizer.filter import filterbench, graphnoise
     x = synthesised
     tt = x.corners["tt"]
     f_hz = tt.f_hz

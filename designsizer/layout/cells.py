@@ -6,7 +6,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import ROOT
-from .. import design as design_mod
+from ..kit import design as design_mod
 from . import magic, place
 
 BUILD = ROOT / "build"

@@ -6,7 +6,8 @@ import os
 import subprocess
 from pathlib import Path
 
-from .. import ROOT, pdk
+from .. import ROOT
+from ..kit import pdk
 
 DEVICES_TCL = ROOT / "layout" / "devices.tcl"
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from .. import pdk
+from ..kit import pdk
 
 
 def png(gds: Path, out: Path, width_px: int = 900, height_px: int = 700) -> Path:

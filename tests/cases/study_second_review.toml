@@ -1,4 +1,4 @@
-# Inputs of the second-review study (designsizer/study.py, python3 -m designsizer.study).
+# Inputs of the second-review study (designsizer/studies/study.py, python3 -m designsizer.studies.study).
 # Fixed counts only: points, periods and samples, never seconds. The base leg is [leg] of
 # designs/filter/design.toml; each [[variant]] overrides some of its fields.
 

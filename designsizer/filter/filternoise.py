@@ -9,7 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, graphnoise, ladder, legchar, linearity, opamp, pdk, spice, synthesis
+from .. import ROOT
+from ..kit import design, pdk, spice, tuning
+from ..opamp import linearity, opamp
+from . import graphnoise, ladder, synthesis
 
 BENCH = ROOT / "benches" / "leg_noise.spice"
 LEG = linearity.LEG
@@ -231,8 +234,8 @@ def read_vctrl(forward: Path, reverse: Path, target_ohm: float) -> float:
     if count - first < 2:
         raise FilterNoiseError(f"{forward}: the leg does not conduct both ways up to {high:g} V")
     try:
-        found = legchar.crossing_v(list(tables[0][first:, 0]), list(1 / g[first:]), target_ohm)
-    except legchar.LegCharError as err:
+        found = tuning.crossing_v(list(tables[0][first:, 0]), list(1 / g[first:]), target_ohm)
+    except tuning.LegCharError as err:
         raise FilterNoiseError(f"{forward}: {err}") from None
     if found is None:
         raise FilterNoiseError(f"{forward}: no vctrl in {low:g} to {high:g} V sets the leg to {target_ohm / 1e3:g} kOhm "
@@ -294,10 +297,10 @@ def measure_legs(targets_ohm: dict[str, float], run_root: Path = RUN_ROOT, worke
     c = opamp.choices(data)
     vcm_v = opamp.read_sizes(c=c).vcm_v
     try:
-        dv_v = legchar.settings(data).dv_v
-    except legchar.LegCharError as err:
+        dv_v = tuning.settings(data).dv_v
+    except tuning.LegCharError as err:
         raise FilterNoiseError(str(err)) from None
-    corners = {n: opamp.corner_by_name(n) for n in names}
+    corners = {n: pdk.corner_by_name(n) for n in names}
     folders = {n: {b: Path(run_root) / n / b for b in ("leg_forward", "leg_reverse", "leg_noise")} for n in names}
     for n in names:
         for folder in folders[n].values():

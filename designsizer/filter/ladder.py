@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, pdk
+from .. import ROOT
+from ..kit import design, pdk
 
 ORDERS = (3, 7)                # the prototypes this module computes
 RIPPLE_DB = (0.1, 3.0)
@@ -385,12 +386,11 @@ class MimPlan:
 
 def mim_plan(f: Filter, unit_w_um: float, unit_l_um: float, cap: str = "nom", plates: int = 1) -> MimPlan:
     """Each capacitor as whole MiM units plus at most one fractional unit, from the kit's hand value
-    of one device (mimchar.hand_unit_pf) times the devices stacked in a unit: 1 for cap_mim_m3_1
+    of one device (pdk.hand_mim_pf) times the devices stacked in a unit: 1 for cap_mim_m3_1
     alone, 2 for cap_mim_m3_2 stacked over it, whose model gives the same value at every corner."""
-    from . import mimchar
     if plates not in (1, 2):
         raise LadderError(f"a MiM unit stacks 1 or 2 devices, not {plates!r}")
-    unit_pf = plates * mimchar.hand_unit_pf(unit_w_um, unit_l_um, cap)
+    unit_pf = plates * pdk.hand_mim_pf(unit_w_um, unit_l_um, cap)
     whole, fraction = [], []
     for c in f.capacitors_f:
         pf = c * 1e12

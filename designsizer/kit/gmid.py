@@ -15,13 +15,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, pdk, spice
+from .. import ROOT
+from . import pdk, spice
 
 BENCH = ROOT / "benches" / "gmid_sweep.spice"
 TABLES = ROOT / "tables"
 RUN_ROOT = ROOT / "build" / "tables"
 SWEEP_RECORD = TABLES / "sweep.toml"
-GENERATOR = "designsizer/gmid.py (make tables)"
+GENERATOR = "designsizer/kit/gmid.py (make tables)"
 
 # kit name: (polarity, least drawn L in um)
 DEVICES = {

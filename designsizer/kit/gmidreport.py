@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, gmid, pdk, spice
+from .. import ROOT
+from . import gmid, pdk, spice
 
 POINT_BENCH = ROOT / "benches" / "gmid_point.spice"
 RUN_ROOT = ROOT / "build" / "gmid_check"
@@ -595,7 +596,7 @@ def document(checks: list[Comparison], accuracy: list[dict], corners: list[tuple
         "",
         "Step 1 of the flow sweeps every MOS device that the designs use, at every corner and at each finger "
         "width that they draw, and stores one table a device, width and corner in tables/. Every later sizing "
-        "step reads them through designsizer/gmid.py. This note was written by `make gmid-report` on "
+        "step reads them through designsizer/kit/gmid.py. This note was written by `make gmid-report` on "
         f"{stamp}, from the tables that `make tables` made on {record['date']}, after the verdict of its checks.",
         "",
         *verdict,

@@ -4,12 +4,9 @@ import math
 import sys
 from pathlib import Path
 
-from . import ROOT, design, pdk, spice
+from .. import ROOT
+from ..kit import design, pdk, spice
 
-# Hand value of one cap_mim_m3_1 unit, from the kit model's equation (models_capacitors.spice):
-# C = ca * (w + dw) * (l + dw).
-CA_FF_UM2 = {"nom": 2.0, "high": 2.23, "low": 1.78}   # sw_cap_mim_ca of the kit's parameter files
-DW_UM = {"nom": 0.15, "high": 0.245, "low": 0.055}    # sw_cap_mim_dw
 # The extracted cell also holds Magic's met3-to-met4 plate capacitance and the wiring, so a run reads
 # a few percent above the device alone. The tolerance catches a lost unit or a factor of 2, not that.
 TOLERANCE = 0.10
@@ -22,16 +19,7 @@ class MimError(RuntimeError):
     """A capacitance that could not be measured or that is off its hand value."""
 
 
-# HAND VALUE AND CHECK
-
-def hand_unit_pf(w_um: float, l_um: float, cap: str = "nom") -> float:
-    if not isinstance(cap, str) or cap not in CA_FF_UM2:
-        raise MimError(f"cap level {cap!r} is not one of {sorted(CA_FF_UM2)}")
-    for what, value in (("w", w_um), ("l", l_um)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-            raise MimError(f"unit {what} = {value!r} um is not a positive number")
-    return CA_FF_UM2[cap] * (w_um + DW_UM[cap]) * (l_um + DW_UM[cap]) * 1e-3
-
+# CHECK
 
 def check(measured_pf: float, hand_pf: float, tolerance: float = TOLERANCE) -> float:
     """Relative error of the run against the hand value; fails outside the tolerance."""
@@ -48,7 +36,7 @@ def check(measured_pf: float, hand_pf: float, tolerance: float = TOLERANCE) -> f
 def deck(cell: str, ports: list[str], netlist: Path, corner: pdk.Corner) -> str:
     """1 V AC on top, every other port at 0 V; C = |I| / (2 pi f)."""
     connections = " ".join("t" if p == "top" else "0" for p in ports)
-    return (f"* designsizer/mimchar.py: top-to-rest capacitance of {cell} at {corner.name}\n"
+    return (f"* designsizer/filter/mimchar.py: top-to-rest capacitance of {cell} at {corner.name}\n"
             + pdk.corner_header(corner)
             + f".include {Path(netlist).resolve()}\n"
             + f"xdut {connections} {cell}\n"
@@ -110,7 +98,7 @@ def main(run_root: Path = RUN_ROOT) -> int:
     rows = []
     for name in TABLE_CORNERS:
         corner = by_name[name]
-        hand_pf = hand_unit_pf(mim["unit_w_um"], mim["unit_l_um"], corner.cap)
+        hand_pf = pdk.hand_mim_pf(mim["unit_w_um"], mim["unit_l_um"], corner.cap)
         unit_pf = measure_pf("ds_mim_unit", ["top", "bot"], extracted("ds_mim_unit"), corner,
                              Path(run_root) / name / "unit")
         array_pf = measure_pf("ds_mim_array", ["top", "bot", "vss"], extracted("ds_mim_array"), corner,

@@ -8,10 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, graphnoise, ladder, mimchar, opamp, pdk
+from .. import ROOT
+from ..kit import design, pdk
+from ..opamp import opamp
+from . import graphnoise, ladder
 
 FILTER = ROOT / "designs" / "filter" / "filter.toml"
-GENERATOR = "designsizer/synthesis.py (make size)"
+GENERATOR = "designsizer/filter/synthesis.py (make size)"
 FC_HZ = (8e3, 12e3)            # the cutoff a design may ask for
 R0_STEP_OHM = 10e3             # the chosen unit level is rounded down to this step
 MIM_UNIT_PF = (1.0, 4.0)       # the filter's MiM unit (DR9)
@@ -136,7 +139,7 @@ def mim_unit(f: ladder.Filter, drawn: dict) -> tuple[float, ladder.MimPlan]:
     plans = []
     for plates in (1, 2):
         for side in range(1, int(side_max) + 1):
-            if not MIM_UNIT_PF[0] <= plates * mimchar.hand_unit_pf(side, side) <= MIM_UNIT_PF[1]:
+            if not MIM_UNIT_PF[0] <= plates * pdk.hand_mim_pf(side, side) <= MIM_UNIT_PF[1]:
                 continue
             try:
                 plans.append(ladder.mim_plan(f, side, side, plates=plates))

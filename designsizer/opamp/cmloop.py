@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, opamp, pdk, predict, schematic, spice
+from .. import ROOT
+from ..kit import design, pdk, spice
+from . import opamp, predict, schematic
 
 STEP_BENCH = ROOT / "benches" / "opamp_cm_step.spice"
 RUN_ROOT = ROOT / "build" / "cmloop"
@@ -357,7 +359,7 @@ def run(run_root: Path = RUN_ROOT, workers: int = WORKERS, corners: list[str] | 
     c = opamp.choices(design.load())
     sizes = opamp.read_sizes()
     spread = opamp.read_spread()
-    names = corners if corners is not None else [corner.name for corner in opamp.corner_list()]
+    names = corners if corners is not None else [corner.name for corner in pdk.corner_list()]
     run_root = Path(run_root)
     run_root.mkdir(parents=True, exist_ok=True)
     text = schematic.fd_opamp(sizes)
@@ -371,7 +373,7 @@ def run(run_root: Path = RUN_ROOT, workers: int = WORKERS, corners: list[str] | 
 
     jobs, plan = [], []
     for name in names:
-        corner = opamp.corner_by_name(name)
+        corner = pdk.corner_by_name(name)
         for condition in conditions:
             point_dir = run_root / name / condition.name
             for old in point_dir.glob("*/*.txt"):

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, opamp, pdk, schematic, spice
+from .. import ROOT
+from ..kit import design, pdk, spice
+from . import opamp, schematic
 
 LOOP_BENCH = ROOT / "benches" / "opamp_loop.spice"
 NOISE_BENCH = ROOT / "benches" / "opamp_noise.spice"
@@ -63,7 +65,7 @@ def read_case(path: Path) -> Case:
     corners = data.get("corners")
     if not isinstance(corners, list) or not corners or not all(isinstance(c, str) for c in corners):
         raise PredictError(f"{path}: corners {corners!r} is not a list of corner names")
-    known = [c.name for c in opamp.corner_list()]
+    known = [c.name for c in pdk.corner_list()]
     unknown = [c for c in corners if c not in known]
     if unknown:
         raise PredictError(f"{path}: corners {unknown} are not among {', '.join(known)}")
@@ -390,7 +392,7 @@ def run(run_root: Path = RUN_ROOT, case_folder: Path = CASES, workers: int | Non
         s = case_sizes(case, sizes, gm2_tt)
         text = schematic.fd_opamp(s, "designs/filter/sizes.toml, as the case " + case.name)
         for name in case.corners:
-            corner = opamp.corner_by_name(name)
+            corner = pdk.corner_by_name(name)
             run_dir = Path(run_root) / case.name / name
             for old in run_dir.glob("*/*.txt"):
                 old.unlink()

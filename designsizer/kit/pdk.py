@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from .. import ROOT
 
 KIT = "sky130"
 CONFIG = ROOT / "signoff" / "filter.toml"
@@ -32,6 +32,12 @@ KIT_TERMS = ("leff = {l-0.0592}", "weff = {w-0.056+2*sw_polycd}",
 HEAD_TC1, HEAD_TC2 = -4.3e-4, -1.3e-5
 BODY_TC2 = 2.7e-6
 TNOM_C = 25.0
+
+
+# Hand value of one cap_mim_m3_1 unit, from the kit model's equation (models_capacitors.spice):
+# C = ca * (w + dw) * (l + dw).
+CA_FF_UM2 = {"nom": 2.0, "high": 2.23, "low": 1.78}   # sw_cap_mim_ca of the kit's parameter files
+DW_UM = {"nom": 0.15, "high": 0.245, "low": 0.055}    # sw_cap_mim_dw
 
 
 class PdkError(RuntimeError):
@@ -363,3 +369,23 @@ def hand_poly(corner: Corner, w_um: float, l_um: float, kit: str = KIT) -> HandP
     return HandPoly(w_um, l_um, corner.temp, kit_param(res_text, "sw_sky130_fd_pr__res_xhigh_po_rs", corner_factor),
                     kit_param(fet_text, "sw_polycd", corner_factor),
                     kit_param(res_text, "sw_poly_head_res", corner_factor), fet.name, res.name)
+
+
+def hand_mim_pf(w_um: float, l_um: float, cap: str = "nom") -> float:
+    if not isinstance(cap, str) or cap not in CA_FF_UM2:
+        raise PdkError(f"cap level {cap!r} is not one of {sorted(CA_FF_UM2)}")
+    for what, value in (("w", w_um), ("l", l_um)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise PdkError(f"unit {what} = {value!r} um is not a positive number")
+    return CA_FF_UM2[cap] * (w_um + DW_UM[cap]) * (l_um + DW_UM[cap]) * 1e-3
+
+
+def corner_list(config: Path = CONFIG) -> list[Corner]:
+    return [corner for corner, _ in all_corners(config)]
+
+
+def corner_by_name(name: str, config: Path = CONFIG) -> Corner:
+    for corner in corner_list(config):
+        if corner.name == name:
+            return corner
+    raise PdkError(f"unknown corner {name!r}")

@@ -2,7 +2,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import ROOT, pdk
+from .. import ROOT
+from . import pdk
 from .pdk import read_toml  # opamp and predict still read their own files through design.read_toml
 
 DESIGN = ROOT / "designs" / "filter" / "design.toml"

@@ -10,10 +10,12 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 
-from . import ROOT, cmloop, design, linearity, opamp, phase, polefit, predict
+from .. import ROOT
+from ..kit import design, pdk
+from . import cmloop, linearity, opamp, phase, polefit, predict
 
 DOC = ROOT / "docs" / "opamp.md"
-GENERATOR = "designsizer/opampdoc.py (make opamp-doc)"
+GENERATOR = "designsizer/opamp/opampdoc.py (make opamp-doc)"
 ROLE_TEXT = {
     "MB1": "reference diode (pin ibias)", "MB2": "cascode bias source", "MB3": "cascode replica over R_B",
     "M0": "tail", "M3": "tail cascode, gate at vcm", "M1": "input pair", "M2": "input pair",
@@ -93,7 +95,7 @@ def failures(runs: Runs) -> list[str]:
 def sense_network(c: opamp.Choices, s: opamp.Sizes, op: opamp.OperatingPoint) -> dict[str, float]:
     """The averaging network at a corner: its zero and pole with the sense gates, the share of the
     output load it takes, and the output CM that a 1 % mismatch of its parts leaves under the swing."""
-    corner = opamp.corner_by_name(op.corner)
+    corner = pdk.corner_by_name(op.corner)
     r = opamp.poly_ohm(s.r_avg_l_um, corner)
     c_avg = opamp.c_avg_farad(s, corner)
     c_gates = 2 * op.op["M22"].cgg_f
@@ -130,9 +132,9 @@ def write(runs: Runs, path: Path = DOC) -> Path:
     tt = ops["tt"]
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     run = f"`make opamp-doc`, {stamp}"
-    c_c_pf = opamp.c_c_farad(s, opamp.corner_by_name("tt")) * 1e12
-    r_z_k = opamp.poly_ohm(s.r_z_l_um, opamp.corner_by_name("tt")) / 1e3
-    r_b_k = opamp.poly_ohm(s.r_b_l_um, opamp.corner_by_name("tt")) / 1e3
+    c_c_pf = opamp.c_c_farad(s, pdk.corner_by_name("tt")) * 1e12
+    r_z_k = opamp.poly_ohm(s.r_z_l_um, pdk.corner_by_name("tt")) / 1e3
+    r_b_k = opamp.poly_ohm(s.r_b_l_um, pdk.corner_by_name("tt")) / 1e3
     worst_vcm = vcm_table[s.vcm_v]
     node_worst_mv = max(abs(e) for r in rows for e in r.node_errors.values()) * 1e3
     idd_worst = max(abs(r.errors["idd_ua"]) for r in rows)
@@ -334,7 +336,7 @@ def write(runs: Runs, path: Path = DOC) -> Path:
             "",
             "ngspice's pz analysis gives up on this circuit, so we fit a rational function to the op-amp's own "
             "simulated gain from the prediction check's runs (vector fitting with pole relocation, "
-            "designsizer/polefit.py, weighted for relative error over "
+            "designsizer/opamp/polefit.py, weighted for relative error over "
             f"{polefit.OPAMP_BAND_HZ[0]:g} Hz to {polefit.OPAMP_BAND_HZ[1] / 1e6:g} MHz). The degree is the least "
             f"whose largest relative error falls under {polefit.OPAMP_ERROR_BOUND:g}, and each fitted root is "
             "paired with the nearest of the model's. These are reference points, not pass marks. Each cell is "

@@ -7,7 +7,9 @@ from typing import Callable
 
 import numpy as np
 
-from . import ladder, mimchar, opamp, pdk
+from ..kit import pdk
+from ..opamp import opamp
+from . import ladder
 
 CORNERS = ("tt", "ff_hot_rclow", "sf_hot", "ss_hot_rchigh", "ff_cold_rclow")
 BOLTZMANN = 1.380649e-23
@@ -128,9 +130,9 @@ def at_r0(f: ladder.Filter, r0_ohm: float) -> ladder.Filter:
 def cap_factor(corner: pdk.Corner, mim: dict) -> float:
     """The corner's MiM unit over the nominal one."""
     try:
-        return (mimchar.hand_unit_pf(mim["unit_w_um"], mim["unit_l_um"], corner.cap)
-                / mimchar.hand_unit_pf(mim["unit_w_um"], mim["unit_l_um"]))
-    except mimchar.MimError as err:
+        return (pdk.hand_mim_pf(mim["unit_w_um"], mim["unit_l_um"], corner.cap)
+                / pdk.hand_mim_pf(mim["unit_w_um"], mim["unit_l_um"]))
+    except pdk.PdkError as err:
         raise GraphNoiseError(str(err)) from None
 
 
@@ -181,7 +183,7 @@ def corners(data: dict, names: tuple[str, ...] = CORNERS, f_hz: np.ndarray | Non
     spread = opamp.read_spread()
     found = {}
     for name in names:
-        corner = opamp.corner_by_name(name)
+        corner = pdk.corner_by_name(name)
         found[name] = Corner(name, corner.temp, cap_factor(corner, data["mim"]),
                              opamp_psd(c, sizes, spread, name, f_hz), c.load.c_in_pf * 1e-12, f_hz)
     return found

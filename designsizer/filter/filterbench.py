@@ -10,7 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, ladder, legchar, linearity, opamp, pdk, spice, synthesis
+from .. import ROOT
+from ..kit import design, pdk, spice, tuning
+from ..opamp import linearity, opamp
+from . import ladder, synthesis
 
 BENCH = ROOT / "benches" / "filter_ideal_opamp.spice"
 LEG = ROOT / "cells" / "ds_rmos_leg.spice"
@@ -18,7 +21,7 @@ LEG_SUBCKT = "ds_rmos_leg"
 LEG_PORTS = ("a", "b", "vctrl", "vss")
 RUN_ROOT = ROOT / "build" / "filterbench"
 WRITE_COMMAND = "make filter-bench-deck"
-GENERATOR = f"designsizer/filterbench.py ({WRITE_COMMAND})"
+GENERATOR = f"designsizer/filter/filterbench.py ({WRITE_COMMAND})"
 SOURCE = synthesis.FILTER.relative_to(ROOT).as_posix()
 WORKERS = 3
 GAIN = 1e6                     # each ideal op-amp, differential
@@ -548,8 +551,8 @@ def leg_start(f: ladder.Filter, leg: Leg, corner: pdk.Corner, vcm_v: float, dv_v
     if np.max(np.abs(rows[:, 0] - (low + np.arange(count) * linearity.VCTRL_STEP_V))) > 1e-6:
         raise FilterBenchError(f"{path}: the vctrl points are not the sweep's")
     try:
-        return legchar.crossing_v(list(rows[:, 0]), list(rows[:, 1]), f.r0_ohm)
-    except legchar.LegCharError as err:
+        return tuning.crossing_v(list(rows[:, 0]), list(rows[:, 1]), f.r0_ohm)
+    except tuning.LegCharError as err:
         raise FilterBenchError(f"{path}: {err}") from None
 
 
@@ -647,8 +650,8 @@ def run(names: list[str], run_root: Path = RUN_ROOT, workers: int = WORKERS) -> 
     f = design_filter()
     vcm_v = opamp.read_sizes(c=opamp.choices(data)).vcm_v
     try:
-        dv_v = legchar.settings(data).dv_v
-    except legchar.LegCharError as err:
+        dv_v = tuning.settings(data).dv_v
+    except tuning.LegCharError as err:
         raise FilterBenchError(str(err)) from None
     with ThreadPoolExecutor(max_workers=max(1, min(workers, WORKERS))) as pool:
         return list(pool.map(lambda c: corner_row(f, c, vcm_v, dv_v, run_root), chosen))

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 import scipy.linalg
 
-from . import ROOT, design, opamp, predict
+from .. import ROOT
+from ..kit import design
+from . import opamp, predict
 
 RUN_ROOT = ROOT / "build" / "polefit"
 WORKERS = 2
@@ -553,7 +555,7 @@ HEADINGS = {"driven": "The op-amp driven at its gates, the integrator load at it
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m designsizer.polefit",
+    parser = argparse.ArgumentParser(prog="python3 -m designsizer.opamp.polefit",
                                      description="Poles and zeros of the op-amp from its simulated open-loop "
                                                  "response, against the equation model.")
     parser.add_argument("run_root", nargs="?", type=Path,

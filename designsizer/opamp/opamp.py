@@ -8,11 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, bias, design, gmid, mimchar, pdk
+from .. import ROOT
+from ..kit import design, gmid, pdk
+from . import bias
 
 SIZES = ROOT / "designs" / "filter" / "sizes.toml"
 SPREAD = ROOT / "designs" / "filter" / "bias_spread.toml"
-GENERATOR = "designsizer/opamp.py (make size)"
+GENERATOR = "designsizer/opamp/opamp.py (make size)"
 
 VDD_V = 1.8
 FC_TOP_KHZ = 12.0              # top of the tuning range
@@ -320,9 +322,9 @@ def size(c: Choices, folder: Path = gmid.TABLES, spread: dict[str, float] | None
     # C_C from the GBW aim at the lowest-current corner, then R_Z from g_m2 at tt
     low = min(corner_names(spread), key=lambda k: spread[k])
     op_low = operating_point(c, partial, low, spread, folder)
-    corner_low = corner_by_name(low)
+    corner_low = pdk.corner_by_name(low)
     c_c_pf = op_low.gm["M1"] / (2 * math.pi * c.gbw_ratio * FC_TOP_KHZ * 1e3) * 1e12
-    unit_pf = mimchar.hand_unit_pf(c.mim_w_um, c.mim_l_um, corner_low.cap)
+    unit_pf = pdk.hand_mim_pf(c.mim_w_um, c.mim_l_um, corner_low.cap)
     units = max(1, math.ceil(c_c_pf / unit_pf - 1e-9))
     op_tt = operating_point(c, partial, SIZING_CORNER, spread, folder)
     return replace(partial, c_c_units=units, r_z_l_um=poly_length(c.rz_gm2 / op_tt.gm["M5"]))
@@ -334,7 +336,7 @@ def poly_length(r_ohm: float) -> float | None:
         raise OpampError(f"R = {r_ohm} ohm is not a finite resistance")
     if r_ohm == 0:
         return None
-    hand = pdk.hand_poly(corner_by_name(SIZING_CORNER), POLY_W_UM, 1.0)
+    hand = pdk.hand_poly(pdk.corner_by_name(SIZING_CORNER), POLY_W_UM, 1.0)
     heads = 2 * hand.rhead_nom_ohm
     if r_ohm <= heads:
         raise OpampError(f"R = {r_ohm:.0f} ohm is below the contact heads' {heads:.0f} ohm")
@@ -351,31 +353,17 @@ def poly_ohm(l_um: float | None, corner: pdk.Corner) -> float:
 
 
 def c_c_farad(s: Sizes, corner: pdk.Corner) -> float:
-    return s.c_c_units * mimchar.hand_unit_pf(s.mim_w_um, s.mim_l_um, corner.cap) * 1e-12
+    return s.c_c_units * pdk.hand_mim_pf(s.mim_w_um, s.mim_l_um, corner.cap) * 1e-12
 
 
 def c_avg_farad(s: Sizes, corner: pdk.Corner) -> float:
-    return mimchar.hand_unit_pf(s.c_avg_w_um, s.c_avg_l_um, corner.cap) * 1e-12
+    return pdk.hand_mim_pf(s.c_avg_w_um, s.c_avg_l_um, corner.cap) * 1e-12
 
 
 # CORNERS
 
-def corner_list() -> list[pdk.Corner]:
-    try:
-        return [corner for corner, _ in gmid.table_corners()]
-    except gmid.GmidError as err:
-        raise OpampError(str(err)) from None
-
-
-def corner_by_name(name: str) -> pdk.Corner:
-    for corner in corner_list():
-        if corner.name == name:
-            return corner
-    raise OpampError(f"unknown corner {name!r}")
-
-
 def corner_names(spread: dict[str, float]) -> list[str]:
-    names = [corner.name for corner in corner_list()]
+    names = [corner.name for corner in pdk.corner_list()]
     missing = [n for n in names if n not in spread]
     if missing:
         raise OpampError(f"the bias spread record lacks {', '.join(missing)}: run make bias-spread")
@@ -452,7 +440,7 @@ def _operating_point(c: Choices, s: Sizes, corner: str, spread: dict[str, float]
     nodes = {"o1": 0.65, "tail": vcm + 0.6, "t0": vcm + 1.1, "x": c.x_v, "vcb": 1.0, "cmv": 0.65,
              "ts": vcm + 1.1, "pb": 1.1}
     op: dict[str, gmid.Sized] = {}
-    x = k * c.cascode_bias_ua * 1e-6 * poly_ohm(s.r_b_l_um, corner_by_name(corner))
+    x = k * c.cascode_bias_ua * 1e-6 * poly_ohm(s.r_b_l_um, pdk.corner_by_name(corner))
     nodes["x"] = x
     # early passes may look up outside the grid from the guesses; the last node voltages may not
     for _ in range(PASSES):
@@ -656,7 +644,7 @@ def noise_parts(op: OperatingPoint, m: Model) -> dict[str, float]:
 
 
 def model(c: Choices, s: Sizes, op: OperatingPoint) -> Model:
-    corner = corner_by_name(op.corner)
+    corner = pdk.corner_by_name(op.corner)
     o = op.op
     load = c.load
     c_f, c_in = load.c_f_pf * 1e-12, load.c_in_pf * 1e-12
@@ -837,8 +825,8 @@ def report(c: Choices, s: Sizes, spread: dict[str, float], folder: Path = gmid.T
     _, vcm_table = choose_vcm(c, ops)
     out = [f"vcm {s.vcm_v:.3f} V (lowest in {VCM_RANGE_V[0]} to {VCM_RANGE_V[1]} V with every margin "
            f"at least {c.margin_mv:g} mV, vcm band +-{VCM_BAND_V * 1e3:.0f} mV, swing +-{SWING_V:g} V)",
-           f"C_C {s.c_c_units} MiM units ({c_c_farad(s, corner_by_name('tt')) * 1e12:.2f} pF at tt), "
-           f"R_Z {poly_ohm(s.r_z_l_um, corner_by_name('tt')) / 1e3:.2f} kOhm at tt (L {s.r_z_l_um} um)"]
+           f"C_C {s.c_c_units} MiM units ({c_c_farad(s, pdk.corner_by_name('tt')) * 1e12:.2f} pF at tt), "
+           f"R_Z {poly_ohm(s.r_z_l_um, pdk.corner_by_name('tt')) / 1e3:.2f} kOhm at tt (L {s.r_z_l_um} um)"]
     out.append("margins (mV) at the chosen vcm:")
     rows = {k: margins(op, s.vcm_v, excursion_v=c.cm_excursion_mv / 1e3) for k, op in ops.items()}
     devices = list(next(iter(rows.values())))

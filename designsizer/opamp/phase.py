@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, opamp, pdk, predict, schematic, spice
+from .. import ROOT
+from ..kit import design, pdk, spice
+from . import opamp, predict, schematic
 
 BENCH = ROOT / "benches" / "opamp_phase.spice"
 RUN_ROOT = ROOT / "build" / "phase"
@@ -228,13 +230,13 @@ def run(corners: list[str] | None = None, run_root: Path = RUN_ROOT, workers: in
     c = opamp.choices(design.load())
     sizes = opamp.read_sizes()
     spread = opamp.read_spread()
-    names = corners or [k.name for k in opamp.corner_list()]
+    names = corners or [k.name for k in pdk.corner_list()]
     if CHECK_CORNER not in names:
         raise PhaseError(f"the corners {names} lack {CHECK_CORNER}, where the VCVS runs and the hand value are")
     text = schematic.fd_opamp(sizes)
     jobs = []
     for name in names:
-        corner = opamp.corner_by_name(name)
+        corner = pdk.corner_by_name(name)
         if name not in spread:
             raise PhaseError(f"the bias spread record lacks {name}: run make bias-spread")
         corner_dir = Path(run_root) / name

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, design, legchar, opamp, pdk, predict, schematic, spice
+from .. import ROOT
+from ..kit import design, pdk, spice, tuning
+from . import opamp, predict, schematic
 
 RIPPLE_BENCH = ROOT / "benches" / "opamp_cm_ripple.spice"
 THD_BENCH = ROOT / "benches" / "opamp_integrator_thd.spice"
@@ -130,7 +132,7 @@ def reference_copy(text: str) -> str:
     gates = [words[2] for words in map(str.split, text.splitlines()) if words[:1] and words[0] in SENSE_GATES]
     if gates != ["cms", "cms"]:
         raise LinearityError(f"the sense gates {', '.join(SENSE_GATES)} are at {gates}, not both at cms")
-    out = [f"* {REFERENCE_NAME}: bench copy of {name} with an ideal average at cms (designsizer/linearity.py)"]
+    out = [f"* {REFERENCE_NAME}: bench copy of {name} with an ideal average at cms (designsizer/opamp/linearity.py)"]
     for line in text.splitlines():
         words = line.split()
         if words[:1] and words[0] in found:
@@ -237,8 +239,8 @@ def read_vctrl(path: Path, target_ohm: float) -> float:
         if not r > 0:
             raise LinearityError(f"{path}: row {n + 1} has R_leg {r} ohm")
     try:
-        found = legchar.crossing_v([v for v, _ in rows], [r for _, r in rows], target_ohm)
-    except legchar.LegCharError as err:
+        found = tuning.crossing_v([v for v, _ in rows], [r for _, r in rows], target_ohm)
+    except tuning.LegCharError as err:
         raise LinearityError(f"{path}: {err}") from None
     if found is None:
         raise LinearityError(f"{path}: no vctrl in {low:g} to {high:g} V sets the leg to {target_ohm / 1e3:g} kOhm "
@@ -377,7 +379,7 @@ def run(run_root: Path = RUN_ROOT, workers: int | None = WORKERS, netlist: Path 
     reference = reference_copy(text) if netlist is None or has_average(text) else None
     if not LEG.is_file():
         raise LinearityError(f"leg netlist {LEG} is missing")
-    dv_v = legchar.settings(data).dv_v
+    dv_v = tuning.settings(data).dv_v
     load = c.load
     r0_ohm = load.r_f_kohm * 1e3
 
@@ -385,7 +387,7 @@ def run(run_root: Path = RUN_ROOT, workers: int | None = WORKERS, netlist: Path 
     for name in names:
         # the chosen op-amp's model nodes are only a start for another netlist; settled() judges the landing
         nodes = opamp.operating_point(c, replace(sizes, vcm_v=vcm_v), name, spread).nodes
-        settings[name] = Setting(opamp.corner_by_name(name), case, vcm_v, c.ibias_ua * spread[name] * 1e-6, load,
+        settings[name] = Setting(pdk.corner_by_name(name), case, vcm_v, c.ibias_ua * spread[name] * 1e-6, load,
                                  nodes, dv_v)
         folders[name] = {b: Path(run_root) / name / b for b in BENCHES}
         for folder in folders[name].values():

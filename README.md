@@ -55,6 +55,19 @@ the locked ones of signoff/filter.limits.toml and its own [[corner]] entries in 
 (ss_hot_rchigh and ff_cold_rclow), read in one place, and every TOML input refuses a key it does not
 know.
 
+## The package
+
+designsizer/ holds one subpackage a block, and a block imports only the blocks below it
+(tests/test_imports.py holds the order). designsizer/cli.py, on top, is the command line of every target.
+
+| subpackage | modules |
+|---|---|
+| kit | the kit and its corners (pdk), the ngspice runner (spice), the gm/ID tables and their report (gmid, gmidreport), the design record (design), the tuning leg's settings and R(vctrl) crossing (tuning) |
+| opamp | step 2: sizing (opamp), the reference sketch (bias), the prediction check (predict), the pole fit (polefit), the CM loop, phase and linearity checks (cmloop, phase, linearity), the op-amp's schematic (schematic) and docs/opamp.md (opampdoc) |
+| filter | step 3: the ladder (ladder), the realisation (synthesis), the graph's noise (graphnoise), the extracted leg and MiM (legchar, mimchar), the filter benches (filterbench, filternoise), the cells' schematics (schematic) |
+| layout | step 6: the Magic device list (magic), placement and wiring (place), the cells (cells), PNG views (view) |
+| studies | one-off studies (study) |
+
 ## What is built
 
 | cell | what | state |
@@ -75,16 +88,16 @@ Three faults are planted, each a patch that signoff's faults check applies to a 
 Every ngspice run of the project, and signoff's through [spice] init, sets ngbehavior=hsa as the kit's
 own spinit does, so that a device of several fingers takes the model bin of its finger width.
 Step 1 is built: tables/ holds the gm/ID tables at the finger widths that the designs draw, which every
-sizing step reads through designsizer/gmid.py. Sizing returns whole fingers of a tabled width, a table
+sizing step reads through designsizer/kit/gmid.py. Sizing returns whole fingers of a tabled width, a table
 edited after its sweep is refused, and a test holds the committed tables to a fresh sweep of a fixed subset.
-Step 2 is built: designsizer/opamp.py sizes ds_fd_opamp, chooses vcm and predicts its loop figures,
+Step 2 is built: designsizer/opamp/opamp.py sizes ds_fd_opamp, chooses vcm and predicts its loop figures,
 noise and current, and `make predict` holds the prediction to ngspice. `make linearity`, `make cm-loop`
 and `make phase` measure the op-amp in its integrator load: CM ripple and THD, the loops over the vcm
 band and the supply, and the integrator's phase error (docs/opamp.md). `make test` runs all four checks
 at every corner.
-Step 3 is built: designsizer/ladder.py computes the prototype and its leapfrog graph, and
-designsizer/synthesis.py chooses the whole-unit realisation and the unit level R0 from the graph's
-noise at five corners (designsizer/graphnoise.py), with the op-amp's noise from step 2. The filter
+Step 3 is built: designsizer/filter/ladder.py computes the prototype and its leapfrog graph, and
+designsizer/filter/synthesis.py chooses the whole-unit realisation and the unit level R0 from the graph's
+noise at five corners (designsizer/filter/graphnoise.py), with the op-amp's noise from step 2. The filter
 bench and the leg's noise run check it in ngspice (docs/synthesis.md).
 
 No row of the specification is met yet: signoff/pending lists every row, cell and fault not yet

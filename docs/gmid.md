@@ -1,6 +1,6 @@
 # gm/ID tables
 
-Step 1 of the flow sweeps every MOS device that the designs use, at every corner and at each finger width that they draw, and stores one table a device, width and corner in tables/. Every later sizing step reads them through designsizer/gmid.py. This note was written by `make gmid-report` on 2026-12-24, from the tables that `make tables` made on 2026-12-24, after the verdict of its checks.
+Step 1 of the flow sweeps every MOS device that the designs use, at every corner and at each finger width that they draw, and stores one table a device, width and corner in tables/. Every later sizing step reads them through designsizer/kit/gmid.py. This note was written by `make gmid-report` on 2026-12-24, from the tables that `make tables` made on 2026-12-24, after the verdict of its checks.
 
 ## Tables
 

@@ -46,7 +46,7 @@ step 4 and are not in this table yet.
 | DR1 | One triode device per leg cannot give both 12 kHz reach and -60 dB THD | R(vctrl) of the extracted leg at every corner; the leg pair's THD; step 4's search at filter level; spec:thd | open, step 4. R(vctrl) is in docs/rmos_leg.md and the pair's THD in the study (Tables 1, 2, 6). Its fix by k devices in series is withdrawn by DR12 and its element judgement by DR19. |
 | DR2 | No dynamic-range scaling: inner integrators swing 2.5 times the output | a synthesis test on node peak gains; a case with 2.6599 taken as a load resistance that must fail the cheby1 check | done in step 3. Every state is scaled so that its peak gain equals the output's, and no realisation whose state swings past the output is kept. The chosen filter's nodes swing 0.142, 0.146, 0.110 and 0.150 V a side at 0.3 V peak differential out, inside the op-amp's window at every corner with 4 mV of room at least (the output, ff_hot_rclow). tests/test_ladder.py holds the peaks, and g5 taken as a resistance fails the cheby1 check at 1.58 against 1e-6 (docs/synthesis.md, `make synthesis`, 2026-12-24). |
 | DR3 | The supply-current row fails at the hot, fast corner | idd per corner from the bias spread (step 2); tail_mirror_2x in ds_fd_opamp, caught by spec:idd | partly done. `make size` prints idd of four op-amps and the reference at every corner from the reference sketch's spread (`make bias-spread`): 127.9 uA at tt and 180.2 uA at ff_hot_rclow, where four doubled tails would add 56.4 uA (docs/opamp.md, `make opamp-doc`, 2026-12-24). GBW and phase margin are sized at ss_cold_rchigh. The prediction check holds one op-amp's idd to ngspice within 2 % at every corner. tests/test_predict.py runs one op-amp with M0 at twice its width and fingers at ff_hot_rclow and holds the rise of idd to the tail current within 10 %. Open: ds_bias, the fault tail_mirror_2x and spec:idd with ds_filter. |
-| DR4 | z1's sign flip cannot break the prediction check near R_Z = 1/g_m2 | the zero coded as tau_z = C_C (1/g_m2 - R_Z); the prediction check on tests/cases/ op-amps at R_Z = 0 and 2/g_m2; fault z1_sign_flipped | done. designsizer/opamp.py codes tau_z, and tau_z = 0 gives no zero. `make predict` passes on the chosen op-amp at every corner and on tests/cases/opamp_rz_0.toml and opamp_rz_2.toml at tt (differential margin 35.0 and 103.6 degrees simulated, against 72.6 for the chosen op-amp, docs/opamp.md). The fault z1_sign_flipped is a [[fault]] with command `make predict`. On a patched copy the check predicted 105.9 degrees at R_Z = 0 against 35.0 simulated and failed (`make predict`, tt, the op-amp re-sized under hsa, 2026-12-24). |
+| DR4 | z1's sign flip cannot break the prediction check near R_Z = 1/g_m2 | the zero coded as tau_z = C_C (1/g_m2 - R_Z); the prediction check on tests/cases/ op-amps at R_Z = 0 and 2/g_m2; fault z1_sign_flipped | done. designsizer/opamp/opamp.py codes tau_z, and tau_z = 0 gives no zero. `make predict` passes on the chosen op-amp at every corner and on tests/cases/opamp_rz_0.toml and opamp_rz_2.toml at tt (differential margin 35.0 and 103.6 degrees simulated, against 72.6 for the chosen op-amp, docs/opamp.md). The fault z1_sign_flipped is a [[fault]] with command `make predict`. On a patched copy the check predicted 105.9 degrees at R_Z = 0 against 35.0 simulated and failed (`make predict`, tt, the op-amp re-sized under hsa, 2026-12-24). |
 | DR5 | Searches that find no crossing void the run | may_fail on the search and fc measures; ripple over the reachable settings; bench tests with an unreachable setting; fault c2_halved caught by spec:ripple | open, ac and tune benches |
 | DR6 | Power-up is never tested | the thd bench from vdd = 0 with uic and a ramp; a copy without the start-up device that fails it | open, thd bench and ds_bias |
 | DR7 | The loop-gain bench cannot insert a probe into the extracted ds_filter | loop as a command bench on a copy of $SIGNOFF_NETLIST, broken at gate terminals; one comparison with a schematic-level loop run at tt | open, ds_filter |

@@ -1,6 +1,6 @@
 # Second review of the plan: simulations of the tuning leg
 
-We simulated the tuning leg of designs/filter/design.toml and 11 variants of it, each as a leg pair into an ideal virtual ground at its own 1 MOhm setting. The design leg (k2_l10) is one res_xhigh_po_0p35 of L 27 um in series with 2 nfet_01v8 of W 0.5 um and L 10 um, with its MOS end at vcm 0.5 V. Every figure is of one element at schematic level, from `python3 -m designsizer.study` on 2026-12-24 with the inputs of tests/cases/study_second_review.toml. The verdicts on the review's cases are in docs/review.md.
+We simulated the tuning leg of designs/filter/design.toml and 11 variants of it, each as a leg pair into an ideal virtual ground at its own 1 MOhm setting. The design leg (k2_l10) is one res_xhigh_po_0p35 of L 27 um in series with 2 nfet_01v8 of W 0.5 um and L 10 um, with its MOS end at vcm 0.5 V. Every figure is of one element at schematic level, from `python3 -m designsizer.studies.study` on 2026-12-24 with the inputs of tests/cases/study_second_review.toml. The verdicts on the review's cases are in docs/review.md.
 
 ## Results
 
@@ -16,7 +16,7 @@ The HD3 and HD5 of every variant at every case-1 corner are in Table 8.
 
 ## Table 1. Case 1: THD of the leg pair at tt, each leg at its own 1 MOhm setting
 
-Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, with schematic-level legs. Poly share is R_poly / R_leg at the setting, and R_ls is the large-signal R from the fundamental. Harmonics are in dB against the fundamental.
+Made by `python3 -m designsizer.studies.study` on 2026-12-24 at corners tt, with schematic-level legs. Poly share is R_poly / R_leg at the setting, and R_ls is the large-signal R from the fundamental. Harmonics are in dB against the fundamental.
 
 | variant | leg | vcm (V) | poly L (um) | vctrl (V) | poly share | R_ls (kOhm) | HD2 | HD3 | HD5 | HD7 | HD9 | THD (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, with schemat
 
 ## Table 2. Case 1: the variants at ff_hot_rclow, ss_cold_rchigh, fs_cold and their tuning reach
 
-Made by `python3 -m designsizer.study` on 2026-12-24 at corners ff_hot_rclow, ss_cold_rchigh, fs_cold, tt, ss_hot_rchigh, with schematic-level legs. THD is taken at each corner's own 1 MOhm setting, and the worst is over tt and these corners. The fc_hi estimate comes from R_leg at vctrl = 1.8 V.
+Made by `python3 -m designsizer.studies.study` on 2026-12-24 at corners ff_hot_rclow, ss_cold_rchigh, fs_cold, tt, ss_hot_rchigh, with schematic-level legs. THD is taken at each corner's own 1 MOhm setting, and the worst is over tt and these corners. The fc_hi estimate comes from R_leg at vctrl = 1.8 V.
 
 | variant | THD ff_hot_rclow (dB) | THD ff_hot_rclow, poly TC (dB) | THD ss_cold_rchigh (dB) | THD ss_cold_rchigh, poly TC (dB) | THD fs_cold (dB) | THD fs_cold, poly TC (dB) | worst THD (dB) | worst THD, poly TC (dB) | R_leg(1.8 V) tt (kOhm) | fc_hi tt (kHz) | fc_hi ss_cold_rchigh (kHz) | fc_hi ss_cold_rchigh, poly TC (kHz) | fc_hi ss_hot_rchigh (kHz) | fc_hi ss_hot_rchigh, poly TC (kHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Made by `python3 -m designsizer.study` on 2026-12-24 at corners ff_hot_rclow, ss
 
 ## Table 3. Case 1: R(vctrl) of equal total length and different k
 
-Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, with schematic-level legs. The table gives the largest relative difference of R_leg over the sweep where both legs are below 10 MOhm, the difference at 1.8 V and the difference of the 1 MOhm settings.
+Made by `python3 -m designsizer.studies.study` on 2026-12-24 at corners tt, with schematic-level legs. The table gives the largest relative difference of R_leg over the sweep where both legs are below 10 MOhm, the difference at 1.8 V and the difference of the 1 MOhm settings.
 
 | a | b | from vctrl (V) | max abs(R_a/R_b - 1) | R_a/R_b - 1 at 1.8 V | vctrl_a - vctrl_b at 1 MOhm (mV) |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, with schemat
 
 ## Table 4. Checks of the THD bench: a second method and the numeric floor
 
-Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, with schematic-level legs. The design leg pair k2_l10 is set to vctrl = 1.3846 V. The transient FFT is compared with a DC sweep of the same pair fitted with a Chebyshev series, where coefficient n of a memoryless leg is harmonic n. The floor is the transient bench with ideal linear 1 MOhm legs, without the kit.
+Made by `python3 -m designsizer.studies.study` on 2026-12-24 at corners tt, with schematic-level legs. The design leg pair k2_l10 is set to vctrl = 1.3846 V. The transient FFT is compared with a DC sweep of the same pair fitted with a Chebyshev series, where coefficient n of a memoryless leg is harmonic n. The floor is the transient bench with ideal linear 1 MOhm legs, without the kit.
 
 | method | R_ls (kOhm) | HD3 | HD5 | HD7 | THD (dB) | off-bin residual (dB) |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, with schemat
 
 ## Table 5. Case 2: R_leg of the design leg at vctrl = 1.8 V and the reach estimate
 
-Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, ss_cold_rchigh, ss_hot_rchigh, ff_hot_rclow, ff_cold_rclow, sf_hot, fs_cold, with schematic-level legs. The poly and MOS parts are split at the node between them. C is one MiM unit of design.toml (cap_mim_m3_1) at the corner's cap level.
+Made by `python3 -m designsizer.studies.study` on 2026-12-24 at corners tt, ss_cold_rchigh, ss_hot_rchigh, ff_hot_rclow, ff_cold_rclow, sf_hot, fs_cold, with schematic-level legs. The poly and MOS parts are split at the node between them. C is one MiM unit of design.toml (cap_mim_m3_1) at the corner's cap level.
 
 | corner | R_leg (kOhm) | R_poly (kOhm) | R_mos (kOhm) | C unit (pF) | C / C_tt | fc_hi (kHz) | R_poly, poly TC (kOhm) | R_leg, poly TC (kOhm) | fc_hi, poly TC (kHz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, ss_cold_rchi
 
 ## Table 6. Case 2: THD of the design leg pair at every corner
 
-Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, ss_cold_rchigh, ss_hot_rchigh, ff_hot_rclow, ff_cold_rclow, sf_hot, fs_cold, with schematic-level legs. THD is taken at the corner's own 1 MOhm setting, and at its 10 kHz setting if tt's is 1 MOhm (R = 1 MOhm x C_tt / C). The worst corner is fs_cold at 1 MOhm, fs_cold at 1 MOhm with poly TC, fs_cold at the 10 kHz setting and fs_cold there with poly TC.
+Made by `python3 -m designsizer.studies.study` on 2026-12-24 at corners tt, ss_cold_rchigh, ss_hot_rchigh, ff_hot_rclow, ff_cold_rclow, sf_hot, fs_cold, with schematic-level legs. THD is taken at the corner's own 1 MOhm setting, and at its 10 kHz setting if tt's is 1 MOhm (R = 1 MOhm x C_tt / C). The worst corner is fs_cold at 1 MOhm, fs_cold at 1 MOhm with poly TC, fs_cold at the 10 kHz setting and fs_cold there with poly TC.
 
 | corner | temp (C) | vctrl at 1 MOhm (V) | HD3 | THD at 1 MOhm (dB) | THD at 1 MOhm, poly TC (dB) | R at 10 kHz setting (kOhm) | THD there (dB) | THD there, poly TC (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, ss_cold_rchi
 
 ## Table 7. Case 4: R_leg of the design leg at vctrl = 1.8 V against vcm
 
-Made by `python3 -m designsizer.study` on 2026-12-24 at corners ss_cold_rchigh, fs_cold, with schematic-level legs. The fc change is fc(vcm) / fc(0.5 V) - 1 at vctrl = 1.8 V with the same C.
+Made by `python3 -m designsizer.studies.study` on 2026-12-24 at corners ss_cold_rchigh, fs_cold, with schematic-level legs. The fc change is fc(vcm) / fc(0.5 V) - 1 at vctrl = 1.8 V with the same C.
 
 | corner | poly TC | vcm (V) | R_leg (kOhm) | R_poly (kOhm) | R_mos (kOhm) | fc change | fc_hi (kHz) |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ Made by `python3 -m designsizer.study` on 2026-12-24 at corners ss_cold_rchigh, 
 
 ## Table 8. Case 1: HD3 and HD5 of every variant at every corner
 
-Made by `python3 -m designsizer.study` on 2026-12-24 at corners tt, ff_hot_rclow, ss_cold_rchigh, fs_cold, with schematic-level legs. Each leg is at the corner's own 1 MOhm setting with the poly as simulated. Harmonics are in dB against the fundamental.
+Made by `python3 -m designsizer.studies.study` on 2026-12-24 at corners tt, ff_hot_rclow, ss_cold_rchigh, fs_cold, with schematic-level legs. Each leg is at the corner's own 1 MOhm setting with the poly as simulated. Harmonics are in dB against the fundamental.
 
 | variant | HD3 tt | HD5 tt | HD3 ff_hot_rclow | HD5 ff_hot_rclow | HD3 ss_cold_rchigh | HD5 ss_cold_rchigh | HD3 fs_cold | HD5 fs_cold |
 |---|---|---|---|---|---|---|---|---|
@@ -141,7 +141,7 @@ Each leg is set to the vctrl where its small-signal R_leg (10 mV centred on vcm)
 
 With the kit's combined models (libs.tech/combined/sky130.lib.spice), which signoff and the project load, the res_xhigh_po body is a resistor whose r is an expression. ngspice applies no model tc1 or tc2 to such a resistor, so the simulated poly is flat over temperature. The kit's older ngspice library (libs.tech/ngspice) does move it, by +11.0 % at -40 C and -7.6 % at 85 C for the same device according to the design review (DR16). The "poly TC" columns therefore add a linear series resistor to each leg, which gives the poly the kit's own tc1 and tc2 at the corner's temperature. This is an estimate of the study, and its factors on R_poly are given below.
 
-Read from the kit's files by `python3 -m designsizer.study` on 2026-12-24 for corners tt, ff_hot_rclow, ss_cold_rchigh, fs_cold, ss_hot_rchigh, ff_cold_rclow, sf_hot.
+Read from the kit's files by `python3 -m designsizer.studies.study` on 2026-12-24 for corners tt, ff_hot_rclow, ss_cold_rchigh, fs_cold, ss_hot_rchigh, ff_cold_rclow, sf_hot.
 
 | corner | temp (C) | tc1 (1/K) | tc2 (1/K2) | tnom (C) | R_poly factor |
 |---|---|---|---|---|---|
