@@ -569,3 +569,110 @@ def test_corner_shift_refuses_what_it_cannot_read():
         gmid._evaluate("{1+*2}", gmid._Names([], {}))
     with pytest.raises(gmid.GmidError, match="gives"):
         gmid._evaluate("{1/0.0 if 0 else 'x'}", gmid._Names([], {}))
+
+
+# DRAIN JUNCTION
+
+def test_shared_diffusions_against_a_hand_calculation():
+    # one finger has a drain of its own, 0.29 um by its width
+    assert gmid.diffusion(10.0, 1) == pytest.approx((2.9, 2.9, 20.58, 20.58), rel=1e-12)
+    # three fingers of 2 um: two drains, the outer one unshared, and two sources
+    assert gmid.diffusion(6.0, 3) == pytest.approx((1.16, 1.16, 9.16, 9.16), rel=1e-12)
+    # eighteen fingers of 10 um share nine drains; the ten sources include both ends
+    ad, as_, pd, ps = gmid.diffusion(180.0, 18)
+    assert (ad, as_) == pytest.approx((26.1, 29.0), rel=1e-12)
+    assert (pd, ps) == pytest.approx((185.22, 205.8), rel=1e-12)
+
+
+# the kit's plowvt_model cards at tt, 27 C against their tnom of 30 C, sw_psd_nw_cj 0.0007408 over 7.3802e-4
+PSD = 0.0007408 / 7.3802e-4
+LVT_CJ = 7.682e-4 * PSD * (1 + 1.2407e-3 * -3)                 # F/m2
+LVT_PB, LVT_MJ = 0.6587 - 1.671e-3 * -3, 0.3362
+LVT_CJSW = 9.1602368e-11 * PSD * (1 + 3.7357e-4 * -3)          # F/m
+LVT_PBSW, LVT_MJSW = 0.7418 - 1.246e-3 * -3, 0.2659
+
+
+def lvt_junction_f(ad_um2, pd_um, reverse_v):
+    return (LVT_CJ * ad_um2 * 1e-12 * (1 + reverse_v / LVT_PB) ** -LVT_MJ
+            + LVT_CJSW * pd_um * 1e-6 * (1 + reverse_v / LVT_PBSW) ** -LVT_MJSW)
+
+
+@pytest.mark.parametrize("ad_um2, pd_um, reverse_v", [(26.1, 185.22, 0.77), (2.9, 20.58, 0.0), (-26.1, -185.22, 1.8)])
+def test_drain_junction_against_a_hand_calculation(ad_um2, pd_um, reverse_v):
+    assert gmid.drain_junction_f(PFET_LVT, "tt", 27.0, ad_um2, pd_um, reverse_v) == \
+        pytest.approx(lvt_junction_f(ad_um2, pd_um, reverse_v), rel=1e-9, abs=0)
+
+
+def test_drawn_drain_is_the_shared_one():
+    """The op-amp's M1: the table's finger carries a drain of its own, 2.9 um2 and 20.58 um, so eighteen
+    of them would carry 52.2 um2 and 370.44 um. Drawn, they share 26.1 um2 and 185.22 um, and cdd
+    loses the junction of the difference at VDB = VDS + VSB."""
+    bias = dict(device=PFET_LVT, corner="tt", l_um=6.0, finger_w_um=10.0, vds_v=0.34, vsb_v=0.43)
+    one = gmid.drawn(nf=1, id_a=5e-6 / 18, **bias)
+    many = gmid.drawn(nf=18, id_a=5e-6, **bias)
+    assert many.gm_id == pytest.approx(one.gm_id, rel=1e-9)
+    assert many.cgg_f == pytest.approx(18 * one.cgg_f, rel=1e-9, abs=0)
+    taken = lvt_junction_f(26.1 - 52.2, 185.22 - 370.44, 0.77)
+    assert taken == pytest.approx(-29.5e-15, rel=0.02, abs=0)
+    assert many.cdd_f - 18 * one.cdd_f == pytest.approx(taken, rel=1e-6, abs=0)
+    # one finger is the table's own drain
+    table = gmid.load(PFET_LVT, "tt", 10.0)
+    found = table.lookup_all(L=6.0, VDS=0.34, VSB=0.43, GM_ID=one.gm_id)
+    assert one.cdd_f == pytest.approx(found["CDD"], rel=1e-9, abs=0)
+
+
+CARD = (".model x.{n} nmos level = 54 cjs = {{1e-3*2}} mjs = {mj} pbs = 0.7 cjsws = 1e-11 mjsws = 0.3 pbsws = 0.8"
+        " tcj = 0 tcjsw = 0 tpb = 0 tpbsw = 0 tnom = 30")
+
+
+@pytest.mark.parametrize("cards, message", [
+    ([CARD.format(n=1, mj=0.4), CARD.format(n=2, mj=0.41)], "give mj as 0.4, 0.41, so its drain junction depends"),
+    ([CARD.format(n=1, mj=0.4), CARD.format(n=2, mj=0.4).replace(" tpb = 0", "")], "gives no tpb"),
+    ([], "holds no model card"),
+])
+def test_junction_cards_that_disagree_or_lack_a_value_fail(monkeypatch, cards, message):
+    monkeypatch.setattr(gmid, "_subckt_lines", lambda device: (".subckt nokit_fet d g s b", *cards, ".ends"))
+    with pytest.raises(gmid.GmidError, match=message):
+        gmid._junction_params.__wrapped__("nokit_fet")
+
+
+def test_junction_cards_that_agree_read(monkeypatch):
+    monkeypatch.setattr(gmid, "_subckt_lines", lambda device: (CARD.format(n=1, mj=0.4), CARD.format(n=2, mj=0.4)))
+    params = gmid._junction_params.__wrapped__("nokit_fet")
+    assert (params["cj"], params["mj"], params["tnom"]) == ("{1e-3*2}", "0.4", "30")
+
+
+@pytest.mark.parametrize("args, message", [
+    (dict(device="sky130_fd_pr__nfet_99v9"), "unknown device"),
+    (dict(process="nokit"), "unknown process"),
+    (dict(reverse_v=-1e-9), "reverse bias = -1e-09 must be at least 0"),
+    (dict(ad_um2="2.9"), "drain area = '2.9' is not a finite number"),
+    (dict(pd_um=math.nan), "drain perimeter = nan is not a finite number"),
+    (dict(temp_c=True), "temperature = True is not a finite number"),
+])
+def test_drain_junction_refuses_what_it_cannot_read(args, message):
+    call = dict(device=NFET, process="tt", temp_c=27.0, ad_um2=2.9, pd_um=20.58, reverse_v=0.5) | args
+    with pytest.raises(gmid.GmidError, match=message):
+        gmid.drain_junction_f(**call)
+
+
+def test_drain_junction_at_zero_reverse_bias_reads():
+    assert gmid.drain_junction_f(NFET, "tt", 27.0, 2.9, 20.58, 0.0) > 0
+
+
+JUNCTION = {"cj": "1e-3", "mj": "0.4", "pb": "0.7", "cjsw": "1e-10", "mjsw": "0.3", "pbsw": "0.8", "tcj": "0",
+            "tcjsw": "0", "tpb": "0", "tpbsw": "0", "tnom": "30"}
+
+
+# 70 C above tnom: cj and cjsw go to 0 at a coefficient of -1/70, the potentials to 0.01 V at (0.7 - 0.01)/70
+@pytest.mark.parametrize("key, value, fails", [
+    ("tcj", -0.99 / 70, False), ("tcj", -1.01 / 70, True), ("tcjsw", -0.99 / 70, False), ("tcjsw", -1.01 / 70, True),
+    ("tpb", 0.689 / 70, False), ("tpb", 0.691 / 70, True), ("tpbsw", 0.789 / 70, False), ("tpbsw", 0.791 / 70, True),
+])
+def test_junction_that_bsim4_would_clamp_fails(monkeypatch, key, value, fails):
+    monkeypatch.setattr(gmid, "_junction_params", lambda device: JUNCTION | {key: repr(value)})
+    if fails:
+        with pytest.raises(gmid.GmidError, match=f"the drain junction's {key[1:]} = "):
+            gmid._junction.__wrapped__(NFET, "tt", 100.0)
+    else:
+        assert all(v > 0 for v in gmid._junction.__wrapped__(NFET, "tt", 100.0))

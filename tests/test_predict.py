@@ -561,3 +561,57 @@ def test_doubled_tail_raises_the_supply_current(tmp_path, corner):
         idd[name] = spice.read_table(run_dir / "op.txt", 6)[0][1] * 1e6
     tail_ua = chosen.tail_ua * spread[corner]
     assert idd["fault"] - idd["clean"] == pytest.approx(tail_ua, rel=0.1)
+
+
+# C1 AND C2 AGAINST THE OPERATING POINT
+
+CAP_TOL = 0.10
+CAP_NAMES = ("cgg", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd")
+# the kit's capacitors at the two nodes (the averaging MiM, each poly part's substrate end) and the bench's
+PASSIVES = {"c_avg": "@c.xa.xcap.c1[capacitance]", "r_avg_end": "@c.xa.xrap.x0.xc0.c0[capacitance]",
+            "r_z_end": "@c.xa.xrzp.x0.xc0.c0[capacitance]", "c_out": "@cop[capacitance]",
+            "c_f": "@cfp[capacitance]", "c_in": "@cin[capacitance]"}
+
+
+def test_c1_and_c2_against_the_operating_point(tmp_path):
+    """The model's C1 and C2 at tt against what ngspice's operating point gives at o1p and outp: every
+    capacitance from the node to AC ground but the Miller path to the other node, which the model holds
+    in C_C. At o1p that is M5's gate less its gate-drain part, the drains of M1, M9, M15 and M17 (cdd,
+    capbd and cgdo) and R_Z's substrate end. At outp it is M5's drain less its gate-drain part, M7's
+    drain, the averaging MiM and its part's substrate end, C_out, and C_F in series with the opposite
+    virtual ground (C_in and M2's gate). The two drains at outp are held on their own as well, since
+    the load's 7 pF would hide them."""
+    chosen = opamp.choices(design.load())
+    sizes = opamp.read_sizes()
+    spread = opamp.read_spread()
+    op = opamp.operating_point(chosen, sizes, "tt", spread)
+    model = opamp.model(chosen, sizes, op)
+    netlist = tmp_path / "ds_fd_opamp.spice"
+    netlist.write_text(schematic.fd_opamp(sizes))
+    common = predict.common(chosen, sizes, pdk.corner_by_name("tt"), "chosen", netlist, spread, op.nodes)
+    head, control, _ = predict.noise_deck(common).partition(".control\n")
+    assert control
+    devices = {name: {q: f"@{predict.instance_vector(sizes, name)}[{q}]" for q in CAP_NAMES}
+               for name in ("M1", "M2", "M5", "M7", "M9", "M15", "M17")}
+    vectors = [v for names in devices.values() for v in names.values()] + list(PASSIVES.values())
+    spice.run(head + ".control\nop\nprint " + " ".join(vectors) + " > caps.txt\n.endc\n.end\n", tmp_path, "caps")
+    found = predict.read_printed(tmp_path / "caps.txt", vectors)
+    value = {name: {q: found[v] for q, v in names.items()} for name, names in devices.items()}
+    passive = {k: found[v] for k, v in PASSIVES.items()}
+
+    def drain(name):
+        return value[name]["cdd"] + value[name]["capbd"] + value[name]["cgdo"]
+
+    def gate(name):
+        return sum(value[name][q] for q in ("cgg", "cgso", "cgdo", "cgbo"))
+
+    def gate_drain(name):
+        return -value[name]["cgd"] + value[name]["cgdo"]
+
+    c1 = gate("M5") - gate_drain("M5") + sum(drain(n) for n in ("M1", "M9", "M15", "M17")) + passive["r_z_end"]
+    ground = passive["c_in"] + gate("M2")
+    c2 = (drain("M5") - gate_drain("M5") + drain("M7") + passive["c_avg"] + passive["r_avg_end"] + passive["c_out"]
+          + passive["c_f"] * ground / (passive["c_f"] + ground))
+    assert model.c1 == pytest.approx(c1, rel=CAP_TOL, abs=0)
+    assert model.c2 == pytest.approx(c2, rel=CAP_TOL, abs=0)
+    assert op.op["M5"].cdd_f + op.op["M7"].cdd_f == pytest.approx(drain("M5") + drain("M7"), rel=CAP_TOL, abs=0)

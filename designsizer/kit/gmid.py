@@ -842,14 +842,21 @@ def _joined(text: str) -> list[str]:
 
 
 @lru_cache(maxsize=None)
-def _subckt(device: str) -> tuple[dict[str, str], str]:
-    """The device's own parameters and its delvto expression, from the kit's models_fet.spice."""
+def _subckt_lines(device: str) -> tuple[str, ...]:
+    """The device's subcircuit in the kit's models_fet.spice, its model cards included, as joined lines."""
     path = _kit_file("models_fet.spice")
     match = re.search(rf"^\.subckt\s+{device}\s.*?^\.ends", path.read_text(), re.M | re.S)
     if not match:
         raise GmidError(f"{path} has no subcircuit {device}")
+    return tuple(_joined(match.group(0)))
+
+
+@lru_cache(maxsize=None)
+def _subckt(device: str) -> tuple[dict[str, str], str]:
+    """The device's own parameters and its delvto expression, from the kit's models_fet.spice."""
+    path = _kit_file("models_fet.spice")
     params, delvto = {}, None
-    for line in _joined(match.group(0)):
+    for line in _subckt_lines(device):
         if line.lower().startswith(".param"):
             params.update((k.lower(), v) for k, v in PARAM.findall(line[6:]))
         elif line.lower().startswith("m"):
@@ -916,6 +923,78 @@ def corner_shift_v(device: str, process: str, w_um: float, l_um: float) -> float
     fixed = section | {"w": number("W", w_um, above=0.0), "l": number("L", l_um, above=0.0), "mult": 1.0,
                               "nf": 1.0, "sqrt": math.sqrt, "agauss": lambda *_: 0.0}
     return _evaluate(delvto, _Names([params, _kit_params(process)], fixed))
+
+
+# DRAIN JUNCTION
+
+# BSIM4's drain junction parameters: the drain's own name if a card gives it, else the source's
+JUNCTION_KEYS = {"cj": ("cjd", "cjs"), "mj": ("mjd", "mjs"), "pb": ("pbd", "pbs"), "cjsw": ("cjswd", "cjsws"),
+                 "mjsw": ("mjswd", "mjsws"), "pbsw": ("pbswd", "pbsws"), "tcj": ("tcj",), "tcjsw": ("tcjsw",),
+                 "tpb": ("tpb",), "tpbsw": ("tpbsw",), "tnom": ("tnom",)}
+PB_FLOOR_V = 0.01              # BSIM4's least built-in potential after its temperature shift
+
+
+@lru_cache(maxsize=None)
+def _junction_params(device: str) -> dict[str, str]:
+    """The drain junction's parameters as the device's model cards give them. Every bin of the device
+    must give the same, since the junction is taken without picking a bin."""
+    path = _kit_file("models_fet.spice")
+    found: dict[str, set] = {name: set() for name in JUNCTION_KEYS}
+    cards = 0
+    for line in _subckt_lines(device):
+        if not line.lower().startswith(".model"):
+            continue
+        cards += 1
+        given = {k.lower(): v for k, v in PARAM.findall(line)}
+        for name, keys in JUNCTION_KEYS.items():
+            found[name].add(next((given[k] for k in keys if k in given), None))
+    if cards == 0:
+        raise GmidError(f"{path}: subcircuit {device} holds no model card")
+    for name, values in found.items():
+        if None in values:
+            raise GmidError(f"{path}: a model card of {device} gives no {' or '.join(JUNCTION_KEYS[name])}")
+        if len(values) > 1:
+            raise GmidError(f"{path}: the model cards of {device} give {name} as {', '.join(sorted(values))}, "
+                            f"so its drain junction depends on the bin")
+    return {name: next(iter(values)) for name, values in found.items()}
+
+
+@lru_cache(maxsize=None)
+def _junction(device: str, process: str, temp_c: float) -> tuple[float, float, float, float, float, float]:
+    """(cj F/m2, mj, pb V, cjsw F/m, mjsw, pbsw V) of the drain junction at the process and temperature."""
+    if process not in pdk.PROCESSES:
+        raise GmidError(f"unknown process {process!r}")
+    try:
+        section = pdk.section_params(process)
+    except pdk.PdkError as err:
+        raise GmidError(str(err)) from None
+    names = _Names([_kit_params(process)], section)
+    p = {name: _evaluate(text, names) for name, text in _junction_params(device).items()}
+    # BSIM4's own temperature shift: the capacitances grow by tcj, tcjsw and the potentials fall by tpb, tpbsw
+    hot = temp_c - p["tnom"]
+    cj, cjsw = p["cj"] * (1 + p["tcj"] * hot), p["cjsw"] * (1 + p["tcjsw"] * hot)
+    pb, pbsw = p["pb"] - p["tpb"] * hot, p["pbsw"] - p["tpbsw"] * hot
+    # BSIM4 clamps these with a warning, which the figures here would not show, so they are refused
+    for name, value, least in (("cj", cj, 0.0), ("cjsw", cjsw, 0.0), ("pb", pb, PB_FLOOR_V),
+                               ("pbsw", pbsw, PB_FLOOR_V)):
+        if value < least:
+            raise GmidError(f"{device} at {process}, {temp_c:g} C: the drain junction's {name} = {value:g} is below "
+                            f"{least:g}, where BSIM4 clamps it")
+    return cj, p["mj"], pb, cjsw, p["mjsw"], pbsw
+
+
+def drain_junction_f(device: str, process: str, temp_c: float, ad_um2: float, pd_um: float,
+                     reverse_v: float) -> float:
+    """cj ad + cjsw pd (F) at a reverse bias, with the kit's model cards at the process and temperature.
+    It is exact for the difference of two drains of the same fingers, which may be negative: BSIM4
+    takes the gate edges (nf finger widths, under cjswg) off pd, and those are the same for both."""
+    temp_c = number("temperature", temp_c)
+    ad_um2, pd_um = number("drain area", ad_um2), number("drain perimeter", pd_um)
+    reverse_v = number("reverse bias", reverse_v, least=0.0)
+    device_info(device)
+    cj, mj, pb, cjsw, mjsw, pbsw = _junction(device, process, temp_c)
+    return (cj * ad_um2 * 1e-12 * (1 + reverse_v / pb) ** -mj
+            + cjsw * pd_um * 1e-6 * (1 + reverse_v / pbsw) ** -mjsw)
 
 
 # SIZING
@@ -1020,9 +1099,15 @@ def drawn(device: str, corner: str, l_um: float, finger_w_um: float, nf: int, id
     gm_id = table.lookup("GM_ID", L=l_um, VDS=number("VDS", vds_v), VSB=number("VSB", vsb_v), ID_W=id_a / w_um)
     found = table.lookup_all(L=l_um, VDS=vds_v, VSB=vsb_v, GM_ID=gm_id)
     values = {q: found[q.upper()] * (w_um / table.w_um if q in EXTENSIVE else 1.0) for q in QUANTITIES}
+    process = table.header["process"]
+    # the table's finger has a drain of its own, while the drawn fingers share theirs (diffusion), so
+    # the junction of nf table drains is swapped for that of the drawn drain
+    ad, _, pd, _ = diffusion(w_um, nf)
+    ad_1, _, pd_1, _ = diffusion(table.w_um, 1)
+    values["cdd"] += drain_junction_f(device, process, float(table.header["temp_c"]), ad - nf * ad_1,
+                                      pd - nf * pd_1, vds_v + vsb_v)
     # the drawn device's corner shift against the table's single finger moves VGS and VT alike; a
     # positive delvto raises an nfet's threshold and lowers a pfet's magnitude
-    process = table.header["process"]
     shift = corner_shift_v(device, process, w_um, l_um) - corner_shift_v(device, process, table.w_um, l_um)
     if table.header["polarity"] == "p":
         shift = -shift

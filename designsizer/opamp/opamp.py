@@ -655,7 +655,8 @@ def model(c: Choices, s: Sizes, op: OperatingPoint) -> Model:
     gm1, gm2 = o["M1"].gm_s, o["M5"].gm_s
     g_cas = o["M9"].gds_s * o["M11"].gds_s / (o["M9"].gm_s + o["M9"].gmb_s + o["M9"].gds_s)
     r1 = 1 / (o["M1"].gds_s + g_cas + 2 * o["M15"].gds_s)
-    c1 = o["M5"].cgs_f + o["M1"].cdd_f + o["M9"].cdd_f + 2 * o["M15"].cdd_f
+    # M5's gate less its gate-drain part, which C_C carries: cgs and cgb
+    c1 = o["M5"].cgg_f - o["M5"].cgd_f + o["M1"].cdd_f + o["M9"].cdd_f + 2 * o["M15"].cdd_f
     c_in_all = c_in + o["M1"].cgg_f
     c_net = c_f * c_in_all / (c_f + c_in_all)
     r2 = 1 / (o["M5"].gds_s + o["M7"].gds_s + 1 / r_out + 1 / (r_f + r_in) + 1 / r_avg)
