@@ -505,30 +505,6 @@ def test_transient_must_start_at_the_operating_point(tmp_path, shift_v, good):
             FB.read_thd(path, (VCM_V, VCM_V))
 
 
-@pytest.mark.parametrize("offset_v, good", [(0.049, True), (-0.049, True), (0.051, False), (-0.051, False)])
-def test_false_operating_point_is_refused(tmp_path, offset_v, good):
-    values = np.full(2 * ORDER, VCM_V)
-    values[4:6] += offset_v                 # y3 moved in common mode, another integrator's CM
-    values[6:] += (0.2, -0.2)               # the output differential, which is no CM error
-    assert FB.op_offset_v(values, VCM_V) == pytest.approx(offset_v, abs=1e-12)
-    if good:
-        FB.settled(values, VCM_V, tmp_path)
-    else:
-        with pytest.raises(FB.FilterBenchError, match="false operating point"):
-            FB.settled(values, VCM_V, tmp_path)
-
-
-def test_furthest_output_cm_in_both_orders():
-    values = np.full(2 * ORDER, VCM_V)
-    values[0:2] += 0.03
-    values[4:6] -= 0.04
-    assert FB.op_offset_v(values, VCM_V) == pytest.approx(-0.04, abs=1e-12)
-    assert FB.op_offset_v(np.roll(values, 4), VCM_V) == pytest.approx(-0.04, abs=1e-12)
-    values[0:2] += 0.02
-    assert FB.op_offset_v(values, VCM_V) == pytest.approx(0.05, abs=1e-12)
-    assert FB.op_offset_v(np.roll(values, 4), VCM_V) == pytest.approx(0.05, abs=1e-12)
-
-
 def leg_table(tmp_path, r_of_v, count=None, shift_v=0.0):
     low, high = linearity.VCTRL_RANGE_V
     count = count or round((high - low) / linearity.VCTRL_STEP_V) + 1
@@ -634,7 +610,7 @@ def test_bisection_finds_the_analytic_vctrl(start_v, sweeps):
     found = FB.bisect_vctrl(exponential, 10e3, start_v)
     assert found.vctrl_v == pytest.approx(math.log(2), abs=1e-12)
     assert len(found.steps) == sweeps and found.start_v == start_v
-    assert all(fc == pytest.approx(exponential(v)) for v, fc in found.steps)
+    assert all(fc == pytest.approx(exponential(v), rel=1e-12) for v, fc in found.steps)
 
 
 def test_bisection_of_a_curved_measure():
@@ -685,17 +661,17 @@ def noise(total_error=0.0, vn_uvrms=43.0):
     return FB.Noise(np.array([1e2, 1e4]), np.array([1e-13, 1e-13]), vn_uvrms, vn_uvrms / (1 + total_error))
 
 
-def ideal(response=1e-5, state=1e-5, fc_hz=FC_SYNTHESIS_HZ, thd_floor_db=-140.0, amplitude_v=0.3, offset_mv=0.0,
+def ideal(response=1e-5, state=1e-5, fc_hz=FC_SYNTHESIS_HZ, thd_floor_db=-140.0, amplitude_v=0.3,
           total_error=0.0, hand_error=0.0):
     errors = dict.fromkeys(FB.COMPARE_HZ, 1e-6)
     errors[9.5e3] = response
     return FB.IdealRun(errors, {1: 1e-6, 2: state, 3: 1e-6, 4: 1e-6}, fc_hz, FC_SYNTHESIS_HZ, thd_floor_db, amplitude_v,
-                       offset_mv, noise(total_error), 43.0 / (1 + hand_error))
+                       noise(total_error), 43.0 / (1 + hand_error))
 
 
-def legs(fc_hz=F.fc_hz, amplitude_v=0.3, offset_mv=0.0, thd_db=-61.0, total_error=0.0):
+def legs(fc_hz=F.fc_hz, amplitude_v=0.3, thd_db=-61.0, total_error=0.0):
     search = FB.Search(1.234, 1.2355, ((1.134, 8e3), (1.334, 12e3)))
-    return FB.LegRun(search, F.fc_hz, fc_hz, FB.Thd(amplitude_v, thd_db), offset_mv, noise(total_error))
+    return FB.LegRun(search, F.fc_hz, fc_hz, FB.Thd(amplitude_v, thd_db), noise(total_error))
 
 
 TOL = FB.COMPARE_TOL
@@ -709,8 +685,6 @@ CASES = [
     ("thd_floor_db", FB.THD_FLOOR_DB - 0.01, "THD floor", FB.THD_FLOOR_DB + 0.01),
     ("amplitude_v", 0.3 * (1 + 0.99 * FB.AMPLITUDE_TOL), "output amplitude", 0.3 * (1 + 1.01 * FB.AMPLITUDE_TOL)),
     ("amplitude_v", 0.3 * (1 - 0.99 * FB.AMPLITUDE_TOL), "output amplitude", 0.3 * (1 - 1.01 * FB.AMPLITUDE_TOL)),
-    ("offset_mv", 49.9, "operating point", 50.1),
-    ("offset_mv", -49.9, "operating point", -50.1),
     ("total_error", 0.99 * FB.NOISE_TOTAL_TOL, "noise integral", 1.01 * FB.NOISE_TOTAL_TOL),
     ("total_error", -0.99 * FB.NOISE_TOTAL_TOL, "noise integral", -1.01 * FB.NOISE_TOTAL_TOL),
     ("hand_error", 0.99 * FB.HAND_TOL, "noise against the hand value", 1.01 * FB.HAND_TOL),
@@ -719,8 +693,12 @@ CASES = [
 
 
 def test_limits_of_the_bench():
-    assert (FB.COMPARE_TOL, FB.FC_TOL, FB.THD_FLOOR_DB, FB.AMPLITUDE_TOL) == (1e-4, 0.005, -90.0, 0.10)
-    assert (FB.OP_CM_TOL_V, FB.NOISE_TOTAL_TOL, FB.HAND_TOL) == (0.05, 0.01, 0.01)
+    """The compare limit against the nodal solution of the ideal-unit bench, whose only error is the gain
+    of 1e6: it passes that error with room and stays within ten times of it. The other limits have no
+    figure of their own, and CASES holds them just inside and just past."""
+    hz = np.array(FB.COMPARE_HZ)
+    exact = np.max(FB.relative_errors(bench_states(FB.bench(F, None, ("points",)), hz), F.state_responses(hz).T))
+    assert 2 * exact < FB.COMPARE_TOL < 10 * exact
     assert ideal().failed == [] and legs().failed == []
 
 
@@ -745,8 +723,6 @@ def test_ideal_run_without_a_figure_fails():
     ("fc_hz", F.fc_hz, "cutoff at the vctrl found", None),
     ("amplitude_v", 0.3 * (1 + 0.99 * FB.AMPLITUDE_TOL), "output amplitude", 0.3 * (1 + 1.01 * FB.AMPLITUDE_TOL)),
     ("amplitude_v", 0.3 * (1 - 0.99 * FB.AMPLITUDE_TOL), "output amplitude", 0.3 * (1 - 1.01 * FB.AMPLITUDE_TOL)),
-    ("offset_mv", 49.9, "operating point", 50.1),
-    ("offset_mv", -49.9, "operating point", -50.1),
     ("thd_db", -20.0, "THD", math.nan),
     ("total_error", 0.99 * FB.NOISE_TOTAL_TOL, "noise integral", 1.01 * FB.NOISE_TOTAL_TOL),
     ("total_error", -0.99 * FB.NOISE_TOTAL_TOL, "noise integral", -1.01 * FB.NOISE_TOTAL_TOL),
@@ -811,6 +787,15 @@ def test_ideal_units_at_tt_pass(ideal_tt):
     assert abs(found.hand_error) < 1e-4 and abs(found.noise.total_error) < 2e-3
     assert found.amplitude_v == pytest.approx(FB.OUTPUT_PEAK_V, rel=1e-4)
     assert found.fc_hz == pytest.approx(F.fc_hz, rel=1e-3)
+
+
+def test_ideal_op_amps_hold_the_output_cm_at_vcm(ideal_tt):
+    """Each VCVS pair drives its outputs from vcm in opposite senses, so the ideal bench has no CM to
+    check: under the full swing the output's CM stays at vcm."""
+    _, folder = ideal_tt
+    outp, outn = FB.read_window(folder / "tran.txt", (VCM_V, VCM_V))
+    assert np.max(np.abs(outp - outn)) > 0.25
+    assert np.max(np.abs((outp + outn) / 2 - VCM_V)) < 1e-9
 
 
 def test_ideal_units_at_tt_against_the_nodal_solution(ideal_tt):

@@ -54,7 +54,6 @@ PERIODS = linearity.PERIODS
 HIGHEST_HARMONIC = linearity.HIGHEST_HARMONIC
 AMPLITUDE_TOL = 0.10           # the output's peak against OUTPUT_PEAK_V
 THD_FLOOR_DB = -90.0           # the ideal-resistor bench, which is linear
-OP_CM_TOL_V = 0.05             # each output CM against vcm at the operating point
 
 # NOISE
 NOISE_BAND_HZ = opamp.NOISE_BAND_HZ
@@ -242,19 +241,6 @@ def read_op(path: Path, order: int) -> np.ndarray:
     if len(rows) != 1:
         raise FilterBenchError(f"{path}: {len(rows)} lines, the operating point has one")
     return rows[0, 1::2]
-
-
-def op_offset_v(values: np.ndarray, vcm_v: float) -> float:
-    """The output CM furthest from vcm, less vcm, over every integrator."""
-    cm = (np.asarray(values[0::2]) + np.asarray(values[1::2])) / 2 - vcm_v
-    return float(cm[np.argmax(np.abs(cm))])
-
-
-def settled(values: np.ndarray, vcm_v: float, where: Path) -> None:
-    offset = op_offset_v(values, vcm_v)
-    if not abs(offset) <= OP_CM_TOL_V:
-        raise FilterBenchError(f"{where}: the run settled at a false operating point (output CM {offset * 1e3:+.1f} mV "
-                               f"from vcm)")
 
 
 def _grid(path: Path, f_hz: np.ndarray, expected: np.ndarray) -> None:
@@ -478,7 +464,6 @@ class IdealRun:
     fc_synthesis_hz: float | None         # the synthesis's response on the same sweep
     thd_floor_db: float
     amplitude_v: float
-    offset_mv: float
     noise: Noise
     hand_uvrms: float
 
@@ -500,8 +485,6 @@ class IdealRun:
             bad.append("THD floor")
         if not abs(self.amplitude_v / OUTPUT_PEAK_V - 1) <= AMPLITUDE_TOL:
             bad.append("output amplitude")
-        if not abs(self.offset_mv) <= OP_CM_TOL_V * 1e3:
-            bad.append("operating point")
         if not abs(self.noise.total_error) <= NOISE_TOTAL_TOL:
             bad.append("noise integral")
         if not abs(self.hand_error) <= HAND_TOL:
@@ -517,7 +500,6 @@ def ideal_run(f: ladder.Filter, corner: pdk.Corner, vcm_v: float, run_dir: Path,
     run_dir = Path(run_dir)
     _run(deck(f, corner, vcm_v, ANALYSES, side_v=side_amplitude_v(reference)), run_dir, "ideal")
     op = read_op(run_dir / "op.txt", n)
-    settled(op, vcm_v, run_dir / "op.txt")
     states = read_points(run_dir / "points.txt", n)
     response = relative_errors(states[:, n - 1], reference.response(np.array(COMPARE_HZ)))
     row = COMPARE_HZ.index(STATE_HZ)
@@ -529,7 +511,7 @@ def ideal_run(f: ladder.Filter, corner: pdk.Corner, vcm_v: float, run_dir: Path,
     return IdealRun(dict(zip(COMPARE_HZ, map(float, response))),
                     {k + 1: float(e) for k, e in enumerate(relative_errors(states[row], state_ref))},
                     cutoff_hz(grid, h), cutoff_hz(grid, reference.response(grid)), thd.thd_db, thd.amplitude_v,
-                    op_offset_v(op, vcm_v) * 1e3, noise, hand)
+                    noise, hand)
 
 
 def leg_start(f: ladder.Filter, leg: Leg, corner: pdk.Corner, vcm_v: float, dv_v: float,
@@ -559,7 +541,6 @@ def leg_start(f: ladder.Filter, leg: Leg, corner: pdk.Corner, vcm_v: float, dv_v
 def sweep_cutoff(f: ladder.Filter, leg: Leg, corner: pdk.Corner, vcm_v: float, vctrl_v: float,
                  run_dir: Path) -> float | None:
     _run(deck(f, corner, vcm_v, ("sweep",), leg, vctrl_v), run_dir, "sweep")
-    settled(read_op(Path(run_dir) / "op.txt", f.realisation.prototype.order), vcm_v, Path(run_dir) / "op.txt")
     return cutoff_hz(*read_sweep(Path(run_dir) / "sweep.txt"))
 
 
@@ -579,7 +560,6 @@ class LegRun:
     target_hz: float
     fc_hz: float | None        # at the vctrl found
     thd: Thd
-    offset_mv: float           # the output CM furthest from vcm at the operating point
     noise: Noise
 
     @property
@@ -589,8 +569,6 @@ class LegRun:
             bad.append("cutoff at the vctrl found")
         if not abs(self.thd.amplitude_v / OUTPUT_PEAK_V - 1) <= AMPLITUDE_TOL:
             bad.append("output amplitude")
-        if not abs(self.offset_mv) <= OP_CM_TOL_V * 1e3:
-            bad.append("operating point")
         if not math.isfinite(self.thd.thd_db):
             bad.append("THD")
         if not abs(self.noise.total_error) <= NOISE_TOTAL_TOL:
@@ -609,7 +587,7 @@ def leg_run(f: ladder.Filter, leg: Leg, corner: pdk.Corner, vcm_v: float, dv_v: 
     _run(deck(f, corner, vcm_v, ("sweep", "tran", "noise"), leg, search.vctrl_v, side_amplitude_v(f)), folder, "legs")
     op = read_op(folder / "op.txt", f.realisation.prototype.order)
     return LegRun(search, fc_hz, cutoff_hz(*read_sweep(folder / "sweep.txt")), read_thd(folder / "tran.txt", (op[-2], op[-1])),
-                  op_offset_v(op, vcm_v) * 1e3, read_noise(folder))
+                  read_noise(folder))
 
 
 # CHECK
@@ -681,14 +659,14 @@ def table(rows: list[Row]) -> str:
               f"{BISECTIONS} bisections; THD at {FREQUENCY_HZ / 1e3:g} kHz, harmonics 2 to {HIGHEST_HARMONIC}, "
               f"{OUTPUT_PEAK_V:g} V peak differential aimed at; vn is ngspice's own, which leaves out the thermal "
               f"noise of every poly body (the kit gives it as an expression of its own voltage)",
-              f"{'corner':15s} {'leg V':>7s} {'vctrl V':>8s} {'sweeps':>6s} {'fc kHz':>7s} {'out V':>6s} {'CM mV':>6s} "
+              f"{'corner':15s} {'leg V':>7s} {'vctrl V':>8s} {'sweeps':>6s} {'fc kHz':>7s} {'out V':>6s} "
               f"{'THD dB':>7s} {'vn uV':>6s}  result"]
     for r in rows:
         g = r.legs
         start = "none" if g.search.start_v is None else f"{g.search.start_v:.4f}"
         verdict = "pass" if not g.failed else "FAIL " + ", ".join(g.failed)
         lines.append(f"{r.corner:15s} {start:>7s} {g.search.vctrl_v:8.4f} {len(g.search.steps):6d} {_fc(g.fc_hz):>7s} "
-                     f"{g.thd.amplitude_v:6.4f} {g.offset_mv:+6.2f} {g.thd.thd_db:7.2f} {g.noise.vn_uvrms:6.2f}  {verdict}")
+                     f"{g.thd.amplitude_v:6.4f} {g.thd.thd_db:7.2f} {g.noise.vn_uvrms:6.2f}  {verdict}")
     return "\n".join(lines)
 
 

@@ -145,6 +145,10 @@ record. Each op-amp is a pair of ideal VCVS of gain 1e6, every resistor is its u
 multiplier), and the bench runs either with ideal resistors of R0 or with the kit's leg in every
 unit. Step 4 searches with it.
 
+The two VCVS of a pair drive their outputs from vcm with opposite signs, so every output CM of the
+bench is vcm whatever the inputs. The ideal bench therefore has no CM figure. The output CM is
+judged in the benches with the real op-amp (`make predict`, `make linearity` and `make cm-loop`).
+
 With ideal units at all seven corners, v_out/v_in at 1, 5, 9.5, 10 and 15 kHz lies within 1.4e-5 of
 the computed response, all of it the ideal op-amps' finite gain (limit 1e-4), and each integrator's
 output at 5 kHz within 5.8e-6. A test doubles each of the four capacitors in turn, and the compare
