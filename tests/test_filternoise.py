@@ -400,5 +400,5 @@ def test_tt_leg_holds_its_value_and_the_poly_split(tt_leg):
 def test_tt_leg_total_is_4kt_over_r(tt_leg):
     g = tt_leg
     k = int(np.argmin(np.abs(g.f_hz - 1e3)))
-    assert g.f_hz[k] == pytest.approx(1e3)
+    assert g.f_hz[k] == pytest.approx(1e3, rel=1e-9)
     assert g.reading_a2hz[k] == pytest.approx(g.four_kt / g.r_leg_ohm + g.flicker_a2hz[k], rel=0.03, abs=0)

@@ -86,8 +86,8 @@ def test_accuracy_summary_keeps_the_largest_error_in_both_orders(sized):
                               ([("L", far), ("L", near)], [large, small])):
         (row,) = gmidreport.accuracy_summary(labelled, results)
         assert row["points"] == 2
-        assert row["id"][0] == pytest.approx(-0.03) and row["id"][1] is far
-        assert row["gds"][0] == pytest.approx(-0.05) and row["gds"][1] is near
+        assert row["id"][0] == pytest.approx(-0.03, rel=1e-9) and row["id"][1] is far
+        assert row["gds"][0] == pytest.approx(-0.05, rel=1e-9) and row["gds"][1] is near
 
 
 # HEADROOM
@@ -155,7 +155,7 @@ def test_planted_factor_of_two_fails(checked):
 def test_read_point(tmp_path):
     path = tmp_path / "point.txt"
     path.write_text(POINT_LINE)
-    assert gmidreport.read_point(path) == pytest.approx(PREDICTED)
+    assert gmidreport.read_point(path) == pytest.approx(PREDICTED, rel=1e-12, abs=0)
     path.write_text(POINT_LINE * 2)
     with pytest.raises(gmidreport.ReportError, match="2 rows"):
         gmidreport.read_point(path)

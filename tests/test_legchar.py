@@ -53,7 +53,7 @@ def test_corners_without_tt_are_refused(monkeypatch):
 def test_ratio_on_known_numbers():
     v = [0.6, 1.0, 1.1, 1.8]
     falling = [2e9, 4e6, 5e5, 4e5]
-    assert legchar.ratio(v, falling, 0.6, 1.8) == pytest.approx(5000)
+    assert legchar.ratio(v, falling, 0.6, 1.8) == pytest.approx(5000, rel=1e-12)
 
 
 def test_missing_ratio_point_raises():

@@ -88,11 +88,6 @@ def row(corner="tt", difference_db=0.0, excursion_mv=3.0, reference=True, amplit
                  transient(-60.0, amplitudes[2]) if reference else None, LIMIT_MV)
 
 
-def test_limits_of_the_design():
-    assert LIMIT_MV == 6.0
-    assert L.THD_TOL_DB == 1.0
-
-
 @pytest.mark.parametrize("difference_db, past", [(0.99, False), (1.0, False), (1.01, True), (1.05, True),
                                                  (-0.99, False), (-1.01, True)])
 def test_thd_rule_at_its_limit(difference_db, past):
@@ -296,7 +291,7 @@ def test_transient_that_starts_away_from_the_operating_point_fails(tmp_path):
 def test_false_operating_point_is_refused(tmp_path, idd_a, cm_v, good):
     path = write_op(tmp_path / "op.txt", idd_a, cm_v + 0.1, cm_v - 0.1, 1e-8)
     if good:
-        assert L.read_operating_point(path, VCM_V, 8)[7] == pytest.approx(1e-8)
+        assert L.read_operating_point(path, VCM_V, 8)[7] == pytest.approx(1e-8, rel=1e-9, abs=0)
     else:
         with pytest.raises(L.LinearityError, match="false operating point"):
             L.read_operating_point(path, VCM_V, 8)

@@ -9,8 +9,8 @@ TT = pdk.all_corners()[0][0]
 
 
 def test_check_limits():
-    assert mimchar.check(1.09, 1.0) == pytest.approx(0.09)
-    assert mimchar.check(0.91, 1.0) == pytest.approx(-0.09)
+    assert mimchar.check(1.09, 1.0) == pytest.approx(0.09, rel=1e-9)
+    assert mimchar.check(0.91, 1.0) == pytest.approx(-0.09, rel=1e-9)
     for hand_pf in (0.0, -1.0, float("nan")):
         with pytest.raises(mimchar.MimError, match="hand value"):
             mimchar.check(1.0, hand_pf)
@@ -25,7 +25,7 @@ def test_check_limits():
 
 
 def test_parse_refuses_garbled_output():
-    assert mimchar.parse_c_pf("noise\nc_pf = 1.90e+00\n") == pytest.approx(1.9)
+    assert mimchar.parse_c_pf("noise\nc_pf = 1.90e+00\n") == pytest.approx(1.9, rel=1e-12)
     for bad in ("", "c_pf = nan", "c_pf = -1.0", "c_pf = 0", "c_pf = abc", "c_pf = 1.9p"):
         with pytest.raises(mimchar.MimError):
             mimchar.parse_c_pf(bad)

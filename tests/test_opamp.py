@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from designsizer.kit import design, gmid
+from designsizer.kit import design, gmid, pdk
 from designsizer.opamp import opamp
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -87,12 +87,12 @@ def test_committed_design_gives_its_choices(committed, chosen):
         assert getattr(chosen.load, key) == committed["opamp_load"][key], key
     for key in opamp.SENSE_KEYS:
         assert getattr(chosen.sense_network, key) == amp["sense_network"][key], key
-    assert chosen.load.r_lead_ohm == pytest.approx(amp_load_lead_ohm(committed["opamp_load"]))
     assert chosen.mim_device == committed["mim"]["device"]
 
 
-def amp_load_lead_ohm(load):
-    return load["lead_ns"] * 1e-9 / (load["c_f_pf"] * 1e-12)
+def test_lead_resistor_by_hand(chosen):
+    # 200 ns over 10 pF is 20 kOhm
+    assert dataclasses.replace(chosen.load, lead_ns=200.0, c_f_pf=10.0).r_lead_ohm == pytest.approx(20e3, rel=1e-12)
 
 
 @pytest.mark.parametrize("path, message", [
@@ -627,11 +627,12 @@ def test_idd_by_hand(chosen, corner):
     assert branches["MB1"] == pytest.approx(scale * chosen.ibias_ua, rel=1e-9)
     assert sum(branches.values()) == pytest.approx(scale * per_amp, rel=0.05)
     total = 4 * sum(branches.values()) + scale * spread["reference_ua"]
+    limit = pdk.spec_limit("idd", "max", opamp.OpampError)
     assert row["scale"] == scale
     assert row["idd_ua"] == pytest.approx(total, rel=1e-12)
-    assert row["margin_ua"] == pytest.approx(200 - total, rel=1e-12)
+    assert row["margin_ua"] == pytest.approx(limit - total, rel=1e-12)
     assert row["tails_2x_ua"] == pytest.approx(4 * branches["M0"], rel=1e-12)
-    assert row["fault_over_ua"] == pytest.approx(total + 4 * branches["M0"] - 200, rel=1e-12)
+    assert row["fault_over_ua"] == pytest.approx(total + 4 * branches["M0"] - limit, rel=1e-12)
     # one function gives the model's idd and the table's
     assert opamp.model(chosen, sizes, op).idd_ua == pytest.approx(sum(branches.values()), rel=1e-12)
 

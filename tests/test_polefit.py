@@ -95,7 +95,7 @@ def test_band_limits_the_fit():
     result = polefit.fit(F_HZ, h, 2, 1, (1.0, 1e6))
     assert result.band_hz == (1.0, 1e6)
     inside = F_HZ <= 1e6
-    assert result.max_error == pytest.approx(float(np.max(np.abs(result.response(F_HZ[inside]) / h[inside] - 1))))
+    assert result.max_error == pytest.approx(float(np.max(np.abs(result.response(F_HZ[inside]) / h[inside] - 1))), rel=1e-9)
 
 
 # DEGREE
@@ -305,12 +305,12 @@ def test_pairing_takes_the_nearest_in_either_order(order):
     poles = [-157, -2.5e6, -2.2e6, -1.35e8][::order]          # 2.5e6 is nearer 2.44e6 in log frequency
     pairing = polefit.pair(fit_with(poles, [-4.5e6, -5.6e6][::order]), MODEL)
     assert [m.name for m in pairing.matches] == ["p1", "p2", "p3", "z1"]
-    assert fitted_hz(pairing, "p2") == pytest.approx(-2.5e6)
-    assert fitted_hz(pairing, "z1") == pytest.approx(-4.5e6)
-    assert [p.real / TWO_PI for p in pairing.poles] == pytest.approx([-2.2e6])
-    assert [z.real / TWO_PI for z in pairing.zeros] == pytest.approx([-5.6e6])
+    assert fitted_hz(pairing, "p2") == pytest.approx(-2.5e6, rel=1e-12)
+    assert fitted_hz(pairing, "z1") == pytest.approx(-4.5e6, rel=1e-12)
+    assert [p.real / TWO_PI for p in pairing.poles] == pytest.approx([-2.2e6], rel=1e-12)
+    assert [z.real / TWO_PI for z in pairing.zeros] == pytest.approx([-5.6e6], rel=1e-12)
     (p2,) = [m for m in pairing.matches if m.name == "p2"]
-    assert p2.ratio == pytest.approx(2.5 / 2.44)
+    assert p2.ratio == pytest.approx(2.5 / 2.44, rel=1e-12)
     assert p2.same_plane
 
 
@@ -319,15 +319,15 @@ def test_a_fitted_root_serves_one_model_root(order):
     model = SimpleNamespace(p1=-TWO_PI * 1e6, p2=-TWO_PI * 1.2e6, p3=None, z1=None)
     pairing = polefit.pair(fit_with([-1.1e6, -5e6][::order], []), model)
     # 1.1e6 is nearer 1.2e6 (log 0.087) than 1e6 (log 0.095), so p1 takes what is left
-    assert fitted_hz(pairing, "p2") == pytest.approx(-1.1e6)
-    assert fitted_hz(pairing, "p1") == pytest.approx(-5e6)
+    assert fitted_hz(pairing, "p2") == pytest.approx(-1.1e6, rel=1e-12)
+    assert fitted_hz(pairing, "p1") == pytest.approx(-5e6, rel=1e-12)
 
 
 def test_pairing_notes_the_other_half_plane():
     pairing = polefit.pair(fit_with([-150, -2.4e6, -1e8], [2e7]), MODEL)
     (z1,) = [m for m in pairing.matches if m.name == "z1"]
     assert not z1.same_plane
-    assert z1.ratio == pytest.approx(2e7 / 4.59e6)
+    assert z1.ratio == pytest.approx(2e7 / 4.59e6, rel=1e-12)
     table_line = polefit.table([polefit.Row("chosen", "tt", "driven", MODEL, TWO_PI * 2e7,
                                             fit_with([-150, -2.4e6, -1e8], [2e7]), pairing)]).splitlines()[-1]
     assert "2e+07 / -4.59e+06 (4.36, other half-plane)" in table_line
@@ -342,9 +342,9 @@ def test_pairing_without_p3_and_z1():
 
 def test_input_pair_zero_takes_what_the_model_leaves():
     pairing = polefit.pair(fit_with([-150, -2.4e6, -1e8], [-4.5e6, 2.2e7, -5.6e6]), MODEL, TWO_PI * 2.16e7)
-    assert fitted_hz(pairing, "pair_zero") == pytest.approx(2.2e7)
-    assert fitted_hz(pairing, "z1") == pytest.approx(-4.5e6)
-    assert [z.real / TWO_PI for z in pairing.zeros] == pytest.approx([-5.6e6])
+    assert fitted_hz(pairing, "pair_zero") == pytest.approx(2.2e7, rel=1e-12)
+    assert fitted_hz(pairing, "z1") == pytest.approx(-4.5e6, rel=1e-12)
+    assert [z.real / TWO_PI for z in pairing.zeros] == pytest.approx([-5.6e6], rel=1e-12)
 
 
 @pytest.mark.parametrize("zero_hz, cancels", [(-2.07e4 * 1.0199, True), (-2.07e4 * 1.0201, False),
@@ -358,7 +358,7 @@ def test_doublets(zero_hz, cancels):
 def test_roots_above_the_band_are_counted_not_listed():
     pairing = polefit.pair(fit_with([-150, -2.4e6, -1e8, -2.9e8, -3.1e8], [-4.5e6, 3.5e9]), MODEL)
     assert pairing.beyond == 2
-    assert [p.real / TWO_PI for p in pairing.poles] == pytest.approx([-2.9e8])
+    assert [p.real / TWO_PI for p in pairing.poles] == pytest.approx([-2.9e8], rel=1e-12)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, 0.0, "1e6"])

@@ -134,7 +134,7 @@ def test_setting_for_finds_the_falling_crossing_or_raises():
     v = np.array([0.3, 1.0, 1.3, 1.4, 1.8])
     r = np.array([-1e10, 5e7, 1.5e6, 9e5, 5e5])      # leakage gives a negative R at the bottom
     x = study.setting_for(v, r, 1e6)
-    assert x == pytest.approx(1.3 + 0.1 * math.log(1.5) / math.log(1.5 / 0.9))
+    assert x == pytest.approx(1.3 + 0.1 * math.log(1.5) / math.log(1.5 / 0.9), rel=1e-9)
     with pytest.raises(study.StudyError, match="out of reach"):
         study.setting_for(v, r, 4e5)
     with pytest.raises(study.StudyError, match="does not cross"):
@@ -145,8 +145,8 @@ def test_setting_for_picks_the_highest_of_two_crossings_in_both_orders():
     v = np.array([1.0, 1.1, 1.2, 1.3, 1.4, 1.5])
     steep_first = np.array([3e6, 8e5, 1.5e6, 9e5, 6e5, 5e5])   # falls through at 1.0-1.1 and 1.2-1.3
     steep_last = np.array([3e6, 1.5e6, 9e5, 2e6, 8e5, 5e5])    # falls through at 1.1-1.2 and 1.3-1.4
-    assert study.setting_for(v, steep_first, 1e6) == pytest.approx(1.2 + 0.1 * math.log(1.5) / math.log(1.5 / 0.9))
-    assert study.setting_for(v, steep_last, 1e6) == pytest.approx(1.3 + 0.1 * math.log(2) / math.log(2 / 0.8))
+    assert study.setting_for(v, steep_first, 1e6) == pytest.approx(1.2 + 0.1 * math.log(1.5) / math.log(1.5 / 0.9), rel=1e-9)
+    assert study.setting_for(v, steep_last, 1e6) == pytest.approx(1.3 + 0.1 * math.log(2) / math.log(2 / 0.8), rel=1e-9)
 
 
 def test_study_input_has_fixed_counts_and_known_variants():
@@ -166,8 +166,8 @@ def test_study_input_has_fixed_counts_and_known_variants():
 def test_poly_tc_is_read_from_the_kit():
     corners = study.all_corners()
     tc1, tc2, tnom = study.poly_tc(corners["ss_cold_rchigh"])
-    assert tc1 == pytest.approx(-1.47e-3 - 5e-7 * 2300) and tc2 == pytest.approx(2.7e-6) and tnom == 25
-    assert study.poly_tc_factor(corners["tt"]) == pytest.approx(1 - 2.47e-3 * 2 + 2.7e-6 * 4)
+    assert tc1 == pytest.approx(-1.47e-3 - 5e-7 * 2300, rel=1e-9, abs=0) and tc2 == pytest.approx(2.7e-6, rel=1e-9, abs=0) and tnom == 25
+    assert study.poly_tc_factor(corners["tt"]) == pytest.approx(1 - 2.47e-3 * 2 + 2.7e-6 * 4, rel=1e-12)
     leg = schematic.rmos_leg(design.load()["leg"])
     assert "RTC a atc 1000\nXR1 atc n1 " in study.with_poly_tc(leg, 1000.0)
     with pytest.raises(study.StudyError):
@@ -339,7 +339,7 @@ def write_sweep(run_dir, points, current_a=1e-8):
 def test_nan_current_in_a_sweep_raises(tmp_path):
     points = study.sweep_points(study.load_cases()["setting"])
     write_sweep(tmp_path, points, 1e-8)
-    assert study.read_sweep(tmp_path, 0.5, 0.01, points).r_leg_ohm[0] == pytest.approx(1e6)
+    assert study.read_sweep(tmp_path, 0.5, 0.01, points).r_leg_ohm[0] == pytest.approx(1e6, rel=1e-6)
     for bad in (math.nan, math.inf):
         write_sweep(tmp_path, points, bad)
         with pytest.raises(study.StudyError, match="nan or inf"):

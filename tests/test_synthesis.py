@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from designsizer.kit import design
+from designsizer.kit import design, pdk
 from designsizer.opamp import opamp
 from designsizer.filter import ladder, synthesis
 
@@ -81,11 +81,11 @@ def design_filter(synthesised):
 # CHOICE
 
 def test_unit_level_is_the_least_bound_capped_and_rounded_down():
-    assert S.unit_level({"a": 1.6789e6, "b": 2.5e6}, 2e6) == pytest.approx(1.67e6)
-    assert S.unit_level({"b": 2.5e6, "a": 1.6789e6}, 2e6) == pytest.approx(1.67e6)
-    assert S.unit_level({"a": 2.5e6, "b": 3e6}, 2e6) == pytest.approx(2e6)
-    assert S.unit_level({"a": 1.67e6 - 1.0}, 2e6) == pytest.approx(1.66e6)
-    assert S.unit_level({"a": 1.67e6}, 2e6) == pytest.approx(1.67e6)
+    assert S.unit_level({"a": 1.6789e6, "b": 2.5e6}, 2e6) == pytest.approx(1.67e6, rel=1e-12)
+    assert S.unit_level({"b": 2.5e6, "a": 1.6789e6}, 2e6) == pytest.approx(1.67e6, rel=1e-12)
+    assert S.unit_level({"a": 2.5e6, "b": 3e6}, 2e6) == pytest.approx(2e6, rel=1e-12)
+    assert S.unit_level({"a": 1.67e6 - 1.0}, 2e6) == pytest.approx(1.66e6, rel=1e-12)
+    assert S.unit_level({"a": 1.67e6}, 2e6) == pytest.approx(1.67e6, rel=1e-12)
     assert S.unit_level({"a": None, "b": 2e6}, 2e6) is None
     assert S.unit_level({"a": 5e3}, 2e6) is None
     assert S.unit_level({}, 2e6) is None
@@ -135,7 +135,8 @@ def test_noise_of_the_chosen_filter_against_the_hand_form(synthesised):
 
 def test_noise_limit_is_the_row_less_the_margin():
     s = S.settings(DATA)
-    assert S.noise_limit_uvrms(s) == pytest.approx(60 * (1 - s.noise_margin))
+    row = pdk.spec_limit("noise", "max", S.SynthesisError)
+    assert S.noise_limit_uvrms(s) == pytest.approx(row * (1 - s.noise_margin), rel=1e-12)
 
 
 def test_ladder_peak_by_hand_and_the_realised_peak(design_filter):
@@ -301,8 +302,8 @@ def test_row_just_past_its_window_fails():
 
 
 def test_worst_node_in_both_orders():
-    assert S.SwingRow("x", 0.2, (0.10, 0.15)).worst == (1, pytest.approx(0.05))
-    assert S.SwingRow("x", 0.2, (0.15, 0.10)).worst == (0, pytest.approx(0.05))
+    assert S.SwingRow("x", 0.2, (0.10, 0.15)).worst == (1, pytest.approx(0.05, rel=1e-9))
+    assert S.SwingRow("x", 0.2, (0.15, 0.10)).worst == (0, pytest.approx(0.05, rel=1e-9))
     assert S.SwingRow("x", 0.2, (0.15, 0.15)).worst[0] == 0
 
 

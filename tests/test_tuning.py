@@ -44,7 +44,7 @@ def with_leg_char(**fields):
 
 
 def test_dv_limit_edges():
-    assert tuning.settings(with_leg_char(dv_mv=50.0)).dv_v == pytest.approx(0.05)
+    assert tuning.settings(with_leg_char(dv_mv=50.0)).dv_v == pytest.approx(0.05, rel=1e-12)
     for dv_mv in (50.01, 100.0, 0.0, -10.0):
         with pytest.raises(tuning.LegCharError, match="small-signal"):
             tuning.settings(with_leg_char(dv_mv=dv_mv))
@@ -78,9 +78,9 @@ def test_crossing_on_known_numbers():
     v = [0.6, 1.0, 1.1, 1.8]
     falling = [2e9, 4e6, 5e5, 4e5]
     # log interpolation: 1.0 + 0.1 * ln(4) / ln(8) = 1.0667 V
-    assert tuning.crossing_v(v, falling) == pytest.approx(1.0 + 0.1 * 2 / 3)
+    assert tuning.crossing_v(v, falling) == pytest.approx(1.0 + 0.1 * 2 / 3, rel=1e-9)
     # rising, the other order: 1.0 + 0.1 * ln(2) / ln(8) = 1.0333 V
-    assert tuning.crossing_v(v, [4e5, 5e5, 4e6, 2e9]) == pytest.approx(1.0 + 0.1 / 3)
+    assert tuning.crossing_v(v, [4e5, 5e5, 4e6, 2e9]) == pytest.approx(1.0 + 0.1 / 3, rel=1e-9)
     assert tuning.crossing_v(v, [2e9, 4e6, 2e6, 1.5e6]) is None
     with pytest.raises(tuning.LegCharError, match="2 times"):
         tuning.crossing_v(v, [2e6, 5e5, 4e6, 4e6])
