@@ -5,6 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
+from designsizer import ROOT
 from designsizer.kit import design, pdk, spice
 from designsizer.opamp import cmloop, opamp, predict
 
@@ -201,11 +202,22 @@ def test_clean_point_passes():
     assert cmloop.failures(point()) == []
 
 
-@pytest.mark.parametrize("loop", ["diff", "cm"])
+@pytest.mark.parametrize("loop, limit", [("diff", 55), ("cm", 45)])   # the specification's pm_diff and pm_cm
 @pytest.mark.parametrize("margin, past", [(0.01, False), (-0.01, True)])
-def test_phase_margin_limit_edges(loop, margin, past):
-    p = point(**{f"pm_{loop}": cmloop.PM_LIMIT_DEG + margin})
-    assert cmloop.failures(p) == ([f"PM {loop} {cmloop.PM_LIMIT_DEG + margin:.1f} deg under 45"] if past else [])
+def test_phase_margin_limit_edges(loop, limit, margin, past):
+    p = point(**{f"pm_{loop}": limit + margin})
+    assert cmloop.failures(p) == ([f"PM {loop} {limit + margin:.1f} deg under {limit}"] if past else [])
+
+
+def test_margin_limits_are_the_specification_rows(tmp_path, monkeypatch):
+    # a changed limits file moves the check with it
+    text = (ROOT / "signoff" / "filter.limits.toml").read_text()
+    limits = tmp_path / "filter.limits.toml"
+    limits.write_text(text.replace('figure = "loop.pm_diff_deg"\nmin = 55', 'figure = "loop.pm_diff_deg"\nmin = 57'))
+    spec_limit = pdk.spec_limit
+    monkeypatch.setattr(pdk, "spec_limit", lambda name, bound, error: spec_limit(name, bound, error, limits))
+    assert cmloop.pm_limits_deg() == {"diff": 57.0, "cm": 45.0}
+    assert cmloop.failures(point(pm_diff=56.0)) == ["PM diff 56.0 deg under 57"]
 
 
 def test_hand_loops_on_either_side_of_the_limit():

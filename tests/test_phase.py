@@ -188,22 +188,27 @@ def op_line(idd_a, outp_v, outn_v):
     return " ".join(f"0 {v}" for v in (idd_a, outp_v, outn_v, 0.375, 0.375)) + "\n"
 
 
-@pytest.mark.parametrize("idd_a, vocm_v, ideal, good", [
-    (30e-6, 0.375 + 0.049, False, True),
-    (30e-6, 0.375 + 0.051, False, False),
-    (30e-6, 0.375 - 0.051, False, False),
-    (0.0, 0.375, False, False),
-    (0.0, 0.375 + 0.049, True, True),
-    (0.0, 0.375 - 0.051, True, False),
+@pytest.mark.parametrize("idd_a, vocm_v, good", [
+    (30e-6, 0.375 + 0.049, True),
+    (30e-6, 0.375 + 0.051, False),
+    (30e-6, 0.375 - 0.051, False),
+    (0.0, 0.375, False),
 ])
-def test_false_operating_point_fails(tmp_path, idd_a, vocm_v, ideal, good):
+def test_false_operating_point_fails(tmp_path, idd_a, vocm_v, good):
     path = tmp_path / "op.txt"
     path.write_text(op_line(idd_a, vocm_v + 0.1, vocm_v - 0.1))
     if good:
-        assert phase.settled(path, 0.375, ideal)[1] == idd_a
+        assert phase.settled(path, 0.375, False)[1] == idd_a
     else:
         with pytest.raises(phase.PhaseError, match="false operating point"):
-            phase.settled(path, 0.375, ideal)
+            phase.settled(path, 0.375, False)
+
+
+def test_ideal_run_is_read_without_a_cm_judgement(tmp_path):
+    # the VCVS pair's output CM is vcm by construction, so no CM figure of an ideal run is judged
+    path = tmp_path / "op.txt"
+    path.write_text(op_line(0.0, 0.375 + 0.2, 0.375))
+    assert phase.settled(path, 0.375, True)[3] == pytest.approx(0.575, abs=1e-12)
 
 
 def test_garbled_operating_point_fails(tmp_path):

@@ -16,7 +16,6 @@ from . import opamp, predict, schematic
 STEP_BENCH = ROOT / "benches" / "opamp_cm_step.spice"
 RUN_ROOT = ROOT / "build" / "cmloop"
 WORKERS = 2
-PM_LIMIT_DEG = 45.0
 SUPPLY_V = (1.62, 1.98)        # the nominal 1.8 V less and plus 10 %
 STEP_A = 1e-6                  # into each output
 STEP_AT_S = 2e-6
@@ -250,13 +249,19 @@ def complete(p: Point) -> bool:
     return p.error is None and None not in (p.diff, p.cm, p.t_dc, p.t_check, p.step)
 
 
+def pm_limits_deg() -> dict[str, float]:
+    """The specification's margins of the filter's loops, which each op-amp must hold on its own."""
+    return {"diff": pdk.spec_limit("pm_diff", "min", CmLoopError), "cm": pdk.spec_limit("pm_cm", "min", CmLoopError)}
+
+
 def failures(p: Point) -> list[str]:
     if p.error is not None:
         return [p.error]
     if not complete(p):
         return ["a result is missing"]
-    bad = [f"PM {name} {x.pm_deg:.1f} deg under {PM_LIMIT_DEG:g}" for name, x in (("diff", p.diff), ("cm", p.cm))
-           if not x.pm_deg >= PM_LIMIT_DEG]
+    limits = pm_limits_deg()
+    bad = [f"PM {name} {x.pm_deg:.1f} deg under {limits[name]:g}" for name, x in (("diff", p.diff), ("cm", p.cm))
+           if not x.pm_deg >= limits[name]]
     if p.step.growing:
         bad.append("the CM step's ringing grows")
     elif not p.step.time_s <= SETTLE_LIMIT_S:
@@ -416,7 +421,8 @@ def main(workers: int = WORKERS) -> int:
     start = time.monotonic()
     points = run(workers=workers)
     elapsed = time.monotonic() - start
-    print(f"PM in deg (limit {PM_LIMIT_DEG:g}); the CM return ratio T from the loop bench at {LOW_HZ:g} Hz and "
+    limits = pm_limits_deg()
+    print(f"PM in deg (limits {limits['diff']:g} diff, {limits['cm']:g} cm); the CM return ratio T from the loop bench at {LOW_HZ:g} Hz and "
           f"from the step bench at {DC_HZ:g} Hz; step: {STEP_A * 1e6:g} uA into each output, settled within "
           f"{SETTLE_TOL_V * 1e3:g} mV of the output CM before it by {SETTLE_LIMIT_S * 1e6:g} us; overshoot: "
           "the swing past that CM after the peak, over the peak")

@@ -18,7 +18,6 @@ GENERATOR = "designsizer/opamp/opamp.py (make size)"
 
 VDD_V = 1.8
 FC_TOP_KHZ = 12.0              # top of the tuning range
-IDD_MAX_UA = 200.0             # the filter's supply current at most
 AMPLIFIERS = 4                 # op-amps in the filter
 VCM_RANGE_V = (0.30, 0.45)
 VCM_STEP_V = 0.005
@@ -730,14 +729,15 @@ def idd_ua(c: Choices, s: Sizes, op: OperatingPoint, folder: Path = gmid.TABLES)
 def idd_table(c: Choices, s: Sizes, spread: dict[str, float], folder: Path = gmid.TABLES) -> dict[str, dict[str, float]]:
     """Supply current at each corner of four op-amps and the reference (DR3), and what four tails of
     twice their width add (the fault tail_mirror_2x)."""
+    limit_ua = pdk.spec_limit("idd", "max", OpampError)
     rows = {}
     for name in corner_names(spread):
         k = spread[name]
         op = operating_point(c, s, name, spread, folder)
         total = AMPLIFIERS * idd_ua(c, s, op, folder) + k * spread["reference_ua"]
         extra = AMPLIFIERS * branches(c, s, op, folder)["M0"]
-        rows[name] = {"scale": k, "idd_ua": total, "margin_ua": IDD_MAX_UA - total, "tails_2x_ua": extra,
-                      "fault_over_ua": total + extra - IDD_MAX_UA}
+        rows[name] = {"scale": k, "idd_ua": total, "margin_ua": limit_ua - total, "tails_2x_ua": extra,
+                      "fault_over_ua": total + extra - limit_ua}
     return rows
 
 

@@ -499,7 +499,8 @@ def write(runs: Runs, path: Path = DOC) -> Path:
             "1.62 and 1.98 V (at vcm), and a CM step of 1 uA into each output in the integrator load. The CM "
             "return ratio's sign at low frequency is reported. A negative one is a right-half-plane open-loop "
             "pole, which is judged by the closed loop: the step must settle within 0.1 mV by 10 us with no "
-            f"growing ringing. Every margin must be at least {cmloop.PM_LIMIT_DEG:g} degrees ({run}):",
+            f"growing ringing. The differential margin must be at least {cmloop.pm_limits_deg()['diff']:g} degrees and "
+            f"the CM margin {cmloop.pm_limits_deg()['cm']:g}, the specification's rows for the filter ({run}):",
             "",
             "| corner | condition | vcm (V) | vdd (V) | PM diff (deg) | PM cm (deg) | CM return ratio at 1 Hz | "
             "RHP pole | step settles (us) | overshoot | result |",

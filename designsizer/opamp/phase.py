@@ -132,8 +132,8 @@ def read_ac(path: Path) -> np.ndarray:
 
 
 def settled(path: Path, vcm_v: float, ideal_amplifier: bool = False) -> list[float]:
-    """predict.settled for the op-amp. The VCVS pair draws no supply current, so an ideal run is
-    held to its output CM only."""
+    """predict.settled for the op-amp. The VCVS pair draws no supply current and drives its outputs
+    from vcm with opposite signs, so its output CM is vcm whatever the run: an ideal run is only read."""
     if not ideal_amplifier:
         try:
             return predict.settled(path, vcm_v, OP_COLUMNS)
@@ -145,10 +145,6 @@ def settled(path: Path, vcm_v: float, ideal_amplifier: bool = False) -> list[flo
         raise PhaseError(str(err)) from None
     if not all(math.isfinite(v) for v in op):
         raise PhaseError(f"{path}: the operating point holds nan or inf")
-    vocm = (op[3] + op[5]) / 2
-    if abs(vocm - vcm_v) > predict.OP_CM_TOL_V:
-        raise PhaseError(f"{path}: the run settled at a false operating point (output CM {vocm:.3f} V against "
-                         f"vcm {vcm_v:.3f} V)")
     return op
 
 
