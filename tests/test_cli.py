@@ -11,10 +11,11 @@ import pytest
 
 from designsizer import cli, ROOT
 
-COPIED = ("designsizer", "designs", "signoff", "benches", "cells", "tests/cases", "Makefile")
+COPIED = ("designsizer", "designs", "signoff", "benches", "cells", "layout", "tests/cases", "Makefile")
 PLAIN_PATH = "/usr/bin:/bin"   # no ngspice, magic or klayout
 FIRST_TABLE = "pfet_01v8__w10__tt.tsv.xz"   # the first table that step 2 reads
 NGSPICE_FOLDER = str(Path(shutil.which("ngspice") or "/nonexistent/ngspice").parent)
+MAGIC_FOLDER = str(Path(shutil.which("magic") or "/nonexistent/magic").parent)
 
 
 # A COPY OF THE PROJECT
@@ -234,6 +235,66 @@ def test_netlists_write_into_a_writable_folder(tree, tmp_path):
     assert result.returncode == 0, result.stderr
     assert sorted(p.name for p in (tmp_path / "cells").iterdir()) == sorted(
         p.name for p in (tree / "cells").glob("*.spice"))
+
+
+# UNWRITABLE OUTPUT FILE
+
+def folder_in_place_of(path: Path) -> Path:
+    """A folder where a file is to be written, which no user (root included) can overwrite."""
+    path.mkdir(parents=True)
+    return path
+
+
+def unwritable_in_place(folder: Path) -> Path:
+    """The folder itself made unwritable: read-only, or under root a regular file in its place."""
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    if os.geteuid() == 0:
+        folder.write_text("a regular file\n")
+    else:
+        folder.mkdir()
+        folder.chmod(0o555)
+    return folder
+
+
+BLOCKERS = {"file": lambda path: folder_in_place_of(path), "folder": lambda path: unwritable_in_place(path.parent)}
+
+# The targets that write a file below a folder of their own, with that file (relative to the copy).
+# The layout writes its first and its last cell into build/gds.
+WRITERS = [
+    ("layout", [], "build/gds/ds_rmos_leg.gds"),
+    ("layout", [], "build/gds/ds_mim_array.gds"),
+    ("netlists", ["--out", "{tree}/out"], "out/ds_mim_unit.spice"),
+    ("views", ["--out", "{tree}/out"], "out/ds_mim_array.png"),
+]
+
+
+@pytest.mark.parametrize("blocker", sorted(BLOCKERS))
+@pytest.mark.parametrize("command,options,written", WRITERS)
+def test_unwritable_output_refuses_its_target(tree, command, options, written, blocker):
+    if command == "views":
+        shutil.copytree(ROOT / "build" / "gds", tree / "build" / "gds")
+    blocked = BLOCKERS[blocker](tree / written)
+    env = environment(tree, PATH=f"{MAGIC_FOLDER}:{PLAIN_PATH}")
+    options = [option.format(tree=tree) for option in options]
+    refused(run(tree, command, *options, env=env), command, str(blocked))
+
+
+# The sweeps run on two ngspice processes in a folder of the test's own; the run takes its run folder
+# from the module's default argument, so the sweep function is wrapped.
+@pytest.mark.parametrize("blocked", ["rmos_leg.md", "rmos_leg_r_vctrl.png", "folder"])
+def test_unwritable_docs_refuse_characterise(monkeypatch, capsys, tmp_path, blocked):
+    from designsizer.filter import legchar
+    from designsizer.kit import spice
+    run_many, characterise = spice.run_many, legchar.characterise
+    monkeypatch.setattr(spice, "run_many", lambda jobs, workers=None: run_many(jobs, 2))
+    monkeypatch.setattr(legchar, "characterise",
+                        lambda corners, netlist, s, run_root: characterise(corners, netlist, s, tmp_path / "run"))
+    docs = tmp_path / "docs"
+    path = unwritable_in_place(docs) if blocked == "folder" else folder_in_place_of(docs / blocked)
+    netlist = ROOT / "build" / "extracted" / "ds_rmos_leg.spice"
+    assert cli.main(["characterise", "--netlist", str(netlist), "--docs", str(docs)]) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and err.startswith("designsizer characterise: ") and str(path) in err, err
 
 
 # MISSING TOOL OR PACKAGE

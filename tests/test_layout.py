@@ -131,3 +131,40 @@ def test_view_of_a_missing_layout_fails(tmp_path):
     from designsizer.layout import view
     with pytest.raises(FileNotFoundError, match="missing"):
         view.png(tmp_path / "none.gds", tmp_path / "none.png")
+
+
+def test_unwritable_layout_names_its_path(tmp_path):
+    out = tmp_path / "t.gds"
+    out.mkdir()
+    with pytest.raises(OSError) as caught:
+        place.Canvas("t").write(out)
+    assert caught.value.filename == str(out)
+
+
+def test_written_layout_reads_back(tmp_path):
+    cv = place.Canvas("t")
+    cv.box(place.MET1, 0.0, 0.0, 1.0, 2.0)
+    ly = db.Layout()
+    ly.read(str(cv.write(tmp_path / "gds" / "t.gds")))
+    assert ly.top_cell().name == "t" and ly.top_cell().dbbox() == db.DBox(0.0, 0.0, 1.0, 2.0)
+
+
+def test_missing_magic_script_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(magic, "DEVICES_TCL", tmp_path / "none.tcl")
+    with pytest.raises(magic.LayoutError, match="none.tcl"):
+        magic.write_devices(magic.mim_unit_devices(DATA["mim"]), tmp_path, "devices")
+
+
+def test_garbled_device_layout_fails(tmp_path):
+    gds = tmp_path / "bad.gds"
+    gds.write_text("not a layout\n")
+    with pytest.raises(place.PlaceError, match="bad.gds"):
+        place.Canvas("t").read(gds)
+
+
+def test_view_of_a_garbled_layout_fails(tmp_path):
+    from designsizer.layout import view
+    gds = tmp_path / "bad.gds"
+    gds.write_text("not a layout\n")
+    with pytest.raises(view.ViewError, match="bad.gds"):
+        view.png(gds, tmp_path / "bad.png")

@@ -51,6 +51,8 @@ def device_list(devices: list[tuple[str, str, dict]]) -> str:
 
 def write_devices(devices: list[tuple[str, str, dict]], out: Path, tag: str) -> dict[str, Path]:
     """Runs Magic on the list; returns each device cell's GDS. Fails on any Magic or DRC error."""
+    if not DEVICES_TCL.is_file():
+        raise LayoutError(f"the Magic script {DEVICES_TCL} is missing")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     listing = out / f"{tag}.devices"

@@ -38,7 +38,10 @@ class Canvas:
         before = {c.cell_index() for c in self.ly.each_cell()}
         opts = db.LoadLayoutOptions()
         opts.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
-        self.ly.read(str(gds), opts)
+        try:
+            self.ly.read(str(gds), opts)
+        except RuntimeError as err:
+            raise PlaceError(f"device layout {gds} cannot be read by KLayout") from err
         new = [self.ly.cell(i) for i in {c.cell_index() for c in self.ly.each_cell()} - before]
         tops = [c for c in new if c.is_top() and c.cell_index() != self.top.cell_index()]
         if len(tops) != 1:
@@ -75,9 +78,14 @@ class Canvas:
         return cell.dbbox()
 
     def write(self, path: Path) -> Path:
+        """KLayout streams the GDS into memory and Python writes the file, so that a path that cannot
+        be written raises an OSError naming it, not KLayout's bare RuntimeError."""
         path = Path(path)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        data = self.ly.write_bytes(options)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.ly.write(str(path))
+        path.write_bytes(data)
         return path
 
 

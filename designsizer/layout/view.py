@@ -3,6 +3,7 @@ kit's layer properties."""
 
 from __future__ import annotations
 
+import tempfile
 from pathlib import Path
 
 import klayout.lay as lay
@@ -10,18 +11,31 @@ import klayout.lay as lay
 from ..kit import pdk
 
 
+class ViewError(RuntimeError):
+    """A built layout that KLayout cannot read."""
+
+
 def png(gds: Path, out: Path, width_px: int = 900, height_px: int = 700) -> Path:
     gds, out = Path(gds), Path(out)
     if not gds.is_file():
         raise FileNotFoundError(f"layout {gds} is missing (make layout)")
     view = lay.LayoutView()
-    view.load_layout(str(gds), True)
+    try:
+        view.load_layout(str(gds), True)
+    except RuntimeError as err:
+        raise ViewError(f"layout {gds} cannot be read by KLayout (make layout)") from err
     lyp = pdk.kit_dir() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
     if not lyp.is_file():
         raise FileNotFoundError(f"layer properties {lyp} are missing")
     view.load_layer_props(str(lyp))
     view.max_hier()
     view.zoom_fit()
+
+    # KLayout saves into a folder of its own, and Python copies the image, so that an out path that
+    # cannot be written raises an OSError naming it, not KLayout's bare RuntimeError.
     out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(out), width_px, height_px)
+    with tempfile.TemporaryDirectory() as folder:
+        image = Path(folder) / out.name
+        view.save_image(str(image), width_px, height_px)
+        out.write_bytes(image.read_bytes())
     return out
