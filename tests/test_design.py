@@ -1,4 +1,6 @@
 import copy
+import math
+import re
 
 import pytest
 
@@ -186,9 +188,136 @@ def test_known_keys_are_the_ones_that_opamp_reads():
             data = copy.deepcopy(GOOD)
             table = data["opamp"] if not where else data[where[0]] if len(where) == 1 else data[where[0]][where[1]]
             del table[key]
-            with pytest.raises(opamp.OpampError, match=key if key != "device" else "device None"):
+            with pytest.raises(opamp.OpampError, match=f"lacks .*{key}"):
                 opamp.choices(data)
     # the optional finger width is read when given
     data = _with_nested("input", "finger_w_um", 3.0)
     with pytest.raises(opamp.OpampError, match="finger_w_um = 3"):
         opamp.choices(data)
+
+
+# EVERY FIELD OF THE DESIGN FILE
+
+COUNTS = {("leg", "k"), ("mim_array", "cols"), ("mim_array", "rows"), ("mim_array", "dummy_rings"),
+          ("synthesis", "order")}
+OPTIONAL = [("opamp", role, "finger_w_um") for role in design.OPAMP_ROLES]   # left out of the committed file
+WRONG = {"string": "ten", "bool": True, "list": [1.0], "nan": math.nan}
+PAST = 1e-6   # share of an end (or of 1 near zero) by which a value is just past it
+
+
+def _walk(table, path=()):
+    for key, value in table.items():
+        if isinstance(value, dict):
+            yield from _walk(value, path + (key,))
+        else:
+            yield path + (key,), value
+
+
+NUMBERS = [p for p, v in _walk(GOOD) if isinstance(v, (int, float)) and not isinstance(v, bool)] + OPTIONAL
+STRINGS = [p for p, v in _walk(GOOD) if isinstance(v, str)]
+
+
+def _ranges() -> dict:
+    """Each numeric field's range, as the readers of the design file hold it."""
+    from designsizer.kit import gmid
+
+    found = {
+        ("filter", "fc_khz"): (8, 12), ("filter", "vcm_v"): (0.1, 1.0),
+        ("leg", "poly_w_um"): (0.3, 6), ("leg", "poly_l_um"): (0.5, 200), ("leg", "k"): (1, 3),
+        ("leg", "mos_w_um"): (0.42, 20), ("leg", "mos_l_um"): (0.15, 40), ("leg", "guard_gap_um"): (0.5, 10),
+        ("mim", "unit_w_um"): (2, 30), ("mim", "unit_l_um"): (2, 30), ("mim", "gap_um"): (1.2, 20),
+        ("mim_array", "cols"): (1, 16), ("mim_array", "rows"): (1, 16), ("mim_array", "dummy_rings"): (1, 16),
+        ("leg_char", "vctrl_step_v"): (0.001, 1.8), ("leg_char", "dv_mv"): (0.1, 50),
+        ("opamp", "gbw_ratio"): (10, 1000), ("opamp", "rz_gm2"): (0, 5), ("opamp", "x_v"): (0.1, 0.6),
+        ("opamp", "margin_mv"): (0, 300), ("opamp", "cm_excursion_mv"): (0, 100),
+        ("opamp", "sense_network", "r_kohm"): (10, 1e5), ("opamp", "sense_network", "c_w_um"): (2, 100),
+        ("opamp", "sense_network", "c_l_um"): (2, 100), ("opamp_load", "lead_ns"): (0, 1e6),
+        ("synthesis", "order"): (3, 7), ("synthesis", "ripple_db"): (0.1, 3.0),
+        ("synthesis", "r0_max_kohm"): (100, 1e4), ("synthesis", "noise_margin"): (0, 0.5),
+    }
+    for key in ("vctrl_start_v", "vctrl_stop_v", "ratio_lo_v", "ratio_hi_v", "hand_check_vctrl_v"):
+        found[("leg_char", key)] = (0, 1.8)
+    for key in ("ibias_ua", "unit_ua", "tail_ua", "out_ua", "sense_ua", "cascode_bias_ua"):
+        found[("opamp", key)] = (0.05, 100)
+    for key in ("c_f_pf", "r_f_kohm", "r_in_kohm", "r_out_kohm", "c_in_pf", "c_out_pf"):
+        found[("opamp_load", key)] = (1e-3, 1e6)
+    for role in design.OPAMP_ROLES:
+        found[("opamp", role, "gm_id")] = (3, 30)
+        found[("opamp", role, "l_um")] = (gmid.DEVICES[GOOD["opamp"][role]["device"]][1], 10)  # the kit's least L
+        found[("opamp", role, "finger_w_um")] = (0.42, gmid.W_REF_UM)
+    return found
+
+
+RANGES = _ranges()
+
+
+def _set(path, value):
+    data = copy.deepcopy(GOOD)
+    table = data
+    for key in path[:-1]:
+        table = table[key]
+    table[path[-1]] = value
+    return data
+
+
+def _refusals(data, tmp_path) -> list[str]:
+    """The messages of every reader of the design file that refuses data."""
+    from designsizer.filter import synthesis
+    from designsizer.kit import tuning
+    from designsizer.opamp import opamp
+
+    readers = [(lambda: design.load(_write(tmp_path, data)), design.DesignError),
+               (lambda: opamp.choices(data), opamp.OpampError),
+               (lambda: synthesis.settings(data), synthesis.SynthesisError),
+               (lambda: tuning.settings(data), tuning.LegCharError)]
+    found = []
+    for read, error in readers:
+        try:
+            read()
+        except error as err:
+            found.append(str(err))
+    return found
+
+
+def _names(path) -> str:
+    """A pattern for the field's section and key as a refusal names them: [opamp.input] gm_id = ..."""
+    return rf"\[{re.escape('.'.join(path[:-1]))}\]\.? ?{re.escape(path[-1])} = "
+
+
+def test_every_field_is_walked():
+    assert STRINGS and NUMBERS
+    assert COUNTS <= {p for p, v in _walk(GOOD) if isinstance(v, int)}
+    assert set(NUMBERS) == set(RANGES)
+
+
+@pytest.mark.parametrize("kind", sorted(WRONG))
+@pytest.mark.parametrize("path", NUMBERS, ids=".".join)
+def test_number_of_the_wrong_type_is_named(tmp_path, path, kind):
+    refusals = _refusals(_set(path, WRONG[kind]), tmp_path)
+    wanted = "is not a whole number" if path in COUNTS else "is not a number"
+    assert refusals, path
+    for message in refusals:
+        assert re.search(_names(path), message) and wanted in message and "outside" not in message, message
+
+
+@pytest.mark.parametrize("value", [5, True, ["sky130_fd_pr__nfet_01v8"], math.nan], ids=repr)
+@pytest.mark.parametrize("path", STRINGS, ids=".".join)
+def test_string_of_the_wrong_type_is_named(tmp_path, path, value):
+    refusals = _refusals(_set(path, value), tmp_path)
+    assert refusals, path
+    for message in refusals:
+        assert re.search(_names(path), message) and "is not a string" in message, message
+
+
+# An end may be refused for another reason (poly_w_um must match its device, a sweep must rise), never
+# as outside.
+@pytest.mark.parametrize("path", sorted(RANGES), ids=".".join)
+def test_every_range_holds_at_both_ends(tmp_path, path):
+    lo, hi = RANGES[path]
+    step = (lambda end: 1) if path in COUNTS else (lambda end: max(abs(end), 1) * PAST)
+    for end in (lo, hi):
+        assert not [m for m in _refusals(_set(path, end), tmp_path) if "outside" in m], (path, end)
+    for past in (lo - step(lo), hi + step(hi)):
+        refusals = _refusals(_set(path, past), tmp_path)
+        assert any(f"{path[-1]} = {past!r} is outside" in m for m in refusals), (path, past, refusals)
+        assert not [m for m in refusals if f"{path[-1]} = {past!r} is not a" in m], refusals

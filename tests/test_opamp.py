@@ -99,7 +99,7 @@ def amp_load_lead_ohm(load):
     (("opamp", "ibias_ua"), "lacks \\[opamp\\] ibias_ua"),
     (("opamp", "rz_gm2"), "lacks \\[opamp\\] rz_gm2"),
     (("opamp", "input", "gm_id"), "lacks \\[opamp.input\\] gm_id"),
-    (("opamp", "out", "device"), "\\[opamp.out\\] device None is not one of"),
+    (("opamp", "out", "device"), "lacks \\[opamp.out\\] device"),
     (("opamp", "sense"), "lacks \\[opamp.sense\\]"),
     (("opamp", "cm_excursion_mv"), "lacks \\[opamp\\] cm_excursion_mv"),
     (("opamp", "sense_network"), "lacks \\[opamp.sense_network\\]"),
@@ -131,7 +131,7 @@ def test_missing_mim_device_fails(data):
     (("opamp_load", "r_f_kohm"), math.inf),
 ])
 def test_field_of_the_wrong_type_fails(data, path, value):
-    with pytest.raises(opamp.OpampError, match=f"{path[-1]} = .* is outside"):
+    with pytest.raises(opamp.OpampError, match=f"{path[-1]} = .* is not a number$"):
         opamp.choices(set_field(data, path, value))
 
 

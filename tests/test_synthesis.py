@@ -29,14 +29,14 @@ def test_design_settings():
 
 
 @pytest.mark.parametrize("key, value, message", [
-    ("order", None, "order = None"),
+    ("order", None, "lacks \\[synthesis\\] order"),
     ("order", 4.0, "order = 4.0"),
     ("order", 8, "order = 8"),
     ("order", True, "order = True"),
     ("ripple_db", "1 dB", "ripple_db = '1 dB'"),
     ("ripple_db", 3.01, "ripple_db = 3.01"),
     ("ripple_db", math.nan, "ripple_db = nan"),
-    ("r0_max_kohm", None, "r0_max_kohm = None"),
+    ("r0_max_kohm", None, "lacks \\[synthesis\\] r0_max_kohm"),
     ("r0_max_kohm", 99.9, "r0_max_kohm = 99.9"),
     ("r0_max_kohm", 10001, "r0_max_kohm = 10001"),
     ("noise_margin", -0.01, "noise_margin = -0.01"),
@@ -183,7 +183,7 @@ def test_no_unit_holds_a_filter_too_large(design_filter):
 
 
 @pytest.mark.parametrize("key, value, message", [
-    ("gap_um", None, "gap_um = None"),
+    ("gap_um", None, "lacks \\[mim\\] gap_um"),
     ("gap_um", "2", "gap_um = '2'"),
     ("gap_um", -1.0, "gap_um = -1.0"),
 ])

@@ -44,25 +44,18 @@ class Settings:
 
 
 def settings(data: dict) -> Settings:
-    section = data.get("synthesis")
+    section, filter_section = data.get("synthesis"), data.get("filter")
     if not isinstance(section, dict):
         raise SynthesisError("design file lacks [synthesis]")
+    if not isinstance(filter_section, dict):
+        raise SynthesisError("design file lacks [filter]")
 
     def number(key: str, lo: float, hi: float) -> float:
-        value = section.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                or not lo <= value <= hi:
-            raise SynthesisError(f"[synthesis] {key} = {value!r} is not a number in {lo:g} to {hi:g}")
-        return float(value)
+        return design.number(section, "[synthesis]", key, lo, hi, SynthesisError)
 
-    order = section.get("order")
-    if isinstance(order, bool) or not isinstance(order, int) or not ladder.ORDERS[0] <= order <= ladder.ORDERS[1]:
-        raise SynthesisError(f"[synthesis] order = {order!r} is not a whole number in {ladder.ORDERS[0]} to "
-                             f"{ladder.ORDERS[1]}")
-    fc_khz = data.get("filter", {}).get("fc_khz")
-    if isinstance(fc_khz, bool) or not isinstance(fc_khz, (int, float)) or not FC_HZ[0] <= fc_khz * 1e3 <= FC_HZ[1]:
-        raise SynthesisError(f"[filter] fc_khz = {fc_khz!r} is not a number in {FC_HZ[0] / 1e3:g} to {FC_HZ[1] / 1e3:g}")
-    return Settings(order, number("ripple_db", *ladder.RIPPLE_DB), float(fc_khz) * 1e3,
+    order = design.whole(section, "[synthesis]", "order", *ladder.ORDERS, SynthesisError)
+    fc_khz = design.number(filter_section, "[filter]", "fc_khz", FC_HZ[0] / 1e3, FC_HZ[1] / 1e3, SynthesisError)
+    return Settings(order, number("ripple_db", *ladder.RIPPLE_DB), fc_khz * 1e3,
                     number("r0_max_kohm", 100, 1e4) * 1e3, number("noise_margin", 0, 0.5))
 
 
@@ -148,9 +141,7 @@ def mim_unit(f: ladder.Filter, drawn: dict) -> tuple[float, ladder.MimPlan]:
     if not plans:
         raise SynthesisError(f"no MiM unit of {MIM_UNIT_PF[0]:g} to {MIM_UNIT_PF[1]:g} pF and at most "
                              f"{side_max:g} um a side holds the filter in {MIM_UNITS_MAX} units")
-    gap_um = drawn.get("gap_um")
-    if isinstance(gap_um, bool) or not isinstance(gap_um, (int, float)) or not 0 <= gap_um < math.inf:
-        raise SynthesisError(f"[mim] gap_um = {drawn.get('gap_um')!r} is not a spacing")
+    gap_um = design.number(drawn, "[mim]", "gap_um", 0, math.inf, SynthesisError)
     plan = least_area(plans, gap_um)
     return plan.unit_w_um, plan
 

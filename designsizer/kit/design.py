@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from .. import ROOT
@@ -85,62 +86,81 @@ def _section(data: dict, name: str) -> dict:
     return data[name]
 
 
-def _num(section: dict, key: str, lo: float, hi: float) -> float:
-    if key not in section:
-        raise DesignError(f"design file lacks {key}")
-    value = section[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not lo <= value <= hi:
-        raise DesignError(f"{key} = {value!r} is outside {lo} to {hi}")
+# FIELDS
+
+# Every reader of the design file takes its fields through these, so that a value of the wrong type
+# is named as such before its range is tried: a string, a bool, a list or nan is never "outside".
+
+def _field(table: dict, where: str, key: str, error: type[Exception]):
+    if key not in table:
+        raise error(f"design file lacks {where} {key}")
+    return table[key]
+
+
+def number(table: dict, where: str, key: str, lo: float, hi: float, error: type[Exception] = DesignError) -> float:
+    """A finite TOML number from lo to hi."""
+    value = _field(table, where, key, error)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"{where} {key} = {value!r} is not a number")
+    if not lo <= value <= hi:
+        raise error(f"{where} {key} = {value!r} is outside {lo:g} to {hi:g}")
     return float(value)
 
 
-def _count(section: dict, key: str, lo: int, hi: int) -> int:
-    value = section.get(key)
-    if isinstance(value, bool) or not isinstance(value, int) or not lo <= value <= hi:
-        raise DesignError(f"mim_array {key} = {value!r} is not a count in {lo} to {hi}")
+def whole(table: dict, where: str, key: str, lo: int, hi: int, error: type[Exception] = DesignError) -> int:
+    """A TOML integer from lo to hi (2.0 is not one)."""
+    value = _field(table, where, key, error)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise error(f"{where} {key} = {value!r} is not a whole number")
+    if not lo <= value <= hi:
+        raise error(f"{where} {key} = {value!r} is outside {lo} to {hi}")
+    return value
+
+
+def text(table: dict, where: str, key: str, allowed, error: type[Exception] = DesignError) -> str:
+    """A TOML string, one of allowed."""
+    value = _field(table, where, key, error)
+    if not isinstance(value, str):
+        raise error(f"{where} {key} = {value!r} is not a string")
+    if value not in allowed:
+        raise error(f"{where} {key} = {value!r} is not one of {', '.join(allowed)}")
     return value
 
 
 # SECTIONS OF THE DESIGN FILE
 
 def check_filter(filter_section: dict) -> None:
-    _num(filter_section, "fc_khz", 8, 12)  # the tuning range
-    _num(filter_section, "vcm_v", 0.1, 1.0)  # an NMOS leg needs vctrl (at most 1.8 V) a threshold above vcm
+    number(filter_section, "[filter]", "fc_khz", 8, 12)  # the tuning range
+    # an NMOS leg needs vctrl (at most 1.8 V) a threshold above vcm
+    number(filter_section, "[filter]", "vcm_v", 0.1, 1.0)
 
 
 def check_leg(leg: dict) -> None:
-    if not isinstance(leg, dict):
-        raise DesignError(f"leg {leg!r} is not a table")
-    if leg.get("mos_device") not in MOS_DEVICES:
-        raise DesignError(f"mos_device {leg.get('mos_device')!r} is not one of {MOS_DEVICES}")
-    if leg.get("poly_device") not in POLY_WIDTH_UM:
-        raise DesignError(f"poly_device {leg.get('poly_device')!r} is not a res_xhigh_po device")
-    if abs(_num(leg, "poly_w_um", 0.3, 6) - POLY_WIDTH_UM[leg["poly_device"]]) > 1e-9:
-        raise DesignError(f"poly_w_um does not match {leg['poly_device']}")
-    _num(leg, "poly_l_um", 0.5, 200)
-    k = leg.get("k")
-    if not isinstance(k, int) or isinstance(k, bool) or k not in (1, 2, 3):
-        raise DesignError(f"k = {k!r} is not 1, 2 or 3")
-    _num(leg, "mos_w_um", 0.42, 20)
-    _num(leg, "mos_l_um", 0.15, 40)
-    _num(leg, "guard_gap_um", 0.5, 10)
+    text(leg, "[leg]", "mos_device", MOS_DEVICES)
+    poly_device = text(leg, "[leg]", "poly_device", tuple(POLY_WIDTH_UM))
+    if abs(number(leg, "[leg]", "poly_w_um", 0.3, 6) - POLY_WIDTH_UM[poly_device]) > 1e-9:
+        raise DesignError(f"[leg] poly_w_um does not match {poly_device}")
+    number(leg, "[leg]", "poly_l_um", 0.5, 200)
+    whole(leg, "[leg]", "k", 1, 3)
+    number(leg, "[leg]", "mos_w_um", 0.42, 20)
+    number(leg, "[leg]", "mos_l_um", 0.15, 40)
+    number(leg, "[leg]", "guard_gap_um", 0.5, 10)
 
 
 def check_mim(mim: dict, array: dict) -> None:
-    if mim.get("device") not in MIM_DEVICES:
-        raise DesignError(f"MiM device {mim.get('device')!r} is not one of {MIM_DEVICES}")
-    _num(mim, "unit_w_um", 2, 30)
-    _num(mim, "unit_l_um", 2, 30)
-    _num(mim, "gap_um", 1.2, 20)
-    _count(array, "cols", 1, MAX_COUNT)
-    _count(array, "rows", 1, MAX_COUNT)
+    text(mim, "[mim]", "device", MIM_DEVICES)
+    number(mim, "[mim]", "unit_w_um", 2, 30)
+    number(mim, "[mim]", "unit_l_um", 2, 30)
+    number(mim, "[mim]", "gap_um", 1.2, 20)
+    whole(array, "[mim_array]", "cols", 1, MAX_COUNT)
+    whole(array, "[mim_array]", "rows", 1, MAX_COUNT)
     # At least one ring: the array's vss is labelled on a dummy, and with none it would land on
     # an active unit's bottom plate and short vss to bot.
-    _count(array, "dummy_rings", 1, MAX_COUNT)
+    whole(array, "[mim_array]", "dummy_rings", 1, MAX_COUNT)
 
 
 def check_leg_char(leg_char: dict) -> None:
     for key in ("vctrl_start_v", "vctrl_stop_v", "ratio_lo_v", "ratio_hi_v", "hand_check_vctrl_v"):
-        _num(leg_char, key, 0, 1.8)
-    _num(leg_char, "vctrl_step_v", 0.001, 1.8)
-    _num(leg_char, "dv_mv", 0.1, DV_MAX_MV)
+        number(leg_char, "[leg_char]", key, 0, 1.8)
+    number(leg_char, "[leg_char]", "vctrl_step_v", 0.001, 1.8)
+    number(leg_char, "[leg_char]", "dv_mv", 0.1, DV_MAX_MV)

@@ -99,12 +99,7 @@ class Choices:
 
 
 def _number(section: dict, where: str, key: str, lo: float, hi: float) -> float:
-    if key not in section:
-        raise OpampError(f"design file lacks {where} {key}")
-    value = section[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not lo <= value <= hi:
-        raise OpampError(f"{where} {key} = {value!r} is outside {lo:g} to {hi:g}")
-    return float(value)
+    return design.number(section, where, key, lo, hi, OpampError)
 
 
 def _table(data: dict, name: str, where: str) -> dict:
@@ -120,9 +115,7 @@ def choices(data: dict) -> Choices:
     roles = {}
     for name in ROLES:
         section = _table(amp, name, f"opamp.{name}")
-        device = section.get("device")
-        if device not in gmid.DEVICES:
-            raise OpampError(f"[opamp.{name}] device {device!r} is not one of {', '.join(gmid.DEVICES)}")
+        device = design.text(section, f"[opamp.{name}]", "device", tuple(gmid.DEVICES), OpampError)
         _, l_min = gmid.DEVICES[device]
         l_um = _number(section, f"[opamp.{name}]", "l_um", l_min, 10)
         gm_id = _number(section, f"[opamp.{name}]", "gm_id", 3, 30)
@@ -161,9 +154,7 @@ def choices(data: dict) -> Choices:
 
 
 def _mim_device(mim: dict) -> str:
-    if mim.get("device") not in design.MIM_DEVICES:
-        raise OpampError(f"[mim] device {mim.get('device')!r} is not one of {', '.join(design.MIM_DEVICES)}")
-    return mim["device"]
+    return design.text(mim, "[mim]", "device", design.MIM_DEVICES, OpampError)
 
 
 def _whole(ratio: float, what: str) -> int:
