@@ -267,6 +267,15 @@ def test_slowest_in_both_orders():
     assert cmloop.slowest([slow, fast]) is slow
 
 
+def test_least_margin_and_slowest_ties_go_to_the_first():
+    a, b = point(pm_cm=52.0, settle_s=7e-6), point(pm_cm=52.0, settle_s=7e-6)
+    assert cmloop.least_margin([a, b])[0] is a
+    assert cmloop.least_margin([b, a])[0] is b
+    assert cmloop.slowest([a, b]) is a
+    assert cmloop.slowest([b, a]) is b
+    assert cmloop.least_margin([point(pm_diff=55.0, pm_cm=55.0)])[1:] == ("diff", 55.0)
+
+
 def test_worst_of_nothing_fails():
     unread = cmloop.Point("tt", CONDITION, 0.345, error="missing")
     with pytest.raises(cmloop.CmLoopError):

@@ -330,6 +330,15 @@ def test_kit_threshold_lines_give_the_differences():
         gmidreport.kit_threshold_lines([])
 
 
+@pytest.mark.parametrize("offsets_v, shown", [((0.001, -0.003), "to 3.00 mV, so it is"),
+                                              ((0.002, -0.008), "by up to 8.0 mV, more than the 5 mV")])
+def test_kit_threshold_lines_give_the_largest_baseline_gap_in_both_orders(offsets_v, shown):
+    rows = [dataclasses.replace(kit_row(device, 0.02), kit_v=0.70 + offset)
+            for device, offset in zip((NFET, PFET), offsets_v)]
+    for order in (rows, rows[::-1]):
+        assert shown in "\n".join(gmidreport.kit_threshold_lines(order))
+
+
 # THE GATE
 
 def test_every_device_has_a_multi_finger_point_below_5_um_at_each_check_corner():

@@ -205,6 +205,11 @@ def test_least_in_both_orders():
     assert G.least({"tt": 1e6, "sf_hot": 1e6}) == ("tt", 1e6)
 
 
+def test_least_tie_goes_to_the_first_in_both_orders():
+    assert G.least({"tt": 1e6, "sf_hot": 1e6}) == ("tt", 1e6)
+    assert G.least({"sf_hot": 1e6, "tt": 1e6}) == ("sf_hot", 1e6)
+
+
 @pytest.mark.parametrize("value", [0, -1e6, math.nan, math.inf, True, None, "1e6"])
 def test_least_refuses_a_value_that_is_not_a_positive_number(value):
     with pytest.raises(G.GraphNoiseError, match="tt"):

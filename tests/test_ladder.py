@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -187,6 +188,15 @@ def test_order_4_at_3_db_needs_more_than_8_units_a_resistor():
     with pytest.raises(L.LadderError, match="no counts up to 8"):
         L.realise(p)
     assert max(u for row in L.realise(p, count_max=12).counts for u, _ in row.values()) > 8
+
+
+def test_realise_takes_the_least_capacitance_in_both_orders(monkeypatch):
+    small, large = SimpleNamespace(c=(1.0, 2.0), units=40), SimpleNamespace(c=(1.5, 2.0), units=30)
+    fewer, more = SimpleNamespace(c=(2.0, 1.0), units=30), SimpleNamespace(c=(1.0, 2.0), units=40)
+    for found, least in (([small, large], small), ([large, small], small), ([more, fewer], fewer),
+                         ([fewer, more], fewer)):
+        monkeypatch.setattr(L, "candidates", lambda p, count_max, w, found=found: found)
+        assert L.realise(L.prototype(4, 1.0)) is least
 
 
 # COMPONENTS

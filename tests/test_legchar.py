@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -122,6 +123,39 @@ def test_extremes_refuse_nan_in_both_orders():
     for values in ({"a": math.nan, "b": 190.0}, {"a": 190.0, "b": math.nan}):
         with pytest.raises(legchar.LegCharError, match="not numbers"):
             legchar.extremes(values)
+
+
+def test_picks_break_ties_by_their_rules():
+    # 2 MOhm and 0.5 MOhm are as near 1 MOhm in log R: the first point
+    assert legchar.nearest_index([2e6, 5e5]) == 0
+    assert legchar.nearest_index([5e5, 2e6]) == 0
+    # equal values go to the first name in sort order, whatever the order given
+    assert legchar.extremes({"b": 300.0, "a": 300.0}) == ("a", "a")
+    assert legchar.extremes({"a": 300.0, "b": 300.0}) == ("a", "a")
+    assert legchar.extremes({"c": 410.0, "a": 190.0, "b": 410.0}) == ("a", "b")
+    assert legchar.extremes({"b": 190.0, "c": 190.0, "a": 410.0}) == ("b", "a")
+
+
+def _noted_sweep(name, r_poly_ohm, r_mos_ohm, bound=()):
+    """A sweep over the design's grid whose points in bound are leakage-bound."""
+    corner = {c.name: c for c, _ in pdk.all_corners()}[name]
+    v = [S.start_v + n * S.step_v for n in range(S.count)]
+    i_b = [1e-8 * (0.98 if n in bound else 1.0) for n in range(S.count)]
+    return legchar.Sweep(corner, True, "extracted", v, [1e8 / 10 ** (3 * n / S.count) for n in range(S.count)],
+                         [r_poly_ohm] * S.count, [r_mos_ohm] * S.count, [1e-8] * S.count, i_b, 1.8, 1e6)
+
+
+def test_notes_name_the_extremes_in_both_orders():
+    lo = legchar.index_at([S.start_v + n * S.step_v for n in range(S.count)], S.ratio_lo_v)
+    sweeps = [_noted_sweep("tt", 2.0e5, 6.0e5, bound=(0, 1, lo, lo + 1, lo + 8)),
+              _noted_sweep("sf_hot", 2.1e5, 7.5e5), _noted_sweep("fs_cold", 1.9e5, 9.0e5)]
+    hands = {"sf_hot": SimpleNamespace(r_ohm=2.2e5), "fs_cold": SimpleNamespace(r_ohm=1.8e5)}
+    top = S.start_v + (lo + 8) * S.step_v
+    for order in (sweeps, sweeps[::-1]):
+        text = "\n".join(legchar.notes(order, hands, S))
+        assert f"tt up to {top:.2f} V." in text
+        assert "fs_cold (-40 C) to sf_hot (85 C): simulated +10.53%, kit equations +22.2%." in text
+        assert "least 600.0 kOhm (tt), greatest 900.0 kOhm (fs_cold)." in text
 
 
 def sweep_of(i_a_a, i_b_a):

@@ -140,6 +140,13 @@ def test_worst_margin_in_both_orders():
     assert L.worst([row("tt", 0.3), b, row("fs_cold", 0.9)]).corner == "fs_cold"
 
 
+def test_worst_margin_tie_goes_to_the_first():
+    a, b = row("tt", difference_db=0.5), row("sf_hot", difference_db=-0.5)
+    assert a.margin_db == b.margin_db
+    assert L.worst([a, b]) is a
+    assert L.worst([b, a]) is b
+
+
 def test_worst_skips_rows_without_a_reference_and_fails_without_any():
     assert L.worst([row("tt", reference=False), row("sf_hot", 0.2)]).corner == "sf_hot"
     with pytest.raises(L.LinearityError, match="no row has a reference"):

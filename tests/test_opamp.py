@@ -523,6 +523,11 @@ def test_worst_picks_the_least(values, key):
     assert opamp.worst(values) == (key, values[key])
 
 
+def test_worst_tie_goes_to_the_first_in_both_orders():
+    assert opamp.worst({"M0 tail": 0.05, "M5 output": 0.05}) == ("M0 tail", 0.05)
+    assert opamp.worst({"M5 output": 0.05, "M0 tail": 0.05}) == ("M5 output", 0.05)
+
+
 @pytest.mark.parametrize("values, message", [
     ({}, "nothing"),
     ({"M5 output": 0.04, "M0 tail": math.nan}, "M0 tail not finite"),
@@ -609,6 +614,25 @@ def test_cm_excursion_raises_the_chosen_vcm(base, names, chosen, order):
     moved, table = opamp.choose_vcm(dataclasses.replace(chosen, margin_mv=50.0, cm_excursion_mv=5.0), ops)
     assert (still, moved) == (0.33, 0.335)
     assert table[moved][:2] == ("A", "M5 output")
+
+
+class Picked(Exception):
+    pass
+
+
+def test_c_c_is_sized_at_the_lowest_current_corner_in_both_orders(chosen, monkeypatch):
+    spread = opamp.read_spread()
+    names = opamp.corner_names(spread)
+
+    def stop(c, s, corner, spread, folder=None):
+        raise Picked(corner)
+
+    # with vcm given, the first operating point that sizing asks for is the one C_C is sized at
+    monkeypatch.setattr(opamp, "operating_point", stop)
+    for lowest in (names[0], names[-1]):
+        with pytest.raises(Picked) as found:
+            opamp.size(chosen, spread=dict(spread, **{lowest: 0.5}), vcm_v=0.37)
+        assert found.value.args == (lowest,)
 
 
 # CURRENT

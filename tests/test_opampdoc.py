@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from designsizer.opamp import opampdoc
+from designsizer.kit import design
+from designsizer.opamp import opamp, opampdoc
 
 
 @pytest.fixture(scope="module")
@@ -28,3 +29,16 @@ def test_document_holds_every_section(document):
 def test_document_runs_pass(document):
     runs, _ = document
     assert opampdoc.failures(runs) == []
+
+
+def test_gbw_cost_takes_the_highest_current_corner_in_both_orders():
+    c = opamp.choices(design.load())
+    names = opamp.corner_names(opamp.read_spread())
+    extra_ua = c.tail_ua + 2 * c.out_ua
+    for highest in (names[0], names[-1]):
+        # the record's reference current sits beside the ratios and is no corner
+        spread = {name: 0.8 + 0.02 * i for i, name in enumerate(names)} | {highest: 1.5, "reference_ua": 3.863}
+        cost = opampdoc.gbw_cost(c, spread, opampdoc.GBW_AIM_HZ / 2)
+        assert cost["scale"] == 2.0
+        assert cost["extra_ua"] == pytest.approx(extra_ua, rel=1e-12)
+        assert cost["four_worst_ua"] == pytest.approx(opamp.AMPLIFIERS * extra_ua * 1.5, rel=1e-12)

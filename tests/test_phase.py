@@ -245,6 +245,11 @@ def test_worst_is_the_greatest_magnitude(values, picked):
     assert phase.worst(values) == picked
 
 
+def test_worst_tie_goes_to_the_first_in_both_orders():
+    assert phase.worst({"tt": 1.0, "sf_hot": -1.0}) == ("tt", 1.0)
+    assert phase.worst({"sf_hot": -1.0, "tt": 1.0}) == ("sf_hot", -1.0)
+
+
 def test_worst_of_nothing_or_nan_fails():
     with pytest.raises(phase.PhaseError, match="nothing"):
         phase.worst({})

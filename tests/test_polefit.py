@@ -125,6 +125,22 @@ def test_no_degree_under_the_bound_fails():
         polefit.fit_least_degree(F_HZ, h, (1.0, 1e9), bound=1e-6, most_poles=2)
 
 
+@pytest.mark.parametrize("errors, closest", [
+    ((0.01, 0.02, 0.03, 0.04), "0 over 1 at 0.01"),
+    ((0.04, 0.03, 0.02, 0.01), "2 over 2 at 0.01"),
+    ((0.03, 0.01, 0.04, 0.02), "1 over 1 at 0.01"),
+])
+def test_no_degree_under_the_bound_names_the_closest_in_any_order(monkeypatch, errors, closest):
+    trials = [(1, 0), (1, 1), (2, 1), (2, 2)]
+
+    def fit(f_hz, h, n_poles, n_zeros, band_hz):
+        return SimpleNamespace(n_poles=n_poles, n_zeros=n_zeros, max_error=errors[trials.index((n_poles, n_zeros))])
+
+    monkeypatch.setattr(polefit, "fit", fit)
+    with pytest.raises(polefit.PoleFitError, match=f"; the closest was {closest}$"):
+        polefit.fit_least_degree(F_HZ, np.ones(len(F_HZ)), (1.0, 1e9), bound=1e-3, most_poles=2)
+
+
 # REFUSED RESPONSES
 
 def test_shortest_response_for_the_degrees():

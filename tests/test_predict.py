@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 
@@ -105,6 +106,19 @@ def test_node_that_is_not_finite_fails(name, value):
 def test_table_shows_the_largest_node_error(errors, shown):
     line = predict.table([check(nodes=nodes_with(errors))]).splitlines()[-1]
     assert shown in line
+    assert line.endswith("pass")
+
+
+@pytest.mark.parametrize("branches, groups, shown", [
+    ({"M0": 0.01, "M7": -0.02}, {"input pair M1, M2": 0.1, "loads M11, M12": -0.2}, ("M7 -2.0%", "loads -20%")),
+    ({"M7": -0.02, "M0": 0.01}, {"loads M11, M12": -0.2, "input pair M1, M2": 0.1}, ("M7 -2.0%", "loads -20%")),
+    ({"M0": -0.02, "M7": 0.01}, {"input pair M1, M2": -0.2, "loads M11, M12": 0.1}, ("M0 -2.0%", "input -20%")),
+    ({"M7": 0.01, "M0": -0.02}, {"loads M11, M12": 0.1, "input pair M1, M2": -0.2}, ("M0 -2.0%", "input -20%")),
+])
+def test_table_shows_the_largest_branch_and_group_error(branches, groups, shown):
+    row = dataclasses.replace(check(), branch_errors=branches, group_errors=groups)
+    line = predict.table([row]).splitlines()[-1]
+    assert all(text in line for text in shown)
     assert line.endswith("pass")
 
 

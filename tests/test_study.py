@@ -108,6 +108,11 @@ def test_worst_harmonic_in_both_orders():
     assert a.worst_harmonic()[1] == pytest.approx(-50.0, abs=0.01)
 
 
+def test_worst_harmonic_tie_goes_to_the_lowest_number():
+    for levels in ({2: -60.0, 3: -50.0, 5: -50.0}, {5: -50.0, 3: -50.0, 2: -60.0}):
+        assert study.Spectrum(1.0, levels, -49.0, -120.0).worst_harmonic() == (3, -50.0)
+
+
 def test_worst_of_rows_in_both_orders():
     bad = {"corner": "fs_cold", "thd_db": -41.9}
     good = {"corner": "tt", "thd_db": -47.5}
@@ -117,6 +122,40 @@ def test_worst_of_rows_in_both_orders():
         study.worst([], lambda r: r["thd_db"])
     with pytest.raises(study.StudyError):
         study.worst([good, {"thd_db": float("nan")}], lambda r: r["thd_db"])
+
+
+def test_worst_of_rows_tie_goes_to_the_first():
+    a, b = {"corner": "fs_cold", "thd_db": -41.9}, {"corner": "sf_hot", "thd_db": -41.9}
+    assert study.worst([a, b], lambda r: r["thd_db"]) is a
+    assert study.worst([b, a], lambda r: r["thd_db"]) is b
+
+
+def _variant(name, worst_corner, worst_db, fc_hi_khz):
+    thd = {c: {"thd_db": worst_db if c == worst_corner else -60.0, "passes": True} for c in ("tt", "sf_hot", "fs_cold")}
+    return {"name": name, "about": f"about {name}", "thd": thd,
+            "worst_thd": {"corner": worst_corner, "thd_db": worst_db},
+            "reach": {c: {"corner": c, "fc_hi_khz": f} for c, f in fc_hi_khz}}
+
+
+def test_summary_names_the_best_variant_and_the_slowest_corners_in_both_orders():
+    fast_first = [("tt", 12.5), ("ss_cold_rchigh", 11.2), ("ff_hot_rclow", 13.0)]
+    case1 = [_variant("k2_l10", "sf_hot", -45.0, fast_first),
+             _variant("k4_l5", "fs_cold", -50.0, fast_first[::-1]),
+             _variant("k1_l20", "sf_hot", -47.0, fast_first)]
+    reach = [{"kit": {"corner": c, "fc_hi_khz": kit}, "tc": {"corner": c, "fc_hi_khz": tc}}
+             for c, kit, tc in (("tt", 12.4, 12.3), ("ss_cold_rchigh", 11.0, 11.5), ("ff_hot_rclow", 13.1, 10.9))]
+    for order in (1, -1):
+        results = {"thd_limit_db": -40.0, "case1": case1[::order], "case2_reach": reach[::order],
+                   "checks": {"worst_at_1meg": "tt", "worst_at_1meg_tc": "tt", "tran": {"thd_db": -61.0},
+                              "cheb": {"thd_db": -61.5}, "floor": {"thd_db": -150.0}},
+                   "case2_thd": [{"corner": "tt", "at_1meg": {"thd_db": -60.0}, "at_1meg_tc": {"thd_db": -59.0}}],
+                   "vctrl_reach_v": 1.8, "fc_hi_limit_khz": 12.0, "equivalence": [],
+                   "case4": [{"vcm_v": 0.5, "poly_tc": False, "corner": "tt", "fc_change_rel": 0.0}]}
+        text = " ".join(study.summary(results))
+        assert ("The best at its worst corner is k4_l5 (about k4_l5), with -50.0 dB at fs_cold, and its fc_hi "
+                "estimate falls to 11.20 kHz at ss_cold_rchigh") in text
+        assert ("12.40 kHz at tt and 11.00 kHz at its slowest corner, ss_cold_rchigh (10.90 kHz at ff_hot_rclow "
+                "with the poly TC estimate)") in text
 
 
 def test_chebyshev_method_gives_the_harmonics_of_a_cubic():

@@ -1,5 +1,7 @@
 import copy
+import dataclasses
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -91,6 +93,22 @@ def test_unit_level_is_the_least_bound_capped_and_rounded_down():
     assert S.unit_level({}, 2e6) is None
 
 
+def _bounded(bounds_ohm, r0_max_ohm=2e6):
+    r = _candidate(400.0, 40).realisation
+    return S.Candidate(r, bounds_ohm, S.unit_level(bounds_ohm, r0_max_ohm), 400e-12)
+
+
+def test_setting_corner_is_the_least_bound_in_both_orders():
+    for bounds in ({"tt": 1.6789e6, "sf_hot": 2.5e6}, {"sf_hot": 2.5e6, "tt": 1.6789e6}):
+        assert _bounded(bounds).setting == "tt"
+    for bounds in ({"tt": 2.5e6, "sf_hot": 1.6789e6}, {"sf_hot": 1.6789e6, "tt": 2.5e6}):
+        assert _bounded(bounds).setting == "sf_hot"
+    # a tie goes to the first corner, and a bound above the cap sets nothing
+    assert _bounded({"tt": 1.6e6, "sf_hot": 1.6e6}).setting == "tt"
+    assert _bounded({"sf_hot": 1.6e6, "tt": 1.6e6}).setting == "sf_hot"
+    assert _bounded({"tt": 2.5e6, "sf_hot": 3e6}).setting is None
+
+
 def _candidate(capacitance_pf, units):
     r = ladder.Realisation(ladder.prototype(4, 1.0), tuple({-1: (units, 1)} for _ in range(4)), (1.0,) * 4)
     return S.Candidate(r, {"tt": 1e6}, 1e6, None if capacitance_pf is None else capacitance_pf * 1e-12)
@@ -105,6 +123,15 @@ def test_best_candidate_in_both_orders():
     assert S.best([_candidate(None, 10), large]) is large
     with pytest.raises(S.SynthesisError, match="no realisation holds the noise limit"):
         S.best([_candidate(None, 10)])
+
+
+def test_best_candidate_ties_in_both_orders():
+    fewer, more = _candidate(400.0, 30), _candidate(400.0, 40)
+    assert S.best([fewer, more]) is fewer
+    assert S.best([more, fewer]) is fewer
+    first, second = _candidate(400.0, 30), _candidate(400.0, 30)
+    assert S.best([first, second]) is first
+    assert S.best([second, first]) is second
 
 
 def test_chosen_candidate_holds_the_limit_at_every_corner(synthesised):
@@ -174,6 +201,15 @@ def test_filter_unit_keeps_to_the_kit_side(design_filter, monkeypatch):
     monkeypatch.setattr(S.pdk, "mim_side_max_um", lambda device: 28.0)
     side, plan = S.mim_unit(design_filter, DATA["mim"])
     assert side <= 28
+
+
+def test_filter_unit_keeps_to_the_lesser_side_of_the_stack(design_filter, monkeypatch):
+    # the unit drawn at the kit's 30 um is 29 um, so a 28 um limit on either device bites
+    assert S.mim_unit(design_filter, DATA["mim"])[0] == 29
+    bottom, top = S.MIM_STACK
+    for sides in ({bottom: 28.0, top: 30.0}, {bottom: 30.0, top: 28.0}):
+        monkeypatch.setattr(S.pdk, "mim_side_max_um", lambda device, sides=sides: sides[device])
+        assert S.mim_unit(design_filter, DATA["mim"])[0] == 28
 
 
 def test_no_unit_holds_a_filter_too_large(design_filter):
@@ -312,6 +348,12 @@ def test_least_room_corner_in_both_orders():
         assert S.least_room(S.swing_table(swings, windows)).corner == "a"
 
 
+def test_least_room_tie_goes_to_the_first():
+    swings = (0.1, 0.15)
+    assert S.least_room(S.swing_table(swings, {"a": 0.17, "b": 0.17})).corner == "a"
+    assert S.least_room(S.swing_table(swings, {"b": 0.17, "a": 0.17})).corner == "b"
+
+
 def test_non_finite_window_or_swing_fails():
     with pytest.raises(S.SynthesisError, match="not finite \\(b\\)"):
         S.swing_table((0.1,), {"a": 0.2, "b": math.nan})
@@ -327,6 +369,26 @@ def test_windows_cover_every_corner():
     found = S.windows(c, opamp.read_sizes(c=c), spread)
     assert list(found) == opamp.corner_names(spread)
     assert all(0.1 < v < 0.3 for v in found.values())
+
+
+def test_windows_take_the_lesser_output_margin_in_both_orders(monkeypatch):
+    c = opamp.choices(DATA)
+    spread = opamp.read_spread()
+    names = opamp.corner_names(spread)
+    lesser = {name: 0.05 + 0.01 * i for i, name in enumerate(names)}
+    monkeypatch.setattr(S.opamp, "operating_point", lambda c, sizes, name, spread: name)
+    for m5_first in (True, False):
+        def margins(name, vcm_v, excursion_v):
+            assert (vcm_v, excursion_v) == (0.4, c.cm_excursion_mv / 1e3)
+            low, high = lesser[name], lesser[name] + 0.03
+            m5, m7 = (low, high) if (names.index(name) % 2 == 0) == m5_first else (high, low)
+            # a lesser margin of another device does not narrow the output's window
+            return {"M0 tail": 0.001, "M5 output": m5, "M7 output source": m7}
+        monkeypatch.setattr(S.opamp, "margins", margins)
+        found = S.windows(c, SimpleNamespace(vcm_v=0.4), spread)
+        assert list(found) == names
+        for name in names:
+            assert found[name] == pytest.approx(S.SWING_V + lesser[name] - c.margin_mv / 1e3, abs=1e-12)
 
 
 # PAPER
@@ -357,3 +419,17 @@ def test_report_of_the_design_passes():
     assert "fc over the ripple edge: 1.0530" in text
     assert text.count(" window ") == len(opamp.corner_names(opamp.read_spread()))
     assert "least room of all: " in text
+
+
+def _spent(c, units, capacitance_pf):
+    """A candidate whose capacitors sum to c at R0 = 1 MOhm, its units spread over four rows."""
+    r = ladder.Realisation(ladder.prototype(4, 1.0), tuple({-1: (units // 4, 1)} for _ in range(4)), (c / 4,) * 4)
+    return S.Candidate(r, {"tt": 1e6}, 1e6, capacitance_pf * 1e-12)
+
+
+def test_report_names_the_least_capacitance_at_equal_r0_in_both_orders(synthesised, monkeypatch):
+    least, tied_more, other = _spent(3.2, 32, 450.0), _spent(3.2, 40, 470.0), _spent(3.6, 32, 420.0)
+    for candidates in ([least, tied_more, other], [other, tied_more, least]):
+        monkeypatch.setattr(S, "synthesise", lambda data, c=candidates: dataclasses.replace(synthesised, candidates=c))
+        text, _, _ = S.report(DATA)
+        assert "least capacitance at equal R0 needs 450.0 pF at its own bound, R0 1000 kOhm, 32 units a side" in text
