@@ -1,4 +1,5 @@
 import copy
+import subprocess
 
 import klayout.db as db
 import pytest
@@ -168,3 +169,16 @@ def test_view_of_a_garbled_layout_fails(tmp_path):
     gds.write_text("not a layout\n")
     with pytest.raises(view.ViewError, match="bad.gds"):
         view.png(gds, tmp_path / "bad.png")
+
+
+def test_magic_missing_or_hung_fails_in_one_line(monkeypatch, tmp_path):
+    def missing(*args, **kwargs):
+        raise FileNotFoundError("magic")
+
+    def hung(*args, **kwargs):
+        raise subprocess.TimeoutExpired("magic", magic.MAGIC_GUARD_S)
+
+    for run, message in ((missing, "not on PATH"), (hung, "did not finish")):
+        monkeypatch.setattr(magic.subprocess, "run", run)
+        with pytest.raises(magic.LayoutError, match=message):
+            magic.write_devices(magic.mim_unit_devices(DATA["mim"]), tmp_path, "devices")

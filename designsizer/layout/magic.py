@@ -10,6 +10,7 @@ from .. import ROOT
 from ..kit import pdk
 
 DEVICES_TCL = ROOT / "layout" / "devices.tcl"
+MAGIC_GUARD_S = 1200
 
 
 class LayoutError(RuntimeError):
@@ -59,8 +60,14 @@ def write_devices(devices: list[tuple[str, str, dict]], out: Path, tag: str) -> 
     listing.write_text(device_list(devices))
     env = dict(os.environ, DS_DEVICES=str(listing), DS_OUT=str(out))
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(DEVICES_TCL)]
-    proc = subprocess.run(cmd, cwd=out, env=env, capture_output=True, text=True, timeout=1200,
-                          stdin=subprocess.DEVNULL)
+    # the time-out only guards against a hung Magic, and fails the run
+    try:
+        proc = subprocess.run(cmd, cwd=out, env=env, capture_output=True, text=True, timeout=MAGIC_GUARD_S,
+                              stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise LayoutError("magic is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"Magic did not finish {listing} within {MAGIC_GUARD_S} s") from None
     (out / f"{tag}.magic.txt").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or "device generation failed" in proc.stdout:
         raise LayoutError(f"Magic failed on {listing} (see {out / (tag + '.magic.txt')})")
