@@ -139,6 +139,30 @@ def test_missing_filter_record_refuses_the_filter_checks(tree, command):
     assert "failed" not in result.stdout
 
 
+# STALE RECORDS
+
+@pytest.mark.parametrize("command", ["filter-bench", "filter-noise"])
+def test_edited_sizes_refuse_the_filter_record(tree, command):
+    path = tree / "designs" / "filter" / "sizes.toml"
+    path.write_text(re.sub(r"^vcm_v = .*$", "vcm_v = 0.400", path.read_text(), count=1, flags=re.M))
+    result = run(tree, command)
+    refused(result, command,
+            "designs/filter/filter.toml was made from another designs/filter/sizes.toml: run make size")
+    assert "failed" not in result.stdout
+
+
+def test_edited_design_refuses_a_check_of_the_sizes(tree):
+    edit_section(design_file(tree), "filter", lambda lines: lines + ["\n"])
+    refused(run(tree, "predict"), "predict",
+            "designs/filter/sizes.toml was made from another designs/filter/design.toml: run make size")
+
+
+def test_edited_bias_bench_refuses_size(tree):
+    (tree / "benches" / "bias_spread.spice").write_text((tree / "benches" / "bias_spread.spice").read_text() + "\n")
+    refused(run(tree, "size"), "size",
+            "designs/filter/bias_spread.toml was made from another benches/bias_spread.spice: run make bias-spread")
+
+
 # KIT
 
 def test_empty_kit_folder_refuses_size(tree, tmp_path):
@@ -174,17 +198,27 @@ def test_unset_kit_refuses_bias_spread(tree):
 
 # TRUNCATED TABLE
 
+def rehash(path: Path, change) -> None:
+    """Applies change to a file's text, and gives every record of the tree made from it the new sha256."""
+    old = hashlib.sha256(path.read_bytes()).hexdigest()
+    path.write_text(change(path.read_text()))
+    new = hashlib.sha256(path.read_bytes()).hexdigest()
+    for record in ("sizes.toml", "filter.toml"):
+        record = path.parents[1] / "designs" / "filter" / record
+        record.write_text(record.read_text().replace(old, new))
+
+
 def truncate(root: Path, name: str, record: bool) -> Path:
-    """Cuts a table to half its length; with record, the sweep record takes the cut file's hash."""
+    """Cuts a table to half its length; with record, the sweep record takes the cut file's hash, and the
+    records made from the sweep record take its own."""
     path = root / "tables" / name
     data = path.read_bytes()
     path.unlink()
     path.write_bytes(data[:len(data) // 2])
     if record:
-        sweep = root / "tables" / "sweep.toml"
         old, new = hashlib.sha256(data).hexdigest(), hashlib.sha256(path.read_bytes()).hexdigest()
-        assert old in sweep.read_text()
-        sweep.write_text(sweep.read_text().replace(old, new))
+        assert old in (root / "tables" / "sweep.toml").read_text()
+        rehash(root / "tables" / "sweep.toml", lambda text: text.replace(old, new))
     return path
 
 

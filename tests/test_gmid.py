@@ -314,7 +314,7 @@ def test_width_or_corner_not_in_the_record_fails(copied):
     (lambda t: t.replace('nf = "1"', 'nf = 1', 1), "entry 1 does not hold exactly .* as text$"),
     (lambda t: t + t[t.index("[[table]]"):], "twice"),
     (lambda t: t.replace('file = "nfet_01v8__w10__tt', 'file = "nfet_01v8__tt'), "names file"),
-    (lambda t: t.replace("[[table]]", "spare = 1\n[[table]]", 1), "\\(top level\\) has unknown key spare$"),
+    (lambda t: t.replace("[inputs]", "spare = 1\n[inputs]", 1), "\\(top level\\) has unknown key spare$"),
     (lambda t: t[:t.index("[[table]]")], "no \\[\\[table\\]\\]"),
     (lambda t: t.replace('corner = "tt"', 'corner = "tt'), "garbled"),
 ])

@@ -6,8 +6,8 @@ import re
 import numpy as np
 import pytest
 
-from designsizer.kit import design, gmid
-from designsizer.opamp import opamp
+from designsizer.kit import design, gmid, records
+from designsizer.opamp import bias, opamp
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -201,7 +201,8 @@ def test_unknown_corner_has_no_tables(chosen, names):
 
 # BIAS SPREAD
 
-SPREAD_TEXT = "reference_ua = 3.864\n\n[ratio]\ntt = 1.0\nss_cold_rchigh = 0.6899\n"
+SPREAD_TEXT = ("reference_ua = 3.864\n\n" + "\n".join(records.inputs_lines(bias.INPUTS))
+               + "\n\n[ratio]\ntt = 1.0\nss_cold_rchigh = 0.6899\n")
 
 
 def test_committed_spread_reads():

@@ -531,10 +531,11 @@ def lookup_seconds(table: gmid.Table, count: int = BENCH_POINTS) -> float:
 
 def read_sweep_record(path: Path = SWEEP_RECORD) -> dict:
     data = pdk.read_toml(path, "sweep record", ReportError)
-    pdk.check_keys(data, gmid.SUMMARY_KEYS + ("table",), f"sweep record {path} (top level)", ReportError)
+    pdk.check_keys(data, gmid.RECORD_KEYS, f"sweep record {path} (top level)", ReportError)
     for key in gmid.SUMMARY_KEYS:
         if key not in data:
             raise ReportError(f"sweep record {path} lacks {key}")
+    gmid.check_sweep(data, path, ReportError)
     return data
 
 
@@ -626,10 +627,17 @@ def document(checks: list[Comparison], accuracy: list[dict], corners: list[tuple
         f"| VDS (V) | {', '.join(f'{v:g}' for v in gmid.VDS_V)} | the same |",
         f"| VSB (V) | {', '.join(f'{v:g}' for v in gmid.VSB_V)} | {', '.join(f'{v:g}' for v in gmid.NARROW_VSB_V)} |",
         "",
-        "tables/sweep.toml records every table with its header values and the sha256 of its file. A table is "
-        "refused at load when its hash differs from the record's (it was edited after the sweep), when its "
-        "header disagrees with the record, or when the recorded process, temperature, supply and resistor and "
-        "capacitor levels differ from the corner's definition in the locked limits or signoff/filter.toml.",
+        f"The tables hold for the kit's combined library ({gmid.library()} in the kit's folder), which every "
+        "ngspice run of the project loads. The kit's older libs.tech/ngspice library gives drain currents that "
+        "differ by tens of percent at the process corners, so a table swept with one does not hold for the other.",
+        "",
+        "tables/sweep.toml records the library, the sha256 of the sweep bench, signoff/filter.toml and the "
+        "locked limits, and every table with its header values and the sha256 of its file. A table is refused "
+        "at load when the record names another library than the one the project loads, when the bench or the "
+        "corner files have changed since the sweep, when its hash differs from the record's (it was edited "
+        "after the sweep), when its header disagrees with the record, or when the recorded process, "
+        "temperature, supply and resistor and capacitor levels differ from the corner's definition in the "
+        "locked limits or signoff/filter.toml.",
         "",
         "The columns are ID, gm, gds, gmb, VT, VDSAT, cgg, cgs, cgd and cdd, then the drain-current noise. "
         "ngspice reports the gate charge derivatives without the overlap capacitances, so cgg, cgs, cgd "

@@ -7,7 +7,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from .. import ROOT
-from ..kit import gmid, pdk, spice
+from ..kit import gmid, pdk, records, spice
 
 BENCH = ROOT / "benches" / "bias_spread.spice"
 RUN_ROOT = ROOT / "build" / "bias_spread"
@@ -16,7 +16,8 @@ GENERATOR = "designsizer/opamp/bias.py (make bias-spread)"
 SIZES = {"wp_um": 10, "lp_um": 2, "wn_um": 10, "wn4_um": 40, "ln_um": 2, "lr_um": 4.1}
 BRANCHES = 2                   # the reference's own branches, each at the output current
 START_UP_UA = 0.5              # allowance for a start-up device
-RECORD_KEYS = ("date", "iref_tt_ua", "reference_ua", "ratio")
+RECORD_KEYS = ("date", "iref_tt_ua", "reference_ua", "inputs", "ratio")
+INPUTS = tuple(records.name(p) for p in (BENCH, pdk.CONFIG, pdk.LIMITS))
 
 
 class BiasError(RuntimeError):
@@ -71,16 +72,16 @@ def record(currents: dict[str, float], path: Path = RECORD) -> Path:
              "# designsizer/opamp/opamp.py to scale every mirrored branch at each corner.",
              f'date = "{stamp}"', f"iref_tt_ua = {tt * 1e6:.4f}",
              f"reference_ua = {BRANCHES * tt * 1e6 + START_UP_UA:.3f}   # the reference's own branches at tt",
-             "", "[ratio]"]
+             "", *records.inputs_lines(INPUTS), "", "[ratio]"]
     lines += [f"{name} = {value / tt:.4f}" for name, value in currents.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path)
+    return records.write(path, "\n".join(lines) + "\n")
 
 
 def check_record(data: dict, path: Path = RECORD, error: type[Exception] = BiasError) -> dict:
-    """Refuses a key that record() does not write, and a [ratio] entry that is not a corner of the
-    project, so that a misspelled one fails instead of leaving a corner unscaled."""
+    """Refuses a key that record() does not write, a record made from other inputs, and a [ratio] entry
+    that is not a corner of the project, so that a misspelled one fails instead of leaving a corner unscaled."""
     pdk.check_keys(data, RECORD_KEYS, f"bias spread record {path} (top level)", error)
+    records.check_inputs(data, path, INPUTS, "bias-spread", error)
     ratios = data.get("ratio")
     if not isinstance(ratios, dict):
         raise error(f"bias spread record {path} lacks its [ratio] table")
