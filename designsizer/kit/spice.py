@@ -3,8 +3,10 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import Callable
 
 SEED = 1  # the fixed seed of every run
 # The kit's own spinit sets hsa. Without it ngspice bins a multi-finger device by its total width
@@ -61,14 +63,25 @@ def run(deck: str, run_dir: Path, name: str = "deck", timeout_s: int = 1800) -> 
     return out
 
 
-def run_many(jobs: list[tuple[str, Path, str]], workers: int | None = None) -> list[str]:
-    """Runs (deck, run_dir, name) jobs, one folder each, on up to `workers` processes at once."""
+def run_many(jobs: list[tuple[str, Path, str]], workers: int | None = None,
+             finished: Callable[[int, float, float], None] | None = None) -> list[str]:
+    """Runs (deck, run_dir, name) jobs, one folder each, on up to `workers` processes at once.
+    finished(index, start, end) is called from the run's thread as each run ends without error
+    (time.monotonic seconds)."""
     dirs = [Path(d).resolve() for _, d, _ in jobs]
     if len(set(dirs)) != len(dirs):
         raise SpiceError("two runs share a run folder")
     workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+
+    def one(index: int, job: tuple[str, Path, str]) -> str:
+        start = time.monotonic()
+        out = run(*job)
+        if finished is not None:
+            finished(index, start, time.monotonic())
+        return out
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda j: run(*j), jobs))
+        return list(pool.map(one, range(len(jobs)), jobs))
 
 
 def read_table(path: Path, columns: int) -> list[list[float]]:
