@@ -131,7 +131,8 @@ def dispatch(args: argparse.Namespace) -> int:
     elif args.cmd == "views":
         from .layout import cells, view
         for cell in cells.CELLS:
-            print(f"wrote {view.png(ROOT / 'build' / 'gds' / f'{cell}.gds', Path(args.out) / f'{cell}.png')}")
+            out = Path(args.out) / f"{cell}.png"
+            print(f"{'wrote' if view.png(ROOT / 'build' / 'gds' / f'{cell}.gds', out) else 'unchanged'} {out}")
     elif args.cmd == "characterise":
         from .filter import legchar
         return legchar.main(Path(args.netlist), Path(args.docs))

@@ -1,5 +1,8 @@
+import contextlib
+import io
 import math
 import os
+import re
 import shutil
 
 import numpy as np
@@ -321,9 +324,26 @@ def test_step_deck_lacking_a_field_fails(tmp_path):
 # EVERY REAL POINT
 
 @pytest.fixture(scope="module")
-def every(tmp_path_factory):
-    root = tmp_path_factory.mktemp("cmloop")
-    return root, cmloop.run(run_root=root, workers=os.cpu_count())
+def printed_run(tmp_path_factory):
+    root, printed = tmp_path_factory.mktemp("cmloop"), io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        points = cmloop.run(run_root=root, workers=os.cpu_count())
+    return root, points, printed.getvalue().splitlines()
+
+
+@pytest.fixture(scope="module")
+def every(printed_run):
+    root, points, _ = printed_run
+    return root, points
+
+
+def test_a_line_a_corner_and_condition_as_it_finishes(printed_run):
+    _, points, lines = printed_run
+    assert len(lines) == len(points)
+    for p in points:
+        (line,) = [x for x in lines if x.startswith(f"cm-loop {p.corner} {p.condition.name}: ")]
+        assert re.search(r": PM diff \d+\.\d deg, PM cm \d+\.\d deg, step settles in \d+\.\d\d us \(\d+\.\d s\)$", line)
+        assert f"PM cm {p.cm.pm_deg:.1f} deg" in line
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import types
 import re
 import tomllib
 from pathlib import Path
@@ -862,3 +863,22 @@ def test_legs_at_tt(tmp_path):
     assert thd and fundamental, out
     assert found.thd.thd_db == pytest.approx(20 * math.log10(float(thd.group(1)) / 100), abs=0.1)
     assert found.thd.amplitude_v == pytest.approx(float(fundamental.group(1)), rel=2e-3)
+
+
+# PROGRESS
+
+def test_a_line_a_corner_as_it_finishes(tmp_path, monkeypatch, capsys):
+    def corner_row(f, corner, vcm_v, dv_v, run_root):
+        # the corner's runs stubbed: its leg figures and verdict, as the progress line reads them
+        legs = types.SimpleNamespace(search=types.SimpleNamespace(vctrl_v=1.25), fc_hz=10.01e3,
+                                     thd=types.SimpleNamespace(thd_db=-61.5))
+        return types.SimpleNamespace(corner=corner.name, legs=legs, failed=[] if corner.name == "tt" else ["THD"])
+
+    monkeypatch.setattr(FB, "corner_row", corner_row)
+    rows = FB.run(["ss_cold_rchigh"], tmp_path, workers=1)
+    assert [r.corner for r in rows] == ["tt", "ss_cold_rchigh"]
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" (")[0] for line in lines] == [
+        "filter-bench tt: vctrl 1.2500 V, fc 10.010 kHz, THD -61.50 dB, pass",
+        "filter-bench ss_cold_rchigh: vctrl 1.2500 V, fc 10.010 kHz, THD -61.50 dB, FAIL"]
+    assert all(re.search(r"\(\d+\.\d s\)$", line) for line in lines)

@@ -1,4 +1,7 @@
+import contextlib
+import io
 import math
+import re
 
 import numpy as np
 import pytest
@@ -373,11 +376,27 @@ def test_assess_refuses_legs_that_do_not_match_the_corners():
 # NGSPICE
 
 @pytest.fixture(scope="module")
-def tt_leg(tmp_path_factory):
+def printed_run(tmp_path_factory):
     """The leg at tt's own unit resistance, which is R0 at nominal MiM."""
-    root = tmp_path_factory.mktemp("filternoise")
+    root, printed = tmp_path_factory.mktemp("filternoise"), io.StringIO()
     target = FILTER.r0_ohm / G.cap_factor(pdk.corner_by_name("tt"), design.load()["mim"])
-    return N.measure_legs({"tt": target}, root, 1)["tt"]
+    with contextlib.redirect_stdout(printed):
+        leg = N.measure_legs({"tt": target}, root, 1)["tt"]
+    return leg, printed.getvalue().splitlines()
+
+
+@pytest.fixture(scope="module")
+def tt_leg(printed_run):
+    return printed_run[0]
+
+
+def test_a_line_a_corner_for_the_search_and_the_noise_run(printed_run):
+    g, lines = printed_run
+    search, noise = lines
+    assert search.startswith(f"filter-noise tt leg search: vctrl {g.vctrl_v:.4f} V for {g.target_ohm / 1e3:.1f} kOhm (")
+    assert noise.startswith(f"filter-noise tt leg noise: R_leg {g.r_leg_ohm / 1e3:.1f} kOhm, flicker "
+                            f"{g.flicker_share:.2%} of the figure at {N.BAND_HZ[0]:g} Hz (")
+    assert all(re.search(r"\(\d+\.\d s\)$", line) for line in lines)
 
 
 def test_tt_leg_holds_its_value_and_the_poly_split(tt_leg):

@@ -1,5 +1,6 @@
 import lzma
 import math
+import re
 import shutil
 
 import numpy as np
@@ -85,12 +86,18 @@ def test_tables_stay_under_40_mb():
     assert sum(p.stat().st_size for p in gmid.TABLES.iterdir()) < 40e6
 
 
-def test_committed_tables_equal_a_fresh_sweep_of_a_subset(tmp_path):
+def test_committed_tables_equal_a_fresh_sweep_of_a_subset(tmp_path, capsys):
     subset = gmid.Grid((0.5, 2.0), 0.4, 1.2, 0.4, (0.6,), (0.0, 0.9))
     corners = {c.name: c for c, _ in gmid.table_corners()}
     jobs = [(NFET, 10.0, "tt"), (PFET_LVT, 4.0, "fs_cold"), (NFET, 0.84, "ss_hot_rchigh")]
     stored = gmid.make_tables([(device, w_um, corners[name]) for device, w_um, name in jobs],
                               grid_of=lambda d, w: subset, folder=tmp_path / "tables", run_root=tmp_path / "run")
+    # a line a table as its run ends
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == len(stored)
+    for path, _ in stored:
+        (line,) = [x for x in lines if x.startswith(f"tables {path.name}: ")]
+        assert re.fullmatch(rf"tables {re.escape(path.name)}: {path.stat().st_size / 1024:.0f} kB \(\d+\.\d s\)", line)
     for (path, _), (device, w_um, name) in zip(stored, jobs):
         fresh = gmid.load(device, name, w_um, folder=tmp_path / "tables")
         assert fresh.header["w_um"] == f"{w_um:g}"

@@ -1,9 +1,10 @@
 import dataclasses
 import math
+import re
 
 import pytest
 
-from designsizer.kit import gmid, gmidreport, spice
+from designsizer.kit import gmid, gmidreport, publish, spice
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -215,14 +216,45 @@ def test_document_holds_every_section(checked):
     record = gmidreport.read_sweep_record()
     labelled = [("L", checked.point)]
     accuracy = gmidreport.accuracy_summary(labelled, [checked])
-    text = gmidreport.document([checked], accuracy, corners, record, 0.25, "2026-12-23", [])
+    text = gmidreport.document([checked], accuracy, corners, record, "2026-12-23", [])
     for heading in ("## Tables", "## Second simulation", "## Interpolation", "## Headroom", "## Plots", "## Budget",
                     "## Verdict"):
         assert heading in text
-    assert "| nfet_01v8 | tt |" in text and "rises again" in text and "250 ms" in text
+    assert "| nfet_01v8 | tt |" in text and "rises again" in text
     assert "Passed:" in text and "failed" not in text
-    failed = gmidreport.document([checked], accuracy, corners, record, 0.25, "2026-12-23", ["check: a point"])
+    failed = gmidreport.document([checked], accuracy, corners, record, "2026-12-23", ["check: a point"])
     assert "**This run failed.**" in failed and "- check: a point" in failed
+
+
+def test_document_keeps_no_timing(checked):
+    record = dict(gmidreport.read_sweep_record(), elapsed_s=987.6)
+    text = gmidreport.document([checked], gmidreport.accuracy_summary([("L", checked.point)], [checked]),
+                               gmid.table_corners(), record, "2026-12-23", [])
+    # the sweep's time of the record and the lookup's time stay out
+    assert "988" not in text and "987" not in text and " ms" not in text
+
+
+def test_document_is_rewritten_only_when_a_figure_changes(tmp_path, checked):
+    corners, record = gmid.table_corners(), gmidreport.read_sweep_record()
+    accuracy = gmidreport.accuracy_summary([("L", checked.point)], [checked])
+    path = tmp_path / "gmid.md"
+    assert publish.write_doc(path, gmidreport.document([checked], accuracy, corners, record, "2026-12-23", []))
+    before = path.read_bytes()
+    assert not publish.write_doc(path, gmidreport.document([checked], accuracy, corners, record, "2026-12-25", []))
+    assert path.read_bytes() == before
+    moved = dataclasses.replace(checked, errors=dict(checked.errors, id=checked.errors["id"] + 0.001))
+    assert publish.write_doc(path, gmidreport.document([moved], accuracy, corners, record, "2026-12-25", []))
+    assert path.read_bytes() != before and "2026-12-25" in path.read_text()
+
+
+def test_plot_is_rewritten_only_when_its_pixels_change(tmp_path):
+    path = tmp_path / "nfet_01v8.png"
+    assert gmidreport.plot(NFET, ["tt"], path)
+    before = path.read_bytes()
+    assert not gmidreport.plot(NFET, ["tt"], path)
+    assert path.read_bytes() == before
+    assert gmidreport.plot(NFET, ["tt", "ff_hot_rclow"], path)
+    assert path.read_bytes() != before
 
 
 # KIT THRESHOLD
@@ -361,9 +393,12 @@ def test_failures_name_each_point_outside_and_refuse_empty_lists(checked, sized)
     assert gmidreport.failures([checked], []) == ["interpolation: no point was simulated"]
 
 
-def test_accuracy_run_simulated_as_the_wrong_polarity_fails(tmp_path, tt, checked):
+def test_accuracy_run_simulated_as_the_wrong_polarity_fails(tmp_path, tt, checked, capsys):
     labelled = gmidreport.accuracy_points(NFET, 4.0)[:2]
     results = gmidreport.run_checks([p for _, p in labelled], [tt], run_root=tmp_path, simulate_as={NFET: PFET})
+    # one progress line for the device at the corner, as its last run ends
+    (line,) = [x for x in capsys.readouterr().out.splitlines() if x.startswith("gmid-report check nfet_01v8 tt: ")]
+    assert re.search(r": 2 points, worst ID error [-+]\d+\.\d\d %, 2 outside their tolerance \(\d+\.\d s\)$", line)
     found = gmidreport.failures([checked], results)
     assert len(found) == 2 and all(f.startswith("interpolation: nfet_01v8 1 x 4 um") for f in found)
     (row,) = gmidreport.accuracy_summary(labelled, results)

@@ -3,6 +3,7 @@ import copy
 import klayout.db as db
 import pytest
 
+from designsizer import ROOT
 from designsizer.kit import design
 from designsizer.layout import cells, magic, place
 
@@ -131,3 +132,16 @@ def test_view_of_a_missing_layout_fails(tmp_path):
     from designsizer.layout import view
     with pytest.raises(FileNotFoundError, match="missing"):
         view.png(tmp_path / "none.gds", tmp_path / "none.png")
+
+
+def test_view_is_written_only_when_its_pixels_change(tmp_path):
+    from designsizer.layout import view
+    gds = ROOT / "build" / "gds" / "ds_mim_unit.gds"
+    assert gds.is_file(), f"{gds} is missing: run make layout"
+    out = tmp_path / "ds_mim_unit.png"
+    assert view.png(gds, out)
+    before = out.read_bytes()
+    assert not view.png(gds, out)
+    assert out.read_bytes() == before
+    assert view.png(gds, out, width_px=450, height_px=350)
+    assert out.read_bytes() != before

@@ -1,4 +1,8 @@
+import contextlib
+import dataclasses
+import io
 import math
+import re
 
 import pytest
 
@@ -166,10 +170,48 @@ def test_template_marks_all_filled():
         legchar.fill("@a@", {"a": 1, "c": 2})
 
 
-def test_real_tt_run_of_the_extracted_leg(tmp_path):
-    netlist = ROOT / "build" / "extracted" / "ds_rmos_leg.spice"
-    assert netlist.is_file(), f"{netlist} is missing: run signoff extract signoff/filter.toml ds_rmos_leg"
-    ext, sch = legchar.characterise([(TT, True)], netlist, S, tmp_path)
+NETLIST = ROOT / "build" / "extracted" / "ds_rmos_leg.spice"
+
+
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run signoff extract signoff/filter.toml ds_rmos_leg"
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        ext, sch = legchar.characterise([(TT, True)], NETLIST, S, tmp_path_factory.mktemp("legchar"))
+    return ext, sch, printed.getvalue().splitlines()
+
+
+def test_a_line_a_run_as_it_finishes(tt_run):
+    ext, sch, lines = tt_run
+    assert len(lines) == 2
+    for w in (*ext, sch):
+        (line,) = [x for x in lines if x.startswith(f"characterise tt {w.source}: ")]
+        crossing = legchar.crossing_v(w.vctrl_v, w.r_leg_ohm)
+        assert line.startswith(f"characterise tt {w.source}: R_leg {legchar.kohm(w.r_leg_ohm[-1])} kOhm at vctrl "
+                               f"{w.vctrl_v[-1]:g} V, 1 MOhm at {crossing:.3f} V (")
+        assert re.search(r"\(\d+\.\d s\)$", line)
+
+
+def test_a_rerun_leaves_the_document_and_plot_and_a_changed_figure_rewrites_them(tt_run, tmp_path, monkeypatch):
+    ext, sch, _ = tt_run
+    found = {"sweeps": ext}
+    monkeypatch.setattr(legchar, "all_corners", lambda: [(TT, True)])
+    monkeypatch.setattr(legchar, "characterise", lambda corners, netlist, s, run_root: (found["sweeps"], sch))
+    doc, plot = tmp_path / legchar.DOC_NAME, tmp_path / legchar.PLOT_NAME
+    legchar.main(NETLIST, tmp_path)
+    before = doc.read_bytes(), plot.read_bytes()
+    assert b" UTC" not in before[0]
+    legchar.main(NETLIST, tmp_path)
+    assert (doc.read_bytes(), plot.read_bytes()) == before
+    (tt,) = ext
+    found["sweeps"] = [dataclasses.replace(tt, r_leg_ohm=[r * 1.01 for r in tt.r_leg_ohm])]
+    legchar.main(NETLIST, tmp_path)
+    assert doc.read_bytes() != before[0] and plot.read_bytes() != before[1]
+
+
+def test_real_tt_run_of_the_extracted_leg(tt_run):
+    ext, sch, _ = tt_run
     (tt,) = ext
     assert len(tt.vctrl_v) == 37 and sch is not None
     results = legchar.checks(tt, sch, pdk.hand_poly(TT, 0.35, 27.0), S)

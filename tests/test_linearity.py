@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import os
 import re
@@ -375,9 +377,29 @@ def test_unknown_corner_fails(tmp_path):
 # BENCHES AT EVERY CORNER
 
 @pytest.fixture(scope="module")
-def every(tmp_path_factory):
-    root = tmp_path_factory.mktemp("linearity")
-    return L.run(root, os.cpu_count()), root
+def printed_run(tmp_path_factory):
+    root, printed = tmp_path_factory.mktemp("linearity"), io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        rows = L.run(root, os.cpu_count())
+    return rows, root, printed.getvalue().splitlines()
+
+
+@pytest.fixture(scope="module")
+def every(printed_run):
+    rows, root, _ = printed_run
+    return rows, root
+
+
+def test_two_lines_a_corner_as_its_runs_finish(printed_run):
+    rows, _, lines = printed_run
+    assert len(lines) == 2 * len(rows)
+    for r in rows:
+        (search,) = [x for x in lines if x.startswith(f"linearity {r.corner} leg and CM ripple: ")]
+        assert re.search(r": vctrl \d\.\d{4} V, CM ripple \d+\.\d\d uVpp \(\d+\.\d s\)$", search)
+        assert f"vctrl {r.vctrl_v:.4f} V" in search
+        (thd,) = [x for x in lines if x.startswith(f"linearity {r.corner} THD: ")]
+        assert re.search(r": THD -\d+\.\d\d dB, ideal average -\d+\.\d\d dB \(\d+\.\d s\)$", thd)
+        assert f"THD {r.thd.thd_db:.2f} dB" in thd
 
 
 @pytest.fixture(scope="module")

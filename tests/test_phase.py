@@ -1,6 +1,9 @@
 import cmath
+import contextlib
+import io
 import math
 import os
+import re
 from dataclasses import replace
 
 import numpy as np
@@ -78,9 +81,27 @@ def test_hand_value_catches_a_factor_of_two_and_a_sign(simulated, agrees):
 # RUNS AT EVERY CORNER
 
 @pytest.fixture(scope="module")
-def result(tmp_path_factory):
-    root = tmp_path_factory.mktemp("phase")
-    return root, phase.run(None, root, workers=os.cpu_count())
+def printed_run(tmp_path_factory):
+    root, printed = tmp_path_factory.mktemp("phase"), io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        found = phase.run(None, root, workers=os.cpu_count())
+    return root, found, printed.getvalue().splitlines()
+
+
+@pytest.fixture(scope="module")
+def result(printed_run):
+    root, found, _ = printed_run
+    return root, found
+
+
+def test_a_line_a_corner_as_it_finishes(printed_run):
+    _, found, lines = printed_run
+    assert len(lines) == len(found.rows)
+    for r in found.rows:
+        (line,) = [x for x in lines if x.startswith(f"phase {r.corner}: ")]
+        assert line.startswith(f"phase {r.corner}: phase error at 10 kHz {r.no_lead_deg[1]:+.3f} deg without the "
+                               f"lead, {r.lead_deg[1]:+.3f} deg with it (")
+        assert re.search(r"\(\d+\.\d s\)$", line)
 
 
 def test_every_corner_passes(result):
@@ -135,7 +156,7 @@ def test_missing_bench_fails(tmp_path, monkeypatch):
 
 
 def test_runs_that_leave_no_results_fail(tmp_path, monkeypatch):
-    monkeypatch.setattr(phase.spice, "run_many", lambda jobs, workers=None: ["" for _ in jobs])
+    monkeypatch.setattr(phase.spice, "run_many", lambda jobs, workers=None, finished=None: ["" for _ in jobs])
     monkeypatch.setattr(phase, "RUN_ROOT", tmp_path / "runs")
     with pytest.raises(phase.PhaseError, match="op.txt is missing"):
         phase.main()

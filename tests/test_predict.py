@@ -1,5 +1,8 @@
+import contextlib
+import io
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -342,8 +345,24 @@ def test_missing_ac_results_fail(tmp_path):
 # PREDICTION CHECK
 
 @pytest.fixture(scope="module")
-def rows(tmp_path_factory):
-    return predict.run(tmp_path_factory.mktemp("predict"), workers=os.cpu_count())
+def printed_run(tmp_path_factory):
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        found = predict.run(tmp_path_factory.mktemp("predict"), workers=os.cpu_count())
+    return found, printed.getvalue().splitlines()
+
+
+@pytest.fixture(scope="module")
+def rows(printed_run):
+    return printed_run[0]
+
+
+def test_a_line_a_case_and_corner_as_it_finishes(printed_run):
+    found, lines = printed_run
+    for r in found:
+        (line,) = [x for x in lines if x.startswith(f"predict {r.case} {r.corner}: ")]
+        assert re.fullmatch(r".*: GBW \d+\.\d{3} MHz, PM diff -?\d+\.\d deg, noise \d+\.\d\d uVrms \(\d+\.\d s\)", line)
+        assert f"GBW {r.simulated['gbw_hz'] / 1e6:.3f} MHz" in line
 
 
 def row_of(rows, case, corner="tt"):

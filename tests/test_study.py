@@ -365,7 +365,7 @@ def write_pair(run_dir, drive):
 @pytest.fixture
 def idle_study(tmp_path, monkeypatch):
     """A study whose ngspice runs write nothing, over the stale tables of an earlier run."""
-    monkeypatch.setattr(study.spice, "run_many", lambda jobs, workers=None: [])
+    monkeypatch.setattr(study.spice, "run_many", lambda jobs, workers=None, finished=None: [])
     data = design.load()
     the_study = study.Study(study.load_cases(), data, tmp_path)
     the_study.corners = study.all_corners()
@@ -407,3 +407,41 @@ def test_stale_check_tables_are_never_read(idle_study):
     with pytest.raises(spice.SpiceError, match="missing"):
         idle_study.run_checks(1.38, 0.5, 1e6)
     assert not (idle_study.build / "check" / "ideal_r__tran" / "pair.txt").exists()
+
+
+# PROGRESS AND THE DOCUMENT
+
+def test_a_line_a_run_as_it_finishes(tmp_path, monkeypatch, capsys):
+    the_study = study.Study(study.load_cases(), design.load(), tmp_path)
+    the_study.corners = study.all_corners()
+    points = study.sweep_points(the_study.cases["setting"])
+
+    def run_many(jobs, workers=None, finished=None):
+        # each run leaves its table, then reports its end as the real runner does
+        for index, (_, run_dir, _) in enumerate(jobs):
+            write_sweep(run_dir, points, 1e-8)
+            finished(index, 10.0, 10.5 + index)
+        return ["" for _ in jobs]
+
+    monkeypatch.setattr(study.spice, "run_many", run_many)
+    the_study._sweep_batch([("k2_l10", "tt", 0.5, False), ("k2_l10", "ss_cold_rchigh", 0.45, False)])
+    reach = the_study.cases["setting"]["vctrl_reach_v"]
+    assert capsys.readouterr().out.splitlines() == [
+        f"study sweep k2_l10 tt vcm 0.5 V: R_leg 1000.0 kOhm at vctrl {reach:g} V (0.5 s)",
+        f"study sweep k2_l10 ss_cold_rchigh vcm 0.45 V: R_leg 1000.0 kOhm at vctrl {reach:g} V (1.5 s)"]
+
+
+def test_document_is_written_only_when_a_figure_changes(tmp_path, monkeypatch):
+    doc = tmp_path / "study.md"
+    found = {"date": "2026-12-23", "thd_db": -71.25}
+    monkeypatch.setattr(study, "run_study", lambda build: dict(found))
+    monkeypatch.setattr(study, "render", lambda r: f"# Study\n\nRun on {r['date']}: THD {r['thd_db']:.2f} dB.\n")
+    args = ["--build", str(tmp_path / "build"), "--doc", str(doc)]
+    assert study.main(args) == 0
+    before = doc.read_bytes()
+    found["date"] = "2026-12-24"
+    assert study.main(args) == 0
+    assert doc.read_bytes() == before
+    found["thd_db"] = -70.5
+    assert study.main(args) == 0
+    assert doc.read_text() == "# Study\n\nRun on 2026-12-24: THD -70.50 dB.\n"

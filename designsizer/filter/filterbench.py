@@ -12,6 +12,7 @@ import numpy as np
 
 from .. import ROOT
 from ..kit import design, pdk, spice, tuning
+from ..kit import progress
 from ..opamp import linearity, opamp
 from . import ladder, synthesis
 
@@ -653,8 +654,18 @@ def run(names: list[str], run_root: Path = RUN_ROOT, workers: int = WORKERS) -> 
         dv_v = tuning.settings(data).dv_v
     except tuning.LegCharError as err:
         raise FilterBenchError(str(err)) from None
+
+    def timed(corner: pdk.Corner) -> Row:
+        start = time.monotonic()
+        row = corner_row(f, corner, vcm_v, dv_v, run_root)
+        g = row.legs
+        figure = (f"vctrl {g.search.vctrl_v:.4f} V, fc {_fc(g.fc_hz)} kHz, THD {g.thd.thd_db:.2f} dB, "
+                  + ("pass" if not row.failed else "FAIL"))
+        progress.line(f"filter-bench {row.corner}", figure, time.monotonic() - start)
+        return row
+
     with ThreadPoolExecutor(max_workers=max(1, min(workers, WORKERS))) as pool:
-        return list(pool.map(lambda c: corner_row(f, c, vcm_v, dv_v, run_root), chosen))
+        return list(pool.map(timed, chosen))
 
 
 # REPORT

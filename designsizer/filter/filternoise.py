@@ -11,6 +11,7 @@ import numpy as np
 
 from .. import ROOT
 from ..kit import design, pdk, spice, tuning
+from ..kit import progress
 from ..opamp import linearity, opamp
 from . import graphnoise, ladder, synthesis
 
@@ -313,20 +314,34 @@ def measure_legs(targets_ohm: dict[str, float], run_root: Path = RUN_ROOT, worke
         for bench, sign in (("leg_forward", 1), ("leg_reverse", -1)):
             setting = linearity.Setting(corners[n], "leg", vcm_v, 0.0, c.load, {}, sign * dv_v)
             jobs.append((linearity.leg_deck(setting, leg), folders[n][bench], "leg"))
-    _run(jobs, workers)
+
+    def searched(label: str) -> str:
+        n = label.split()[1]
+        found = read_vctrl(folders[n]["leg_forward"] / "leg.txt", folders[n]["leg_reverse"] / "leg.txt",
+                           targets_ohm[n])
+        return f"vctrl {found:.4f} V for {targets_ohm[n] / 1e3:.1f} kOhm"
+
+    _run(jobs, workers, progress.Batch([f"filter-noise {n} leg search" for n in names for _ in range(2)], searched))
     vctrl = {n: read_vctrl(folders[n]["leg_forward"] / "leg.txt", folders[n]["leg_reverse"] / "leg.txt",
                            targets_ohm[n]) for n in names}
 
     jobs = [(noise_deck(corners[n], vctrl[n], vcm_v, dv_v, leg), folders[n]["leg_noise"], "noise") for n in names]
-    _run(jobs, workers)
     v = vectors(Path(leg).read_text())
+
+    def measured(label: str) -> str:
+        n = label.split()[1]
+        g = read_leg_noise(folders[n]["leg_noise"], corners[n], targets_ohm[n], vctrl[n], v,
+                           hand_poly_ohm(corners[n], leg))
+        return f"R_leg {g.r_leg_ohm / 1e3:.1f} kOhm, flicker {g.flicker_share:.2%} of the figure at {BAND_HZ[0]:g} Hz"
+
+    _run(jobs, workers, progress.Batch([f"filter-noise {n} leg noise" for n in names], measured))
     return {n: read_leg_noise(folders[n]["leg_noise"], corners[n], targets_ohm[n], vctrl[n], v,
                               hand_poly_ohm(corners[n], leg)) for n in names}
 
 
-def _run(jobs: list[tuple[str, Path, str]], workers: int) -> None:
+def _run(jobs: list[tuple[str, Path, str]], workers: int, batch: progress.Batch) -> None:
     try:
-        spice.run_many(jobs, workers)
+        spice.run_many(jobs, workers, batch.finished)
     except spice.SpiceError as err:
         raise FilterNoiseError(str(err)) from None
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .. import ROOT
 from ..kit import design, pdk, spice
+from ..kit import progress, publish
 from ..kit.tuning import TARGET_OHM, LegCharError, Settings, crossing_v, settings
 
 BENCH = ROOT / "benches" / "rmos_leg_char.spice"
@@ -218,7 +219,16 @@ def characterise(corners: list[tuple[pdk.Corner, bool]], netlist: Path, s: Setti
     for _, run_dir, _ in jobs:
         for old in ("leg_dc.txt", "leg_ac.txt"):
             (run_dir / old).unlink(missing_ok=True)  # a stale table must not pass for this run's
-    spice.run_many(jobs)
+    labels = [f"characterise {c.name} {src}" for _, c, _, src in what]
+
+    def figure(label: str) -> str:
+        d, c, locked, src = what[labels.index(label)]
+        w = read_sweep(d, c, locked, src, s)
+        x = crossing_v(w.vctrl_v, w.r_leg_ohm)
+        return (f"R_leg {kohm(w.r_leg_ohm[-1])} kOhm at vctrl {w.vctrl_v[-1]:g} V, 1 MOhm at "
+                + ("no vctrl" if x is None else f"{x:.3f} V"))
+
+    spice.run_many(jobs, finished=progress.Batch(labels, figure).finished)
     sweeps = [read_sweep(d, c, locked, src, s) for d, c, locked, src in what]
     ext = [w for w in sweeps if w.source == "extracted"]
     sch = next((w for w in sweeps if w.source == "schematic"), None)
@@ -251,7 +261,7 @@ def first_cut(existing: str) -> str:
     return body if body.strip() else FIRST_CUT_PLACEHOLDER
 
 
-def plot(sweeps: list[Sweep], path: Path, run_label: str) -> None:
+def plot(sweeps: list[Sweep], path: Path, run_label: str) -> bool:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -268,8 +278,9 @@ def plot(sweeps: list[Sweep], path: Path, run_label: str) -> None:
     ax.legend(fontsize=8)
     fig.text(0.01, 0.005, run_label, fontsize=7, color="grey")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(path, dpi=110)
+    wrote = publish.save_figure(fig, path, dpi=110)
     plt.close(fig)
+    return wrote
 
 
 def document(sweeps: list[Sweep], sch: Sweep, hand_tt: pdk.HandPoly, hands: dict[str, pdk.HandPoly],
@@ -431,16 +442,18 @@ def main(netlist: Path, docs_dir: Path, run_root: Path = RUN_ROOT) -> int:
     tt = next(w for w in sweeps if w.corner.name == "tt")
     hands = {c.name: pdk.hand_poly(c, leg["poly_w_um"], leg["poly_l_um"]) for c, _ in corners}
     results = checks(tt, sch, hands["tt"], s)
-    now = datetime.now(timezone.utc)
-    run_label = f"make characterise, {now:%Y-%m-%d %H:%M} UTC, {rel(Path(netlist))}"
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     docs_dir = Path(docs_dir)
     docs_dir.mkdir(parents=True, exist_ok=True)
     doc_path = docs_dir / DOC_NAME
     existing = doc_path.read_text() if doc_path.is_file() else ""
-    plot(sweeps, docs_dir / PLOT_NAME, run_label)
-    doc_path.write_text(document(sweeps, sch, hands["tt"], hands, results, s, Path(netlist), run_label,
-                                 f"{now:%Y-%m-%d}", existing))
-    print(f"wrote {doc_path} and {docs_dir / PLOT_NAME}")
+    # the plot names the command and netlist but not the date, so that a rerun draws the same pixels
+    wrote_plot = plot(sweeps, docs_dir / PLOT_NAME, f"make characterise, {rel(Path(netlist))}")
+    run_label = f"make characterise, {date}, {rel(Path(netlist))}"
+    text = document(sweeps, sch, hands["tt"], hands, results, s, Path(netlist), run_label, date, existing)
+    wrote_doc = publish.write_doc(doc_path, text)
+    for path, wrote in ((doc_path, wrote_doc), (docs_dir / PLOT_NAME, wrote_plot)):
+        print(f"{'wrote' if wrote else 'unchanged'} {path}")
     for w in sweeps:
         x = crossing_v(w.vctrl_v, w.r_leg_ohm)
         print(f"{w.corner.name}: R_leg {' '.join(kohm(value_at(w.vctrl_v, w.r_leg_ohm, v)) for v in TABLE_VCTRL_V)}"

@@ -7,7 +7,6 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from functools import lru_cache
@@ -17,6 +16,7 @@ import numpy as np
 
 from .. import ROOT
 from . import pdk, spice
+from . import progress
 
 BENCH = ROOT / "benches" / "gmid_sweep.spice"
 TABLES = ROOT / "tables"
@@ -1148,17 +1148,18 @@ def make_tables(jobs: list[tuple[str, float, pdk.Corner]], grid_of=grid_for, fol
             for old in run_dir.glob("*.txt"):
                 old.unlink()
         runs.append((deck(device, corner, grid_of(device, w_um), w_um), run_dir, "gmid"))
-    spice.run_many(runs, workers)
+    stored = [None] * len(jobs)
 
-    def store(job, run):
-        (device, w_um, corner), (_, run_dir, _) = job, run
+    # each table is read and written in its run's thread as the run ends (xz compression releases the
+    # interpreter lock, so the files are written in parallel too)
+    def store(index: int, start: float, end: float) -> None:
+        (device, w_um, corner), (_, run_dir, _) = jobs[index], runs[index]
         table = read_run(run_dir, device, corner, grid_of(device, w_um), w_um)
         path = write(table, Path(folder) / file_name(device, corner.name, w_um))
-        return path, entry_for(table, path)
+        stored[index] = path, entry_for(table, path)
+        progress.line(f"tables {path.name}", f"{path.stat().st_size / 1024:.0f} kB", end - start)
 
-    # xz compression releases the interpreter lock, so the files are written in parallel too
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        stored = list(pool.map(store, jobs, runs))
+    spice.run_many(runs, workers, store)
     write_record(folder, [entry for _, entry in stored])
     return stored
 

@@ -11,6 +11,7 @@ import numpy as np
 
 from .. import ROOT
 from . import gmid, pdk, spice
+from . import progress, publish
 
 POINT_BENCH = ROOT / "benches" / "gmid_point.spice"
 RUN_ROOT = ROOT / "build" / "gmid_check"
@@ -158,9 +159,11 @@ def check_corners() -> list[pdk.Corner]:
 
 
 def run_checks(points=CHECK_POINTS, corners: list[pdk.Corner] | None = None, folder: Path = gmid.TABLES,
-               run_root: Path = RUN_ROOT, simulate_as: dict[str, str] | None = None) -> list[Comparison]:
+               run_root: Path = RUN_ROOT, simulate_as: dict[str, str] | None = None,
+               name: str = "check") -> list[Comparison]:
     """Sizes each point from the tables and simulates that device directly. simulate_as maps a
-    device to the one put in the deck (tests use it to plant an nfet/pfet swap)."""
+    device to the one put in the deck (tests use it to plant an nfet/pfet swap). A line a device and
+    corner, named by name, reports the points' worst ID error as they finish."""
     corners = corners if corners is not None else check_corners()
     simulate_as = simulate_as or {}
     jobs, sized_all = [], []
@@ -176,7 +179,18 @@ def run_checks(points=CHECK_POINTS, corners: list[pdk.Corner] | None = None, fol
             jobs.append((point_deck(device, corner, sized.w_um, sized.nf, point.l_um, sized.vgs_v, point.vds_v,
                                     point.vsb_v), run_dir, "point"))
             sized_all.append((point, corner, sized))
-    spice.run_many(jobs)
+    labels = [f"gmid-report {name} {point.device.removeprefix('sky130_fd_pr__')} {corner.name}"
+              for point, corner, _ in sized_all]
+
+    def figure(label: str) -> str:
+        found = [compare(point, corner.name, sized, read_point(Path(run_dir) / "point.txt"))
+                 for each, (point, corner, sized), (_, run_dir, _) in zip(labels, sized_all, jobs) if each == label]
+        worst_id = max((c.errors["id"] for c in found), key=abs)
+        outside = sum(not c.passed for c in found)
+        return (f"{len(found)} points, worst ID error {100 * worst_id:+.2f} %, "
+                + (f"{outside} outside their tolerance" if outside else "all inside their tolerance"))
+
+    spice.run_many(jobs, finished=progress.Batch(labels, figure).finished)
     return [compare(point, corner.name, sized, read_point(Path(run_dir) / "point.txt"))
             for (point, corner, sized), (_, run_dir, _) in zip(sized_all, jobs)]
 
@@ -422,7 +436,15 @@ def kit_thresholds(tables: dict[str, gmid.Table], widths: dict[str, list[float]]
             jobs.append((kit_vth_deck(device, corner, width, KIT_L_UM, supply), run_dir, "kit_vth"))
             runs.append((run_dir, supply))
         plans.append((device, table, w_um, supply_v, runs))
-    spice.run_many(jobs)
+    where = {f"gmid-report kit threshold {device.removeprefix('sky130_fd_pr__')}": runs
+             for device, _, _, _, runs in plans}
+    labels = [label for label, runs in where.items() for _ in runs]
+
+    def figure(label: str) -> str:
+        kit_dir, _ = where[label][0]
+        return f"{extrapolated_vth(*read_kit_sweep(Path(kit_dir) / 'sweep.txt')):.4f} V at the kit's size"
+
+    spice.run_many(jobs, finished=progress.Batch(labels, figure).finished)
 
     rows = []
     for device, table, w_um, supply_v, runs in plans:
@@ -538,7 +560,7 @@ def read_sweep_record(path: Path = SWEEP_RECORD) -> dict:
     return data
 
 
-def plot(device: str, corners: list[str], path: Path, folder: Path = gmid.TABLES) -> None:
+def plot(device: str, corners: list[str], path: Path, folder: Path = gmid.TABLES) -> bool:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -562,9 +584,9 @@ def plot(device: str, corners: list[str], path: Path, folder: Path = gmid.TABLES
     right.legend(fontsize=8)
     fig.suptitle(f"{device}, L {PLOT_L_UM:g} um, |VDS| {PLOT_VDS_V:g} V, VSB 0")
     fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=80)
+    wrote = publish.save_figure(fig, path, dpi=80)
     plt.close(fig)
+    return wrote
 
 
 def _shift_example() -> float:
@@ -574,7 +596,7 @@ def _shift_example() -> float:
 
 
 def document(checks: list[Comparison], accuracy: list[dict], corners: list[tuple[pdk.Corner, bool]],
-             record: dict, bench_s: float, stamp: str, failed: list[str], kit_rows: list[str] | None = None) -> str:
+             record: dict, stamp: str, failed: list[str], kit_rows: list[str] | None = None) -> str:
     names = [c.name for c, _ in corners]
     found = []
     for device in gmid.DEVICES:
@@ -745,12 +767,12 @@ def document(checks: list[Comparison], accuracy: list[dict], corners: list[tuple
         short = device.removeprefix("sky130_fd_pr__")
         lines += [f"![{short}](gmid/{short}.png)", ""]
     lines += ["## Budget", "",
-              f"`make tables` made {record['tables']} tables in {record['elapsed_s']:.0f} s on "
-              f"{record['workers']} workers on {record['date']}, against a budget of 15 minutes on 8 cores. They "
-              f"take {record['total_kb'] / 1024:.1f} MB in all, against 40 MB, and the largest file is "
-              f"{record['largest_kb']:.0f} kB, against 1 MB. A lookup of {BENCH_POINTS} points "
-              f"(ID/W at a given gm/ID, random L, VDS and VSB, seed {BENCH_SEED}, nfet_01v8 at 10 um and tt) "
-              f"took {1e3 * bench_s:.0f} ms in `make gmid-report` on {stamp}, against 1 s.", ""]
+              f"`make tables` made {record['tables']} tables on {record['date']}. They take "
+              f"{record['total_kb'] / 1024:.1f} MB in all, against 40 MB, and the largest file is "
+              f"{record['largest_kb']:.0f} kB, against 1 MB. The budgets in time are 15 minutes on 8 cores for "
+              f"the sweep and 1 s for a lookup of {BENCH_POINTS} points (ID/W at a given gm/ID, random L, VDS and "
+              f"VSB, seed {BENCH_SEED}, nfet_01v8 at 10 um and tt). `make tables` prints the sweep's time and "
+              "`make gmid-report` the lookup's. This note keeps neither, so that it changes only with a figure.", ""]
     lines += ["## Verdict", ""]
     if failed:
         lines += [f"Failed: {len(failed)} points lie outside their tolerance.", ""] + [f"- {f}" for f in failed]
@@ -767,7 +789,7 @@ def main() -> int:
     labelled = [pair for device in gmid.DEVICES for w_um in gmid.WIDTHS_UM[device]
                 for pair in accuracy_points(device, w_um)]
     tt = [c for c, _ in corners if c.name == ACCURACY_CORNER]
-    results = run_checks([p for _, p in labelled], tt, run_root=ACCURACY_RUN_ROOT)
+    results = run_checks([p for _, p in labelled], tt, run_root=ACCURACY_RUN_ROOT, name="interpolation")
     accuracy = accuracy_summary(labelled, results)
     for c in checks:
         print(f"{c.point.device} at {c.corner}: {c.sized.nf} x {c.sized.finger_w_um:g} um, errors "
@@ -782,11 +804,13 @@ def main() -> int:
                if abs(r.kit_v - r.baseline_v) > KIT_MATCH_V]
     record = read_sweep_record()
     bench_s = lookup_seconds(gmid.load("sky130_fd_pr__nfet_01v8", "tt"))
+    print(f"lookup of {BENCH_POINTS} points: {1e3 * bench_s:.0f} ms (budget 1 s)")
     for device in gmid.DEVICES:
-        plot(device, names, PLOTS / f"{device.removeprefix('sky130_fd_pr__')}.png")
+        path = PLOTS / f"{device.removeprefix('sky130_fd_pr__')}.png"
+        print(f"{'wrote' if plot(device, names, path) else 'unchanged'} {path.relative_to(ROOT)}")
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    DOC.write_text(document(checks, accuracy, corners, record, bench_s, stamp, failed, kit_threshold_lines(kit)))
-    print(f"wrote {DOC.relative_to(ROOT)}")
+    text = document(checks, accuracy, corners, record, stamp, failed, kit_threshold_lines(kit))
+    print(f"{'wrote' if publish.write_doc(DOC, text) else 'unchanged'} {DOC.relative_to(ROOT)}")
     if failed:
         print(f"gm/ID check failed: {len(failed)} points outside their tolerance")
         for line in failed:

@@ -3,14 +3,16 @@ kit's layer properties."""
 
 from __future__ import annotations
 
+import tempfile
 from pathlib import Path
 
 import klayout.lay as lay
 
-from ..kit import pdk
+from ..kit import pdk, publish
 
 
-def png(gds: Path, out: Path, width_px: int = 900, height_px: int = 700) -> Path:
+def png(gds: Path, out: Path, width_px: int = 900, height_px: int = 700) -> bool:
+    """Writes the view unless the PNG there has the same pixels; returns whether it wrote."""
     gds, out = Path(gds), Path(out)
     if not gds.is_file():
         raise FileNotFoundError(f"layout {gds} is missing (make layout)")
@@ -22,6 +24,7 @@ def png(gds: Path, out: Path, width_px: int = 900, height_px: int = 700) -> Path
     view.load_layer_props(str(lyp))
     view.max_hier()
     view.zoom_fit()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(out), width_px, height_px)
-    return out
+    with tempfile.TemporaryDirectory() as folder:
+        drawn = Path(folder) / out.name
+        view.save_image(str(drawn), width_px, height_px)
+        return publish.write_png(out, drawn.read_bytes())

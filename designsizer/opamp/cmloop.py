@@ -11,6 +11,7 @@ import numpy as np
 
 from .. import ROOT
 from ..kit import design, pdk, spice
+from ..kit import progress
 from . import opamp, predict, schematic
 
 STEP_BENCH = ROOT / "benches" / "opamp_cm_step.spice"
@@ -340,17 +341,20 @@ def read_point(point_dir: Path, corner: str, condition: Condition, vcm_v: float)
 
 # CHECK
 
-def _run_all(jobs: list[tuple[str, Path, str]], workers: int) -> dict[Path, str]:
+def _run_all(jobs: list[tuple[str, Path, str]], workers: int, batch: progress.Batch) -> dict[Path, str]:
     """Runs every job through spice.run and returns the error of each run that failed, by folder."""
-    def one(job):
+    def one(index, job):
+        start = time.monotonic()
         try:
             spice.run(*job)
         except spice.SpiceError as err:
             return str(err)
+        finally:
+            batch.finished(index, start, time.monotonic())
         return None
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        errors = list(pool.map(one, jobs))
+        errors = list(pool.map(one, range(len(jobs)), jobs))
     return {Path(job[1]): e for job, e in zip(jobs, errors) if e is not None}
 
 
@@ -371,7 +375,7 @@ def run(run_root: Path = RUN_ROOT, workers: int = WORKERS, corners: list[str] | 
     except predict.PredictError as err:
         raise CmLoopError(str(err)) from None
 
-    jobs, plan = [], []
+    jobs, plan, labels = [], [], []
     for name in names:
         corner = pdk.corner_by_name(name)
         for condition in conditions:
@@ -381,16 +385,29 @@ def run(run_root: Path = RUN_ROOT, workers: int = WORKERS, corners: list[str] | 
             benches = decks(c, sizes, spread, corner, condition, netlist, cm_netlist)
             jobs += [(deck, point_dir / bench, "step" if bench == "step" else "loop")
                      for bench, deck in benches.items()]
+            labels += [f"cm-loop {name} {condition.name}"] * len(benches)
             plan.append((name, condition, shifted(sizes, condition).vcm_v, point_dir))
 
-    errors = _run_all(jobs, workers)
+    where = {f"cm-loop {name} {condition.name}": (name, condition, vcm_v, point_dir)
+             for name, condition, vcm_v, point_dir in plan}
+    found = {}
+
+    def figure(label: str) -> str:
+        name, condition, vcm_v, point_dir = where[label]
+        p = found[point_dir] = read_point(point_dir, name, condition, vcm_v)
+        if not complete(p):
+            return f"no figure ({p.error})"
+        settle = "never" if math.isinf(p.step.time_s) else f"in {p.step.time_s * 1e6:.2f} us"
+        return f"PM diff {p.diff.pm_deg:.1f} deg, PM cm {p.cm.pm_deg:.1f} deg, step settles {settle}"
+
+    errors = _run_all(jobs, workers, progress.Batch(labels, figure))
     points = []
     for name, condition, vcm_v, point_dir in plan:
         failed = [errors[d] for d in (point_dir / "diff", point_dir / "cm", point_dir / "step") if d in errors]
         if failed:
             points.append(Point(name, condition, vcm_v, error=failed[0]))
         else:
-            points.append(read_point(point_dir, name, condition, vcm_v))
+            points.append(found[point_dir] if point_dir in found else read_point(point_dir, name, condition, vcm_v))
     return points
 
 

@@ -11,6 +11,7 @@ import numpy as np
 
 from .. import ROOT
 from ..kit import design, pdk, spice, tuning
+from ..kit import progress
 from . import opamp, predict, schematic
 
 RIPPLE_BENCH = ROOT / "benches" / "opamp_cm_ripple.spice"
@@ -403,7 +404,14 @@ def run(run_root: Path = RUN_ROOT, workers: int | None = WORKERS, netlist: Path 
         path = folders[n]["cm_ripple"] / "ds_fd_opamp.spice"
         path.write_text(text)
         jobs.append((ripple_deck(settings[n], path, text, ripple_side), folders[n]["cm_ripple"], "ripple"))
-    _run(jobs, workers)
+
+    def searched(label: str) -> str:
+        n = label.split()[1]
+        ripple, _ = read_transient(folders[n]["cm_ripple"], vcm_v, OP_COLUMNS["cm_ripple"])
+        return (f"vctrl {read_vctrl(folders[n]['leg_vctrl'] / 'leg.txt', r0_ohm):.4f} V, CM ripple "
+                f"{ripple.ripple_mv_pp * 1e3:.2f} uVpp")
+
+    _run(jobs, workers, progress.Batch([f"linearity {n} leg and CM ripple" for n in names * 2], searched))
     vctrl = {n: read_vctrl(folders[n]["leg_vctrl"] / "leg.txt", r0_ohm) for n in names}
 
     # integrator of legs, as drawn and with the ideal average
@@ -417,7 +425,18 @@ def run(run_root: Path = RUN_ROOT, workers: int | None = WORKERS, netlist: Path 
             path = folders[n][bench] / file
             path.write_text(body)
             jobs.append((thd_deck(settings[n], path, body, thd_side, vctrl[n]), folders[n][bench], "thd"))
-    _run(jobs, workers)
+
+    def distortion(label: str) -> str:
+        n = label.split()[1]
+        thd, _ = read_transient(folders[n]["integrator_thd"], vcm_v, OP_COLUMNS["integrator_thd"])
+        if reference is None:
+            return f"THD {thd.thd_db:.2f} dB"
+        ideal, _ = read_transient(folders[n]["integrator_thd_reference"], vcm_v,
+                                  OP_COLUMNS["integrator_thd_reference"])
+        return f"THD {thd.thd_db:.2f} dB, ideal average {ideal.thd_db:.2f} dB"
+
+    _run(jobs, workers, progress.Batch([f"linearity {n} THD" for n in names
+                                        for _ in range(1 if reference is None else 2)], distortion))
 
     rows = []
     for n in names:
@@ -432,9 +451,9 @@ def run(run_root: Path = RUN_ROOT, workers: int | None = WORKERS, netlist: Path 
     return rows
 
 
-def _run(jobs: list[tuple[str, Path, str]], workers: int | None) -> None:
+def _run(jobs: list[tuple[str, Path, str]], workers: int | None, batch: progress.Batch) -> None:
     try:
-        spice.run_many(jobs, workers)
+        spice.run_many(jobs, workers, batch.finished)
     except spice.SpiceError as err:
         raise LinearityError(str(err)) from None
 

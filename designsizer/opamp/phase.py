@@ -11,6 +11,7 @@ import numpy as np
 
 from .. import ROOT
 from ..kit import design, pdk, spice
+from ..kit import progress
 from . import opamp, predict, schematic
 
 BENCH = ROOT / "benches" / "opamp_phase.spice"
@@ -234,7 +235,7 @@ def run(corners: list[str] | None = None, run_root: Path = RUN_ROOT, workers: in
     if CHECK_CORNER not in names:
         raise PhaseError(f"the corners {names} lack {CHECK_CORNER}, where the VCVS runs and the hand value are")
     text = schematic.fd_opamp(sizes)
-    jobs = []
+    jobs, labels = [], []
     for name in names:
         corner = pdk.corner_by_name(name)
         if name not in spread:
@@ -252,11 +253,21 @@ def run(corners: list[str] | None = None, run_root: Path = RUN_ROOT, workers: in
                 jobs.append((deck(corner, variant, netlist, c.load, sizes.vcm_v, None, None), corner_dir / variant))
             common = predict.common(c, sizes, corner, "phase", netlist, spread, nodes)
             jobs.append((predict.loop_deck(dict(common, r_lead=_ohm(NO_LEAD_OHM)), "diff"), corner_dir / "loop"))
+        labels += [f"phase {name}"] * (len(jobs) - len(labels))
     for _, run_dir in jobs:
         for old in Path(run_dir).glob("*.txt"):
             old.unlink()
+
+    def figure(label: str) -> str:
+        corner_dir = Path(run_root) / label.split()[1]
+        k = FREQUENCIES_HZ.index(HAND_FREQUENCY_HZ)
+        h_reference = reference(np.array(FREQUENCIES_HZ), c.load)
+        errors = {v: phase_error_deg(read_ac(corner_dir / v / "ac.txt"), h_reference)[k] for v in VARIANTS}
+        return (f"phase error at {HAND_FREQUENCY_HZ / 1e3:g} kHz {errors['no_lead']:+.3f} deg without the lead, "
+                f"{errors['lead']:+.3f} deg with it")
+
     try:
-        spice.run_many([(d, r, "deck") for d, r in jobs], workers)
+        spice.run_many([(d, r, "deck") for d, r in jobs], workers, progress.Batch(labels, figure).finished)
     except spice.SpiceError as err:
         raise PhaseError(str(err)) from None
 

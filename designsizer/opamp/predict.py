@@ -11,6 +11,7 @@ import numpy as np
 
 from .. import ROOT
 from ..kit import design, pdk, spice
+from ..kit import progress
 from . import opamp, schematic
 
 LOOP_BENCH = ROOT / "benches" / "opamp_loop.spice"
@@ -409,15 +410,24 @@ def run(run_root: Path = RUN_ROOT, case_folder: Path = CASES, workers: int | Non
             jobs.append((noise_deck(common(c, s, corner, case.name, netlist, spread, nodes)), run_dir / "noise",
                          "noise"))
             plan.append((case, name, s, run_dir))
+    where = {f"predict {case.name} {name}": (s, run_dir) for case, name, s, run_dir in plan}
+    found = {}
+
+    def figure(label: str) -> str:
+        s, run_dir = where[label]
+        sim = found[run_dir] = simulated(run_dir, s.vcm_v, s)
+        return f"GBW {sim.gbw_hz / 1e6:.3f} MHz, PM diff {sim.pm_diff_deg:.1f} deg, noise {sim.noise_uvrms:.2f} uVrms"
+
+    batch = progress.Batch([label for label in where for _ in range(3)], figure)
     try:
-        spice.run_many(jobs, workers)
+        spice.run_many(jobs, workers, batch.finished)
     except spice.SpiceError as err:
         raise PredictError(str(err)) from None
     rows = []
     for case, name, s, run_dir in plan:
         op = opamp.operating_point(c, s, name, spread)
         m = opamp.model(c, s, op)
-        sim = simulated(run_dir, s.vcm_v, s)
+        sim = found[run_dir] if run_dir in found else simulated(run_dir, s.vcm_v, s)
         row = compare(case.name, name, {k: getattr(m, k) for k in FIGURES}, {k: getattr(sim, k) for k in FIGURES},
                       op.nodes, sim.nodes)
         branches = compare_branches(case.name, name, opamp.branches(c, s, op), sim.branches_ua)

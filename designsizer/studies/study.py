@@ -13,6 +13,7 @@ import numpy as np
 from .. import ROOT
 from ..kit import design as design_mod
 from ..kit import pdk, spice
+from ..kit import progress, publish
 from ..filter import schematic
 
 CASES = ROOT / "tests" / "cases" / "study_second_review.toml"
@@ -578,19 +579,27 @@ class Study:
     def _sweep_batch(self, keys: list[tuple]) -> None:
         dv_v = self.design["leg_char"]["dv_mv"] / 1000
         todo = [k for k in dict.fromkeys(keys) if k not in self.sweeps]
-        jobs = []
+        jobs, labels = [], []
         for key in todo:
             variant, corner, vcm, tc = key
             what = f"R_leg(vctrl) of {variant} at {corner}, vcm {vcm:g} V" + (", poly TC applied" if tc else "")
+            labels.append(f"study sweep {variant} {corner} vcm {vcm:g} V" + (" poly TC" if tc else ""))
             deck = sweep_deck(pdk.corner_header(self.corners[corner]), self.leg_text(variant, corner, tc),
                               self.design["mim"], vcm, dv_v, self.cases["setting"], self.cases["sim"]["options"],
                               what)
             run_dir = self._dir("sweep", key)
             clear_tables(run_dir, SWEEP_TABLES)
             jobs.append((deck, run_dir, "sweep"))
-        if jobs:
-            spice.run_many(jobs, workers=WORKERS)
         points = sweep_points(self.cases["setting"])
+        reach_v = self.cases["setting"]["vctrl_reach_v"]
+
+        def figure(label: str) -> str:
+            k = labels.index(label)
+            r_leg, _ = read_sweep(jobs[k][1], todo[k][2], dv_v, points).at(reach_v)
+            return f"R_leg {r_leg / 1e3:.1f} kOhm at vctrl {reach_v:g} V"
+
+        if jobs:
+            spice.run_many(jobs, workers=WORKERS, finished=progress.Batch(labels, figure).finished)
         for key, (_, run_dir, _) in zip(todo, jobs):
             self.sweeps[key] = read_sweep(run_dir, key[2], dv_v, points)
 
@@ -599,21 +608,28 @@ class Study:
         self.run_sweeps([k[:4] for k in keys])
         drive, options = self.cases["drive"], self.cases["sim"]["options"]
         todo = [k for k in keys if k not in self.pairs]
-        jobs, vctrl_settings = [], []
+        jobs, vctrl_settings, labels = [], [], []
         for key in todo:
             variant, corner, vcm, tc, r_ohm = key
             sweep = self.sweeps[key[:4]]
             vctrl = round(setting_for(sweep.vctrl_v, sweep.r_leg_ohm, r_ohm), 5)
             what = (f"THD of the {variant} leg pair at {corner}, R_leg {r_ohm:.6g} ohm, vctrl {vctrl:g} V"
                     + (", poly TC applied" if tc else ""))
+            labels.append(f"study pair {variant} {corner} vcm {vcm:g} V R_leg {r_ohm / 1e3:.0f} kOhm"
+                          + (" poly TC" if tc else ""))
             deck = pair_tran_deck(pdk.corner_header(self.corners[corner]), self.leg_text(variant, corner, tc),
                                   vcm, vctrl, drive, options, what)
             run_dir = self._dir("pair", key, f"__r{r_ohm / 1e3:.0f}k")
             clear_tables(run_dir, PAIR_TABLES)
             jobs.append((deck, run_dir, "pair"))
             vctrl_settings.append(vctrl)
+
+        def figure(label: str) -> str:
+            k = labels.index(label)
+            return f"THD {read_pair(jobs[k][1], drive).thd_db:.2f} dB at vctrl {vctrl_settings[k]:g} V"
+
         if jobs:
-            spice.run_many(jobs, workers=WORKERS)
+            spice.run_many(jobs, workers=WORKERS, finished=progress.Batch(labels, figure).finished)
         for key, vctrl, (_, run_dir, _) in zip(todo, vctrl_settings, jobs):
             self.pairs[key] = (vctrl, read_pair(run_dir, drive))
 
@@ -629,7 +645,13 @@ class Study:
                                 "numeric floor: ideal 1 MOhm leg pair"), floor_dir, "pair")]
         clear_tables(dc_dir, PAIR_DC_TABLES)
         clear_tables(floor_dir, PAIR_TABLES)
-        spice.run_many(jobs, workers=WORKERS)
+        labels = ["study check k2_l10 tt DC sweep", "study check numeric floor"]
+
+        def figure(label: str) -> str:
+            found = read_pair_dc(dc_dir, drive, cheb) if label == labels[0] else read_pair(floor_dir, drive)
+            return f"THD {found.thd_db:.2f} dB"
+
+        spice.run_many(jobs, workers=WORKERS, finished=progress.Batch(labels, figure).finished)
         return read_pair_dc(dc_dir, drive, cheb), read_pair(floor_dir, drive)
 
 
@@ -1006,8 +1028,8 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     Path(args.build).mkdir(parents=True, exist_ok=True)
     (Path(args.build) / "results.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
-    Path(args.doc).write_text(text)
-    print(f"wrote {Path(args.build) / 'results.json'} and {args.doc}")
+    print(f"wrote {Path(args.build) / 'results.json'}")
+    print(f"{'wrote' if publish.write_doc(Path(args.doc), text) else 'unchanged'} {args.doc}")
     return 0
 
 

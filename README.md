@@ -26,8 +26,8 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | target | what it does |
 |---|---|
 | `make lock` | copies the locked specification into signoff/ (the pending list is the project's own) |
-| `make tables` | step 1: gm/ID sweeps of nfet_01v8, pfet_01v8 and their lvt forms at every corner and at each finger width the designs draw into tables/ (one xz text file a device, width and corner, recorded with its sha256 in tables/sweep.toml; 84 tables in 183 s on 8 cores in `make tables` on 2026-12-24) |
-| `make gmid-report` | the tables' gate: the second-simulation check at multi-finger points, the interpolation error at every width and the kit's Vth method, then headroom tables and plots in docs/gmid.md; it fails when any point lies outside its tolerance |
+| `make tables` | step 1: gm/ID sweeps of nfet_01v8, pfet_01v8 and their lvt forms at every corner and at each finger width the designs draw into tables/ (one xz text file a device, width and corner, recorded with its sha256 in tables/sweep.toml); it prints a line a table and its own time, against a budget of 15 minutes on 8 cores |
+| `make gmid-report` | the tables' gate: the second-simulation check at multi-finger points, the interpolation error at every width and the kit's Vth method, then headroom tables and plots in docs/gmid.md; it fails when any point lies outside its tolerance, and prints the time of a lookup of 1000 points against its budget of 1 s |
 | `make bias-spread` | the reference sketch's current at every corner (benches/bias_spread.spice) into designs/filter/bias_spread.toml |
 | `make size` | step 2: the op-amp sized from the tables, its vcm from the headroom check and its equation model, into designs/filter/sizes.toml; then step 3 (below) |
 | `make synthesis` | step 3 alone: the 1 dB Chebyshev ladder's leapfrog graph, scaled and realised in whole unit legs, checked against scipy.signal.cheby1; the realisation of least capacitance at its own noise bound, its unit level R0 and MiM unit, into designs/filter/filter.toml (docs/synthesis.md) |
@@ -39,7 +39,7 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | `make cm-loop` | both loops and a CM step at every corner, at the two ends of the vcm band and at vdd 1.62 and 1.98 V; a negative CM return ratio (a right-half-plane open-loop pole) is reported and judged by the step |
 | `make phase` | the loaded integrator's phase error at 8, 10 and 12 kHz at every corner, with and without the lead resistor |
 | `make pole-fit` | poles and zeros of a rational fit of the simulated op-amp beside the model's (reference points, no pass mark) |
-| `make opamp-doc` | the prediction, linearity, CM loop and phase checks and the pole fit, then docs/opamp.md |
+| `make opamp-doc` | the prediction, linearity, CM loop and phase checks and the pole fit, then docs/opamp.md; it prints the seconds of each check |
 | `make netlists` | step 5: the cells' SPICE schematics from designs/filter/design.toml and sizes.toml into build/cells |
 | `make layout` | step 6: Magic writes each device with the kit's generators (layout/devices.tcl); KLayout Python (designsizer/layout/place.py) places, wires and labels them: build/gds/CELL.gds |
 | `make extract` | `signoff extract`: flat extracted netlists in build/extracted |
@@ -48,14 +48,22 @@ failed is on the pending list, signoff/pending, which CI prints: it is not a sig
 | `make study` | the second review's shortest simulations of schematic-level legs: docs/study_second_review.md |
 | `make layout-views` | PNG views of the layouts: docs/layout/CELL.png |
 | `make signoff` | `signoff run signoff/filter.toml` (DRC, LVS, PEX, specification, rebuilt views) |
-| `make test` | pytest |
+| `make test` | `make extract` first (`make layout` and `make netlists`, then `signoff extract` of ds_rmos_leg, ds_mim_unit and ds_mim_array), then `python3 -m pytest -q` |
 
-Every target runs `python3 -m designsizer.cli`. It exits 0 when the step passed, 1 when a check ran and
-failed, and 2 with one line on stderr naming the cause when the run could not start or finish (a
-garbled or missing input, a missing tool, a file that cannot be written). The project's corners are
-the locked ones of signoff/filter.limits.toml and its own [[corner]] entries in signoff/filter.toml
-(ss_hot_rchigh and ff_cold_rclow), read in one place, and every TOML input refuses a key it does not
-know.
+Every target runs `python3 -m designsizer.cli` except these: `make lock` (rsync), `make extract` and
+`make signoff` (`signoff`), `make study` (`python3 -m designsizer.studies.study`), `make test`
+(pytest), `make clean` (rm) and `make all` (`make signoff`). The command line exits 0 when the step
+passed, 1 when a check ran and failed, and 2 with one line on stderr naming the cause when the run
+could not start or finish (a garbled or missing input, a missing tool, a file that cannot be written).
+The project's corners are the locked ones of signoff/filter.limits.toml and its own [[corner]] entries
+in signoff/filter.toml (ss_hot_rchigh and ff_cold_rclow), read in one place, and every TOML input
+refuses a key it does not know.
+
+A target that runs many ngspice jobs prints one line a corner or run as it finishes: the corner (with
+the case or condition), a headline figure and its seconds. The generated documents keep no time, so
+that a rerun that changes no figure leaves docs/ as it was. A document is rewritten only when more
+than its dates changed, and a plot or layout view only when its pixels changed. A time budget is
+measured on the whole command over several runs (for example with `/usr/bin/time -v`).
 
 ## The package
 
@@ -64,7 +72,7 @@ designsizer/ holds one subpackage a block, and a block imports only the blocks b
 
 | subpackage | modules |
 |---|---|
-| kit | the kit and its corners (pdk), the ngspice runner (spice), the gm/ID tables and their report (gmid, gmidreport), the design record (design), the tuning leg's settings and R(vctrl) crossing (tuning) |
+| kit | the kit and its corners (pdk), the ngspice runner (spice), the gm/ID tables and their report (gmid, gmidreport), the design record (design), the tuning leg's settings and R(vctrl) crossing (tuning), the writing of generated documents and plots (publish), the progress lines of long runs (progress) |
 | opamp | step 2: sizing (opamp), the reference sketch (bias), the prediction check (predict), the pole fit (polefit), the CM loop, phase and linearity checks (cmloop, phase, linearity), the op-amp's schematic (schematic) and docs/opamp.md (opampdoc) |
 | filter | step 3: the ladder (ladder), the realisation (synthesis), the graph's noise (graphnoise), the extracted leg and MiM (legchar, mimchar), the filter benches (filterbench, filternoise), the cells' schematics (schematic) |
 | layout | step 6: the Magic device list (magic), placement and wiring (place), the cells (cells), PNG views (view) |

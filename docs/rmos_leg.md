@@ -69,7 +69,7 @@ Information, not a check: the kit equations with their temperature coefficients 
 
 ![R_leg against vctrl per corner](rmos_leg_r_vctrl.png)
 
-rmos_leg_r_vctrl.png: made by the run of make characterise, 2026-12-24 05:31 UTC, build/extracted/ds_rmos_leg.spice; log R_leg against vctrl, one curve a corner (dashed: the project's own corners), dotted line at 1 MOhm.
+rmos_leg_r_vctrl.png: made by the run of make characterise, 2026-12-24, build/extracted/ds_rmos_leg.spice; log R_leg against vctrl, one curve a corner (dashed: the project's own corners), dotted line at 1 MOhm.
 
 ## Notes
 
