@@ -4,6 +4,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
+from designsizer import ROOT
 from designsizer.kit import design
 from designsizer.layout import cells, magic, place
 
@@ -182,3 +183,16 @@ def test_magic_missing_or_hung_fails_in_one_line(monkeypatch, tmp_path):
         monkeypatch.setattr(magic.subprocess, "run", run)
         with pytest.raises(magic.LayoutError, match=message):
             magic.write_devices(magic.mim_unit_devices(DATA["mim"]), tmp_path, "devices")
+
+
+def test_view_is_written_only_when_its_pixels_change(tmp_path):
+    from designsizer.layout import view
+    gds = ROOT / "build" / "gds" / "ds_mim_unit.gds"
+    assert gds.is_file(), f"{gds} is missing: run make layout"
+    out = tmp_path / "ds_mim_unit.png"
+    assert view.png(gds, out)
+    before = out.read_bytes()
+    assert not view.png(gds, out)
+    assert out.read_bytes() == before
+    assert view.png(gds, out, width_px=450, height_px=350)
+    assert out.read_bytes() != before

@@ -8,14 +8,15 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from ..kit import pdk
+from ..kit import pdk, publish
 
 
 class ViewError(RuntimeError):
     """A built layout that KLayout cannot read."""
 
 
-def png(gds: Path, out: Path, width_px: int = 900, height_px: int = 700) -> Path:
+def png(gds: Path, out: Path, width_px: int = 900, height_px: int = 700) -> bool:
+    """Writes the view unless the PNG there has the same pixels; returns whether it wrote."""
     gds, out = Path(gds), Path(out)
     if not gds.is_file():
         raise FileNotFoundError(f"layout {gds} is missing (make layout)")
@@ -31,11 +32,10 @@ def png(gds: Path, out: Path, width_px: int = 900, height_px: int = 700) -> Path
     view.max_hier()
     view.zoom_fit()
 
-    # KLayout saves into a folder of its own, and Python copies the image, so that an out path that
+    # KLayout saves into a folder of its own and Python writes the image, so that an out path that
     # cannot be written raises an OSError naming it, not KLayout's bare RuntimeError.
     out.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory() as folder:
-        image = Path(folder) / out.name
-        view.save_image(str(image), width_px, height_px)
-        out.write_bytes(image.read_bytes())
-    return out
+        drawn = Path(folder) / out.name
+        view.save_image(str(drawn), width_px, height_px)
+        return publish.write_png(out, drawn.read_bytes())
