@@ -320,7 +320,7 @@ def test_unwritable_docs_refuse_characterise(monkeypatch, capsys, tmp_path, bloc
     from designsizer.filter import legchar
     from designsizer.kit import spice
     run_many, characterise = spice.run_many, legchar.characterise
-    monkeypatch.setattr(spice, "run_many", lambda jobs, workers=None: run_many(jobs, 2))
+    monkeypatch.setattr(spice, "run_many", lambda jobs, workers=None, finished=None: run_many(jobs, 2, finished))
     monkeypatch.setattr(legchar, "characterise",
                         lambda corners, netlist, s, run_root: characterise(corners, netlist, s, tmp_path / "run"))
     docs = tmp_path / "docs"

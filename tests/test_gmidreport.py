@@ -173,7 +173,7 @@ def test_committed_sweep_record_reads():
     assert record["tables"] == sum(len(w) for w in gmid.WIDTHS_UM.values()) * 7
 
 
-@pytest.mark.parametrize("key", ["date", "tables", "workers", "elapsed_s", "largest_kb", "total_kb"])
+@pytest.mark.parametrize("key", ["date", "tables", "largest_kb", "total_kb"])
 def test_sweep_record_without_a_key_fails(tmp_path, key):
     lines = gmidreport.SWEEP_RECORD.read_text().splitlines(keepends=True)
     path = tmp_path / "sweep.toml"
@@ -184,8 +184,8 @@ def test_sweep_record_without_a_key_fails(tmp_path, key):
 
 def test_sweep_record_with_a_misspelled_key_fails(tmp_path):
     path = tmp_path / "sweep.toml"
-    path.write_text(gmidreport.SWEEP_RECORD.read_text().replace("workers =", "worker =", 1))
-    with pytest.raises(gmidreport.ReportError, match="\\(top level\\) has unknown key worker$"):
+    path.write_text(gmidreport.SWEEP_RECORD.read_text().replace("tables =", "table_count =", 1))
+    with pytest.raises(gmidreport.ReportError, match="\\(top level\\) has unknown key table_count$"):
         gmidreport.read_sweep_record(path)
 
 
@@ -227,6 +227,7 @@ def test_document_holds_every_section(checked):
 
 
 def test_document_keeps_no_timing(checked):
+    # a record of an earlier sweep that still carried its time
     record = dict(gmidreport.read_sweep_record(), elapsed_s=987.6)
     text = gmidreport.document([checked], gmidreport.accuracy_summary([("L", checked.point)], [checked]),
                                gmid.table_corners(), record, "2026-12-23", [])

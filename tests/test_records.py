@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import tomllib
@@ -17,6 +18,7 @@ FILTER = "designs/filter/filter.toml"
 SWEEP = "tables/sweep.toml"
 TABLE = "tables/" + gmid.file_name(NFET, "tt")
 CONFIG = "signoff/filter.toml"
+LIMITS = "signoff/filter.limits.toml"
 CURRENTS = {"tt": 1.682e-6, "ss_cold_rchigh": 1.16e-6}
 
 
@@ -26,7 +28,8 @@ CURRENTS = {"tt": 1.682e-6, "ss_cold_rchigh": 1.16e-6}
 def tree(tmp_path, monkeypatch):
     """Every record, the files it was made from and one table, copied into a folder that stands for
     the repository while the test runs."""
-    names = {SIZES, SPREAD, FILTER, SWEEP, TABLE} | set(opamp.INPUTS + bias.INPUTS + synthesis.INPUTS + gmid.INPUTS)
+    names = {SIZES, SPREAD, FILTER, SWEEP, TABLE, CONFIG} | set(opamp.INPUTS + bias.INPUTS + synthesis.INPUTS
+                                                                + gmid.INPUTS) - {records.CORNERS}
     for name in names:
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
@@ -52,7 +55,7 @@ READERS = {
     "sweep report": (SWEEP, gmid.INPUTS, lambda root: gmidreport.read_sweep_record(root / SWEEP),
                      gmidreport.ReportError, "tables"),
 }
-EDITS = [(reader, item) for reader, (_, inputs, *_) in READERS.items() for item in inputs]
+EDITS = [(reader, item) for reader, (_, inputs, *_) in READERS.items() for item in inputs if item != records.CORNERS]
 
 
 # COMMITTED RECORDS
@@ -68,7 +71,7 @@ def test_committed_records_were_made_from_the_committed_files(reader):
 
 
 def test_the_inputs_are_the_files_each_writer_reads():
-    corners = {CONFIG, "signoff/filter.limits.toml"}
+    corners = {records.CORNERS, LIMITS}
     assert set(gmid.INPUTS) == {"benches/gmid_sweep.spice"} | corners
     assert set(bias.INPUTS) == {"benches/bias_spread.spice"} | corners
     assert set(opamp.INPUTS) == {"designs/filter/design.toml", SPREAD, SWEEP} | corners
@@ -88,6 +91,29 @@ def test_an_edited_input_makes_the_reader_refuse(tree, reader, item):
     edit(tree / item)
     with pytest.raises(error, match=f"^{record} was made from another {item}: run make {target}$"):
         read(tree)
+
+
+@pytest.mark.parametrize("reader", READERS)
+def test_moved_corners_make_the_reader_refuse(tree, reader, monkeypatch):
+    record, _, read, error, target = READERS[reader]
+    found = pdk.all_corners()
+    hotter = [(dataclasses.replace(c, temp=c.temp + 1) if c.name == "ss_hot_rchigh" else c, locked)
+              for c, locked in found]
+    monkeypatch.setattr(pdk, "all_corners", lambda config=pdk.CONFIG: hotter)
+    with pytest.raises(error, match=f"^{record} was made at other corners: run make {target}$"):
+        read(tree)
+
+
+@pytest.mark.parametrize("reader", READERS)
+def test_a_new_cell_in_the_signoff_configuration_leaves_the_records(tree, reader, tmp_path, monkeypatch):
+    # signoff/filter.toml grows with every cell and fault, while the records follow only its corners
+    record, _, read, *_ = READERS[reader]
+    config = tmp_path / "filter.toml"
+    config.write_text((ROOT / CONFIG).read_text() + '\n[[cell]]\nname = "ds_nokit"\nports = "a b"\n')
+    every = pdk.all_corners
+    monkeypatch.setattr(pdk, "all_corners", lambda config_path=config: every(config_path))
+    assert pdk.all_corners() == every()
+    read(tree)
 
 
 def test_an_edited_sizes_record_makes_the_filter_bench_refuse(tree):
@@ -121,15 +147,15 @@ PROVENANCE = {
     "no inputs": (without_inputs, " lacks its \\[inputs\\] table"),
     "inputs not a table": (lambda t: without_inputs(t).replace("\n", "\ninputs = 5\n", 1),
                            " lacks its \\[inputs\\] table"),
-    "short digest": (lambda t: t.replace(digest_of(t, CONFIG), digest_of(t, CONFIG)[:-1]),
-                     f": the sha256 of {CONFIG} is garbled \\('[0-9a-f]{{63}}'\\)"),
-    "digest in capitals": (lambda t: t.replace(digest_of(t, CONFIG), digest_of(t, CONFIG).upper()),
-                           f": the sha256 of {CONFIG} is garbled \\('[0-9A-F]{{64}}'\\)"),
-    "digest a number": (lambda t: t.replace(f'"{digest_of(t, CONFIG)}"', "5"),
-                        f": the sha256 of {CONFIG} is garbled \\(5\\)"),
-    "an input left out": (lambda t: t.replace(f'"{CONFIG}" = "{digest_of(t, CONFIG)}"\n', ""),
+    "short digest": (lambda t: t.replace(digest_of(t, LIMITS), digest_of(t, LIMITS)[:-1]),
+                     f": the sha256 of {LIMITS} is garbled \\('[0-9a-f]{{63}}'\\)"),
+    "digest in capitals": (lambda t: t.replace(digest_of(t, LIMITS), digest_of(t, LIMITS).upper()),
+                           f": the sha256 of {LIMITS} is garbled \\('[0-9A-F]{{64}}'\\)"),
+    "digest a number": (lambda t: t.replace(f'"{digest_of(t, LIMITS)}"', "5"),
+                        f": the sha256 of {LIMITS} is garbled \\(5\\)"),
+    "an input left out": (lambda t: t.replace(f'"{LIMITS}" = "{digest_of(t, LIMITS)}"\n', ""),
                           " names the inputs .*, not .*"),
-    "an unknown input": (lambda t: t.replace(f'"{CONFIG}" =', '"signoff/nokit.toml" =', 1),
+    "an unknown input": (lambda t: t.replace(f'"{LIMITS}" =', '"signoff/nokit.toml" =', 1),
                          " names the inputs .*signoff/nokit.toml.*, not .*"),
 }
 

@@ -16,8 +16,8 @@ from . import graphnoise, ladder
 FILTER = ROOT / "designs" / "filter" / "filter.toml"
 GENERATOR = "designsizer/filter/synthesis.py (make size)"
 # the files that synthesis reads, the sweep record standing for the tables
-INPUTS = tuple(records.name(p) for p in (design.DESIGN, opamp.SIZES, opamp.SPREAD, gmid.SWEEP_RECORD, pdk.CONFIG,
-                                         pdk.LIMITS))
+INPUTS = tuple(records.name(p) for p in (design.DESIGN, opamp.SIZES, opamp.SPREAD, gmid.SWEEP_RECORD,
+                                         pdk.LIMITS)) + (records.CORNERS,)
 FC_HZ = (8e3, 12e3)            # the cutoff a design may ask for
 R0_STEP_OHM = 10e3             # the chosen unit level is rounded down to this step
 MIM_UNIT_PF = (1.0, 4.0)       # the filter's MiM unit (DR9)

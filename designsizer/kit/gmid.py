@@ -23,7 +23,7 @@ RUN_ROOT = ROOT / "build" / "tables"
 SWEEP_RECORD = TABLES / "sweep.toml"
 GENERATOR = "designsizer/kit/gmid.py (make tables)"
 # the files a sweep is made from, besides the kit's library
-INPUTS = tuple(records.name(p) for p in (BENCH, pdk.CONFIG, pdk.LIMITS))
+INPUTS = tuple(records.name(p) for p in (BENCH, pdk.LIMITS)) + (records.CORNERS,)
 
 # kit name: (polarity, least drawn L in um)
 DEVICES = {
@@ -683,7 +683,7 @@ def _place(axis: np.ndarray, x: np.ndarray, name: str, table: Table, shown=None,
 RECORDED = ("device", "corner", "process", "temp_c", "vdd_v", "res", "cap", "w_um", "nf", "l_um", "vgs_v", "vds_v",
             "vsb_v")
 ENTRY_KEYS = ("file",) + RECORDED + ("sha256",)
-SUMMARY_KEYS = ("date", "tables", "workers", "elapsed_s", "largest_kb", "total_kb")
+SUMMARY_KEYS = ("date", "tables", "largest_kb", "total_kb")
 RECORD_KEYS = SUMMARY_KEYS + ("library", "inputs", "table")
 
 
@@ -1198,8 +1198,7 @@ def main() -> int:
         print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size / 1024:.0f} kB)")
     sizes_kb = [path.stat().st_size / 1024 for path, _ in stored]
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    summary = {"date": stamp, "tables": len(stored), "workers": workers, "elapsed_s": round(elapsed, 1),
-               "largest_kb": round(max(sizes_kb)), "total_kb": round(sum(sizes_kb))}
+    summary = {"date": stamp, "tables": len(stored), "largest_kb": round(max(sizes_kb)), "total_kb": round(sum(sizes_kb))}
     write_record(TABLES, [entry for _, entry in stored], summary)
     print(f"{len(stored)} tables in {elapsed:.1f} s on {workers} workers ({stamp}), largest {max(sizes_kb):.0f} kB, "
           f"{sum(sizes_kb) / 1024:.1f} MB in all")

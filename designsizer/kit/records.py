@@ -7,8 +7,10 @@ from functools import lru_cache
 from pathlib import Path
 
 from .. import ROOT
+from . import pdk
 
 SHA256 = re.compile(r"[0-9a-f]{64}")
+CORNERS = "corners"            # not a file: the project's corners as pdk.all_corners reads them
 
 
 def write(path: Path, content: str | bytes) -> Path:
@@ -51,10 +53,22 @@ def sha256(path: Path) -> str:
     return _sha256(str(Path(path).resolve()), stat.st_mtime_ns, stat.st_size)
 
 
+def corners_sha256() -> str:
+    """The corners, not the sign-off configuration that holds them, so that a new cell or fault in
+    signoff/filter.toml leaves the records alone."""
+    text = "".join(f"{c.name} {c.process} {c.vdd!r} {c.temp!r} {c.res} {c.cap} {locked}\n"
+                   for c, locked in pdk.all_corners())
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def digest(item: str) -> str:
+    return corners_sha256() if item == CORNERS else sha256(ROOT / item)
+
+
 def inputs_lines(inputs: tuple[str, ...]) -> list[str]:
-    """The [inputs] table of a record: each file it was made from, with its sha256."""
-    return ["[inputs]  # the sha256 of each file this record was made from"] + [
-        f'"{item}" = "{sha256(ROOT / item)}"' for item in inputs]
+    """The [inputs] table of a record: each file it was made from, and its corners, with their sha256."""
+    return ["[inputs]  # the sha256 of each file this record was made from, and of its corners"] + [
+        f'"{item}" = "{digest(item)}"' for item in inputs]
 
 
 def check_inputs(data: dict, path: Path, inputs: tuple[str, ...], target: str, error: type[Exception]) -> None:
@@ -71,6 +85,14 @@ def check_inputs(data: dict, path: Path, inputs: tuple[str, ...], target: str, e
         recorded = table[item]
         if not isinstance(recorded, str) or not SHA256.fullmatch(recorded):
             raise error(f"{where}: the sha256 of {item} is garbled ({recorded!r}): run make {target}")
+        if item == CORNERS:
+            try:
+                now = corners_sha256()
+            except pdk.PdkError as err:
+                raise error(f"{where}: {err}") from None
+            if now != recorded:
+                raise error(f"{where} was made at other corners: run make {target}")
+            continue
         if not (ROOT / item).is_file():
             raise error(f"{where} was made from {item}, which is missing")
         if sha256(ROOT / item) != recorded:

@@ -17,7 +17,7 @@ SIZES = {"wp_um": 10, "lp_um": 2, "wn_um": 10, "wn4_um": 40, "ln_um": 2, "lr_um"
 BRANCHES = 2                   # the reference's own branches, each at the output current
 START_UP_UA = 0.5              # allowance for a start-up device
 RECORD_KEYS = ("date", "iref_tt_ua", "reference_ua", "inputs", "ratio")
-INPUTS = tuple(records.name(p) for p in (BENCH, pdk.CONFIG, pdk.LIMITS))
+INPUTS = tuple(records.name(p) for p in (BENCH, pdk.LIMITS)) + (records.CORNERS,)
 
 
 class BiasError(RuntimeError):

@@ -16,7 +16,7 @@ SIZES = ROOT / "designs" / "filter" / "sizes.toml"
 SPREAD = ROOT / "designs" / "filter" / "bias_spread.toml"
 GENERATOR = "designsizer/opamp/opamp.py (make size)"
 # the files that sizing reads, the sweep record standing for the tables
-INPUTS = tuple(records.name(p) for p in (design.DESIGN, SPREAD, gmid.SWEEP_RECORD, pdk.CONFIG, pdk.LIMITS))
+INPUTS = tuple(records.name(p) for p in (design.DESIGN, SPREAD, gmid.SWEEP_RECORD, pdk.LIMITS)) + (records.CORNERS,)
 
 VDD_V = 1.8
 FC_TOP_KHZ = 12.0              # top of the tuning range

@@ -59,6 +59,14 @@ The project's corners are the locked ones of signoff/filter.limits.toml and its 
 in signoff/filter.toml (ss_hot_rchigh and ff_cold_rclow), read in one place, and every TOML input
 refuses a key it does not know.
 
+Every generated record (tables/sweep.toml, designs/filter/bias_spread.toml, sizes.toml and filter.toml)
+holds an [inputs] table with the sha256 of each file it was made from and of the corners, and its
+reader refuses it in one line naming the target to run once one of them has changed. A new cell or
+fault in signoff/filter.toml leaves the records alone, because they follow its corners only. Records
+are written to a temporary file and renamed, so an interrupted target leaves the old record whole.
+tables/sweep.toml also names the model library (libs.tech/combined/sky130.lib.spice), and tables
+swept with another library are refused.
+
 A target that runs many ngspice jobs prints one line a corner or run as it finishes: the corner (with
 the case or condition), a headline figure and its seconds. The generated documents keep no time, so
 that a rerun that changes no figure leaves docs/ as it was. A document is rewritten only when more
@@ -72,7 +80,7 @@ designsizer/ holds one subpackage a block, and a block imports only the blocks b
 
 | subpackage | modules |
 |---|---|
-| kit | the kit and its corners (pdk), the ngspice runner (spice), the gm/ID tables and their report (gmid, gmidreport), the design record (design), the tuning leg's settings and R(vctrl) crossing (tuning), the writing of generated documents and plots (publish), the progress lines of long runs (progress) |
+| kit | the kit and its corners (pdk), the ngspice runner (spice), the gm/ID tables and their report (gmid, gmidreport), the design record (design), the tuning leg's settings and R(vctrl) crossing (tuning), generated records and their inputs (records), the writing of generated documents and plots (publish), the progress lines of long runs (progress) |
 | opamp | step 2: sizing (opamp), the reference sketch (bias), the prediction check (predict), the pole fit (polefit), the CM loop, phase and linearity checks (cmloop, phase, linearity), the op-amp's schematic (schematic) and docs/opamp.md (opampdoc) |
 | filter | step 3: the ladder (ladder), the realisation (synthesis), the graph's noise (graphnoise), the extracted leg and MiM (legchar, mimchar), the filter benches (filterbench, filternoise), the cells' schematics (schematic) |
 | layout | step 6: the Magic device list (magic), placement and wiring (place), the cells (cells), PNG views (view) |
