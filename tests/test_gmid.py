@@ -240,6 +240,7 @@ def test_table_that_is_not_xz_or_is_cut_short_fails(tmp_path, text):
      "unknown device"),
     (lambda t: field(t, 5, 6, "x"), "unparsed"),
     (lambda t: put(t, 5, row(t, 5)[:-1]), f"{len(gmid.COLUMNS) - 1} numbers, expected {len(gmid.COLUMNS)}"),
+    (lambda t: put(put(t, 5, row(t, 5)[:-1]), 7, row(t, 7) + ["1"]), f":\\d+: {len(gmid.COLUMNS) - 1} numbers"),
     (lambda t: field(t, 5, 6, "nan"), "nan"),
     (lambda t: put(t, 5, None), "rows, the grid has"),
     (lambda t: put(t, 5, row(t, 4)), "given twice"),
@@ -252,6 +253,20 @@ def test_table_that_is_not_xz_or_is_cut_short_fails(tmp_path, text):
 def test_garbled_table_fails(tmp_path, text, edit, message):
     with pytest.raises(gmid.GmidError, match=message):
         gmid.read(pack(tmp_path, edit(text)))
+
+
+def test_table_in_other_spacing_reads_the_same(tmp_path, text):
+    """Tabs, runs of spaces, a trailing space, a blank line and a comment amid the rows read number for
+    number as the single spaces do."""
+    plain = gmid.read(pack(tmp_path, text))
+    lines = text.split("\n")
+    first = next(i for i, line in enumerate(lines) if line and not line.startswith("#"))
+    spaced = [line.replace(" ", "\t", 3).replace(" ", "   ", 2) + " " if i > first and line and not line.startswith("#")
+              else line for i, line in enumerate(lines)]
+    spaced[first + 4:first + 4] = ["", "# a note amid the rows"]
+    other = gmid.read(pack(tmp_path, "\n".join(spaced)))
+    for q in gmid.QUANTITIES:
+        assert np.array_equal(other.data[q], plain.data[q]), q
 
 
 # INTEGRITY

@@ -5,7 +5,7 @@ import pytest
 
 from designsizer.kit import design, pdk
 from designsizer.opamp import opamp
-from designsizer.filter import filterbench, graphnoise, synthesis
+from designsizer.filter import filterbench, graphnoise, ladder, synthesis
 
 G = graphnoise
 FILTER = synthesis.read_filter()
@@ -197,6 +197,52 @@ def test_bound_holds_the_limit_and_a_step_more_does_not():
         return 2 * G.thermal_a2hz(27.0, r_ohm), 0.0
 
     assert G.bound(FILTER, {"tt": cold}, 45.0, doubled)["tt"] < 0.6 * G.bound(FILTER, {"tt": cold}, 45.0)["tt"]
+
+
+def test_power_terms_against_the_graph():
+    """The quadratic in the unit resistance against the graph solved at each unit level, for corners of
+    unequal temperature, MiM level and op-amp noise."""
+    for k in (quiet_corner(1.0), quiet_corner(0.8, temp_c=85.0), quiet_corner(1.15, temp_c=-40.0, opamp_v2hz=9e-16)):
+        a0, a1, a2 = G.power_terms(FILTER, k)
+        for r0 in (2e5, FILTER.r0_ohm, 7e6):
+            x = r0 / k.cap_factor
+            direct = k.noise(G.at_r0(FILTER, r0)).total_uvrms
+            assert math.sqrt(a0 + a1 * x + a2 * x * x) * 1e6 == pytest.approx(direct, rel=1e-12)
+            assert min(a0, a1, a2) > 0
+
+
+def test_thermal_bound_against_the_bisection_on_the_graph():
+    """The same bounds as bound() in either order of the corners, one on a grid of its own, and None
+    where even the least R0 misses the limit."""
+    cold, hot = quiet_corner(1.0), quiet_corner(0.9, temp_c=85.0)
+    f_hz = G.grid(401)
+    coarse = G.Corner("coarse", 27.0, 1.0, np.full(len(f_hz), 4e-16), 2e-12, f_hz)
+    for corners in ({"tt": cold, "hot": hot, "coarse": coarse}, {"coarse": coarse, "hot": hot, "tt": cold}):
+        direct, fast = G.bound(FILTER, corners, 45.0), G.thermal_bound(FILTER, corners, 45.0)
+        assert list(fast) == list(corners)
+        for name in corners:
+            assert fast[name] == pytest.approx(direct[name], rel=1e-12)
+    assert fast["coarse"] != fast["tt"]
+    assert G.thermal_bound(FILTER, {"tt": cold}, 1.0) == {"tt": None}
+
+
+@pytest.mark.parametrize("psd", [math.nan, math.inf, -1e-16])
+def test_power_terms_refuse_a_bad_opamp_noise(psd):
+    f_hz = G.grid()
+    corner = G.Corner("tt", 27.0, 1.0, np.full(len(f_hz), psd), 2e-12, f_hz)
+    with pytest.raises(G.GraphNoiseError, match="op-amp noise is negative or not finite"):
+        G.power_terms(FILTER, corner)
+    with pytest.raises(G.GraphNoiseError, match="op-amp noise is negative or not finite"):
+        G.thermal_bound(FILTER, {"tt": corner}, 45.0)
+
+
+def test_thermal_bound_refuses_a_garbled_realisation():
+    r = FILTER.realisation
+    counts = tuple(dict(row) for row in r.counts)
+    counts[1][0] = (0, 1)
+    bad = ladder.Filter(ladder.Realisation(r.prototype, counts, r.c), FILTER.r0_ohm, FILTER.fc_hz)
+    with pytest.raises(G.GraphNoiseError, match="integrator 2"):
+        G.thermal_bound(bad, {"tt": quiet_corner(1.0)}, 45.0)
 
 
 def test_least_in_both_orders():

@@ -1,3 +1,4 @@
+import itertools
 import math
 from types import SimpleNamespace
 
@@ -190,13 +191,129 @@ def test_order_4_at_3_db_needs_more_than_8_units_a_resistor():
     assert max(u for row in L.realise(p, count_max=12).counts for u, _ in row.values()) > 8
 
 
-def test_realise_takes_the_least_capacitance_in_both_orders(monkeypatch):
-    small, large = SimpleNamespace(c=(1.0, 2.0), units=40), SimpleNamespace(c=(1.5, 2.0), units=30)
-    fewer, more = SimpleNamespace(c=(2.0, 1.0), units=30), SimpleNamespace(c=(1.0, 2.0), units=40)
+# THE SEARCH
+
+@pytest.mark.parametrize("order", (6, 7))
+def test_orders_6_and_7_at_1_db_are_realised(order):
+    """The least capacitance at order 6 and 7 holds the swing, gain and shape checks on the 2001-point
+    grid, five times finer than the search's, and cuts off at fc: -3.01 dB below its peak at the
+    edge ratio, -1 dB at the ripple edge."""
+    p = L.prototype(order, 1.0)
+    assert L.check_cheby1(p) <= L.CHEBY1_TOL
+    r = L.realise(p)
+    assert len(r.counts) == order
+    assert all(1 <= units <= L.COUNT_MAX for row in r.counts for j, (units, _) in row.items() if j >= 0)
+    a, b, out = r.matrices()
+    w = L.grid()
+    assert np.max(L.node_peaks(a, b, out, w)) <= L.PEAK_MAX * (1 + 1e-9)
+    assert L.shape_error_db(a, b, out, order, 1.0, w) <= L.SHAPE_TOL_DB
+    peak = np.max(np.abs(L.response(a, b, out, w)))
+    assert abs(20 * math.log10(peak)) <= L.GAIN_TOL_DB
+    edges = np.abs(L.response(a, b, out, np.array([1.0, L.edge_ratio(order, 1.0)]))) / peak
+    assert 20 * np.log10(edges) == pytest.approx([-1.0, -3.01], abs=L.SHAPE_TOL_DB)
+
+
+def _found(c, units):
+    return L.Realisation(L.prototype(4, 1.0), tuple({-1: (units, 1)} for _ in c), c)
+
+
+def test_least_capacitance_in_both_orders():
+    small, large = _found((1.0, 2.0, 1.0, 1.0), 40), _found((1.5, 2.0, 1.0, 1.0), 30)
+    fewer, more = _found((2.0, 1.0, 1.0, 1.0), 30), _found((1.0, 2.0, 1.0, 1.0), 40)
+    first, second = _found((1.0, 2.0, 1.0, 1.0), 30), _found((2.0, 1.0, 1.0, 1.0), 30)
     for found, least in (([small, large], small), ([large, small], small), ([more, fewer], fewer),
-                         ([fewer, more], fewer)):
-        monkeypatch.setattr(L, "candidates", lambda p, count_max, w, found=found: found)
-        assert L.realise(L.prototype(4, 1.0)) is least
+                         ([fewer, more], fewer), ([first, second], first), ([second, first], second)):
+        assert L.least_capacitance(found) is least
+    with pytest.raises(L.LadderError, match="no realisation to pick"):
+        L.least_capacitance([])
+
+
+@pytest.mark.parametrize("order, ripple_db", [(3, 1.0), (4, 1.0), (4, 3.0), (5, 1.0), (6, 1.0)])
+def test_realise_takes_the_least_of_every_candidate(order, ripple_db):
+    p = L.prototype(order, ripple_db)
+    count_max = 12 if ripple_db == 3.0 else L.COUNT_MAX
+    least = L.least_capacitance(L.candidates(p, count_max))
+    chosen = L.realise(p, count_max)
+    assert (chosen.counts, chosen.c) == (least.counts, least.c)
+
+
+@pytest.mark.parametrize("order, ripple_db", [(3, 0.1), (3, 3.0), (4, 0.1), (4, 1.0)])
+def test_screen_drops_no_realisation(order, ripple_db):
+    """Every set in the load-ratio window, checked in full, gives the realisations of the screened sets."""
+    p = L.prototype(order, ripple_db)
+    every, screened = L.search(p, screen=False), L.search(p)
+    assert len(every.sets) == every.window == screened.window > len(screened.sets)
+
+    def passing(s):
+        return [s.sets[i].tolist() for i in range(len(s.sets)) if s.examine(i) is not None]
+
+    assert passing(every) == passing(screened)
+    assert len(passing(screened)) > 0
+
+
+@pytest.mark.parametrize("order, ripple_db", [(3, 1.0), (4, 3.0)])
+def test_load_ratio_window_against_the_least_squares(order, ripple_db):
+    """Off by e in the load ratio's log, the least squares leave each of the n + 1 invariants off by
+    e/(n + 1), so the window holds exactly the sets whose residual is within log(1.005)/(n + 1). Every
+    set of the rows is tried, and the window keeps itertools.product order."""
+    p = L.prototype(order, ripple_db)
+    s = L.search(p, screen=False)
+    window = [tuple(index) for index in s.sets.tolist()]
+    assert window == sorted(window)
+    limit = math.log(1 + L.TERMINATION_TOL) / (order + 1)
+    inside = outside = 0
+    for index in itertools.product(*(range(len(row)) for row in s.rows)):
+        choice = [s.rows[k][i] for k, i in enumerate(index)]
+        couplings = [(choice[k][1], choice[k + 1][0]) for k in range(order - 1)]
+        _, residual = L.capacitors(p, (choice[0][0], choice[-1][1]), couplings)
+        if residual < limit * (1 - 1e-6):
+            assert index in window
+            inside += 1
+        elif residual > limit * (1 + 1e-6):
+            assert index not in window
+            outside += 1
+    assert inside == len(window) and outside > inside
+
+
+def test_full_list_of_order_7_stops_at_the_bound():
+    with pytest.raises(L.LadderError, match=rf"order 7 at 1 dB: \d+ sets of counts pass the screen, past the "
+                                            rf"{L.EXAMINED_MAX} that one search checks in full"):
+        L.candidates(L.prototype(7, 1.0))
+
+
+def test_candidates_just_past_the_examined_bound_fail():
+    p = L.prototype(4, 1.0)
+    count = len(L.search(p).sets)
+    assert len(L.candidates(p, examined_max=count)) > 0
+    with pytest.raises(L.LadderError, match=f"{count} sets of counts pass the screen, past the {count - 1} "):
+        L.candidates(p, examined_max=count - 1)
+
+
+def test_realise_just_past_the_examined_bound_fails():
+    """The fewest checks that settle the least capacitance, fewer than the screened sets: one check
+    fewer stops the search with its count."""
+    p = L.prototype(4, 1.0)
+    design = L.realise(p)
+    count = len(L.search(p).sets)
+    for least in range(1, count):
+        try:
+            settled = L.realise(p, examined_max=least)
+            break
+        except L.LadderError as err:
+            assert f"{least} sets of counts checked in full without settling" in str(err)
+    assert (settled.counts, settled.c) == (design.counts, design.c)
+    with pytest.raises(L.LadderError, match=f"dB: {least - 1} sets of counts checked in full without settling"):
+        L.realise(p, examined_max=least - 1)
+
+
+def test_search_just_past_the_window_bound_fails():
+    p = L.prototype(4, 1.0)
+    window = L.search(p).window
+    assert L.search(p, window_max=window).window == window
+    with pytest.raises(L.LadderError, match=f"{window} sets in the load-ratio window, past the {window - 1} "):
+        L.search(p, window_max=window - 1)
+    with pytest.raises(L.LadderError, match="sets of half the rows, past the 100 a search holds"):
+        L.search(p, window_max=100)
 
 
 # COMPONENTS

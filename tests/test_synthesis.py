@@ -160,6 +160,35 @@ def test_noise_of_the_chosen_filter_against_the_hand_form(synthesised):
     assert quiet.noise(x.filter).total_uvrms == pytest.approx(hand, rel=1e-9)
 
 
+# ORDERS 6 AND 7
+
+@pytest.fixture(scope="module")
+def windows():
+    c = opamp.choices(DATA)
+    return S.windows(c, opamp.read_sizes(c=c), opamp.read_spread())
+
+
+@pytest.mark.parametrize("order", (6, 7))
+def test_orders_6_and_7_at_1_db_hold_the_swing_check(order, windows):
+    """The least capacitance at order 6 and 7 at 10 kHz: no node swings past the output's 0.3 V peak
+    differential, so the least room of every corner is the output's, which step 2's windows hold."""
+    f = ladder.Filter(ladder.realise(ladder.prototype(order, 1.0)), 1e6, 10e3)
+    node_swings = S.swings(f)
+    assert len(node_swings) == order
+    assert max(node_swings) == pytest.approx(S.SWING_V, rel=1e-9)
+    rows = S.swing_table(node_swings, windows)
+    assert [row.corner for row in rows] == list(windows)
+    for row in rows:
+        assert not row.failed
+        assert row.worst[1] == pytest.approx(windows[row.corner] - S.SWING_V, rel=1e-9, abs=1e-12)
+
+
+def test_order_7_synthesis_stops_at_the_search_bound():
+    with pytest.raises(S.SynthesisError, match=rf"order 7 at 1 dB: \d+ sets of counts pass the screen, past the "
+                                               rf"{ladder.EXAMINED_MAX} "):
+        S.candidates(S.settings(_with("order", 7)))
+
+
 def test_noise_limit_is_the_row_less_the_margin():
     s = S.settings(DATA)
     row = pdk.spec_limit("noise", "max", S.SynthesisError)

@@ -239,3 +239,48 @@ def bound(f: ladder.Filter, found: dict[str, Corner], limit_uvrms: float, unit=N
     """Each corner's largest R0 that holds the limit, for the realisation of f."""
     return {name: largest_r0(lambda r, k=k: k.noise(at_r0(f, r), unit).total_uvrms, limit_uvrms)
             for name, k in found.items()}
+
+
+def power_terms(f: ladder.Filter, k: Corner, transfers: np.ndarray | None = None) -> tuple[float, float, float]:
+    """The corner's output noise power (V^2) with units of 4kT/R, as a0 + a1 x + a2 x^2 in the unit
+    resistance x = R0 / cap_factor. With the capacitors at 1/R0 each node transfer is x times its value
+    at 1 ohm, a unit's current PSD goes as 1/x, and a node's admittance is its units' and capacitor's
+    over x plus c_in. transfers are node_transfers at 1 ohm on k.f_hz, when already known."""
+    one = at_r0(f, 1.0)
+    caps = np.asarray(one.capacitors_f, dtype=float)
+    if transfers is None:
+        transfers = node_transfers(f.realisation.counts, caps, 1.0, k.f_hz)
+    en2 = np.broadcast_to(np.asarray(k.opamp_v2hz, dtype=float), k.f_hz.shape)
+    if not np.all(np.isfinite(en2)) or np.any(en2 < 0):
+        raise GraphNoiseError("the op-amp noise is negative or not finite")
+    h2 = np.abs(transfers) ** 2
+    units = np.array(units_at(f.realisation.counts), dtype=float)
+    w2 = (2 * math.pi * k.f_hz) ** 2
+    kt = BOLTZMANN * (k.temp_c + ZERO_C_K)
+    terms = (np.sum(h2 * (units[:, None] ** 2 + w2 * caps[:, None] ** 2), axis=0) * en2,
+             np.sum(h2 * (8 * kt * units[:, None] + 2 * w2 * caps[:, None] * k.c_in_f * en2), axis=0),
+             np.sum(h2, axis=0) * w2 * k.c_in_f ** 2 * en2)
+    return tuple(float(np.trapezoid(t, k.f_hz)) for t in terms)
+
+
+def thermal_bound(f: ladder.Filter, found: dict[str, Corner], limit_uvrms: float) -> dict[str, float | None]:
+    """bound() with units of 4kT/R, from each corner's power terms: the same bisection without a
+    graph solve at each step. Corners on one grid share the node transfers."""
+    known: list[tuple[np.ndarray, np.ndarray]] = []
+    result = {}
+    for name, k in found.items():
+        transfers = next((t for grid_hz, t in known if grid_hz is k.f_hz), None)
+        if transfers is None:
+            transfers = node_transfers(f.realisation.counts, at_r0(f, 1.0).capacitors_f, 1.0, k.f_hz)
+            known.append((k.f_hz, transfers))
+        terms = power_terms(f, k, transfers)
+
+        def noise_uvrms(r_ohm: float, k=k, terms=terms) -> float:
+            x = r_ohm / k.cap_factor
+            value = terms[0] + terms[1] * x + terms[2] * x * x
+            if not (math.isfinite(value) and value >= 0):
+                raise GraphNoiseError(f"an integrated noise power of {value} V^2 is not a finite number")
+            return math.sqrt(value) * 1e6
+
+        result[name] = largest_r0(noise_uvrms, limit_uvrms)
+    return result

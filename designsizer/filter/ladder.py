@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -206,26 +205,22 @@ def _invariants(p: Prototype) -> tuple[float, float, list[float]]:
     return -a[0, 0], -a[n - 1, n - 1], [-a[k, k + 1] * a[k + 1, k] for k in range(n - 1)]
 
 
+def _invariant_rows(n: int) -> np.ndarray:
+    """The invariants' rows in log c: the first loss, the last loss, then each loop product."""
+    m = np.zeros((n + 1, n))
+    m[0, 0] = m[1, n - 1] = 1
+    for k in range(n - 1):
+        m[k + 2, k] = m[k + 2, k + 1] = 1
+    return m
+
+
 def capacitors(p: Prototype, loss: tuple[int, int], couplings: list[tuple[int, int]]) -> tuple[np.ndarray, float]:
     """The capacitors for given counts: log c holds the n + 1 invariants in the least-squares sense
     (there are n capacitors), and the largest log error left is returned with them."""
     alpha_first, alpha_last, products = _invariants(p)
-    n = p.order
-    rows, rhs = [], []
-    first = np.zeros(n)
-    first[0] = 1
-    rows.append(first)
-    rhs.append(math.log(loss[0] / alpha_first))
-    last = np.zeros(n)
-    last[n - 1] = 1
-    rows.append(last)
-    rhs.append(math.log(loss[1] / alpha_last))
-    for k, (down, up) in enumerate(couplings):
-        row = np.zeros(n)
-        row[k] = row[k + 1] = 1
-        rows.append(row)
-        rhs.append(math.log(down * up / products[k]))
-    m, y = np.array(rows), np.array(rhs)
+    rhs = [math.log(loss[0] / alpha_first), math.log(loss[1] / alpha_last)]
+    rhs += [math.log(down * up / products[k]) for k, (down, up) in enumerate(couplings)]
+    m, y = _invariant_rows(p.order), np.array(rhs)
     log_c, *_ = np.linalg.lstsq(m, y, rcond=None)
     return np.exp(log_c), float(np.max(np.abs(m @ log_c - y)))
 
@@ -259,12 +254,139 @@ def _row_pairs(ideal: float, count_max: int, reduced: bool) -> list[tuple[int, i
     return found
 
 
-def candidates(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = None) -> list[Realisation]:
-    """Every set of whole counts whose states never swing past the output (DR2), whose loop products
-    hold the load ratio within TERMINATION_TOL, whose input count puts the passband peak within
-    GAIN_TOL_DB of 0 dB and whose gain holds cheby1's shape within SHAPE_TOL_DB. Each row's two counts
-    are searched near the ratio of the ideally scaled graph, since exact scaling would need fractional
-    units."""
+EXAMINED_MAX = 2500            # sets of counts one search checks in full
+WINDOW_MAX = 3_000_000         # sets of counts in the load-ratio window, screened as arrays
+SCREEN_BLOCK = 200_000         # sets screened at a time
+SCREEN_SAMPLES = 17            # the reference graph's peaks across the load-ratio window
+
+
+def _load_target(p: Prototype) -> tuple[float, int]:
+    """The load ratio's log that the counts' loop products must hold, and the last loss's sign in it."""
+    n = p.order
+    alpha_first, alpha_last, products = _invariants(p)
+    # the n + 1 invariants over-determine n capacitors by one ratio, the load's; the last loss enters
+    # it with the sign that cancels the last capacitor, which alternates with the order
+    last_sign = 1 if n % 2 == 0 else -1
+    target = math.log(alpha_first) + last_sign * math.log(alpha_last) + sum(math.log(x) for x in products[1::2]) \
+        - sum(math.log(x) for x in products[0::2])
+    return target, last_sign
+
+
+def _sums(terms: list[np.ndarray]) -> np.ndarray:
+    """Every sum of one term a row, in itertools.product order."""
+    total = np.zeros(1)
+    for t in terms:
+        total = (total[:, None] + t[None, :]).ravel()
+    return total
+
+
+@dataclass(frozen=True, eq=False)
+class Search:
+    """The sets of counts left for the full checks, in itertools.product order over the rows' pairs:
+    one set a line, each row's pair as its index into rows."""
+    prototype: Prototype
+    rows: tuple[tuple[tuple[int, int], ...], ...]
+    sets: np.ndarray
+    capacitance: np.ndarray    # each set's sum of c, from the least squares in closed form
+    window: int                # sets in the load-ratio window, before the screen
+    w: np.ndarray
+    target: float
+    last_sign: int
+
+    def examine(self, i: int) -> Realisation | None:
+        """The full checks of one set on the grid: the realisation if it holds them all."""
+        p = self.prototype
+        n = p.order
+        choice = tuple(self.rows[k][j] for k, j in enumerate(self.sets[i]))
+        loss = (choice[0][0], choice[-1][1])
+        couplings = [(choice[k][1], choice[k + 1][0]) for k in range(n - 1)]
+        held = math.log(loss[0]) + self.last_sign * math.log(loss[1]) \
+            + sum(math.log(u * d) for d, u in couplings[1::2]) - sum(math.log(u * d) for d, u in couplings[0::2])
+        if abs(held - self.target) > math.log(1 + TERMINATION_TOL):
+            return None
+        c, _ = capacitors(p, loss, couplings)
+        a, b, out = _assemble(p, loss, couplings, c, 1).matrices()
+        x = states(a, b, self.w)
+        peak = float(np.max(np.abs(out @ x)))
+        count_in = max(1, round(1 / peak))
+        if abs(20 * math.log10(count_in * peak)) > GAIN_TOL_DB:
+            return None
+        if np.max(np.abs(x)) / peak > PEAK_MAX * (1 + 1e-9):
+            return None
+        trial = _assemble(p, loss, couplings, c, count_in)
+        if shape_error_db(*trial.matrices(), p.order, p.ripple_db, self.w) > SHAPE_TOL_DB:
+            return None
+        return trial
+
+
+def _log_invariants(p: Prototype) -> np.ndarray:
+    alpha_first, alpha_last, products = _invariants(p)
+    return np.log([alpha_first, alpha_last, *products])
+
+
+def _peak_brackets(p: Prototype, tolerance: float, w: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The least and greatest log peak of each state of a reference graph across the load-ratio window.
+
+    The least squares leave a set's invariants off the ladder's along one fixed direction only, by the
+    set's load-ratio error over n + 1. Its graph is then a diagonal scaling of the reference graph
+    (couplings of -1 above the diagonal, those invariants on and below it), and each state's peak is
+    the reference state's peak times its scale. The samples are widened by their largest step, which
+    covers the curve between them and the rounding."""
+    n = p.order
+    log_ideal = _log_invariants(p)
+    direction = np.array([1.0, 1 if n % 2 == 0 else -1] + [(-1) ** (k + 1) for k in range(n - 1)]) / (n + 1)
+    peaks = []
+    for error in np.linspace(-tolerance, tolerance, SCREEN_SAMPLES):
+        invariants = np.exp(log_ideal + error * direction)
+        a = np.zeros((n, n))
+        for k in range(n - 1):
+            a[k, k + 1] = -1.0
+            a[k + 1, k] = invariants[2 + k]
+        a[0, 0] -= invariants[0]
+        a[n - 1, n - 1] -= invariants[1]
+        b = np.zeros(n)
+        b[0] = 1.0
+        peaks.append(np.log(np.max(np.abs(states(a, b, w)), axis=1)))
+    peaks = np.array(peaks)
+    widen = max(float(np.max(np.abs(np.diff(peaks, axis=0)))), 1e-9)
+    return peaks.min(axis=0) - widen, peaks.max(axis=0) + widen
+
+
+def _screen(p: Prototype, pairs: list[np.ndarray], sets: np.ndarray,
+            brackets: tuple[np.ndarray, np.ndarray]) -> tuple[np.ndarray, np.ndarray]:
+    """Which sets may hold the gain and swing checks, and each set's sum of c. A set is dropped only
+    when its peaks fail a check everywhere inside the brackets."""
+    n = p.order
+    low, high = brackets
+    first = np.stack([pairs[k][sets[:, k], 0] for k in range(n)], axis=1)
+    second = np.stack([pairs[k][sets[:, k], 1] for k in range(n)], axis=1)
+    rhs = np.column_stack([np.log(first[:, 0]), np.log(second[:, n - 1])]
+                          + [np.log(second[:, k] * first[:, k + 1]) for k in range(n - 1)]) - _log_invariants(p)
+    log_c = rhs @ np.linalg.pinv(_invariant_rows(n)).T
+    # each state's scale against the reference graph, the first at 1
+    log_d = np.zeros_like(log_c)
+    for k in range(n - 1):
+        log_d[:, k + 1] = log_d[:, k] + log_c[:, k] - np.log(second[:, k])
+
+    # swing: every state's least peak against the output's greatest
+    over = log_d[:, :n - 1] - log_d[:, [n - 1]] + low[:n - 1] - high[n - 1]
+    swing = np.max(over, axis=1) <= math.log(PEAK_MAX * (1 + 1e-9))
+
+    # gain: some whole input count puts a peak inside the bracket within GAIN_TOL_DB of 0 dB
+    g = 10 ** (GAIN_TOL_DB / 20)
+    out_low = np.exp(log_d[:, n - 1] - log_c[:, 0] + low[n - 1])
+    out_high = np.exp(log_d[:, n - 1] - log_c[:, 0] + high[n - 1])
+    gain = np.maximum(1, np.ceil(1 / (g * out_high) - 1e-9)) <= np.floor(g / out_low + 1e-9)
+    return swing & gain, np.sum(np.exp(log_c), axis=1)
+
+
+def search(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = None,
+           window_max: int = WINDOW_MAX, screen: bool = True) -> Search:
+    """The sets of counts that may hold every check. Each row's two counts are searched near the ratio
+    of the ideally scaled graph, since exact scaling would need fractional units. The load ratio's log
+    is a signed sum of one term a row, so the sets inside its window are found by halves (the sums of
+    the first rows against the sorted sums of the rest), then screened by their bracketed peaks unless
+    screen is False."""
     n = p.order
     w = grid(401) if w is None else w
     a_ideal, _, _, _ = scaled(p, w)
@@ -272,44 +394,107 @@ def candidates(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = 
     ideal = [abs(a_ideal[0, 1] / a_ideal[0, 0])]
     ideal += [abs(a_ideal[k, k + 1] / a_ideal[k, k - 1]) for k in range(1, n - 1)]
     ideal.append(abs(a_ideal[n - 1, n - 1] / a_ideal[n - 1, n - 2]))
-    rows = [_row_pairs(r, count_max, k > 0) for k, r in enumerate(ideal)]
-    alpha_first, alpha_last, products = _invariants(p)
-    # the n + 1 invariants over-determine n capacitors by one ratio, the load's; the last loss enters
-    # it with the sign that cancels the last capacitor, which alternates with the order
-    last_sign = 1 if n % 2 == 0 else -1
-    target = math.log(alpha_first) + last_sign * math.log(alpha_last) + sum(math.log(x) for x in products[1::2]) \
-        - sum(math.log(x) for x in products[0::2])
-    found = []
-    for choice in itertools.product(*rows):
-        loss = (choice[0][0], choice[-1][1])
-        couplings = [(choice[k][1], choice[k + 1][0]) for k in range(n - 1)]
-        held = math.log(loss[0]) + last_sign * math.log(loss[1]) + sum(math.log(u * d) for d, u in couplings[1::2]) \
-            - sum(math.log(u * d) for d, u in couplings[0::2])
-        if abs(held - target) > math.log(1 + TERMINATION_TOL):
-            continue
-        c, _ = capacitors(p, loss, couplings)
-        a, b, out = _assemble(p, loss, couplings, c, 1).matrices()
-        x = states(a, b, w)
-        peak = float(np.max(np.abs(out @ x)))
-        count_in = max(1, round(1 / peak))
-        if abs(20 * math.log10(count_in * peak)) > GAIN_TOL_DB:
-            continue
-        if np.max(np.abs(x)) / peak > PEAK_MAX * (1 + 1e-9):
-            continue
-        trial = _assemble(p, loss, couplings, c, count_in)
-        if shape_error_db(*trial.matrices(), p.order, p.ripple_db, w) > SHAPE_TOL_DB:
-            continue
-        found.append(trial)
+    rows = tuple(tuple(_row_pairs(r, count_max, k > 0)) for k, r in enumerate(ideal))
+    target, last_sign = _load_target(p)
+    # a little wider than the load-ratio check, which each set meets again in full
+    tolerance = math.log(1 + TERMINATION_TOL) + 1e-9
+    sizes = [len(row) for row in rows]
+    empty = Search(p, rows, np.zeros((0, n), dtype=int), np.zeros(0), 0, w, target, last_sign)
+    if min(sizes) == 0:
+        return empty
+
+    # the load-ratio window
+    terms = [np.array([(-1) ** k * math.log(first / second) for first, second in row]) for k, row in enumerate(rows)]
+    half = (n + 1) // 2
+    head, tail = _sums(terms[:half]), _sums(terms[half:])
+    if max(head.size, tail.size) > window_max:
+        raise LadderError(f"order {n} at {p.ripple_db:g} dB with counts up to {count_max}: "
+                          f"{max(head.size, tail.size)} sets of half the rows, past the {window_max} a search holds")
+    order = np.argsort(tail, kind="stable")
+    ordered = tail[order]
+    low = np.searchsorted(ordered, target - tolerance - head, side="left")
+    count = np.searchsorted(ordered, target + tolerance - head, side="right") - low
+    ends = np.cumsum(count)
+    window = int(ends[-1])
+    if window > window_max:
+        raise LadderError(f"order {n} at {p.ripple_db:g} dB with counts up to {count_max}: {window} sets in the "
+                          f"load-ratio window, past the {window_max} a search screens")
+    if window == 0:
+        return empty
+
+    # the screen
+    brackets = _peak_brackets(p, tolerance, w)
+    pairs = [np.array(row, dtype=float) for row in rows]
+    kept, capacitance = [], []
+    cuts = np.searchsorted(ends, np.arange(SCREEN_BLOCK, window, SCREEN_BLOCK), side="left") + 1
+    for first, last in zip(np.concatenate(([0], cuts)), np.concatenate((cuts, [head.size]))):
+        counts = count[first:last]
+        heads = np.repeat(np.arange(first, last), counts)
+        step = np.arange(heads.size) - np.repeat(np.cumsum(counts) - counts, counts)
+        flat = np.sort(heads * tail.size + order[np.repeat(low[first:last], counts) + step])
+        sets = np.array(np.unravel_index(flat, sizes)).T
+        keep, sums = _screen(p, pairs, sets, brackets)
+        keep |= not screen
+        kept.append(sets[keep])
+        capacitance.append(sums[keep])
+    return Search(p, rows, np.concatenate(kept), np.concatenate(capacitance), window, w, target, last_sign)
+
+
+def _nothing(count_max: int) -> LadderError:
+    return LadderError(f"no counts up to {count_max} hold the load ratio within {TERMINATION_TOL:.1%}, the "
+                       f"peak within {GAIN_TOL_DB:g} dB of 0 dB, the shape within {SHAPE_TOL_DB:g} dB and "
+                       f"every state under the output")
+
+
+def candidates(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = None,
+               examined_max: int = EXAMINED_MAX) -> list[Realisation]:
+    """Every set of whole counts whose states never swing past the output (DR2), whose loop products
+    hold the load ratio within TERMINATION_TOL, whose input count puts the passband peak within
+    GAIN_TOL_DB of 0 dB and whose gain holds cheby1's shape within SHAPE_TOL_DB, in the order of
+    itertools.product over the rows. More sets left by the screen than examined_max is an error."""
+    s = search(p, count_max, w)
+    if len(s.sets) > examined_max:
+        raise LadderError(f"order {p.order} at {p.ripple_db:g} dB: {len(s.sets)} sets of counts pass the screen, "
+                          f"past the {examined_max} that one search checks in full")
+    found = [r for r in map(s.examine, range(len(s.sets))) if r is not None]
     if not found:
-        raise LadderError(f"no counts up to {count_max} hold the load ratio within {TERMINATION_TOL:.1%}, the "
-                          f"peak within {GAIN_TOL_DB:g} dB of 0 dB, the shape within {SHAPE_TOL_DB:g} dB and "
-                          f"every state under the output")
+        raise _nothing(count_max)
     return found
 
 
-def realise(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = None) -> Realisation:
-    """The candidate of least total capacitance at a given unit level; fewer units break a tie."""
-    return min(candidates(p, count_max, w), key=lambda r: (round(sum(r.c), 6), r.units))
+def least_capacitance(found: list[Realisation]) -> Realisation:
+    """The realisation of least total capacitance at a given unit level; fewer units, then the first,
+    break a tie."""
+    if not found:
+        raise LadderError("no realisation to pick the least capacitance from")
+    return min(found, key=lambda r: (round(sum(r.c), 6), r.units))
+
+
+def realise(p: Prototype, count_max: int = COUNT_MAX, w: np.ndarray | None = None,
+            examined_max: int = EXAMINED_MAX) -> Realisation:
+    """least_capacitance() of every candidate. Sets are checked in order of their closed-form sum of
+    c, and the search ends once that sum is a whole rounding step past the least found: lstsq and the
+    closed form agree far more closely than that step. Checking examined_max sets before that end is
+    an error."""
+    s = search(p, count_max, w)
+    passed: dict[int, Realisation] = {}
+    least_sum = math.inf
+    examined = 0
+    for i in np.lexsort((np.arange(len(s.sets)), s.capacitance)):
+        if s.capacitance[i] > least_sum + 1e-6:
+            break
+        if examined == examined_max:
+            raise LadderError(f"order {p.order} at {p.ripple_db:g} dB: {examined_max} sets of counts checked in "
+                              f"full without settling the least capacitance, the most one search checks")
+        examined += 1
+        r = s.examine(int(i))
+        if r is not None:
+            passed[int(i)] = r
+            least_sum = min(least_sum, round(sum(r.c), 6))
+    if not passed:
+        raise _nothing(count_max)
+    # in the candidates' own order, so that a tie goes to the first as in candidates()
+    return least_capacitance([passed[i] for i in sorted(passed)])
 
 
 def _assemble(p: Prototype, loss: tuple[int, int], couplings: list[tuple[int, int]], c: np.ndarray,

@@ -100,7 +100,7 @@ def unit_level(bounds_ohm: dict[str, float | None], r0_max_ohm: float) -> float 
 def assess(r: ladder.Realisation, s: Settings, corners: dict[str, graphnoise.Corner],
            limit_uvrms: float) -> Candidate:
     f = ladder.Filter(r, 1e6, s.fc_hz)
-    bounds = graphnoise.bound(f, corners, limit_uvrms)
+    bounds = graphnoise.thermal_bound(f, corners, limit_uvrms)
     r0 = unit_level(bounds, s.r0_max_ohm)
     return Candidate(r, bounds, r0, None if r0 is None else 2 * sum(ladder.Filter(r, r0, s.fc_hz).capacitors_f))
 

@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+import warnings
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from functools import lru_cache
@@ -315,6 +316,32 @@ def _axis(text: str, key: str, path: Path) -> np.ndarray:
     return values
 
 
+def _numbers(rows: list[tuple[int, str]], path: Path) -> np.ndarray:
+    """The table's numbers, one row a line. np.fromstring reads them all at once, to the same numbers
+    as float() for every committed table; a table it stops short in, or reads a number too many from,
+    is read again line by line, which names the line at fault."""
+    count = len(COLUMNS)
+    if all(len(line.split()) == count for _, line in rows):
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            try:
+                values = np.fromstring("\n".join(line for _, line in rows), sep=" ")
+            except (ValueError, DeprecationWarning):
+                values = None
+        if values is not None and values.size == len(rows) * count:
+            return values.reshape(len(rows), count)
+    values = np.empty((len(rows), count))
+    for r, (n, line) in enumerate(rows):
+        parts = line.split()
+        if len(parts) != count:
+            raise GmidError(f"{path}:{n}: {len(parts)} numbers, expected {count}")
+        try:
+            values[r] = [float(p) for p in parts]
+        except ValueError:
+            raise GmidError(f"{path}:{n}: unparsed line {line!r}") from None
+    return values
+
+
 def read(path: Path) -> "Table":
     path = Path(path)
     if not path.is_file():
@@ -345,15 +372,7 @@ def read(path: Path) -> "Table":
     shape = tuple(a.size for a in axes)
     if len(rows) != int(np.prod(shape)):
         raise GmidError(f"{path}: {len(rows)} rows, the grid has {int(np.prod(shape))} points")
-    values = np.empty((len(rows), len(COLUMNS)))
-    for r, (n, line) in enumerate(rows):
-        parts = line.split()
-        if len(parts) != len(COLUMNS):
-            raise GmidError(f"{path}:{n}: {len(parts)} numbers, expected {len(COLUMNS)}")
-        try:
-            values[r] = [float(p) for p in parts]
-        except ValueError:
-            raise GmidError(f"{path}:{n}: unparsed line {line!r}") from None
+    values = _numbers(rows, path)
     if not np.all(np.isfinite(values)):
         raise GmidError(f"{path}: nan or inf in the table")
     index = []
@@ -424,6 +443,13 @@ class Table:
         self._stored = {q: (np.log(self.data[q]) if q in LOG_QUANTITIES else
                             self.data[q] / self.data["gm"] if q in OVER_GM else self.data[q])
                         for q in QUANTITIES}
+        self._slopes: dict[str, np.ndarray] = {}
+
+    def slope(self, q: str) -> np.ndarray:
+        """d/dVGS of the stored q by finite differences, over the whole table at its first use."""
+        if q not in self._slopes:
+            self._slopes[q] = np.gradient(self._stored[q], self.vgs_v, axis=1)
+        return self._slopes[q]
 
     def lookup(self, out: str, *, L, VDS, VSB=0.0, VGS=None, GM_ID=None, ID_W=None):
         """pygmid's convention: out is a quantity (ID, GM, ...), VGS, or a ratio of two (GM_ID,
@@ -491,9 +517,10 @@ class Table:
         idd, td = _place(self.vds_v, vds, "VDS", self)
         ib, tb = _place(self.vsb_v, vsb, "VSB", self)
         found = []
+        by_vds, by_vsb = cubic_weights(self.vds_v, idd, td), cubic_weights(self.vsb_v, ib, tb)
         for li, wl in cubic_weights(np.log(self.l_um), il, tl):
-            for di, wd in cubic_weights(self.vds_v, idd, td):
-                for bi, wb in cubic_weights(self.vsb_v, ib, tb):
+            for di, wd in by_vds:
+                for bi, wb in by_vsb:
                     found.append((wl * wd * wb, li, di, bi))
         return found
 
@@ -563,7 +590,8 @@ class _ColumnSet:
             elif col.shape[1] < 2:
                 self.cache[key] = np.zeros_like(col)
             else:
-                self.cache[key] = np.gradient(col, self.table.vgs_v, axis=1)
+                li, di, bi = self.index
+                self.cache[key] = self.table.slope(q)[li, :, di, bi]
         return self.cache[key]
 
     def stored_value(self, q: str, i, t) -> np.ndarray:
@@ -629,10 +657,10 @@ class _ColumnSet:
 
             def between(t):
                 t2, t3 = t * t, t * t * t
+                h00, h10, h01, h11 = 2 * t3 - 3 * t2 + 1, t3 - 2 * t2 + t, -2 * t3 + 3 * t2, t3 - t2
                 total = -offset
                 for sign, y0, y1, m0, m1 in ends:
-                    total = total + sign * ((2 * t3 - 3 * t2 + 1) * y0 + (t3 - 2 * t2 + t) * m0
-                                            + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * m1)
+                    total = total + sign * (h00 * y0 + h10 * m0 + h01 * y1 + h11 * m1)
                 return total
 
             lo, hi = np.zeros(rows.size), np.ones(rows.size)
@@ -936,13 +964,17 @@ def corner_shift_v(device: str, process: str, w_um: float, l_um: float) -> float
     so a table of one finger predicts nf fingers only after this shift is applied."""
     if process not in pdk.PROCESSES:
         raise GmidError(f"unknown process {process!r}")
+    return _corner_shift(device, process, number("W", w_um, above=0.0), number("L", l_um, above=0.0))
+
+
+@lru_cache(maxsize=None)
+def _corner_shift(device: str, process: str, w_um: float, l_um: float) -> float:
     params, delvto = _subckt(device)
     try:
         section = pdk.section_params(process)
     except pdk.PdkError as err:
         raise GmidError(str(err)) from None
-    fixed = section | {"w": number("W", w_um, above=0.0), "l": number("L", l_um, above=0.0), "mult": 1.0,
-                              "nf": 1.0, "sqrt": math.sqrt, "agauss": lambda *_: 0.0}
+    fixed = section | {"w": w_um, "l": l_um, "mult": 1.0, "nf": 1.0, "sqrt": math.sqrt, "agauss": lambda *_: 0.0}
     return _evaluate(delvto, _Names([params, _kit_params(process)], fixed))
 
 

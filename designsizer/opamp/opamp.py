@@ -437,8 +437,13 @@ def _operating_point(c: Choices, s: Sizes, corner: str, spread: dict[str, float]
     # early passes may look up outside the grid from the guesses; the last node voltages may not
     for _ in range(PASSES):
         vds, vsb = _biases(nodes, vcm)
+        # the two halves of a pair share one lookup
+        done: dict[tuple, gmid.Sized] = {}
         for name, dev in d.items():
-            op[name] = _device_op(dev, corner, k * dev.i_ua * 1e-6, vds[name], vsb.get(name, 0.0), folder)
+            bias = (dev.device, dev.w_um, dev.l_um, dev.nf, k * dev.i_ua * 1e-6, vds[name], vsb.get(name, 0.0))
+            if bias not in done:
+                done[bias] = _device_op(dev, corner, *bias[4:], folder)
+            op[name] = done[bias]
         vgs = {name: o.vgs_v for name, o in op.items()}
         nodes = {"o1": vgs["M5"], "tail": vcm + vgs["M1"],
                  "t0": vcm + vgs["M3"],                   # the tail cascode's gate is at vcm

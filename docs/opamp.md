@@ -99,13 +99,13 @@ Coefficients, poles and zero per corner, with ngspice's DC gain and -3 dB freque
 
 | corner | a (dB) | b (s) | c (s^2) | d (s^3) | tau_z (s) | p1 (Hz) | p2 (Hz) | p3 (Hz) | z1 (Hz) | ngspice DC gain (dB) | ngspice -3 dB (Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 75.8 | 0.00106 | 6.66e-11 | 9.47e-20 | -3.46e-08 | 151 | 2.44e+06 | 1.08e+08 | -4.59e+06 | 75.3 | 158 |
-| ss_cold_rchigh | 78.0 | 0.00172 | 1.22e-10 | 2e-19 | -4.39e-08 | 92.9 | 2.17e+06 | 9.41e+07 | -3.63e+06 | 77.8 | 94 |
-| ff_hot_rclow | 60.3 | 0.000141 | 7.79e-12 | 1.01e-20 | -2.49e-08 | 1.17e+03 | 2.75e+06 | 1.16e+08 | -6.38e+06 | 60.2 | 1189 |
-| sf_hot | 77.3 | 0.00119 | 7.52e-11 | 1.13e-19 | -3.62e-08 | 134 | 2.43e+06 | 1.02e+08 | -4.4e+06 | 76.7 | 150 |
-| fs_cold | 73.4 | 0.00082 | 5.11e-11 | 6.79e-20 | -3.31e-08 | 195 | 2.46e+06 | 1.16e+08 | -4.81e+06 | 73.4 | 200 |
-| ss_hot_rchigh | 74.0 | 0.00104 | 7.3e-11 | 1.29e-19 | -5.13e-08 | 155 | 2.17e+06 | 8.73e+07 | -3.1e+06 | 72.7 | 178 |
-| ff_cold_rclow | 78.2 | 0.00108 | 5.88e-11 | 6.55e-20 | -2.2e-08 | 149 | 2.82e+06 | 1.39e+08 | -7.25e+06 | 78.1 | 150 |
+| tt | 75.8 | 0.00106 | 6.61e-11 | 7.12e-20 | -3.46e-08 | 151 | 2.46e+06 | 1.44e+08 | -4.59e+06 | 75.3 | 158 |
+| ss_cold_rchigh | 78.0 | 0.00172 | 1.21e-10 | 1.49e-19 | -4.39e-08 | 92.9 | 2.18e+06 | 1.26e+08 | -3.63e+06 | 77.8 | 94 |
+| ff_hot_rclow | 60.3 | 0.000141 | 7.74e-12 | 7.95e-21 | -2.49e-08 | 1.17e+03 | 2.77e+06 | 1.48e+08 | -6.38e+06 | 60.2 | 1189 |
+| sf_hot | 77.3 | 0.00119 | 7.46e-11 | 8.38e-20 | -3.62e-08 | 134 | 2.45e+06 | 1.38e+08 | -4.4e+06 | 76.7 | 150 |
+| fs_cold | 73.4 | 0.00082 | 5.08e-11 | 5.21e-20 | -3.31e-08 | 195 | 2.48e+06 | 1.51e+08 | -4.81e+06 | 73.4 | 200 |
+| ss_hot_rchigh | 74.0 | 0.00104 | 7.24e-11 | 9.56e-20 | -5.13e-08 | 155 | 2.19e+06 | 1.17e+08 | -3.1e+06 | 72.7 | 178 |
+| ff_cold_rclow | 78.2 | 0.00108 | 5.84e-11 | 5.02e-20 | -2.2e-08 | 149 | 2.84e+06 | 1.81e+08 | -7.25e+06 | 78.1 | 150 |
 
 A z1 of either sign above 1 GHz is the zero nearly cancelled by R_Z. R_Z is poly and g_m2 moves with the corner, so tau_z is not 0 away from tt.
 
@@ -115,17 +115,17 @@ ngspice's pz analysis gives up on this circuit, so we fit a rational function to
 
 | case | corner | degree | largest error | rms error | p1 (Hz) | p2 (Hz) | p3 (Hz) | z1 (Hz) | input pair's zero, fitted / hand (Hz) | fitted, no counterpart (Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| chosen | tt | 7/7 | 3.9e-07 | 4.1e-08 | -157 / -151 (1.04) | -2.68e+06 / -2.44e+06 (1.10) | -1.35e+08 / -1.08e+08 (1.24) | -4.51e+06 / -4.59e+06 (0.98) | 2.19e+07 / 2.16e+07 (1.02) | poles -1.08e+07, -1.96e+08; zeros -5.56e+06, -1.88e+08; doublets at -2.07e+04; 3 above the band |
-| chosen | ss_cold_rchigh | 7/7 | 2.9e-07 | 3.0e-08 | -94 / -92.9 (1.01) | -2.41e+06 / -2.17e+06 (1.11) | -1.11e+08 / -9.41e+07 (1.17) | -3.52e+06 / -3.63e+06 (0.97) | 3.35e+07 / 3.35e+07 (1.00) | poles -1.02e+07, -1.38e+08; zeros -5.56e+06, -1.24e+08; doublets at -2.06e+04; 3 above the band |
-| chosen | ff_hot_rclow | 7/7 | 4.0e-07 | 4.3e-08 | -1.13e+03 / -1.17e+03 (0.96) | -2.98e+06 / -2.75e+06 (1.08) | -1.42e+08 / -1.16e+08 (1.23) | -6.29e+06 / -6.38e+06 (0.99) | 1.73e+07 / 1.7e+07 (1.02) | poles -1.15e+07, -2.68e+08; zeros -5.56e+06, -2.59e+08; doublets at -2.07e+04; 3 above the band |
-| chosen | sf_hot | 7/7 | 3.8e-07 | 4.0e-08 | -143 / -134 (1.06) | -2.72e+06 / -2.43e+06 (1.12) | -1.3e+08 / -1.02e+08 (1.27) | -4.26e+06 / -4.4e+06 (0.97) | 2e+07 / 1.91e+07 (1.05) | poles -1.08e+07, -2.31e+08; zeros -5.56e+06, -2.22e+08; doublets at -2.07e+04; 3 above the band |
-| chosen | fs_cold | 7/7 | 3.9e-07 | 4.1e-08 | -190 / -195 (0.97) | -2.64e+06 / -2.46e+06 (1.07) | -1.33e+08 / -1.16e+08 (1.15) | -4.84e+06 / -4.81e+06 (1.01) | 2.65e+07 / 2.7e+07 (0.98) | poles -1.07e+07, -1.66e+08; zeros -5.56e+06, -1.49e+08; doublets at -2.07e+04; 3 above the band |
-| chosen | ss_hot_rchigh | 7/7 | 4.5e-07 | 4.7e-08 | -176 / -155 (1.14) | -2.51e+06 / -2.17e+06 (1.15) | -1.11e+08 / -8.73e+07 (1.27) | -3.05e+06 / -3.1e+06 (0.98) | 1.81e+07 / 1.75e+07 (1.04) | poles -1.04e+07, -2.05e+08; zeros -5.56e+06, -1.99e+08; doublets at -2.07e+04; 3 above the band |
-| chosen | ff_cold_rclow | 7/7 | 3.3e-07 | 3.5e-08 | -146 / -149 (0.99) | -2.9e+06 / -2.82e+06 (1.03) | -1.48e+08 / -1.39e+08 (1.07) | -7.09e+06 / -7.25e+06 (0.98) | 3.04e+07 / 3.06e+07 (0.99) | poles -1.13e+07, -1.9e+08; zeros -5.56e+06, -1.59e+08; doublets at -2.07e+04; 3 above the band |
-| rz_0 | tt | 6/6 | 2.9e-06 | 2.9e-07 | -157 / -151 (1.04) | -2.66e+06 / -2.44e+06 (1.09) | none | 1.38e+06 / 1.38e+06 (1.00) | 2.19e+07 / 2.16e+07 (1.02) | poles -1.05e+07; zeros -5.56e+06; doublets at -2.07e+04, -1.78e+08; 2 above the band |
-| rz_2 | tt | 7/7 | 2.4e-07 | 2.5e-08 | -157 / -151 (1.04) | -2.7e+06 / -2.44e+06 (1.11) | -8.79e+07 / -7.05e+07 (1.25) | -1.38e+06 / -1.38e+06 (1.00) | 2.19e+07 / 2.16e+07 (1.02) | poles -1.09e+07, -1.92e+08; zeros -5.56e+06, -1.88e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | tt | 7/7 | 3.9e-07 | 4.1e-08 | -157 / -151 (1.04) | -2.68e+06 / -2.46e+06 (1.09) | -1.35e+08 / -1.44e+08 (0.94) | -4.51e+06 / -4.59e+06 (0.98) | 2.19e+07 / 2.16e+07 (1.02) | poles -1.08e+07, -1.96e+08; zeros -5.56e+06, -1.88e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | ss_cold_rchigh | 7/7 | 2.9e-07 | 3.0e-08 | -94 / -92.9 (1.01) | -2.41e+06 / -2.18e+06 (1.11) | -1.38e+08 / -1.26e+08 (1.10) | -3.52e+06 / -3.63e+06 (0.97) | 3.35e+07 / 3.35e+07 (1.00) | poles -1.02e+07, -1.11e+08; zeros -5.56e+06, -1.24e+08; doublets at -2.06e+04; 3 above the band |
+| chosen | ff_hot_rclow | 7/7 | 4.0e-07 | 4.3e-08 | -1.13e+03 / -1.17e+03 (0.96) | -2.98e+06 / -2.77e+06 (1.08) | -1.42e+08 / -1.48e+08 (0.96) | -6.29e+06 / -6.38e+06 (0.99) | 1.73e+07 / 1.7e+07 (1.02) | poles -1.15e+07, -2.68e+08; zeros -5.56e+06, -2.59e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | sf_hot | 7/7 | 3.8e-07 | 4.0e-08 | -143 / -134 (1.06) | -2.72e+06 / -2.45e+06 (1.11) | -1.3e+08 / -1.38e+08 (0.94) | -4.26e+06 / -4.4e+06 (0.97) | 2e+07 / 1.91e+07 (1.05) | poles -1.08e+07, -2.31e+08; zeros -5.56e+06, -2.22e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | fs_cold | 7/7 | 3.9e-07 | 4.1e-08 | -190 / -195 (0.97) | -2.64e+06 / -2.48e+06 (1.07) | -1.66e+08 / -1.51e+08 (1.10) | -4.84e+06 / -4.81e+06 (1.01) | 2.65e+07 / 2.7e+07 (0.98) | poles -1.07e+07, -1.33e+08; zeros -5.56e+06, -1.49e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | ss_hot_rchigh | 7/7 | 4.5e-07 | 4.7e-08 | -176 / -155 (1.14) | -2.51e+06 / -2.19e+06 (1.15) | -1.11e+08 / -1.17e+08 (0.94) | -3.05e+06 / -3.1e+06 (0.98) | 1.81e+07 / 1.75e+07 (1.04) | poles -1.04e+07, -2.05e+08; zeros -5.56e+06, -1.99e+08; doublets at -2.07e+04; 3 above the band |
+| chosen | ff_cold_rclow | 7/7 | 3.3e-07 | 3.5e-08 | -146 / -149 (0.99) | -2.9e+06 / -2.84e+06 (1.02) | -1.9e+08 / -1.81e+08 (1.05) | -7.09e+06 / -7.25e+06 (0.98) | 3.04e+07 / 3.06e+07 (0.99) | poles -1.13e+07, -1.48e+08; zeros -5.56e+06, -1.59e+08; doublets at -2.07e+04; 3 above the band |
+| rz_0 | tt | 6/6 | 2.9e-06 | 2.9e-07 | -157 / -151 (1.04) | -2.66e+06 / -2.46e+06 (1.08) | none | 1.38e+06 / 1.38e+06 (1.00) | 2.19e+07 / 2.16e+07 (1.02) | poles -1.05e+07; zeros -5.56e+06; doublets at -2.07e+04, -1.78e+08; 2 above the band |
+| rz_2 | tt | 7/7 | 2.4e-07 | 2.5e-08 | -157 / -151 (1.04) | -2.7e+06 / -2.46e+06 (1.10) | -8.79e+07 / -9.37e+07 (0.94) | -1.38e+06 / -1.38e+06 (1.00) | 2.19e+07 / 2.16e+07 (1.02) | poles -1.09e+07, -1.92e+08; zeros -5.56e+06, -1.88e+08; doublets at -2.07e+04; 3 above the band |
 
-p1 lands within -4 to +14 % of the model and z1 within -3 to +1 %. p2 lies +3 to +15 % and p3 +7 to +27 % from it. The fit also finds a right-half-plane zero at 17 to 34 MHz that the model does not have. It is the input pair's own transcapacitance: in saturation the kit's charge partition gives M1's drain 40 % of the channel charge, so the gate pushes a current s C_dg into the first-stage output that opposes g_m1, and the two cancel at g_m1/C_dg. M1 is long and wide, so the zero sits only 15 to 47 times above the GBW. The table's hand column is g_m1/(0.4 C_gs1) from the gm/ID tables. The -5.6 MHz zero and the doublet near -20 kHz belong to the integrator load (where Z_F + Z_in = 0), not to the op-amp.
+p1 lands within -4 to +14 % of the model and z1 within -3 to +1 %. p2 lies +2 to +15 % and p3 -6 to +10 % from it. The fit also finds a right-half-plane zero at 17 to 34 MHz that the model does not have. It is the input pair's own transcapacitance: in saturation the kit's charge partition gives M1's drain 40 % of the channel charge, so the gate pushes a current s C_dg into the first-stage output that opposes g_m1, and the two cancel at g_m1/C_dg. M1 is long and wide, so the zero sits only 15 to 47 times above the GBW. The table's hand column is g_m1/(0.4 C_gs1) from the gm/ID tables. The -5.6 MHz zero and the doublet near -20 kHz belong to the integrator load (where Z_F + Z_in = 0), not to the op-amp.
 
 ## Prediction check
 
@@ -142,15 +142,15 @@ The check passes when GBW, both margins and noise are within 25 %, idd and each 
 
 | case | corner | GBW (MHz) | PM diff (deg) | PM CM (deg) | noise (uVrms) | idd (uA) | worst node (mV) | worst branch | worst noise group | output CM - vcm (mV) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| chosen | tt | 0.895 / 0.895 (-0%) | 70.9 / 70.8 (+0%) | 67.5 / 67.9 (-1%) | 4.12 / 4.16 (-1%) | 30.8 / 30.8 (+0%) | ts +4 | M19 +0.1% | input pair -2% | -4 | pass |
-| chosen | ss_cold_rchigh | 0.717 / 0.714 (+1%) | 75.4 / 75.8 (-0%) | 69.1 / 69.4 (-0%) | 3.62 / 3.64 (-1%) | 21.2 / 21.2 (+0%) | ts +5 | M0 +0.2% | CM sense, vcm sides +2% | -6 | pass |
-| chosen | ff_hot_rclow | 1.111 / 1.120 (-1%) | 65.4 / 65.0 (+1%) | 65.2 / 65.8 (-1%) | 4.55 / 4.61 (-1%) | 43.4 / 43.4 (-0%) | x +4 | M7 -0.0% | input pair -2% | -3 | pass |
-| chosen | sf_hot | 0.938 / 0.951 (-1%) | 70.1 / 70.0 (+0%) | 67.9 / 68.6 (-1%) | 4.44 / 4.47 (-1%) | 36.5 / 36.5 (-0%) | x +12 | M7 -0.0% | input pair -1% | -4 | pass |
-| chosen | fs_cold | 0.879 / 0.863 (+2%) | 71.3 / 71.3 (-0%) | 66.9 / 67.1 (-0%) | 3.57 / 3.63 (-2%) | 24.6 / 24.6 (+0%) | x -6 | M19 +0.3% | input pair -2% | -4 | pass |
-| chosen | ss_hot_rchigh | 0.753 / 0.756 (-1%) | 75.6 / 75.2 (+1%) | 70.6 / 71.0 (-1%) | 4.65 / 4.70 (-1%) | 31.8 / 31.8 (-0%) | x +4 | M7 -0.0% | input pair -1% | -3 | pass |
-| chosen | ff_cold_rclow | 1.139 / 1.126 (+1%) | 64.8 / 65.6 (-1%) | 63.9 / 64.5 (-1%) | 3.37 / 3.41 (-1%) | 28.9 / 28.9 (+0%) | ts +5 | M0 +0.2% | input pair -2% | -5 | pass |
-| rz_0 | tt | 1.088 / 1.098 (-1%) | 32.9 / 34.3 (-4%) | 56.0 / 55.0 (+2%) | 4.12 / 4.16 (-1%) | 30.8 / 30.8 (+0%) | ts +4 | M19 +0.1% | input pair -2% | -4 | pass |
-| rz_2 | tt | 1.094 / 1.104 (-1%) | 87.5 / 87.0 (+1%) | 73.5 / 74.6 (-1%) | 4.12 / 4.16 (-1%) | 30.8 / 30.8 (+0%) | ts +4 | M19 +0.1% | input pair -2% | -4 | pass |
+| chosen | tt | 0.895 / 0.895 (-0%) | 71.0 / 70.8 (+0%) | 67.5 / 67.9 (-1%) | 4.12 / 4.16 (-1%) | 30.8 / 30.8 (+0%) | ts +4 | M19 +0.1% | input pair -2% | -4 | pass |
+| chosen | ss_cold_rchigh | 0.718 / 0.714 (+1%) | 75.5 / 75.8 (-0%) | 69.2 / 69.4 (-0%) | 3.62 / 3.64 (-1%) | 21.2 / 21.2 (+0%) | ts +5 | M0 +0.2% | CM sense, vcm sides +2% | -6 | pass |
+| chosen | ff_hot_rclow | 1.111 / 1.120 (-1%) | 65.5 / 65.0 (+1%) | 65.3 / 65.8 (-1%) | 4.55 / 4.61 (-1%) | 43.4 / 43.4 (-0%) | x +4 | M7 -0.0% | input pair -2% | -3 | pass |
+| chosen | sf_hot | 0.938 / 0.951 (-1%) | 70.2 / 70.0 (+0%) | 67.9 / 68.6 (-1%) | 4.44 / 4.47 (-1%) | 36.5 / 36.5 (-0%) | x +12 | M7 -0.0% | input pair -1% | -4 | pass |
+| chosen | fs_cold | 0.879 / 0.863 (+2%) | 71.4 / 71.3 (+0%) | 67.0 / 67.1 (-0%) | 3.57 / 3.63 (-2%) | 24.6 / 24.6 (+0%) | x -6 | M19 +0.3% | input pair -2% | -4 | pass |
+| chosen | ss_hot_rchigh | 0.753 / 0.756 (-0%) | 75.7 / 75.2 (+1%) | 70.6 / 71.0 (-0%) | 4.65 / 4.70 (-1%) | 31.8 / 31.8 (-0%) | x +4 | M7 -0.0% | input pair -1% | -3 | pass |
+| chosen | ff_cold_rclow | 1.140 / 1.126 (+1%) | 64.9 / 65.6 (-1%) | 64.0 / 64.5 (-1%) | 3.37 / 3.41 (-1%) | 28.9 / 28.9 (+0%) | ts +5 | M0 +0.2% | input pair -2% | -5 | pass |
+| rz_0 | tt | 1.090 / 1.098 (-1%) | 33.0 / 34.3 (-4%) | 56.1 / 55.0 (+2%) | 4.12 / 4.16 (-1%) | 30.8 / 30.8 (+0%) | ts +4 | M19 +0.1% | input pair -2% | -4 | pass |
+| rz_2 | tt | 1.094 / 1.104 (-1%) | 87.6 / 87.0 (+1%) | 73.5 / 74.6 (-1%) | 4.12 / 4.16 (-1%) | 30.8 / 30.8 (+0%) | ts +4 | M19 +0.1% | input pair -2% | -4 | pass |
 
 At R_Z = 0 the zero sits in the right half-plane at 1.3 times the GBW and takes 36 degrees off the simulated margin. The fault z1_sign_flipped (tests/faults/z1_sign_flipped.patch, a [[fault]] of signoff/filter.toml with command `make predict`) flips the zero's sign in the model, which then predicts the R_Z = 0 op-amp about as the R_Z = 2/g_m2 row and the other way round, and the check fails on both rows.
 
@@ -206,7 +206,7 @@ The hand value at tt and 10 kHz with the simulated GBW (0.822 MHz) is -1.152 deg
 
 ## The loops over the vcm band and the supply (DR25, DR26, DR27)
 
-`make cm-loop` runs both loops at every corner at the two ends of the vcm band (at 1.8 V) and at vdd 1.62 and 1.98 V (at vcm), and a CM step of 1 uA into each output in the integrator load. The CM return ratio's sign at low frequency is reported. A negative one is a right-half-plane open-loop pole, which is judged by the closed loop: the step must settle within 0.1 mV by 10 us with no growing ringing. Every margin must be at least 45 degrees (`make opamp-doc`, 2026-12-24):
+`make cm-loop` runs both loops at every corner at the two ends of the vcm band (at 1.8 V) and at vdd 1.62 and 1.98 V (at vcm), and a CM step of 1 uA into each output in the integrator load. The CM return ratio's sign at low frequency is reported. A negative one is a right-half-plane open-loop pole, which is judged by the closed loop: the step must settle within 0.1 mV by 10 us with no growing ringing. The differential margin must be at least 55 degrees and the CM margin 45, the specification's rows for the filter (`make opamp-doc`, 2026-12-24):
 
 | corner | condition | vcm (V) | vdd (V) | PM diff (deg) | PM cm (deg) | CM return ratio at 1 Hz | RHP pole | step settles (us) | overshoot | result |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -262,11 +262,6 @@ Every branch is a mirror of the reference current, so the supply current follows
 | ff_cold_rclow | 0.946 | 119.4 | 80.6 | 36.8 | -43.7 |
 
 idd is at most 179.1 uA (ff_hot_rclow). GBW and the phase margins are sized at the lowest-current corner, ss_cold_rchigh. The fault tail_mirror_2x (four tails of twice the width, in the shared cell) crosses 200 uA at ff_hot_rclow by the last column. Its current flows: a test runs one op-amp with M0 at twice its width and fingers at ff_hot_rclow and finds idd raised by the tail current within 10 %. The faulty op-amp's output CM then sits near 0.2 V, because the CMFB diode cannot sink the extra current. The fault itself is built with ds_filter and spec:idd.
-
-## Budget
-
-- The step 2 part of `make size` took 6.0 s (`make opamp-doc`, 2026-12-24, measured as `python3 -m designsizer.cli size` from the committed tables on this machine).
-- In the same run on 8 workers: the prediction check took 6.7 s (9 rows, three ngspice runs each), the linearity check 3.2 s, the CM loop check 9.0 s and the phase check 0.8 s.
 
 ## Not covered yet
 

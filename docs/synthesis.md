@@ -42,6 +42,14 @@ when its loop products hold the load ratio within 0.5 %, its input count puts th
 0.25 dB of 0 dB, no state swings past the output, and its shape holds cheby1's within 0.05 dB. For
 the design 35 sets pass.
 
+The sets inside the load-ratio window are found by splitting the rows in two halves, and a set is
+dropped before the full checks only when its predicted peaks fail the gain or swing check everywhere
+inside their bounds. For the design 553 sets lie in the window and 35 pass the screen, the same 35
+that pass every check. One search checks at most 2500 sets in full (ladder.EXAMINED_MAX). Order 6 at
+1 dB checks 1910. The full list of order 7 at 1 dB would need 25968, so its synthesis stops with one
+line that gives the count, while its realisation of least capacitance is settled after a few checks
+(tests/test_ladder.py holds both orders to the swing, gain and cheby1 checks).
+
 The unit level and the choice among them follow from noise (DR10). The output noise of units of R0
 grows as R0 at a fixed cutoff, while the capacitance falls as 1/R0, so noise squared times
 capacitance is a property of the realisation, and it differs among the 35 sets: at the noise bound
@@ -187,8 +195,12 @@ and nothing here is tuned to it.
 
 ## Timing
 
-Step 3 takes 10.4 to 11.1 s (`make synthesis`, two runs on 2026-12-24; the same command took 7.6 to
-7.9 s on an earlier machine the same day, and the code before the stacked MiM unit also took 10.5 to
-11.1 s on this one), most of it the op-amp model at the corners and the noise bounds of 35 sets. It is
-over the 5 s budget. `make filter-bench` runs seven corners in 29 to 37 s on three
-ngspice processes, and `make filter-noise` five corners in 5 s on two.
+`make synthesis` for the design's order 4 took 5.27 to 6.68 s, median 5.52 s, over seven whole-process
+runs after one warm-up on a machine with a load of about 0.7 (8 cores, 2026-12-24). That is over
+the 5 s budget. Runs of the same code on an otherwise idle machine gave a median of 4.54 s (4.46 to 4.81 s,
+nine runs), and the code before the speed-up took 10.8 to 12.3 s when paired with it run by run
+(ratio 0.46). About half of the time reads the 35 gm/ID tables of the op-amp's five devices at the
+seven corners, and the import of scipy.signal, whose cheby1 the checks compare against, takes about
+0.9 s. The noise bound of a set is one graph solve, since with units at 4kT/R the noise power is a
+quadratic in the unit resistance. `make filter-bench` runs seven corners in 29 to 37 s on three
+ngspice processes, and `make filter-noise` five corners in 5 s on two (runs of an earlier commit).
