@@ -653,10 +653,10 @@ def document(checks: list[Comparison], accuracy: list[dict], corners: list[tuple
         "ngspice run of the project loads. The kit's older libs.tech/ngspice library gives drain currents that "
         "differ by tens of percent at the process corners, so a table swept with one does not hold for the other.",
         "",
-        "tables/sweep.toml records the library, the sha256 of the sweep bench, signoff/filter.toml and the "
-        "locked limits, and every table with its header values and the sha256 of its file. A table is refused "
-        "at load when the record names another library than the one the project loads, when the bench or the "
-        "corner files have changed since the sweep, when its hash differs from the record's (it was edited "
+        "tables/sweep.toml records the library, the sha256 of the sweep bench, of the locked limits and of the "
+        "corners, and every table with its header values and the sha256 of its file. A table is refused "
+        "at load when the record names another library than the one the project loads, when the bench, the "
+        "limits or a corner have changed since the sweep, when its hash differs from the record's (it was edited "
         "after the sweep), when its header disagrees with the record, or when the recorded process, "
         "temperature, supply and resistor and capacitor levels differ from the corner's definition in the "
         "locked limits or signoff/filter.toml.",

@@ -22,7 +22,9 @@ A table holds exactly only at its own finger width. The kit bins its models by w
 | VDS (V) | 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.8 | the same |
 | VSB (V) | 0, 0.3, 0.6, 0.9 | 0, 0.45, 0.9 |
 
-tables/sweep.toml records every table with its header values and the sha256 of its file. A table is refused at load when its hash differs from the record's (it was edited after the sweep), when its header disagrees with the record, or when the recorded process, temperature, supply and resistor and capacitor levels differ from the corner's definition in the locked limits or signoff/filter.toml.
+The tables hold for the kit's combined library (libs.tech/combined/sky130.lib.spice in the kit's folder), which every ngspice run of the project loads. The kit's older libs.tech/ngspice library gives drain currents that differ by tens of percent at the process corners, so a table swept with one does not hold for the other.
+
+tables/sweep.toml records the library, the sha256 of the sweep bench, of the locked limits and of the corners, and every table with its header values and the sha256 of its file. A table is refused at load when the record names another library than the one the project loads, when the bench, the limits or a corner have changed since the sweep, when its hash differs from the record's (it was edited after the sweep), when its header disagrees with the record, or when the recorded process, temperature, supply and resistor and capacitor levels differ from the corner's definition in the locked limits or signoff/filter.toml.
 
 The columns are ID, gm, gds, gmb, VT, VDSAT, cgg, cgs, cgd and cdd, then the drain-current noise. ngspice reports the gate charge derivatives without the overlap capacitances, so cgg, cgs, cgd and cdd add the instance's overlap values, and cdd adds the drain junction. sth is the white noise (the channel, the series and body resistors and the gate currents) and sfl the flicker part, both at 1 Hz, and ef is the flicker slope between 1 and 10 Hz.
 
@@ -297,7 +299,7 @@ gm/ID against ID/W and the intrinsic gain gm/gds against gm/ID at L 1 um, |VDS| 
 
 ## Budget
 
-`make tables` made 84 tables in 183 s on 8 workers on 2026-12-24, against a budget of 15 minutes on 8 cores. They take 29.6 MB in all, against 40 MB, and the largest file is 653 kB, against 1 MB. A lookup of 1000 points (ID/W at a given gm/ID, random L, VDS and VSB, seed 1, nfet_01v8 at 10 um and tt) took 330 ms in `make gmid-report` on 2026-12-24, against 1 s.
+`make tables` made 84 tables on 2026-12-24. They take 29.6 MB in all, against 40 MB, and the largest file is 653 kB, against 1 MB. The budgets in time are 15 minutes on 8 cores for the sweep and 1 s for a lookup of 1000 points (ID/W at a given gm/ID, random L, VDS and VSB, seed 1, nfet_01v8 at 10 um and tt). `make tables` prints the sweep's time and `make gmid-report` the lookup's. This note keeps neither, so that it changes only with a figure.
 
 ## Verdict
 

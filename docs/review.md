@@ -37,9 +37,9 @@ whole filter about 10 dB better than its element alone.
 ## Findings of the design review
 
 Each finding of the design review of the plan (first round DR1 to DR10, second round DR11 to
-DR19, DR20 to DR22 and DR25 to DR27 of the third round), the test or run that answers it, and its
-state. The other findings of the third round (DR23, DR24 and DR28) belong to the filter's benches and
-step 4 and are not in this table yet.
+DR19, DR20 to DR22 and DR25 to DR27 of the third round, DR31 of the fourth), the test or run that
+answers it, and its state. The other findings of the third and fourth rounds (DR23, DR24, DR28 to DR30
+and DR32 to DR38) belong to the filter's benches and step 4 and are not in this table yet.
 
 | finding | name | answered by | state |
 |---|---|---|---|
