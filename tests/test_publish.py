@@ -91,3 +91,17 @@ def test_a_garbled_or_missing_png_is_written(tmp_path):
     path.write_bytes(b"not a png")
     assert publish.write_png(path, data.read_bytes())
     assert path.read_bytes() == data.read_bytes()
+
+
+def test_a_document_write_that_fails_leaves_the_old_one_whole(tmp_path, monkeypatch):
+    from designsizer.kit import records
+    path = tmp_path / "doc.md"
+    path.write_text("old figure 1.0\n")
+
+    def refuse(source, target):
+        raise OSError(5, "Input/output error")
+
+    monkeypatch.setattr(records.os, "replace", refuse)
+    with pytest.raises(OSError, match="Input/output error"):
+        publish.write_doc(path, "new figure 2.0\n")
+    assert path.read_text() == "old figure 1.0\n" and sorted(p.name for p in tmp_path.iterdir()) == ["doc.md"]

@@ -1,9 +1,10 @@
 from __future__ import annotations
 
 import io
-import os
 import re
 from pathlib import Path
+
+from . import records
 
 DATE = re.compile(r"\b\d{4}-\d{2}-\d{2}\b")
 
@@ -13,11 +14,8 @@ def undated(text: str) -> str:
 
 
 def _replace(path: Path, data: bytes) -> None:
-    # a temporary file renamed over the old one, so that an interrupt leaves either document whole
     path.parent.mkdir(parents=True, exist_ok=True)
-    part = path.with_name(path.name + ".part")
-    part.write_bytes(data)
-    os.replace(part, path)
+    records.write(path, data)
 
 
 def write_doc(path: Path, text: str) -> bool:
