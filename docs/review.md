@@ -165,4 +165,4 @@ the project: tests/test_filternoise.py::test_tt_leg_total_is_4kt_over_r. ngspice
 leg's short-circuit noise 11.4 % under 4kT/R at tt (9.2 to 15.0 % over the noise corners), because
 the kit's poly body is a noiseless behavioural source and BSIM4's channel noise (tnoimod 1) reads
 the triode devices under 4kT g_ds at V_DS = 0 (`make filter-noise`, 2026-12-24). Step 3 sizes with 4kT/R. Every other test
-passes (`make test` in `.ci/run` on a clean clone beside the lock, 2279 passed and 1 expected failure, 2026-12-24), and none is skipped.
+passes (`make test` in `.ci/run` on a clean clone beside the lock, 2280 passed and 1 expected failure, 2026-12-24), and none is skipped.
