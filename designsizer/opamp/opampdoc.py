@@ -245,7 +245,10 @@ def sizes_section(z: Sizing, loops: list[cmloop.Point], run: str) -> list[str]:
         f"C_F), with R_F {c.load.r_f_kohm:g} kOhm across both. {c.load.r_in_kohm:g} kOhm runs from the virtual "
         f"ground to vcm, and {c.load.r_out_kohm:g} kOhm from the output to vcm. The virtual ground carries "
         f"{c.load.c_in_pf:g} pF of elements and wiring besides M1's own gate ({tt.op['M1'].cgg_f * 1e12:.1f} pF "
-        f"at tt), and the output {c.load.c_out_pf:g} pF.",
+        f"at tt), and the output {c.load.c_out_pf:g} pF. The filter's outputs drive at most "
+        f"{c.load.c_out_pf:g} pF to ground on each side, their own wiring included, and no resistive load "
+        "besides the filter's own resistors: that is the load at which the margins below are measured. A larger "
+        "load needs a buffer.",
         ""]
 
 

@@ -51,7 +51,7 @@ Each averaging part is res_xhigh_po_0p35 of L 677.909 um (5000 kOhm at tt) with 
 - Mismatch. A 1 % mismatch between the two parts moves the sensed CM by 0.75 mV at the signal frequency under the full swing, and not at all at DC, since no DC current flows.
 - Area. The two parts are 1356 um of 0.35 um poly and the two MiMs 512 um2, against 12600 um2 of C_C.
 
-The integrator that each side drives in the benches comes from design.toml's [opamp_load] until step 3 supplies it. C_F is 13 pF, the smallest capacitor of a 10 kHz ladder at 1 MOhm, in series with a lead resistor of 16.9 kOhm (220 ns with C_F), with R_F 1000 kOhm across both. 1000 kOhm runs from the virtual ground to vcm, and 500 kOhm from the output to vcm. The virtual ground carries 2 pF of elements and wiring besides M1's own gate (2.7 pF at tt), and the output 3 pF.
+The integrator that each side drives in the benches comes from design.toml's [opamp_load] until step 3 supplies it. C_F is 13 pF, the smallest capacitor of a 10 kHz ladder at 1 MOhm, in series with a lead resistor of 16.9 kOhm (220 ns with C_F), with R_F 1000 kOhm across both. 1000 kOhm runs from the virtual ground to vcm, and 500 kOhm from the output to vcm. The virtual ground carries 2 pF of elements and wiring besides M1's own gate (2.7 pF at tt), and the output 3 pF. The filter's outputs drive at most 3 pF to ground on each side, their own wiring included, and no resistive load besides the filter's own resistors: that is the load at which the margins below are measured. A larger load needs a buffer.
 
 ## VCM and headroom
 
